@@ -1,0 +1,161 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  Findings against the plan and their cover
+.. ----------------------------------------------------------------------
+
+=======================
+SORREL design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work, by
+reviewers who had no part in it and worked concrete cases through it. A
+second review of the plan added the cases R2.1 to R2.3. Every finding
+that held is listed in table 1.1 with its severity, its fix and the test
+or run that covers it. A row whose part is not built yet names that part,
+and the part stands in ``signoff/pending`` until it exists.
+
+Table 1.1 lists the findings.
+
+.. list-table:: Table 1.1  Findings and their cover
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two-port network with one internal node (50 and 80 Ohm; 0.3, 0.5
+       and 0.2 fF). With the port voltages projected, the port rows gave
+       a defective zero eigenvalue that ``eig`` split into poles at
+       +-9.2e9 rad/ps, one unstable, which were kept as the most dominant.
+     - critical
+     - Port voltages and currents stay coordinates of the basis, only the
+       internal block is projected, and level two uses ``eigh`` on the
+       symmetric internal pencil. A kept pole must have Re p < 0.
+     - ``tests/test_reduce.py`` (two-port network against the hand
+       figures) and the stable-pole row of ``sorrel check claims``.
+   * - 2
+     - The same ten-node, five-port net with every physical pole kept.
+       The DC admittance was exact but the first moment was 40% off and
+       one port capacitance changed sign, about 0.8 fJ a transition.
+     - critical
+     - The static modes of the internal block are in the level-two basis,
+       so the DC admittance and the first moment stay exact.
+     - ``tests/test_reduce.py`` (first moment of the two-port network by
+       hand) and the DC and first-moment row of ``sorrel check claims``
+       on every network of the nine cells.
+   * - 3
+     - Uniform RC line. Every pole had the same residue over pole, so
+       tree_1000 kept 68 of 68 poles and the least-dominant fault could
+       not fail.
+     - critical
+     - Dominance is the pole's change across the band beyond DC, and m is
+       the smallest count that meets the admittance bound. The dominance
+       row recomputes d from the models.
+     - The generated cases and their faults are not built yet and are
+       listed (``case:tree_1000``, ``fault:least_dominant``).
+   * - 4
+     - bus_2400 with coupling every 2 um. Promoting each coupled node to
+       a port gave about 800 ports and nothing to reduce.
+     - high
+     - A reducible network is a component of resistors and of capacitors
+       between internal nodes, so coupled wires are reduced together.
+     - ``tests/test_mna.py`` (coupled internal nodes form one network).
+       bus_2400 is not built yet and is listed.
+   * - 5
+     - tree_1000 pi model taken from the stored model, whose Y11 sees the
+       sinks shorted. OpenSTA would see 3% of the wire load.
+     - high
+     - Sinks are eliminated at zero current before the pi model and the
+       Elmore delays are taken.
+     - Not built yet (SPEF writer, uniform-line test, timed paths); listed.
+   * - 6
+     - sdfxtp_1 setup on D. A probe inside the capture window leaves Q
+       unchanged, and the no-default rule stopped the part.
+     - high
+     - Inside a bisection, Q not reaching the new value is a failed
+       capture. Both bracket ends are simulated first. A crash or missing
+       output still stops the part.
+     - Not built yet (constraint characterisation); listed.
+   * - 7
+     - ebufn_2 disabled with Z at 1.8 V on 1 fF. Only leakage moves Z, so
+       the 50% point is reached after 0.9 to 90 us.
+     - medium
+     - A disable run pulls Z toward the other rail through 10 kOhm and
+       measures the time to move 10% of VDD.
+     - Not built yet (three-state arcs); listed.
+   * - 8
+     - Catching the zeroth-moment fault by energy needs stages 3 to 6 in
+       the copy. With a full rebuild for each fault CI reached 152 min.
+     - critical
+     - The fault patches touch only ``sorrel/reduce/``, and each entry
+       rebuilds the reduction of a fixed set of five networks and runs
+       ``sorrel check claims``.
+     - Not built yet (fault entries); listed.
+   * - 9
+     - Direct runs of the RC extraction against the kit's tables gave a
+       12% median at the points signoff samples, above the 10% bound.
+     - critical, open
+     - None yet. The median is measured on each written Liberty by
+       ``signoff run``. A corner that misses is left out and listed.
+     - The reference check of ``signoff run`` in CI.
+   * - 10
+     - 150 side states over nine cells on full grids, 14,700 runs, plus
+       3,060 for bisections. 24 to 28 min on 2 cores against 20.
+     - high
+     - Only the slowest screened side state gets a full grid. Both edges
+       share a run. The budget is redone from measured run times.
+     - The budget table in ``doc/flow.rst``, from a timed run.
+   * - 11
+     - The internal net of buf_8 has at least 18 ports, so its macromodel
+       needs at least 972 G sources against 399 elements in the cell.
+     - medium
+     - A network is replaced only when its reduced internal order is
+       below its internal node count. Run times of both netlists are
+       reported.
+     - ``tests/test_playback.py`` and the playback report of ``sorrel
+       playback``.
+   * - 12
+     - buf_8 near 1 pF. C_L VDD^2 is 3,240 fJ against a bound near
+       1.5 fJ, and ngspice's default chgtol of 1e-14 C is 18 fJ.
+     - medium
+     - The measured load charge is subtracted, the window runs until the
+       output settles to 0.1% of VDD, and power runs use chgtol=1e-17.
+     - Not built yet (internal power); listed.
+   * - R2.1
+     - fa_1 with A rising, B = 1 and CI = 0. COUT rises and SUM falls in
+       one event. The SUM group keeps the energy delivered to COUT's load
+       and both groups hold the same charge, so a power tool adds about
+       twice the real internal energy.
+     - high
+     - The charge of every output load is subtracted. Each event's energy
+       is shared between the outputs that switch in it, so that the sum
+       of their groups equals the measured energy, and the groups are
+       written per side state with ``when``.
+     - Not built yet (internal power); the rule is in the plan of the
+       power part and the case is listed.
+   * - R2.2
+     - Level one with two poles of dominance 1e-1 and 1e-5 relative to the
+       admittance. With the sort reversed, m grows to 2, both poles are
+       kept, and every row of the claims table passes.
+     - high
+     - The dominance row recomputes the smallest sufficient m and its set
+       from the level-one model and requires the reducer's kept count and
+       set to equal them.
+     - ``tests/test_claims.py`` (the two-pole case with a reversed sort
+       applied to a copy fails the dominance row).
+   * - R2.3
+     - mux4_2 with S0 = S1 = 0 and A1 toggling. The output stays, so the
+       event is no arc and its hidden energy is never compared between
+       the full and reduced netlists. The settle-based window would also
+       compare two empty windows.
+     - high
+     - Every hidden-power event joins the full-against-reduced energy
+       check. Its window ends after the input ramp, once the VPWR current
+       is back at its leakage value.
+     - Not built yet (hidden power); the rule is in the plan of the power
+       part and the case is listed.

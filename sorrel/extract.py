@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------
+# extract.py  Magic RC extraction of kit cells
+# ----------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+TEMPLATE = Path(__file__).resolve().parent.parent / "templates" / "extract.tcl"
+
+CELLS = [
+    "mux4_2", "fa_1", "a222oi_1", "ebufn_2", "sdfxtp_1", "buf_8",
+    "inv_1", "nand2_1", "dfxtp_1",
+]
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def extract(cell, out_dir, run_root, library=kit.LIBRARY):
+    """Extract one cell into out_dir/CELL.spice, ports in the kit's order."""
+    name = kit.full_name(cell, library)
+    ports = kit.kit_ports(cell, library)
+    if shutil.which("magic") is None:
+        raise ExtractError("magic not found on PATH")
+
+    run_dir = Path(run_root) / f"extract_{cell}"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    shutil.copy(kit.magicrc(), run_dir / ".magicrc")
+    script = TEMPLATE.read_text().replace("{GDS}", str(kit.gds_file(library)))
+    script = script.replace("{CELL}", name)
+    (run_dir / "extract.tcl").write_text(script)
+
+    # Magic reads .magicrc from the current folder and HOME.
+    env = dict(os.environ, HOME=str(run_dir))
+    with open(run_dir / "magic.log", "w") as log:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "extract.tcl"],
+            cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL, env=env)
+    netlist = run_dir / f"{name}.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        raise ExtractError(
+            f"{cell}: Magic extraction failed (exit {result.returncode}), "
+            f"see {run_dir / 'magic.log'}")
+
+    text = reorder_ports(netlist.read_text(), name, ports, netlist)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    target = out_dir / f"{name}.spice"
+    partial = target.with_suffix(".spice.part")
+    partial.write_text(text)
+    partial.replace(target)
+    return target
+
+
+def reorder_ports(text, name, ports, source):
+    """Rewrite the .subckt line to the kit's port order."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$",
+                         re.IGNORECASE | re.MULTILINE)
+    match = pattern.search(text)
+    if not match:
+        raise ExtractError(f"{source}: no .subckt line for {name}")
+    found = match.group(1).split()
+    if sorted(found) != sorted(ports):
+        raise ExtractError(
+            f"{source}: ports {' '.join(found)} differ from the kit's "
+            f"{' '.join(ports)}")
+    header = f"* Extracted by sorrel extract with Magic (RC, extresist)\n"
+    return header + pattern.sub(f".subckt {name} {' '.join(ports)}", text, count=1)

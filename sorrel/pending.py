@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------
+# pending.py  The list of unmet figures
+# ----------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+PENDING = Path("signoff/pending")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+def load(path=PENDING):
+    """{key: reason} of every row. A missing list fails: it is never empty
+    by default."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"list of unmet figures missing: {path}")
+    rows = {}
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or len(parts[1].split()) < 3:
+            raise PendingError(f"{path}:{number}: row '{parts[0]}' needs a reason of three words or more")
+        if parts[0] in rows:
+            raise PendingError(f"{path}:{number}: row '{parts[0]}' is listed twice")
+        rows[parts[0]] = parts[1].strip()
+    return rows
+
+
+def _matches(pattern, key):
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), key) is not None
+
+
+def judge(kind, misses, rows):
+    """Compare the misses of one check (item -> measured error) with the
+    rows under KIND:. Returns (unlisted, stale): misses with no row, and
+    rows that no longer cover a miss. Both fail the check."""
+    keys = {f"{kind}:{item}": error for item, error in misses.items()}
+    own = [key for key in rows if key.startswith(kind + ":")]
+    unlisted = {key: error for key, error in keys.items()
+                if not any(_matches(row, key) for row in own)}
+    stale = [row for row in own if not any(_matches(row, key) for key in keys)]
+    return unlisted, stale
+
+
+def report(kind, misses, rows):
+    """Print the verdict of one check; return True when it passes."""
+    unlisted, stale = judge(kind, misses, rows)
+    for key, error in sorted(misses.items()):
+        listed = f"{kind}:{key}" not in unlisted
+        print(f"  {'listed miss' if listed else 'MISS'}  {kind}:{key}  {error}")
+    for key, error in sorted(unlisted.items()):
+        print(f"FAIL {key}: {error} (not in {PENDING})")
+    for row in stale:
+        print(f"FAIL {row}: listed in {PENDING} but nothing misses under it; remove the row")
+    return not unlisted and not stale

@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------
+# test_netlist.py  Netlist reader, kit look-ups and extraction errors
+# ----------------------------------------------------------------------
+
+import pytest
+
+from sorrel import extract, kit, netlist
+
+CASES = "tests/cases/netlists"
+
+
+# ----------------------------------------------------------------------
+# Values
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, expected", [
+    ("0.04571f", 0.04571e-15), ("166.951", 166.951), ("1k", 1e3),
+    ("2meg", 2e6), ("3.3e-15", 3.3e-15), ("1.5p", 1.5e-12), ("-0.01582f", -0.01582e-15),
+])
+def test_values(text, expected):
+    assert netlist.value(text) == pytest.approx(expected, rel=1e-12)
+
+
+def test_garbled_value_names_place():
+    with pytest.raises(netlist.NetlistError, match="here: cannot read the value '1x2'"):
+        netlist.value("1x2", "here")
+
+
+# ----------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------
+
+def test_reads_elements(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(
+        "* test cell\n"
+        ".subckt cell A Y VGND VNB\n"
+        "X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 w=0.65\n"
+        "+ l=0.15\n"
+        "R0 A A.t0 100\n"
+        "C0 A VNB 0.5f\n"
+        "C1 A Y 0\n"
+        "C2 Y VNB -0.01f\n"
+        ".ends\n")
+    cell = netlist.read(path)
+    assert cell.ports == ["A", "Y", "VGND", "VNB"]
+    assert [r.value for r in cell.resistors] == [100.0]
+    assert [c.name for c in cell.capacitors] == ["C0", "C2"]
+    assert [c.name for c in cell.zero] == ["C1"]
+    assert cell.devices[0].nodes == ("Y.t0", "A.t0", "VGND.t0", "VNB.t0")
+    assert "l=0.15" in cell.devices[0].text
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="netlist not found: .*absent.spice"):
+        netlist.read(tmp_path / "absent.spice")
+
+
+def test_garbled_netlist_names_file_and_line():
+    with pytest.raises(netlist.NetlistError, match=r"garbled\.spice:4: cannot read the value 'ohms'"):
+        netlist.read(f"{CASES}/garbled.spice")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("R0 A\n", r":3: 'R0' needs two nodes and a value"),
+    ("R0 A B -5\n", r":3: 'R0' has a value of -5, not positive"),
+    ("C0 A A 1f\n", r":3: 'C0' has both ends on A"),
+    ("L0 A B 1n\n", r":3: unsupported element 'L0'"),
+    ("X0 A B model\n", r":3: device 'X0' needs four terminals"),
+])
+def test_bad_cards(tmp_path, body, message):
+    path = tmp_path / "bad.spice"
+    path.write_text("* bad\n.subckt bad A B\n" + body + ".ends\n")
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read(path)
+
+
+def test_unterminated_subckt(tmp_path):
+    path = tmp_path / "open.spice"
+    path.write_text(".subckt open A B\nR0 A B 1\n")
+    with pytest.raises(netlist.NetlistError, match="has no .ends"):
+        netlist.read(path)
+
+
+# ----------------------------------------------------------------------
+# Kit and extraction
+# ----------------------------------------------------------------------
+
+def test_kit_port_order():
+    assert kit.kit_ports("inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_unknown_library_named():
+    with pytest.raises(kit.KitError, match="cell library 'nokit' not found"):
+        extract.extract("inv_1", "build/unused", "build/runs", library="nokit")
+
+
+def test_unknown_cell_named():
+    with pytest.raises(kit.KitError, match="cell 'sky130_fd_sc_hd__nocell_1' not found"):
+        kit.kit_ports("nocell_1")
+
+
+def test_port_reorder_and_mismatch():
+    text = ".subckt sky130_fd_sc_hd__inv_1 VPB VNB VGND VPWR A Y\n.ends\n"
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    out = extract.reorder_ports(text, "sky130_fd_sc_hd__inv_1", ports, "x.spice")
+    assert ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y" in out
+    with pytest.raises(extract.ExtractError, match="differ from the kit's"):
+        extract.reorder_ports(text, "sky130_fd_sc_hd__inv_1", ports[:-1] + ["Z"], "x.spice")

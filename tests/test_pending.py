@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# test_pending.py  List of unmet figures
+# ----------------------------------------------------------------------
+
+import pytest
+
+from sorrel import pending
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_load_rows(tmp_path):
+    rows = pending.load(write(tmp_path, "# note\nclaims:a/x:rows  a listed miss here\n\n"))
+    assert rows == {"claims:a/x:rows": "a listed miss here"}
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.load(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("claims:a/x  too short\n", "three words"),
+    ("claims:a/x\n", "three words"),
+    ("claims:a  one two three\nclaims:a  one two three\n", "listed twice"),
+])
+def test_garbled_rows_fail(tmp_path, text, message):
+    with pytest.raises(pending.PendingError, match=message):
+        pending.load(write(tmp_path, text))
+
+
+def test_unlisted_miss_and_stale_row():
+    rows = {"claims:buf_8/X:admittance": "r r r", "claims:inv_1/*": "r r r", "other:z": "r r r"}
+    misses = {"buf_8/X:admittance": "2e-3", "fa_1/S:moments": "1e-5"}
+    unlisted, stale = pending.judge("claims", misses, rows)
+    assert unlisted == {"claims:fa_1/S:moments": "1e-5"}
+    assert stale == ["claims:inv_1/*"]
+
+
+def test_wildcard_covers_and_passes():
+    rows = {"claims:inv_1/*": "r r r"}
+    unlisted, stale = pending.judge("claims", {"inv_1/Y:pr": "x"}, rows)
+    assert unlisted == {} and stale == []
+    assert pending.report("claims", {"inv_1/Y:pr": "x"}, rows)
+    assert not pending.report("claims", {}, rows)
