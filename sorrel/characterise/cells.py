@@ -1,0 +1,279 @@
+# ----------------------------------------------------------------------
+# cells.py  Cell descriptions, functions and arcs
+# ----------------------------------------------------------------------
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+
+CELLS_FILE = Path(__file__).resolve().parent.parent / "cells.toml"
+
+PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
+
+
+class CellError(RuntimeError):
+    pass
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = ""
+
+
+@dataclass
+class Arc:
+    input: str
+    output: str
+    sense: str          # positive_unate, negative_unate or non_unate
+    states: list        # side states {pin: 0 or 1} in which the input toggles the output
+
+    @property
+    def name(self):
+        return f"{self.input}->{self.output}"
+
+
+@dataclass
+class Cell:
+    name: str           # short name, e.g. inv_1
+    full: str           # subcircuit name
+    ports: list         # subcircuit port order
+    pins: dict          # signal pins by name
+    supplies: dict      # supply pin -> pg_type
+    arcs: list = field(default_factory=list)
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins.values() if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.pins.values() if pin.direction == "output"]
+
+    def evaluate(self, output, levels):
+        return evaluate(self.pins[output].function, levels)
+
+    def states(self):
+        """Every input state, as {pin: 0 or 1}."""
+        names = [pin.name for pin in self.inputs]
+        return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+# ----------------------------------------------------------------------
+# Description file
+# ----------------------------------------------------------------------
+
+def load(path=CELLS_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"cell descriptions not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+    for key in ("supply", "cell"):
+        if key not in data:
+            raise CellError(f"{path}: no [{key}] table")
+    for pin, pg_type in data["supply"].items():
+        if pg_type not in PG_TYPES:
+            raise CellError(f"{path}: supply {pin} has pg_type '{pg_type}'")
+    return data
+
+
+def cell(name, ports=None, path=CELLS_FILE, library=kit.LIBRARY):
+    """The description of one cell, with its arcs. PORTS defaults to the
+    kit's port order."""
+    data = load(path)
+    short = name.split("__", 1)[1] if "__" in name else name
+    if "__" in name and not name.startswith(library + "__"):
+        raise CellError(f"cell '{name}' is not of the library {library}")
+    if short not in data["cell"]:
+        raise CellError(f"cell '{name}' is not described in {path}")
+    entry = data["cell"][short]
+    if "pin" not in entry:
+        raise CellError(f"{path}: cell {short} has no pins")
+
+    pins = {}
+    for pin_name, fields in entry["pin"].items():
+        direction = fields.get("direction")
+        if direction not in ("input", "output"):
+            raise CellError(f"{path}: {short} pin {pin_name} has direction '{direction}'")
+        function = fields.get("function", "")
+        if direction == "output" and not function:
+            raise CellError(f"{path}: {short} output {pin_name} has no function")
+        pins[pin_name] = Pin(pin_name, direction, function)
+
+    full = kit.full_name(short, library)
+    ports = list(ports) if ports is not None else kit.kit_ports(short, library)
+    supplies = {port: data["supply"][port] for port in ports if port in data["supply"]}
+    unknown = [port for port in ports if port not in pins and port not in supplies]
+    if unknown:
+        raise CellError(f"{full}: ports {', '.join(unknown)} are neither pins nor supplies")
+    absent = [pin for pin in pins if pin not in ports]
+    if absent:
+        raise CellError(f"{full}: pins {', '.join(absent)} are not ports of the netlist")
+
+    result = Cell(short, full, ports, pins, supplies)
+    for output in result.outputs:
+        names = variables(output.function)
+        strange = [name for name in names if name not in pins or pins[name].direction != "input"]
+        if strange:
+            raise CellError(f"{full}: function of {output.name} reads {', '.join(strange)}, not inputs")
+    result.arcs = arcs(result)
+    return result
+
+
+def arcs(cell):
+    """Every input to output arc, with its sense and side states."""
+    found = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            others = [other.name for other in cell.inputs if other.name != pin.name]
+            states, senses = [], set()
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, bits))
+                low = evaluate(output.function, {**side, pin.name: 0})
+                high = evaluate(output.function, {**side, pin.name: 1})
+                if low != high:
+                    states.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if states:
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                found.append(Arc(pin.name, output.name, sense, states))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Liberty functions
+# ----------------------------------------------------------------------
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+
+def _tokens(text):
+    tokens, position = [], 0
+    text = text.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            break
+        name, constant, symbol = match.groups()
+        if name:
+            tokens.append(("name", name))
+        elif constant:
+            tokens.append(("const", int(constant)))
+        elif symbol and not symbol.isspace():
+            if symbol not in "!'&*|+^()":
+                raise CellError(f"function '{text}': unexpected '{symbol}'")
+            tokens.append(("op", symbol))
+        position = match.end()
+    return tokens
+
+
+def parse(text):
+    """A callable of {pin: 0 or 1} for a Liberty function. Precedence,
+    highest first: ' and !, ^, & and * and juxtaposition, | and +."""
+    tokens = _tokens(text)
+    if not tokens:
+        raise CellError(f"function '{text}' is empty")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else (None, None)
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        kind, value = peek()
+        if kind == "op" and value == "!":
+            take()
+            inner = primary()
+            return lambda levels: 1 - inner(levels)
+        if kind == "op" and value == "(":
+            take()
+            inner = disjunction()
+            if peek() != ("op", ")"):
+                raise CellError(f"function '{text}': missing ')'")
+            take()
+            term = inner
+        elif kind == "name":
+            take()
+            term = lambda levels, name=value: _level(levels, name, text)
+        elif kind == "const":
+            take()
+            term = lambda levels, value=value: value
+        else:
+            raise CellError(f"function '{text}': unexpected {value or 'end'}")
+        while peek() == ("op", "'"):
+            take()
+            term = (lambda inner: lambda levels: 1 - inner(levels))(term)
+        return term
+
+    def exclusive():
+        term = primary()
+        while peek() == ("op", "^"):
+            take()
+            right = primary()
+            term = (lambda a, b: lambda levels: a(levels) ^ b(levels))(term, right)
+        return term
+
+    def conjunction():
+        term = exclusive()
+        while True:
+            kind, value = peek()
+            if kind == "op" and value in "&*":
+                take()
+            elif not (kind in ("name", "const") or (kind == "op" and value in "!(")):
+                return term
+            right = exclusive()
+            term = (lambda a, b: lambda levels: a(levels) & b(levels))(term, right)
+
+    def disjunction():
+        term = conjunction()
+        while peek()[0] == "op" and peek()[1] in "|+":
+            take()
+            right = conjunction()
+            term = (lambda a, b: lambda levels: a(levels) | b(levels))(term, right)
+        return term
+
+    result = disjunction()
+    if position != len(tokens):
+        raise CellError(f"function '{text}': unexpected {tokens[position][1]}")
+    return result
+
+
+def _level(levels, name, text):
+    if name not in levels:
+        raise CellError(f"function '{text}' reads {name}, which has no level")
+    return levels[name]
+
+
+def evaluate(text, levels):
+    return parse(text)(levels)
+
+
+def variables(text):
+    return sorted({value for kind, value in _tokens(text) if kind == "name"})
+
+
+def same_function(first, second, pins):
+    """True when two functions agree on every level of PINS."""
+    one, other = parse(first), parse(second)
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, bits))
+        if one(levels) != other(levels):
+            return False
+    return True
+
+
+def when(levels):
+    """Liberty `when` text of an input state."""
+    return " & ".join(name if level else f"!{name}" for name, level in levels.items())

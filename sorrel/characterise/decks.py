@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------
+# decks.py  Characterisation decks from the templates
+# ----------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+
+TEMPLATES = Path(__file__).resolve().parent.parent.parent / "templates"
+FIELD     = re.compile(r"\{\{([A-Z_]+)\}\}")
+
+# Time before the first input edge, and the least settling time after one
+LEAD   = 20e-12
+QUIET  = 50e-12
+
+# Settling time after an edge, in output slews. The output of a single
+# pole has settled to 0.1% of the swing after 5 of its 20-80% slews.
+SETTLE = 10.0
+
+# Steps: each tran prints about STEPS points, and the largest step is a
+# fifth of the longer of the input ramp and a tenth of the settling time.
+STEPS = 500
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def render(template, values):
+    path = TEMPLATES / template
+    if not path.is_file():
+        raise DeckError(f"deck template not found: {path}")
+    text = path.read_text()
+    wanted = set(FIELD.findall(text))
+    missing = wanted - set(values)
+    if missing:
+        raise DeckError(f"{path}: no value for {', '.join(sorted(missing))}")
+    unused = set(values) - wanted
+    if unused:
+        raise DeckError(f"{path}: no field for {', '.join(sorted(unused))}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), text)
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+# ----------------------------------------------------------------------
+# Common parts
+# ----------------------------------------------------------------------
+
+def common(cell, netlist, corner_name, header, held=None):
+    """Fields shared by every deck: models, temperature, the netlist,
+    supply sources, held inputs and the instance."""
+    corner = kit.corner(corner_name)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise DeckError(f"{cell.full}: netlist not found: {netlist}")
+    sources = []
+    for pin in cell.supplies:
+        if pin not in header.voltage_map:
+            raise DeckError(f"{cell.full}: supply {pin} has no voltage_map entry in {header.path}")
+        sources.append(f"vsupply_{pin.lower()} {pin} 0 {number(header.supply(pin))}")
+    for pin, level in (held or {}).items():
+        sources.append(f"vhold_{pin.lower()} {pin} 0 {number(level * header.voltage)}")
+    return {
+        "CELL":    cell.full,
+        "TEMP":    number(corner.temp),
+        "MODELS":  "\n".join(kit.model_includes(corner_name)),
+        "NETLIST": str(netlist),
+        "SOURCES": "\n".join(sources),
+        "PORTS":   " ".join(cell.ports),
+        "SUBCKT":  cell.full,
+    }
+
+
+# ----------------------------------------------------------------------
+# Timing arc
+# ----------------------------------------------------------------------
+
+@dataclass
+class Timing:
+    """Input edge and time window of one point."""
+    slew: float
+    load: float
+    settle: float
+    start: float
+    rise: float
+    fall: float
+    width: float
+    turn: float
+    stop: float
+    step: float
+    limit: float
+
+
+def timing(slew, load, output_slew, header):
+    """Window of one point: the input rises at START, falls at TURN, and
+    the run stops at STOP. OUTPUT_SLEW is an upper estimate of the
+    output's slew at this point."""
+    span_rise = header.fraction("slew_upper_threshold_pct_rise") - header.fraction("slew_lower_threshold_pct_rise")
+    span_fall = header.fraction("slew_upper_threshold_pct_fall") - header.fraction("slew_lower_threshold_pct_fall")
+    rise, fall = slew / span_rise, slew / span_fall
+    settle = QUIET + SETTLE * output_slew
+    width = settle
+    turn = LEAD + rise + width
+    stop = turn + fall + settle
+    limit = max(rise, fall, settle / 10.0) / 5.0
+    return Timing(slew, load, settle, LEAD, rise, fall, width, turn, stop, stop / STEPS, limit)
+
+
+def arc_deck(cell, arc, state, sense, netlist, corner_name, header, windows):
+    """Deck of one arc in one side state over the WINDOWS (Timing) list."""
+    values = common(cell, netlist, corner_name, header, held=state)
+    vdd = header.voltage
+    first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+
+    def slew_levels(edge):
+        low = header.fraction(f"slew_lower_threshold_pct_{edge}") * vdd
+        high = header.fraction(f"slew_upper_threshold_pct_{edge}") * vdd
+        return (low, high) if edge == "rise" else (high, low)
+
+    first_from, first_to = slew_levels(first)
+    second_from, second_to = slew_levels(second)
+    values.update({
+        "ARC":           f"{arc.input} to {arc.output}",
+        "INPUT":         arc.input,
+        "OUTPUT":        arc.output,
+        "VDD":           number(vdd),
+        "INPUT_RISE":    number(header.fraction("input_threshold_pct_rise") * vdd),
+        "INPUT_FALL":    number(header.fraction("input_threshold_pct_fall") * vdd),
+        "FIRST":         first,
+        "SECOND":        second,
+        "FIRST_MIDDLE":  number(header.fraction(f"output_threshold_pct_{first}") * vdd),
+        "SECOND_MIDDLE": number(header.fraction(f"output_threshold_pct_{second}") * vdd),
+        "FIRST_FROM":    number(first_from),
+        "FIRST_TO":      number(first_to),
+        "SECOND_FROM":   number(second_from),
+        "SECOND_TO":     number(second_to),
+    })
+    for field, attribute in (("LOADS", "load"), ("STARTS", "start"), ("RISES", "rise"),
+                             ("FALLS", "fall"), ("WIDTHS", "width"), ("TURNS", "turn"),
+                             ("STOPS", "stop"), ("STEPS", "step"), ("LIMITS", "limit")):
+        spare = [getattr(windows[-1], attribute)]
+        values[field] = " ".join(number(getattr(window, attribute)) for window in windows)
+        values[field] += " " + number(spare[0])
+    values["COUNT"] = str(len(windows))
+    return render("arc.sp", values), first, second
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance and leakage
+# ----------------------------------------------------------------------
+
+def capacitance_deck(cell, pin, state, netlist, corner_name, header, window, loads):
+    values = common(cell, netlist, corner_name, header, held=state)
+    values.update({
+        "PIN":    pin,
+        "VDD":    number(header.voltage),
+        "START":  number(window.start),
+        "RISE":   number(window.rise),
+        "FALL":   number(window.fall),
+        "WIDTH":  number(window.width),
+        "PERIOD": number(2 * window.stop),
+        "TURN":   number(window.turn),
+        "STOP":   number(window.stop),
+        "STEP":   number(window.step),
+        "LIMIT":  number(window.limit),
+        "LOADS":  _loads(loads),
+    })
+    return render("capacitance.sp", values)
+
+
+def leakage_deck(cell, states, netlist, corner_name, header, loads):
+    values = common(cell, netlist, corner_name, header)
+    vdd = header.voltage
+    inputs = [pin.name for pin in cell.inputs]
+    levels = [f"compose level_{pin.lower()} values "
+              + " ".join(number(state[pin] * vdd) for state in states) for pin in inputs]
+    sources = [f"vhold_{pin.lower()} {pin} 0 0" for pin in inputs]
+    alters = []
+    for pin in inputs:
+        alters.append(f"  let level = level_{pin.lower()}[k]")
+        alters.append(f"  alter vhold_{pin.lower()} dc = $&level")
+    currents = []
+    for pin in cell.supplies:
+        name = f"current_{pin.lower()}"
+        currents.append(f"  let {name} = i(vsupply_{pin.lower()})")
+        currents.append(f'  echo "sorrel $&k {name} $&{name}"')
+    values.update({
+        "SOURCES":  values["SOURCES"] + "\n" + "\n".join(sources),
+        "LOADS":    _loads(loads),
+        "LEVELS":   "\n".join(levels),
+        "STATES":   str(len(states)),
+        "ALTERS":   "\n".join(alters),
+        "CURRENTS": "\n".join(currents),
+    })
+    return render("leakage.sp", values)
+
+
+def _loads(loads):
+    return "\n".join(f"cload_{pin.lower()} {pin} 0 {number(load)}" for pin, load in loads.items())

@@ -1,0 +1,256 @@
+# ----------------------------------------------------------------------
+# measure.py  ngspice measurements of arcs, capacitance and leakage
+# ----------------------------------------------------------------------
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import runner
+from . import decks, grid
+from .cells import when
+
+# Output level at the end of each edge's window, as a share of VDD from
+# its rail, that counts as settled
+SETTLED = 1e-3
+
+# Loads of the drive scout, and the output slew assumed for its windows
+SCOUT_LOADS = (2e-15, 20e-15)
+SCOUT_SLEW  = 3e-9
+
+# Input slew of the pin capacitance runs, the middle of the index
+CAPACITANCE_SLEW = (grid.SLEW_LOW * grid.SLEW_HIGH) ** 0.5
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass
+class Drive:
+    """Output slew against load, s = offset + slope * load, at the
+    largest index slew; the larger edge at each load."""
+    offset: float
+    slope: float
+
+    def slew(self, load):
+        return self.offset + self.slope * load
+
+
+# ----------------------------------------------------------------------
+# Timing arcs
+# ----------------------------------------------------------------------
+
+@dataclass
+class ArcJob:
+    cell: object
+    arc: object
+    state: dict
+    netlist: Path
+    corner_name: str
+    header: object
+    points: list        # (input slew, load, output slew estimate)
+    folder: Path
+    label: str
+
+
+def sense_of(cell, arc, state):
+    """Sense of ARC in one side state, from the function."""
+    low = cell.evaluate(arc.output, {**state, arc.input: 0})
+    high = cell.evaluate(arc.output, {**state, arc.input: 1})
+    if low == high:
+        raise MeasureError(f"{cell.full} {arc.name}: the output does not follow "
+                           f"{arc.input} in state {state}")
+    return "positive_unate" if high else "negative_unate"
+
+
+def run_arc(job):
+    """{point number: {"rise": (delay, slew), "fall": (delay, slew)}} in
+    seconds, output edges."""
+    sense = sense_of(job.cell, job.arc, job.state)
+    windows = [decks.timing(slew, load, estimate, job.header) for slew, load, estimate in job.points]
+    deck, first, second = decks.arc_deck(job.cell, job.arc, job.state, sense, job.netlist,
+                                         job.corner_name, job.header, windows)
+    names = {k: f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+             for k, (slew, load, _) in enumerate(job.points)}
+    expect = ("delay_first", "slew_first", "rest_first",
+              "delay_second", "slew_second", "rest_second")
+    folder = runner.folder(job.folder.parent, job.folder.name)
+    result = runner.run(deck, folder, job.label, names, expect)
+
+    vdd = job.header.voltage
+    measured = {}
+    for k in range(len(job.points)):
+        record = result.records[str(k)]
+        point = {}
+        for order, edge in (("first", first), ("second", second)):
+            rail = vdd if edge == "rise" else 0.0
+            rest = record[f"rest_{order}"]
+            if abs(rest - rail) > SETTLED * vdd:
+                raise MeasureError(f"{job.label} at {names[k]}: output {edge} had not settled "
+                                   f"at the end of its window ({rest:.4g} V)")
+            slew = record[f"slew_{order}"]
+            if slew <= 0.0:
+                raise MeasureError(f"{job.label} at {names[k]}: {edge} slew is {slew:g} s")
+            point[edge] = (record[f"delay_{order}"], slew)
+        measured[k] = point
+    return measured
+
+
+def arc_jobs(cell, arc, netlist, corner_name, header, points, drive, run_root, tag):
+    """One job for ARC in its side state over POINTS [(slew, load)]."""
+    if len(arc.states) != 1:
+        raise MeasureError(f"{cell.full} {arc.name}: {len(arc.states)} side states; "
+                           f"screening of side states is not built yet")
+    estimates = [(slew, load, drive.slew(load)) for slew, load in points]
+    name = f"{cell.name}_{arc.input}_{arc.output}_{tag}"
+    label = f"{cell.full} {arc.input} to {arc.output}"
+    return ArcJob(cell, arc, arc.states[0], Path(netlist), corner_name, header,
+                  estimates, Path(run_root) / name, label)
+
+
+# ----------------------------------------------------------------------
+# Drive scout and max_capacitance
+# ----------------------------------------------------------------------
+
+@dataclass
+class LoadJob:
+    cell: object
+    output: str
+    netlist: Path
+    corner_name: str
+    header: object
+    folder: Path
+    target: float
+
+
+def _arc_to(cell, output):
+    for arc in cell.arcs:
+        if arc.output == output:
+            return arc
+    raise MeasureError(f"{cell.full}: no arc drives {output}")
+
+
+def _worst_slew(job, arc, loads, estimates, tag):
+    points = [(grid.SLEW_HIGH, load, estimate) for load, estimate in zip(loads, estimates)]
+    arc_job = ArcJob(job.cell, arc, arc.states[0], job.netlist, job.corner_name, job.header,
+                     points, job.folder.parent / f"{job.folder.name}_{tag}",
+                     f"{job.cell.full} {arc.input} to {arc.output}")
+    measured = run_arc(arc_job)
+    return [max(measured[k]["rise"][1], measured[k]["fall"][1]) for k in range(len(loads))]
+
+
+def scout(job):
+    """Drive of one output from two runs at the largest index slew."""
+    arc = _arc_to(job.cell, job.output)
+    low, high = _worst_slew(job, arc, SCOUT_LOADS, [SCOUT_SLEW] * 2, "scout")
+    slope = (high - low) / (SCOUT_LOADS[1] - SCOUT_LOADS[0])
+    if slope <= 0.0:
+        raise MeasureError(f"{job.cell.full} {job.output}: output slew does not grow "
+                           f"with load ({low:g} s at {SCOUT_LOADS[0]:g} F, {high:g} s at "
+                           f"{SCOUT_LOADS[1]:g} F)")
+    return Drive(low - slope * SCOUT_LOADS[0], slope)
+
+
+def run_max_capacitance(job):
+    """(max_capacitance, Drive) of one output: the load at which the
+    slower output edge reaches the target slew at the largest index
+    slew, bisected in a bracket of a factor of two about the scout's
+    estimate."""
+    drive = scout(job)
+    guess = (job.target - drive.offset) / drive.slope
+    if guess <= grid.LOAD_LOW:
+        raise MeasureError(f"{job.cell.full} {job.output}: output slew reaches "
+                           f"{job.target:g} s below {grid.LOAD_LOW:g} F")
+    arc = _arc_to(job.cell, job.output)
+    count = itertools.count()
+
+    def slew_at(load):
+        estimate = 2.0 * drive.slew(load)
+        return _worst_slew(job, arc, [load], [estimate], f"probe{next(count)}")[0]
+
+    try:
+        load = grid.search_load(slew_at, guess / 2.0, guess * 2.0, job.target)
+    except grid.GridError as error:
+        raise MeasureError(f"{job.cell.full} {job.output}: {error}") from None
+    return load, drive
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------
+
+@dataclass
+class CapacitanceJob:
+    cell: object
+    pin: str
+    netlist: Path
+    corner_name: str
+    header: object
+    folder: Path
+
+
+def sensitive_state(cell, pin):
+    """Side state of the first arc from PIN, else every other input low."""
+    for arc in cell.arcs:
+        if arc.input == pin:
+            return arc.states[0]
+    return {other.name: 0 for other in cell.inputs if other.name != pin}
+
+
+def run_capacitance(job):
+    """(rise, fall) capacitance in farads: charge into the pin over each
+    input edge, over the swing."""
+    cell, header = job.cell, job.header
+    window = decks.timing(CAPACITANCE_SLEW, grid.LOAD_LOW, SCOUT_SLEW, header)
+    loads = {pin.name: grid.LOAD_LOW for pin in cell.outputs}
+    deck = decks.capacitance_deck(cell, job.pin, sensitive_state(cell, job.pin), job.netlist,
+                                  job.corner_name, header, window, loads)
+    folder = runner.folder(job.folder.parent, job.folder.name)
+    label = f"{cell.full} pin {job.pin} capacitance"
+    result = runner.run(deck, folder, label, {0: f"input slew {CAPACITANCE_SLEW * 1e12:.4g} ps"},
+                        ("charge_rise", "charge_fall"))
+    record = result.records["0"]
+    swing = header.voltage
+    # The source current is positive into its + node, so the charge that
+    # the source pushes into the pin on a rising edge is negative.
+    rise, fall = -record["charge_rise"] / swing, record["charge_fall"] / swing
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if value <= 0.0:
+            raise MeasureError(f"{label}: {edge} capacitance {value:g} F is not positive")
+    return rise, fall
+
+
+# ----------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------
+
+@dataclass
+class LeakageJob:
+    cell: object
+    netlist: Path
+    corner_name: str
+    header: object
+    folder: Path
+
+
+def run_leakage(job):
+    """[(state, watts)]: the sum of V times I drawn over every supply."""
+    cell, header = job.cell, job.header
+    states = cell.states()
+    loads = {pin.name: grid.LOAD_LOW for pin in cell.outputs}
+    deck = decks.leakage_deck(cell, states, job.netlist, job.corner_name, header, loads)
+    folder = runner.folder(job.folder.parent, job.folder.name)
+    label = f"{cell.full} leakage"
+    names = {k: f"state {when(state) or 'none'}" for k, state in enumerate(states)}
+    expect = [f"current_{pin.lower()}" for pin in cell.supplies]
+    result = runner.run(deck, folder, label, names, expect)
+    found = []
+    for k, state in enumerate(states):
+        record = result.records[str(k)]
+        # A source's current is positive into its + node, so the power
+        # it delivers is -V I.
+        power = sum(-header.supply(pin) * record[f"current_{pin.lower()}"]
+                    for pin in cell.supplies)
+        found.append((state, power))
+    return found

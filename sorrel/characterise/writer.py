@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------
+# writer.py  Liberty writer
+# ----------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .cells import when
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class WriterError(RuntimeError):
+    pass
+
+
+@dataclass
+class Timing:
+    """Tables of one arc, in seconds, indexed by input slew (s) and load (F)."""
+    input: str
+    output: str
+    sense: str
+    slews: list
+    loads: list
+    tables: dict        # name in TABLES -> rows over slews, columns over loads
+
+
+@dataclass
+class CellModel:
+    cell: object
+    area: float                                     # um2
+    leakage: list                                   # [(state, watts)]
+    capacitance: dict                               # input -> (rise, fall) in farads
+    max_capacitance: dict                           # output -> farads
+    timings: list = field(default_factory=list)
+
+
+# ----------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------
+
+def fixed(value, places=7):
+    """A number in fixed point, trimmed, so that every reader takes it."""
+    if value != value or value in (float("inf"), float("-inf")):
+        raise WriterError(f"value {value} cannot be written")
+    text = f"{value:.{places}f}".rstrip("0")
+    text = text + "0" if text.endswith(".") else text
+    return "0.0" if text in ("-0.0", "0.0") else text
+
+
+def row(values, header, convert, places=7):
+    return ", ".join(fixed(convert(value), places) for value in values)
+
+
+# ----------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------
+
+def library_text(name, header, models):
+    """The whole Liberty file for MODELS (CellModel list)."""
+    if not models:
+        raise WriterError(f"library {name} has no cell to write")
+    lines = []
+    put = lines.append
+    put(f"library ({name}) {{")
+    put('  technology (cmos);')
+    put('  delay_model : table_lookup;')
+    put('  revision : 1.0;')
+    for unit in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+                 "leakage_power_unit"):
+        put(f'  {unit} : "{header.units[unit]}";')
+    amount, unit = header.capacitive_load_unit
+    put(f"  capacitive_load_unit ({fixed(amount)}, {unit});")
+    for attribute, value in header.thresholds.items():
+        put(f"  {attribute} : {fixed(value, 4)};")
+    put("  slew_derate_from_library : 1.0;")
+    for attribute, value in header.nominal.items():
+        put(f"  {attribute} : {fixed(value, 4)};")
+    put(f'  default_operating_conditions : "{header.operating_conditions}";')
+    put(f'  operating_conditions ("{header.operating_conditions}") {{')
+    for attribute in ("process", "temperature", "voltage"):
+        put(f"    {attribute} : {fixed(header.conditions[attribute], 4)};")
+    if "tree_type" in header.conditions:
+        put(f'    tree_type : "{header.conditions["tree_type"]}";')
+    put("  }")
+
+    supplies = []
+    for model in models:
+        supplies += [pin for pin in model.cell.supplies if pin not in supplies]
+    for pin in supplies:
+        if pin not in header.voltage_map:
+            raise WriterError(f"supply {pin} has no voltage_map entry in {header.path}")
+        put(f"  voltage_map ({pin}, {fixed(header.voltage_map[pin], 4)});")
+
+    shapes = sorted({(len(timing.slews), len(timing.loads))
+                     for model in models for timing in model.timings})
+    for slews, loads in shapes:
+        put(f"  lu_table_template ({template(slews, loads)}) {{")
+        put("    variable_1 : input_net_transition;")
+        put("    variable_2 : total_output_net_capacitance;")
+        put(f'    index_1 ("{", ".join(str(k + 1) for k in range(slews))}");')
+        put(f'    index_2 ("{", ".join(str(k + 1) for k in range(loads))}");')
+        put("  }")
+
+    for model in models:
+        lines += cell_lines(model, header)
+    put("}")
+    return "\n".join(lines) + "\n"
+
+
+def template(slews, loads):
+    return f"delay_{slews}_{loads}"
+
+
+def cell_lines(model, header):
+    cell = model.cell
+    lines = []
+    put = lines.append
+    put("")
+    put(f'  cell ("{cell.full}") {{')
+    put(f"    area : {fixed(model.area, 4)};")
+
+    if not model.leakage:
+        raise WriterError(f"{cell.full}: no leakage measured")
+    for state, watts in model.leakage:
+        put("    leakage_power () {")
+        put(f"      value : {fixed(header.power(watts), 10)};")
+        condition = when(state)
+        if condition:
+            put(f'      when : "{condition}";')
+        put("    }")
+    mean = sum(watts for _, watts in model.leakage) / len(model.leakage)
+    put(f"    cell_leakage_power : {fixed(header.power(mean), 10)};")
+
+    for pin, pg_type in cell.supplies.items():
+        put(f'    pg_pin ("{pin}") {{')
+        put(f'      pg_type : "{pg_type}";')
+        put(f'      voltage_name : "{pin}";')
+        put("    }")
+
+    power = _role(cell, "primary_power")
+    ground = _role(cell, "primary_ground")
+    for pin in cell.inputs:
+        if pin.name not in model.capacitance:
+            raise WriterError(f"{cell.full}: no capacitance measured on {pin.name}")
+        rise, fall = model.capacitance[pin.name]
+        put(f'    pin ("{pin.name}") {{')
+        put('      direction : "input";')
+        put(f"      capacitance : {fixed(header.capacitance((rise + fall) / 2))};")
+        put(f"      rise_capacitance : {fixed(header.capacitance(rise))};")
+        put(f"      fall_capacitance : {fixed(header.capacitance(fall))};")
+        put(f'      related_power_pin : "{power}";')
+        put(f'      related_ground_pin : "{ground}";')
+        put("    }")
+
+    for pin in cell.outputs:
+        if pin.name not in model.max_capacitance:
+            raise WriterError(f"{cell.full}: no max_capacitance measured on {pin.name}")
+        put(f'    pin ("{pin.name}") {{')
+        put('      direction : "output";')
+        put(f'      function : "{pin.function}";')
+        put(f"      max_capacitance : {fixed(header.capacitance(model.max_capacitance[pin.name]))};")
+        put(f'      related_power_pin : "{power}";')
+        put(f'      related_ground_pin : "{ground}";')
+        for timing in model.timings:
+            if timing.output == pin.name:
+                lines += timing_lines(timing, header)
+        put("    }")
+    put("  }")
+    return lines
+
+
+def timing_lines(timing, header):
+    lines = []
+    put = lines.append
+    put("      timing () {")
+    put(f'        related_pin : "{timing.input}";')
+    put(f"        timing_sense : {timing.sense};")
+    put("        timing_type : combinational;")
+    name = template(len(timing.slews), len(timing.loads))
+    for table in TABLES:
+        values = timing.tables.get(table)
+        if values is None:
+            raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
+        if len(values) != len(timing.slews) or any(len(line) != len(timing.loads) for line in values):
+            raise WriterError(f"{timing.input} to {timing.output}: {table} does not fit its index")
+        put(f"        {table} ({name}) {{")
+        put(f'          index_1 ("{row(timing.slews, header, header.time)}");')
+        put(f'          index_2 ("{row(timing.loads, header, header.capacitance)}");')
+        body = ", \\\n                  ".join(f'"{row(line, header, header.time)}"' for line in values)
+        put(f"          values ({body});")
+        put("        }")
+    put("      }")
+    return lines
+
+
+def _role(cell, pg_type):
+    for pin, role in cell.supplies.items():
+        if role == pg_type:
+            return pin
+    raise WriterError(f"{cell.full}: no {pg_type} pin")
+
+
+# ----------------------------------------------------------------------
+# File
+# ----------------------------------------------------------------------
+
+def write(path, name, header, models):
+    """Write to a temporary name beside PATH, then rename."""
+    path = Path(path)
+    text = library_text(name, header, models)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + f".part{os.getpid()}")
+    partial.write_text(text)
+    partial.replace(path)
+    return path

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------
+# cli.py  Command line of the SORREL flow
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import kit
+
+CELLS = ["mux4_2", "fa_1", "a222oi_1", "ebufn_2", "sdfxtp_1", "buf_8",
+         "inv_1", "nand2_1", "dfxtp_1"]
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+# ----------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------
+
+def do_extract(arguments):
+    from concurrent.futures import ProcessPoolExecutor
+    from . import extract
+    jobs = max(1, min(arguments.jobs, len(arguments.cells)))
+    with ProcessPoolExecutor(jobs) as pool:
+        futures = {cell: pool.submit(extract.extract, cell, arguments.out, "build/runs")
+                   for cell in arguments.cells}
+        failed = False
+        for cell, future in futures.items():
+            try:
+                print(f"extracted {cell}: {future.result()}")
+            except (extract.ExtractError, kit.KitError) as error:
+                print(f"FAIL extract {cell}: {error}", file=sys.stderr)
+                failed = True
+    return 1 if failed else 0
+
+
+def do_claims(arguments):
+    from . import claims
+    ok = claims.run_claims(arguments.cells, jobs=arguments.jobs)
+    return 0 if ok else 1
+
+
+def do_playback(arguments):
+    from . import flow
+    return 0 if flow.playback(arguments.cells) else 1
+
+
+def do_unseen(arguments):
+    from . import unseen
+    ok = unseen.run(arguments.cells, arguments.corner, jobs=arguments.jobs)
+    return 0 if ok else 1
+
+
+def do_characterise(arguments):
+    from . import flow
+    out = arguments.out or f"build/lib/{arguments.corner}/sorrel_{arguments.corner}.lib"
+    ok = flow.characterise(arguments.cells, arguments.corner, out, arguments.jobs)
+    return 0 if ok else 1
+
+
+# ----------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sorrel")
+    stages = parser.add_subparsers(dest="stage", required=True)
+
+    def stage(name, function, help_text, corner=False):
+        sub = stages.add_parser(name, help=help_text)
+        sub.add_argument("--cells", nargs="+", default=CELLS)
+        sub.add_argument("--jobs", type=int, default=cores())
+        if corner:
+            sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+        sub.set_defaults(function=function)
+        return sub
+
+    stage("extract", do_extract, "Magic RC extraction").add_argument(
+        "--out", default="build/extracted")
+    stage("playback", do_playback, "write reduced cell netlists")
+    stage("characterise", do_characterise, "Liberty from reduced netlists",
+          corner=True).add_argument("--out", default=None)
+
+    check = stages.add_parser("check", help="judge the project's own figures")
+    checks = check.add_subparsers(dest="check", required=True)
+    for name, function, help_text, corner in (
+            ("claims", do_claims, "reduction claims and passivity", False),
+            ("playback", do_unseen, "full against reduced at unseen points", True)):
+        sub = checks.add_parser(name, help=help_text)
+        sub.add_argument("--cells", nargs="+", default=CELLS)
+        sub.add_argument("--jobs", type=int, default=cores())
+        if corner:
+            sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+        sub.set_defaults(function=function)
+
+    arguments = parser.parse_args(argv)
+    return arguments.function(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------
+# flow.py  Playback and characterisation stages of the flow
+# ----------------------------------------------------------------------
+
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import kit, mna, netlist, reduce
+from . import playback as writer
+
+EXTRACTED = Path("build/extracted")
+REDUCED   = Path("build/reduced")
+REPORTS   = Path("build/reports")
+
+
+def extracted_netlist(cell):
+    return EXTRACTED / f"{kit.full_name(cell)}.spice"
+
+
+def reduced_netlist(cell):
+    return REDUCED / f"{kit.full_name(cell)}.spice"
+
+
+def short_name(cell):
+    return cell.removeprefix(kit.LIBRARY + "__")
+
+
+# ----------------------------------------------------------------------
+# Playback
+# ----------------------------------------------------------------------
+
+def playback(cells):
+    """Write build/reduced/CELL.spice from the reduced models of stage 3.
+    Returns False when a cell could not be written."""
+    records, ok = [], True
+    for cell in cells:
+        short = short_name(cell)
+        try:
+            subckt = netlist.read(extracted_netlist(short))
+            part = mna.partition(subckt)
+            models = {network.name: reduce.load(REDUCED / short / f"{network.name}.npz")
+                      for network in part.networks}
+            counts = writer.write_cell(subckt, part, models, reduced_netlist(short))
+        except (netlist.NetlistError, mna.PartitionError, reduce.ReductionError,
+                writer.PlaybackError) as error:
+            print(f"FAIL playback {short}: {error}", file=sys.stderr)
+            ok = False
+            continue
+        records.append(counts)
+        print(f"playback {short}: {len(counts['networks_reduced'])} networks replaced, "
+              f"{len(counts['networks_kept'])} kept; nodes {counts['full_nodes']} -> "
+              f"{counts['reduced_nodes']}, elements {counts['full_elements']} -> "
+              f"{counts['reduced_elements']}")
+    _write_json(REPORTS / "netlists.json", records)
+    return ok
+
+
+# ----------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------
+
+def characterise(cells, corner_name, out_path, jobs):
+    """Liberty of the corner from the reduced netlists."""
+    from .characterise import flow as characterisation
+    started = time.time()
+    chosen = [short_name(cell) for cell in cells]
+    report = characterisation.characterise(chosen, reduced_netlist, corner_name, out_path, jobs)
+    print(f"characterise {corner_name}: {len(report['written'])} cells in "
+          f"{time.time() - started:.0f} s")
+    for cell, error in report["failed"].items():
+        print(f"FAIL characterise {cell}: {error}", file=sys.stderr)
+    return not report["failed"]
+
+
+def _write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".part")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    partial.replace(path)

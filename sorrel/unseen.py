@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------
+# unseen.py  Full against reduced netlists at unseen points
+# ----------------------------------------------------------------------
+
+import json
+import math
+import sys
+import time
+import tomllib
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, pending
+from .flow import extracted_netlist, reduced_netlist, short_name
+
+LIMITS  = Path("spec/limits.toml")
+REPORT  = Path("build/reports/playback.json")
+SEED    = 20261219
+DRAWS   = 100      # redraws of the seeded point before giving up
+ON_GRID = 1e-3     # relative distance under which a value counts as a grid value
+
+
+class UnseenError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Limits and points
+# ----------------------------------------------------------------------
+
+def load_limits(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"limits file missing: {path}")
+    section = tomllib.loads(path.read_text()).get("playback")
+    keys = ("delay_pct", "delay_ps", "slew_pct", "slew_ps")
+    if not section or any(key not in section for key in keys):
+        raise UnseenError(f"{path}: [playback] needs {', '.join(keys)}")
+    return {key: float(section[key]) for key in keys}
+
+
+def bound(reference, percent, floor):
+    """The larger of PERCENT of the reference and FLOOR (same unit)."""
+    return max(abs(reference) * percent / 100.0, floor)
+
+
+def _midpoint(values, interval):
+    return math.sqrt(values[interval] * values[interval + 1])
+
+
+def _off_grid(value, values):
+    return all(abs(value - grid) > ON_GRID * grid for grid in values)
+
+
+def choose(slews, loads, seed):
+    """Four points that no grid holds: two interior midpoints, the middle
+    of the last interval of both axes, and one drawn from SEED (log
+    uniform over the grid's range)."""
+    if len(slews) < 4 or len(loads) < 4:
+        raise UnseenError(f"grid of {len(slews)} by {len(loads)} is too small for interior points")
+    points = {
+        "mid1": (_midpoint(slews, len(slews) // 3), _midpoint(loads, len(loads) // 3)),
+        "mid2": (_midpoint(slews, (2 * len(slews)) // 3 - 1), _midpoint(loads, (2 * len(loads)) // 3 - 1)),
+        "last": (_midpoint(slews, len(slews) - 2), _midpoint(loads, len(loads) - 2)),
+    }
+    generator = np.random.default_rng(seed)
+    for _ in range(DRAWS):
+        slew = math.exp(generator.uniform(math.log(slews[0]), math.log(slews[-1])))
+        load = math.exp(generator.uniform(math.log(loads[0]), math.log(loads[-1])))
+        if _off_grid(slew, slews) and _off_grid(load, loads):
+            points["seed"] = (slew, load)
+            return points
+    raise UnseenError(f"no seeded point off the grid in {DRAWS} draws")
+
+
+def seed_of(cell, arc):
+    return SEED ^ zlib.crc32(f"{cell} {arc}".encode())
+
+
+# ----------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------
+
+def compare(full, reduced, limits):
+    """Rows of one arc and edge: (figure, full, reduced, error, bound) in
+    ps, and whether each passes."""
+    rows = []
+    for figure, index in (("delay", 0), ("slew", 1)):
+        reference, value = full[index] * 1e12, reduced[index] * 1e12
+        if not (math.isfinite(reference) and math.isfinite(value)):
+            raise UnseenError(f"{figure} is not a number: full {reference}, reduced {value}")
+        error = value - reference
+        allowed = bound(reference, limits[f"{figure}_pct"], limits[f"{figure}_ps"])
+        rows.append({"figure": figure, "full_ps": reference, "reduced_ps": value,
+                     "error_ps": error, "bound_ps": allowed, "pass": abs(error) <= allowed})
+    return rows
+
+
+def grids(corner_name, cell):
+    path = Path(f"build/lib/{corner_name}/sorrel_{corner_name}.json")
+    if not path.is_file():
+        raise UnseenError(f"characterisation report missing: {path}")
+    report = json.loads(path.read_text())
+    full = kit.full_name(cell)
+    if full not in report.get("cells", {}):
+        raise UnseenError(f"{path}: no grid for {full}")
+    arcs = report["cells"][full]["arcs"]
+    return {arc: ([value * 1e-12 for value in entry["slews_ps"]],
+                  [value * 1e-15 for value in entry["loads_ff"]])
+            for arc, entry in arcs.items()}
+
+
+def check_cell(cell, corner_name, limits, jobs, run_root):
+    from .characterise.flow import measure_points
+    arcs = grids(corner_name, cell)
+    chosen = {arc: choose(slews, loads, seed_of(cell, arc)) for arc, (slews, loads) in arcs.items()}
+    union = sorted({point for points in chosen.values() for point in points.values()})
+
+    timings, measured = {}, {}
+    for which, path in (("full", extracted_netlist(cell)), ("reduced", reduced_netlist(cell))):
+        started = time.time()
+        measured[which] = measure_points(path, short_name(cell), union, corner_name,
+                                         Path(run_root) / f"unseen_{short_name(cell)}_{which}", jobs)
+        timings[which] = round(time.time() - started, 2)
+
+    entry = {"seconds": timings, "arcs": {}, "missed": []}
+    misses = {}
+    for arc, points in chosen.items():
+        if arc not in measured["full"] or arc not in measured["reduced"]:
+            raise UnseenError(f"{cell}: arc {arc} was not measured")
+        rows = []
+        for label, point in points.items():
+            position = union.index(point)
+            for edge in ("rise", "fall"):
+                full = measured["full"][arc][edge][position]
+                reduced = measured["reduced"][arc][edge][position]
+                for row in compare(full, reduced, limits):
+                    row.update(point=label, slew_ps=point[0] * 1e12, load_ff=point[1] * 1e15, edge=edge)
+                    rows.append(row)
+                    if not row["pass"]:
+                        item = f"{short_name(cell)}/{arc}/{edge}/{label}:{row['figure']}"
+                        misses[item] = (f"{row['error_ps']:+.2f} ps against a bound of "
+                                        f"{row['bound_ps']:.2f} ps ({row['full_ps']:.2f} ps full)")
+                        entry["missed"].append(item)
+        entry["arcs"][arc] = rows
+    return entry, misses
+
+
+def table(report):
+    lines = ["cell      arc     edge  point  slew ps   load fF   delay full  reduced  error    "
+             "slew full  reduced  error"]
+    for cell, entry in report["cells"].items():
+        for arc, rows in entry["arcs"].items():
+            pairs = {}
+            for row in rows:
+                pairs.setdefault((row["edge"], row["point"]), {})[row["figure"]] = row
+            for (edge, label), pair in pairs.items():
+                delay, slew = pair["delay"], pair["slew"]
+                lines.append(
+                    f"{short_name(cell):<9} {arc:<7} {edge:<5} {label:<6} {delay['slew_ps']:>8.2f} "
+                    f"{delay['load_ff']:>9.2f}  {delay['full_ps']:>9.2f} {delay['reduced_ps']:>8.2f} "
+                    f"{delay['error_ps']:>+7.3f}   {slew['full_ps']:>8.2f} {slew['reduced_ps']:>8.2f} "
+                    f"{slew['error_ps']:>+7.3f}")
+        lines.append(f"{short_name(cell):<9} ngspice time full {entry['seconds']['full']} s, "
+                     f"reduced {entry['seconds']['reduced']} s")
+    return "\n".join(lines) + "\n"
+
+
+def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.PENDING):
+    limits = load_limits()
+    rows = pending.load(pending_path)
+    report, misses, ok = {"corner": corner_name, "limits": limits, "cells": {}}, {}, True
+    for cell in cells:
+        try:
+            entry, found = check_cell(kit.full_name(cell), corner_name, limits, jobs, run_root)
+        except Exception as error:  # a check that can't run fails, naming the cell
+            print(f"FAIL playback {cell}: {error}", file=sys.stderr)
+            ok = False
+            continue
+        report["cells"][kit.full_name(cell)] = entry
+        misses.update(found)
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    partial = REPORT.with_name(REPORT.name + ".part")
+    partial.write_text(json.dumps(report, indent=1) + "\n")
+    partial.replace(REPORT)
+    text = table(report)
+    (REPORT.with_suffix(".txt")).write_text(text)
+    print(text, end="")
+    return pending.report("playback", misses, rows) and ok

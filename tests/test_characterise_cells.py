@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------
+# test_characterise_cells.py  Cell descriptions, functions and arcs
+# ----------------------------------------------------------------------
+
+import pytest
+
+from sorrel import kit
+from sorrel.characterise import cells, lef
+from sorrel.characterise.cells import Cell, CellError, Pin
+from sorrel.characterise.header import HeaderError, cell_functions
+
+PORTS    = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+
+
+def made_up(function):
+    pins = {"A": Pin("A", "input"), "B": Pin("B", "input"), "Y": Pin("Y", "output", function)}
+    cell = Cell("gate_1", "sky130_fd_sc_hd__gate_1", PORTS, pins, SUPPLIES)
+    cell.arcs = cells.arcs(cell)
+    return cell
+
+
+# ----------------------------------------------------------------------
+# Functions
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, levels, expected", [
+    ("!A", {"A": 1}, 0),
+    ("(!A)", {"A": 0}, 1),
+    ("A'", {"A": 0}, 1),
+    ("A&B", {"A": 1, "B": 0}, 0),
+    ("A B", {"A": 1, "B": 1}, 1),
+    ("A*B+C", {"A": 0, "B": 1, "C": 1}, 1),
+    ("A|B&C", {"A": 0, "B": 1, "C": 0}, 0),
+    ("!(A|B)", {"A": 0, "B": 0}, 1),
+    ("A^B", {"A": 1, "B": 1}, 0),
+    ("!A^B", {"A": 0, "B": 1}, 0),
+    ("(A1&A2)|(B1&B2)", {"A1": 1, "A2": 1, "B1": 0, "B2": 1}, 1),
+])
+def test_functions(text, levels, expected):
+    assert cells.evaluate(text, levels) == expected
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A $ B", ""])
+def test_garbled_function_fails(text):
+    with pytest.raises(CellError):
+        cells.evaluate(text, {"A": 1, "B": 0})
+
+
+def test_function_reading_an_unknown_pin_fails():
+    with pytest.raises(CellError, match="reads C"):
+        cells.evaluate("A & C", {"A": 1})
+
+
+# ----------------------------------------------------------------------
+# Arcs
+# ----------------------------------------------------------------------
+
+def test_inverter_and_buffer_senses():
+    inverter = cells.cell("inv_1")
+    buffer = cells.cell("buf_8")
+    assert [(arc.input, arc.output, arc.sense) for arc in inverter.arcs] == [("A", "Y", "negative_unate")]
+    assert [(arc.input, arc.output, arc.sense) for arc in buffer.arcs] == [("A", "X", "positive_unate")]
+
+
+def test_side_states_of_a_nand():
+    cell = made_up("!(A&B)")
+    arcs = {arc.input: arc for arc in cell.arcs}
+    assert arcs["A"].sense == "negative_unate" and arcs["A"].states == [{"B": 1}]
+    assert arcs["B"].sense == "negative_unate" and arcs["B"].states == [{"A": 1}]
+
+
+def test_side_states_of_an_or_are_the_other_level():
+    cell = made_up("A|B")
+    assert [arc.states for arc in cell.arcs] == [[{"B": 0}], [{"A": 0}]]
+
+
+def test_exclusive_or_is_non_unate():
+    cell = made_up("A^B")
+    arcs = {arc.input: arc for arc in cell.arcs}
+    assert arcs["A"].sense == "non_unate" and arcs["A"].states == [{"B": 0}, {"B": 1}]
+
+
+def test_input_that_never_matters_has_no_arc():
+    cell = made_up("A")
+    assert [arc.input for arc in cell.arcs] == ["A"]
+
+
+def test_when_text():
+    assert cells.when({"A": 1, "B": 0}) == "A & !B"
+
+
+# ----------------------------------------------------------------------
+# Descriptions against the kit
+# ----------------------------------------------------------------------
+
+def test_descriptions_agree_with_the_kit_functions():
+    data = cells.load()
+    liberty = kit.liberty_file("tt")
+    for name in data["cell"]:
+        cell = cells.cell(name)
+        kit_functions = cell_functions(liberty, cell.full)
+        assert set(kit_functions) == {pin.name for pin in cell.outputs}, name
+        inputs = [pin.name for pin in cell.inputs]
+        for pin in cell.outputs:
+            assert cells.same_function(pin.function, kit_functions[pin.name], inputs), (name, pin.name)
+
+
+def test_a_wrong_function_is_seen():
+    assert not cells.same_function("A", "(!A)", ["A"])
+    assert cells.same_function("!(A&B)", "(!A) | (!B)", ["A", "B"])
+
+
+def test_unknown_library_fails():
+    with pytest.raises(CellError, match="nokit__inv_1"):
+        cells.cell("nokit__inv_1")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(CellError, match="nokit_1"):
+        cells.cell("nokit_1")
+
+
+def test_missing_cell_in_the_kit_liberty_fails():
+    with pytest.raises(HeaderError, match="no cell nokit__inv_1"):
+        cell_functions(kit.liberty_file("tt"), "nokit__inv_1")
+
+
+def test_garbled_description_file_fails(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text("[supply]\nVPWR = \"primary_power\"\n[cell.inv_1\n")
+    with pytest.raises(CellError, match="cells.toml"):
+        cells.cell("inv_1", path=path)
+
+
+def test_description_with_an_output_lacking_a_function_fails(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[supply]\nVPWR = "primary_power"\nVGND = "primary_ground"\n'
+                    'VPB = "nwell"\nVNB = "pwell"\n'
+                    '[cell.inv_1]\npin.A = { direction = "input" }\npin.Y = { direction = "output" }\n')
+    with pytest.raises(CellError, match="Y has no function"):
+        cells.cell("inv_1", path=path)
+
+
+# ----------------------------------------------------------------------
+# Area
+# ----------------------------------------------------------------------
+
+def test_area_from_the_kit_lef():
+    assert lef.area("inv_1") == pytest.approx(1.38 * 2.72)
+    assert lef.area("sky130_fd_sc_hd__buf_8") == pytest.approx(5.52 * 2.72)
+
+
+def test_area_of_an_unknown_cell_fails():
+    with pytest.raises(lef.LefError, match="nokit"):
+        lef.area("nokit_1")
+
+
+def test_area_from_a_garbled_lef_fails(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text("MACRO sky130_fd_sc_hd__inv_1\n  SIZE 1.380 BY ;\nEND sky130_fd_sc_hd__inv_1\n")
+    with pytest.raises(lef.LefError, match="garbled SIZE"):
+        lef.area("inv_1", path=path)

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------
+# test_characterise_measure.py  Measurements against hand results
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from sorrel import kit, runner
+from sorrel.characterise import cells, decks, grid, measure
+from sorrel.characterise.cells import Cell, CellError, Pin
+from sorrel.characterise.flow import CharacteriseError, measure_points
+from sorrel.characterise.header import read_header
+
+PORTS    = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
+
+
+def made_up(tmp_path, name, body, function="A"):
+    """A cell of the kit's ports whose netlist is BODY."""
+    full = f"sky130_fd_sc_hd__{name}"
+    path = tmp_path / f"{full}.spice"
+    path.write_text(f".subckt {full} {' '.join(PORTS)}\n{body}\n.ends\n")
+    pins = {"A": Pin("A", "input"), "Y": Pin("Y", "output", function)}
+    cell = Cell(name, full, PORTS, pins, SUPPLIES)
+    cell.arcs = cells.arcs(cell)
+    return cell, path
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(kit.liberty_file("tt"))
+
+
+# ----------------------------------------------------------------------
+# Delay and slew
+# ----------------------------------------------------------------------
+
+def test_delay_and_slew_of_one_rc(tmp_path):
+    cell, netlist = made_up(tmp_path, "rc_1", "R1 A Y 10k")
+    loads = [10e-15, 40e-15]
+    found = measure_points(netlist, cell, [(5e-12, load) for load in loads], "tt", tmp_path, 1)
+    for k, load in enumerate(loads):
+        tau = 10e3 * load
+        for edge in ("rise", "fall"):
+            delay, slew = found["A->Y"][edge][k]
+            # A 5 ps slew is a near step: 0.69 RC and 1.39 RC by hand.
+            assert delay == pytest.approx(math.log(2) * tau, rel=0.01), (edge, load)
+            assert slew == pytest.approx(math.log(4) * tau, rel=0.01), (edge, load)
+
+
+def test_inverter_edges_against_a_second_deck(tmp_path):
+    netlist = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
+    found = measure_points(netlist, "inv_1", [(50e-12, 10e-15)], "tt", tmp_path / "table", 1)
+    own = second_deck(tmp_path, netlist)
+    # Output rise and fall differ by far more than the tolerance, so a
+    # swapped edge or sense cannot pass.
+    assert abs(own["rise_delay"] - own["fall_delay"]) > 0.1 * own["fall_delay"]
+    for edge in ("rise", "fall"):
+        delay, slew = found["A->Y"][edge][0]
+        assert delay == pytest.approx(own[f"{edge}_delay"], rel=0.01)
+        assert slew == pytest.approx(own[f"{edge}_slew"], rel=0.01)
+
+
+def second_deck(tmp_path, netlist):
+    """One inverter run written by hand: input up at 100 ps and down at
+    2 ns, 50 ps 20-80% ramps, 10 fF load."""
+    ramp = 50e-12 / 0.6
+    lines = ["* second deck for inv_1", ".option reltol=1e-4 chgtol=1e-17 trtol=0.5", ".temp 25"]
+    lines += kit.model_includes("tt")
+    lines += [f".include {netlist}",
+              "vp VPWR 0 1.8", "vpb VPB 0 1.8", "vg VGND 0 0", "vnb VNB 0 0",
+              f"va A 0 pwl(0 0 100p 0 {100e-12 + ramp} 1.8 2n 1.8 {2e-9 + ramp} 0)",
+              "x1 A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1", "c1 Y 0 10f",
+              ".control", "tran 1p 4n 0 5p",
+              "meas tran fall_delay trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1",
+              "meas tran fall_slew trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1",
+              "meas tran rise_delay trig v(A) val=0.9 fall=1 targ v(Y) val=0.9 rise=1",
+              "meas tran rise_slew trig v(Y) val=0.36 rise=1 targ v(Y) val=1.44 rise=1",
+              ".endc", ".end"]
+    folder = runner.folder(tmp_path, "second")
+    result = runner.run("\n".join(lines) + "\n", folder, "second deck inv_1")
+    return result.measures
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance and leakage
+# ----------------------------------------------------------------------
+
+def test_pin_capacitance_of_a_plain_capacitor(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "cap_1", "C1 A VGND 2f\nR1 Y VGND 1k")
+    job = measure.CapacitanceJob(cell, "A", netlist, "tt", header, tmp_path / "cap")
+    rise, fall = measure.run_capacitance(job)
+    assert rise == pytest.approx(2e-15, rel=0.005)
+    assert fall == pytest.approx(2e-15, rel=0.005)
+
+
+def test_leakage_of_resistors_across_the_supplies(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "leak_1", "R1 VPWR VGND 1meg\nR2 VPB VNB 2meg\nR3 Y VGND 1meg")
+    job = measure.LeakageJob(cell, netlist, "tt", header, tmp_path / "leak")
+    found = measure.run_leakage(job)
+    assert [state for state, _ in found] == [{"A": 0}, {"A": 1}]
+    hand = 1.8 ** 2 / 1e6 + 1.8 ** 2 / 2e6
+    for _, watts in found:
+        assert watts == pytest.approx(hand, rel=1e-4)
+
+
+# ----------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------
+
+def test_measure_that_did_not_trigger_names_cell_arc_and_point(tmp_path):
+    cell, netlist = made_up(tmp_path, "dead_1", "R1 Y VGND 1k\nC1 A VGND 1f")
+    with pytest.raises(runner.RunError,
+                       match=r"sky130_fd_sc_hd__dead_1 A to Y at input slew 1500 ps, load 2 fF: Error"):
+        measure_points(netlist, cell, [(5e-12, 1e-15)], "tt", tmp_path, 1)
+
+
+def test_garbled_netlist_names_the_cell(tmp_path):
+    cell, netlist = made_up(tmp_path, "rc_1", "R1 A Y 10k\nQ9 A Y")
+    with pytest.raises(runner.RunError, match="sky130_fd_sc_hd__rc_1 A to Y"):
+        measure_points(netlist, cell, [(5e-12, 1e-15)], "tt", tmp_path, 1)
+
+
+def test_output_that_has_not_settled_fails(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "rc_1", "R1 A Y 100k")
+    arc = cell.arcs[0]
+    # A window for a 0.25 ns output slew ends 2.6 time constants after
+    # the edge: past 80%, short of settled.
+    job = measure.ArcJob(cell, arc, {}, netlist, "tt", header, [(5e-12, 10e-15, 0.25e-9)],
+                         tmp_path / "settle", "sky130_fd_sc_hd__rc_1 A to Y")
+    with pytest.raises(measure.MeasureError,
+                       match="rc_1 A to Y at input slew 5 ps, load 10 fF: output rise had not settled"):
+        measure.run_arc(job)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="nokit.spice"):
+        measure_points(tmp_path / "nokit.spice", "inv_1", [(5e-12, 1e-15)], "tt", tmp_path, 1)
+
+
+def test_unknown_cell_fails(tmp_path):
+    netlist = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
+    with pytest.raises(CellError, match="nokit__inv_1"):
+        measure_points(netlist, "nokit__inv_1", [(5e-12, 1e-15)], "tt", tmp_path, 1)
+
+
+def test_unknown_corner_fails(tmp_path):
+    netlist = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
+    with pytest.raises(kit.KitError, match="nokit"):
+        measure_points(netlist, "inv_1", [(5e-12, 1e-15)], "nokit", tmp_path, 1)
+
+
+# ----------------------------------------------------------------------
+# Windows
+# ----------------------------------------------------------------------
+
+def test_window_of_a_point(header):
+    window = decks.timing(6e-12, 1e-15, 100e-12, header)
+    assert window.rise == pytest.approx(10e-12) and window.fall == pytest.approx(10e-12)
+    assert window.turn == pytest.approx(decks.LEAD + window.rise + window.settle)
+    assert window.stop == pytest.approx(window.turn + window.fall + window.settle)
+    assert window.settle == pytest.approx(decks.QUIET + decks.SETTLE * 100e-12)

@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------
+# test_reduce.py  Level one, level two and model files
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from sorrel import claims, reduce as reducer
+from sorrel.mna import Network
+from sorrel.netlist import Element
+from sorrel.reduce import arnoldi, dominant
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return claims.load_limits()
+
+
+def single_rc():
+    """Port P, 2 kOhm to N, 3 fF from N to the datum: RC = 6 ps."""
+    return Network("rc", ["P"], ["N"], "0",
+                   [Element("R1", ("P", "N"), 2000.0, 1)],
+                   [Element("C1", ("N", "0"), 3e-15, 2)])
+
+
+def two_port():
+    """50 and 80 Ohm through one internal node N, with 0.3 fF at port P1,
+    0.5 fF at N and 0.2 fF at port P2, each to the datum."""
+    return Network("two_port", ["P1", "P2"], ["N"], "0",
+                   [Element("R1", ("P1", "N"), 50.0, 1), Element("R2", ("N", "P2"), 80.0, 2)],
+                   [Element("C1", ("P1", "0"), 0.3e-15, 3), Element("C2", ("N", "0"), 0.5e-15, 4),
+                    Element("C3", ("P2", "0"), 0.2e-15, 5)])
+
+
+def ladder(sections, ohms=50.0, farads=0.2e-15, far_port=True):
+    """Uniform RC line from port P0 to port P1 (or open) in sections."""
+    nodes = [f"N{i}" for i in range(1, sections)]
+    path = ["P0"] + nodes + (["P1"] if far_port else [f"N{sections}"])
+    if not far_port:
+        nodes.append(f"N{sections}")
+    resistors = [Element(f"R{i}", (path[i], path[i + 1]), ohms, i) for i in range(sections)]
+    capacitors = [Element(f"C{i}", (node, "0"), farads, 100 + i) for i, node in enumerate(nodes)]
+    ports = ["P0", "P1"] if far_port else ["P0"]
+    return Network("line", ports, nodes, "0", resistors, capacitors)
+
+
+def comb(sections=60, taps=(0, 12, 24, 36, 48, 60), ohms=10.0, farads=0.05e-15):
+    """Uniform line with a port at every tap."""
+    names = [f"P{i}" if i in taps else f"N{i}" for i in range(sections + 1)]
+    resistors = [Element(f"R{i}", (names[i], names[i + 1]), ohms, i) for i in range(sections)]
+    capacitors = [Element(f"C{i}", (name, "0"), farads, 100 + i)
+                  for i, name in enumerate(names) if name.startswith("N")]
+    return Network("comb", [name for name in names if name.startswith("P")],
+                   [name for name in names if name.startswith("N")], "0", resistors, capacitors)
+
+
+def final_poles(reduced):
+    from scipy.linalg import eigh
+    lam = eigh(reduced.C_ii, reduced.G_ii, eigvals_only=True)
+    return -1.0 / lam
+
+
+# ----------------------------------------------------------------------
+# Hand calculations
+# ----------------------------------------------------------------------
+
+def test_single_rc_pole(limits):
+    reduced = reducer.reduce(single_rc(), limits)
+    assert reduced.q2 == 1
+    assert final_poles(reduced) == pytest.approx([-1.0 / 6.0], rel=1e-12)
+
+
+def test_single_rc_moments(limits):
+    reduced = reducer.reduce(single_rc(), limits)
+    G, C, B = claims.nodal_mna(reduced.level_one_G, reduced.level_one_C, 1)
+    moments = [float(M[0, 0]) for M in claims.mna_moments(G, C, B, 4)]
+    assert moments == pytest.approx([0.0, -3.0, -18.0, -108.0], abs=1e-12)
+
+
+def test_two_section_ladder_moments():
+    """Driving-point moments of P - 1 kOhm - N1 (1 fF) - 2 kOhm - N2 (2 fF):
+    M1 = -(C1 + C2), M2 = -(R1 (C1 + C2)^2 + R2 C2^2) = -17."""
+    network = Network("ladder2", ["P"], ["N1", "N2"], "0",
+                      [Element("R1", ("P", "N1"), 1000.0, 1), Element("R2", ("N1", "N2"), 2000.0, 2)],
+                      [Element("C1", ("N1", "0"), 1e-15, 3), Element("C2", ("N2", "0"), 2e-15, 4)])
+    moments = [float(M[0, 0]) for M in claims.mna_moments(*network.mna(), 3)]
+    assert moments == pytest.approx([0.0, -3.0, -17.0], abs=1e-12)
+
+
+def test_series_rc_admittance_at_the_corner(limits):
+    """Y = jwC / (1 + jwRC) at w = 1/RC is (1 + j) wC / 2 = 0.25 + 0.25j mS."""
+    network = single_rc()
+    s = np.array([1j / 6.0])
+    G, C = network.node_matrices()
+    assert reducer.node_admittance(G, C, 1, s)[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12)
+    reduced = reducer.reduce(network, limits)
+    G_final, C_final = reduced.node_matrices()
+    assert arnoldi.modal_admittance(G_final, C_final, 1, s)[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12)
+
+
+def test_two_port_network_keeps_dc_charge_and_pole(limits):
+    reduced = reducer.reduce(two_port(), limits)
+    G_final, C_final = reduced.node_matrices()
+    g1, g2 = 20.0, 12.5
+    series = g1 * g2 / (g1 + g2)
+    a, b = g1 / (g1 + g2), g2 / (g1 + g2)
+    dc = series * np.array([[1.0, -1.0], [-1.0, 1.0]])
+    charge = np.array([[0.3 + 0.5 * a * a, 0.5 * a * b], [0.5 * a * b, 0.2 + 0.5 * b * b]])
+    M = claims.mna_moments(*claims.nodal_mna(G_final, C_final, 2), 2)
+    assert M[0] == pytest.approx(dc, rel=1e-12)
+    assert -M[1] == pytest.approx(charge, rel=1e-12)
+    assert charge[0, 0] == pytest.approx(0.489349, abs=1e-6)
+    poles = final_poles(reduced)
+    assert poles == pytest.approx([-65.0], rel=1e-12)
+    assert np.allclose(reduced.C_pp, [[0.3, 0.0], [0.0, 0.2]])
+
+
+# ----------------------------------------------------------------------
+# Level one
+# ----------------------------------------------------------------------
+
+def test_deflation_at_its_threshold():
+    basis = np.eye(4)[:, :1]
+    for offset, kept in ((1.1e-12, 1), (0.9e-12, 0)):
+        block = np.array([[1.0], [offset], [0.0], [0.0]])
+        assert arnoldi.orthonormalise(block, basis).shape[1] == kept
+
+
+def test_level_one_grows_k_until_the_bound(limits):
+    network = ladder(60)
+    reduced = reducer.reduce(network, limits)
+    assert 2 < reduced.k <= limits["k_max"]
+    assert reduced.q1 < len(network.internal)
+    assert reduced.level_one_error <= limits["level_one_admittance"]
+
+
+def test_level_one_at_the_cap_misses(limits):
+    capped = dict(limits, k_max=2)
+    reduced = reducer.reduce(ladder(60), capped)
+    assert reduced.k == 2
+    assert reduced.level_one_error > limits["level_one_admittance"]
+
+
+def test_singular_network_is_refused(limits):
+    island = Network("island", ["P"], ["N", "M"], "0",
+                     [Element("R1", ("P", "N"), 100.0, 1)],
+                     [Element("C1", ("N", "M"), 1e-15, 2), Element("C2", ("M", "0"), 1e-15, 3)])
+    with pytest.raises(reducer.ReductionError, match="island"):
+        reducer.reduce(island, limits)
+
+
+# ----------------------------------------------------------------------
+# Level two
+# ----------------------------------------------------------------------
+
+def test_rank_takes_largest_first_in_either_order():
+    assert list(dominant.rank(np.array([1.0, 3.0, 2.0]))) == [1, 2, 0]
+    assert list(dominant.rank(np.array([2.0, 3.0, 1.0]))) == [1, 0, 2]
+
+
+def test_dominance_of_a_single_pole_by_hand():
+    """One internal node behind 1 mS with 2 fF (p = -0.5 rad/ps) coupled
+    to the port by 1 mS: Y_PI(p) u = -1 mS / sqrt(1 mS), lam = 2 ps, so
+    ||R|| = 0.5 and d = 0.5 * 2 / (0.5 * |2j + 0.5|)."""
+    lam = np.array([2.0])
+    U = np.array([[1.0]])
+    d = dominant.dominance(lam, U, np.array([[-1.0]]), np.array([[0.0]]))
+    assert d == pytest.approx([0.5 * 2.0 / (0.5 * abs(2j + 0.5))], rel=1e-12)
+
+
+def test_level_two_drops_redundant_poles(limits):
+    reduced = reducer.reduce(comb(), limits)
+    assert reduced.q2 < reduced.q1
+    assert reduced.final_error <= limits["admittance"]
+    assert np.all(reduced.poles < 0)
+
+
+# ----------------------------------------------------------------------
+# Model files
+# ----------------------------------------------------------------------
+
+def test_save_and_load_keep_every_field(tmp_path, limits):
+    reduced = reducer.reduce(ladder(20), limits)
+    path = reducer.save(reduced, tmp_path / "reduced" / "cell" / "line.npz")
+    back = reducer.load(path)
+    assert back.name == "line" and back.ports == ["P0", "P1"] and back.datum == "0"
+    assert (back.n, back.q1, back.q2, back.k, back.m) == (reduced.n, reduced.q1, reduced.q2, reduced.k, reduced.m)
+    for name in ("G_pp", "C_pp", "G_pi", "C_pi", "G_ip", "C_ip", "G_ii", "C_ii", "poles"):
+        assert np.array_equal(getattr(back, name), getattr(reduced, name))
+
+
+def test_load_missing_model_names_the_file(tmp_path):
+    with pytest.raises(reducer.ReductionError, match="absent.npz"):
+        reducer.load(tmp_path / "absent.npz")
+
+
+def test_load_garbled_model_names_the_file(tmp_path):
+    path = tmp_path / "garbled.npz"
+    path.write_bytes(b"PK\x03\x04 not a zip archive")
+    with pytest.raises(reducer.ReductionError, match="garbled.npz"):
+        reducer.load(path)
+
+
+def test_load_model_without_a_field_fails(tmp_path, limits):
+    reduced = reducer.reduce(single_rc(), limits)
+    path = reducer.save(reduced, tmp_path / "rc.npz")
+    with np.load(path) as data:
+        arrays = {key: data[key] for key in data if key != "G_ii"}
+    np.savez(tmp_path / "short.npz", **arrays)
+    with pytest.raises(reducer.ReductionError, match="G_ii"):
+        reducer.load(tmp_path / "short.npz")
+
+
+def test_load_model_with_a_wrong_shape_fails(tmp_path, limits):
+    reduced = reducer.reduce(two_port(), limits)
+    path = reducer.save(reduced, tmp_path / "two_port.npz")
+    with np.load(path) as data:
+        arrays = {key: data[key] for key in data}
+    arrays["G_pi"] = arrays["G_pi"].T
+    np.savez(tmp_path / "bent.npz", **arrays)
+    with pytest.raises(reducer.ReductionError, match="bent.npz: G_pi"):
+        reducer.load(tmp_path / "bent.npz")

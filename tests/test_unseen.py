@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# test_unseen.py  Unseen-point comparison of full and reduced netlists
+# ----------------------------------------------------------------------
+
+import pytest
+
+from sorrel import unseen
+
+LIMITS = {"delay_pct": 5.0, "delay_ps": 2.0, "slew_pct": 5.0, "slew_ps": 2.0}
+SLEWS  = [5e-12, 1.3e-11, 3.3e-11, 8.7e-11, 2.2e-10, 5.8e-10, 1.5e-9]
+LOADS  = [5e-16, 1.2e-15, 3.2e-15, 8.1e-15, 2.1e-14, 5.2e-14, 1.3e-13]
+
+
+def test_points_are_off_the_grid_in_both_axes():
+    points = unseen.choose(SLEWS, LOADS, seed=7)
+    assert set(points) == {"mid1", "mid2", "last", "seed"}
+    for slew, load in points.values():
+        assert all(abs(slew - value) > 1e-3 * value for value in SLEWS)
+        assert all(abs(load - value) > 1e-3 * value for value in LOADS)
+        assert SLEWS[0] < slew < SLEWS[-1] and LOADS[0] < load < LOADS[-1]
+
+
+def test_last_interval_of_both_axes():
+    slew, load = unseen.choose(SLEWS, LOADS, seed=7)["last"]
+    assert SLEWS[-2] < slew < SLEWS[-1]
+    assert LOADS[-2] < load < LOADS[-1]
+
+
+def test_seeded_point_is_repeatable():
+    assert unseen.choose(SLEWS, LOADS, 11)["seed"] == unseen.choose(SLEWS, LOADS, 11)["seed"]
+    assert unseen.choose(SLEWS, LOADS, 11)["seed"] != unseen.choose(SLEWS, LOADS, 12)["seed"]
+
+
+def test_small_grid_fails():
+    with pytest.raises(unseen.UnseenError, match="too small"):
+        unseen.choose(SLEWS[:3], LOADS, 1)
+
+
+@pytest.mark.parametrize("full_ps, reduced_ps, passes", [
+    (100.0, 104.99, True),    # inside 5%
+    (100.0, 105.01, False),   # just past 5%
+    (100.0, 94.99, False),    # just past 5%, other sign
+    (20.0, 21.99, True),      # the 2 ps floor applies
+    (20.0, 22.01, False),     # just past the 2 ps floor
+])
+def test_bound_either_side(full_ps, reduced_ps, passes):
+    full = (full_ps * 1e-12, full_ps * 1e-12)
+    reduced = (reduced_ps * 1e-12, full_ps * 1e-12)
+    rows = unseen.compare(full, reduced, LIMITS)
+    assert rows[0]["figure"] == "delay" and rows[0]["pass"] is passes
+    assert rows[1]["figure"] == "slew" and rows[1]["pass"]
+
+
+def test_slew_judged_on_its_own():
+    rows = unseen.compare((50e-12, 300e-12), (50e-12, 316e-12), LIMITS)
+    assert rows[0]["pass"] and not rows[1]["pass"]
+    assert rows[1]["error_ps"] == pytest.approx(16.0)
+
+
+def test_not_a_number_fails():
+    with pytest.raises(unseen.UnseenError, match="not a number"):
+        unseen.compare((float("nan"), 1e-12), (1e-12, 1e-12), LIMITS)
+
+
+def test_limits_missing_or_incomplete(tmp_path):
+    with pytest.raises(unseen.UnseenError, match="missing"):
+        unseen.load_limits(tmp_path / "absent.toml")
+    path = tmp_path / "limits.toml"
+    path.write_text("[playback]\ndelay_pct = 5.0\n")
+    with pytest.raises(unseen.UnseenError, match="needs"):
+        unseen.load_limits(path)
+
+
+def test_project_limits_are_the_specification():
+    assert unseen.load_limits() == LIMITS

@@ -1,0 +1,44 @@
+# SORREL
+
+SORREL reduces the RC parasitics of Magic-extracted sky130_fd_sc_hd cells with a two-level passive method and shows, against ngspice, that the reduced networks keep delay, slew and internal power. Level one is a block Arnoldi projection (PRIMA congruence) that matches the first block moments. Level two projects again onto the eigenvectors of the reduced pencil that dominate the port admittance, together with the static modes, so the kept poles, the DC admittance and the stored charge survive exactly. The method follows *Multi-level Passive Order Reduction of Interconnect Networks* (sections III to V).
+
+## 1. Use
+
+On a fresh machine, from the project's root:
+
+    make          # extract, reduce, play back and characterise the library at tt_025C_1v80
+    make check    # unit tests, the flow above, `sorrel check` and `signoff run signoff/sorrel.toml`
+
+Both create the virtual environment `.venv` first. `make check` is the test command that CI runs.
+
+## 2. Tools
+
+The flow needs these programs on PATH and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | RC extraction of the kit's cells |
+| ngspice 45 | reference simulator for every figure |
+| OpenSTA (`sta`) | reads every Liberty file written |
+| Yosys | maps designs with the written Liberty |
+| `signoff` | the project's sign-off |
+
+`signoff` is the project's sign-off tool. It reads the Liberty, compares its tables with fresh ngspice runs of the full extracted netlists and with the kit's own tables, and runs the fault entries. Only a run whose last line is `SIGNOFF PASS` is signed off. The configuration is `signoff/sorrel.toml`, and `signoff/pending` is the one list of unmet figures, which CI prints.
+
+Python 3.11 packages are pinned in `pyproject.toml` (numpy, scipy, networkx, pytest, spicelib, liberty-parser, matplotlib).
+
+## 3. Flow
+
+Table 3.1 gives the stages and their outputs.
+
+| Stage | Command | Output |
+|---|---|---|
+| extract | `sorrel extract` | `build/extracted/CELL.spice`, ports in the kit's order |
+| reduce and check | `sorrel check claims` | `build/reduced/CELL/NETWORK.npz`, `build/reports/claims.json` and `claims.txt` |
+| play back | `sorrel playback` | `build/reduced/CELL.spice` |
+| unseen points | `sorrel check playback` | `build/reports/playback.json` |
+| characterise | `sorrel characterise` | `build/lib/tt/sorrel_tt.lib` |
+
+The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
+
+`lib/sorrel_tt.lib` is a committed sample of the Liberty, made by `make sample`.
