@@ -31,13 +31,15 @@ $(VENV)/.done: pyproject.toml
 flow: $(VENV)/.done
 	$(SORREL) extract --cells $(ALL) --jobs $(JOBS)
 	$(SORREL) check claims --cells $(ALL) --jobs $(JOBS)
-	$(SORREL) playback --cells $(CELLS)
-	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(SORREL) playback --cells $(ALL)
 	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 
-sample: $(VENV)/.done
+# The committed sample is the Liberty of the flow, made by the same command.
+sample: flow
 	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) \
 	    --out lib/sorrel_$(CORNER).lib
+	rm -f lib/sorrel_$(CORNER).json
 
 # ----------------------------------------------------------------------
 # Checks

@@ -2,11 +2,9 @@
 # claims.py  Claims and passivity checks of reduced networks
 # ----------------------------------------------------------------------
 
-import argparse
 import json
 import multiprocessing
 import os
-import sys
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -19,7 +17,6 @@ from scipy.optimize import linear_sum_assignment
 
 from . import kit, mna, netlist, pending
 from . import reduce as reducer
-from .extract import CELLS
 
 LIMITS = Path("spec/limits.toml")
 DENSE_POLES = 500       # internal nodes; ARPACK at and above
@@ -629,13 +626,7 @@ def run_claims(cells, extracted_dir="build/extracted", out_dir="build",
     _write(out_dir / "reports" / "claims.txt", text)
     print(text, end="")
 
-    unlisted, stale = pending.judge("claims", misses, listed)
-    for item, error in sorted(misses.items()):
-        state = "MISS" if f"claims:{item}" in unlisted else "listed miss"
-        print(f"  {state}  claims:{item}  {error}")
-    for row in stale:
-        print(f"FAIL {row}: listed in {pending_path} but nothing misses under it")
-    return not unlisted and not stale
+    return pending.report("claims", misses, listed)
 
 
 def _map_networks(tasks, limits, out_dir, workers):
@@ -684,20 +675,3 @@ def _json_value(value):
     if isinstance(value, np.ndarray):
         return value.tolist()
     raise TypeError(f"cannot write {type(value).__name__} to JSON")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sorrel.claims")
-    parser.add_argument("cells", nargs="*", default=CELLS)
-    parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--jobs", type=int, default=None)
-    arguments = parser.parse_args(argv)
-    ok = run_claims(arguments.cells, arguments.extracted, arguments.out,
-                    arguments.pending, arguments.jobs)
-    return 0 if ok else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

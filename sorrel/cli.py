@@ -8,9 +8,7 @@ import sys
 from pathlib import Path
 
 from . import kit
-
-CELLS = ["mux4_2", "fa_1", "a222oi_1", "ebufn_2", "sdfxtp_1", "buf_8",
-         "inv_1", "nand2_1", "dfxtp_1"]
+from .extract import CELLS
 
 
 def cores():
@@ -58,7 +56,8 @@ def do_unseen(arguments):
 def do_characterise(arguments):
     from . import flow
     out = arguments.out or f"build/lib/{arguments.corner}/sorrel_{arguments.corner}.lib"
-    ok = flow.characterise(arguments.cells, arguments.corner, out, arguments.jobs)
+    ok = flow.characterise(arguments.cells, arguments.corner, out, arguments.jobs,
+                           arguments.netlists)
     return 0 if ok else 1
 
 
@@ -82,8 +81,9 @@ def main(argv=None):
     stage("extract", do_extract, "Magic RC extraction").add_argument(
         "--out", default="build/extracted")
     stage("playback", do_playback, "write reduced cell netlists")
-    stage("characterise", do_characterise, "Liberty from reduced netlists",
-          corner=True).add_argument("--out", default=None)
+    sub = stage("characterise", do_characterise, "Liberty from reduced netlists", corner=True)
+    sub.add_argument("--out", default=None)
+    sub.add_argument("--netlists", default=None, help="folder of CELL.spice in place of build/reduced")
 
     check = stages.add_parser("check", help="judge the project's own figures")
     checks = check.add_subparsers(dest="check", required=True)

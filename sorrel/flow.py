@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, mna, netlist, reduce
+from . import kit, mna, netlist, pending, reduce
 from . import playback as writer
 
 EXTRACTED = Path("build/extracted")
@@ -61,17 +61,45 @@ def playback(cells):
 # Characterisation
 # ----------------------------------------------------------------------
 
-def characterise(cells, corner_name, out_path, jobs):
-    """Liberty of the corner from the reduced netlists."""
+def characterise(cells, corner_name, out_path, jobs, netlists=None):
+    """Liberty of the corner from the reduced netlists (or those in the
+    folder NETLISTS), less the cells that the list of unmet figures
+    leaves out at this corner."""
     from .characterise import flow as characterisation
     started = time.time()
     chosen = [short_name(cell) for cell in cells]
-    report = characterisation.characterise(chosen, reduced_netlist, corner_name, out_path, jobs)
-    print(f"characterise {corner_name}: {len(report['written'])} cells in "
+    leave_out = left_out(corner_name)
+    netlist_for = reduced_netlist
+    if netlists:
+        def netlist_for(cell):
+            return Path(netlists) / f"{kit.full_name(cell)}.spice"
+    source = netlists or REDUCED
+    comment = (f"{Path(out_path).name}: written by `sorrel characterise --corner {corner_name}` "
+               f"from the netlists in {source}.\n"
+               f"Every table comes from ngspice runs of those netlists with the kit's "
+               f"{kit.corner(corner_name).process} device models.\n"
+               f"Cells left out for a missed accuracy gate: "
+               f"{', '.join(sorted(leave_out)) or 'none'} (see signoff/pending).")
+    report = characterisation.characterise(chosen, netlist_for, corner_name, out_path, jobs,
+                                           leave_out=leave_out, comment=comment)
+    print(f"characterise {corner_name}: {len(report['written'])} cells written in "
           f"{time.time() - started:.0f} s")
+    for cell, reason in report["left_out"].items():
+        print(f"characterise {corner_name}: {cell} left out of the Liberty: {reason}")
     for cell, error in report["failed"].items():
         print(f"FAIL characterise {cell}: {error}", file=sys.stderr)
     return not report["failed"]
+
+
+def left_out(corner_name, path=pending.PENDING):
+    """Cells whose model missed an accuracy gate at the corner, from the
+    rows NAME:liberty:CELL/CORNER/present of the list of unmet figures."""
+    cells = {}
+    for key, reason in pending.load(path).items():
+        parts = key.split(":", 2)
+        if len(parts) == 3 and parts[1] == "liberty" and parts[2].endswith(f"/{corner_name}/present"):
+            cells[parts[2].split("/")[0]] = reason
+    return cells
 
 
 def _write_json(path, data):

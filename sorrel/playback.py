@@ -112,25 +112,33 @@ def admittance(reduced, omega):
 
 
 def _state_space(reduced, blocks):
-    """Eigenbasis of the internal pencil: lam (fF at 1 mS), and the
-    couplings in that basis, port rows g_ps, state rows g_sp, and the
-    capacitive coupling c_ps."""
+    """Split the model into its DC part and its dynamic states by the
+    congruence T = [I 0; Z0 I], Z0 = -G_ii^-1 G_ip, which leaves G
+    block diagonal, then take the eigenbasis of the internal pencil.
+    Returns the DC port conductance y_dc, the port capacitance c_pp, the
+    state eigenvalues lam (fF at 1 mS) and the port-to-state capacitive
+    coupling c_ps."""
     q = blocks["G_ii"].shape[0]
     p = blocks["G_pp"].shape[0]
-    if q == 0:
-        return np.zeros(0), np.zeros((p, 0)), np.zeros((0, p)), np.zeros((p, 0))
-    try:
-        lam, basis = scipy.linalg.eigh(blocks["C_ii"], blocks["G_ii"])
-    except (np.linalg.LinAlgError, ValueError) as error:
-        raise PlaybackError(
-            f"reduced model {reduced.name}: internal pencil cannot be decomposed, "
-            f"G_ii is not positive definite ({error})")
-    order = np.argsort(-lam, kind="stable")
-    lam, basis = lam[order], basis[:, order]
-    g_ps = blocks["G_pi"] @ basis
-    g_sp = basis.T @ blocks["G_ip"]
-    c_ps = blocks["C_pi"] @ basis
-    return lam, g_ps, g_sp, c_ps
+    y_dc, c_pp = blocks["G_pp"].copy(), blocks["C_pp"].copy()
+    lam, c_ps = np.zeros(0), np.zeros((p, 0))
+    if q:
+        try:
+            factor = scipy.linalg.cho_factor(blocks["G_ii"])
+            lam, basis = scipy.linalg.eigh(blocks["C_ii"], blocks["G_ii"])
+        except (np.linalg.LinAlgError, ValueError) as error:
+            raise PlaybackError(
+                f"reduced model {reduced.name}: internal pencil cannot be decomposed, "
+                f"G_ii is not positive definite ({error})")
+        static = -scipy.linalg.cho_solve(factor, blocks["G_ip"])
+        y_dc = blocks["G_pp"] + blocks["G_pi"] @ static
+        c_pp = (blocks["C_pp"] + blocks["C_pi"] @ static + static.T @ blocks["C_ip"]
+                + static.T @ blocks["C_ii"] @ static)
+        coupling = blocks["C_pi"] + static.T @ blocks["C_ii"]
+        order = np.argsort(-lam, kind="stable")
+        lam, basis = lam[order], basis[:, order]
+        c_ps = coupling @ basis
+    return (y_dc + y_dc.T) / 2, (c_pp + c_pp.T) / 2, lam, c_ps
 
 
 # ----------------------------------------------------------------------
@@ -138,10 +146,10 @@ def _state_space(reduced, blocks):
 # ----------------------------------------------------------------------
 
 def _number(value):
-    return f"{value:.12g}"
+    return f"{value:.17g}"
 
 
-def _branches(matrix):
+def _branches(matrix, to_datum=True):
     """Two-terminal branches (a, b, value) of a symmetric nodal matrix,
     b = None for the branch to the datum. Values may be negative."""
     n = matrix.shape[0]
@@ -151,66 +159,52 @@ def _branches(matrix):
             if matrix[a, b] != 0.0:
                 branches.append((a, b, -matrix[a, b]))
         total = matrix[a].sum()
-        if total != 0.0:
+        if to_datum and total != 0.0:
             branches.append((a, None, total))
     return branches
 
 
-def _branch_cards(letter, nodes, datum, matrix, convert):
+def _branch_cards(letter, nodes, datum, matrix, convert, to_datum=True):
     cards = []
-    for a, b, amount in _branches(matrix):
+    for a, b, amount in _branches(matrix, to_datum):
         far = datum if b is None else nodes[b]
         cards.append(f"{letter}{nodes[a]}_{far} {nodes[a]} {far} {_number(convert(amount))}")
     return cards
 
 
-def _coupling_sources(ports, states, datum, g_ps, g_sp):
-    """VCCS pairs for the conductive coupling between ports and states.
-    A card 'G n+ n- c+ c- g' draws g*v(c+, c-) out of n+."""
-    cards = []
-    for k, port in enumerate(ports):
-        for i, state in enumerate(states):
-            if g_ps[k, i] != 0.0:
-                cards.append(f"G{port}_{state} {port} {datum} {state} {datum} {_number(1e-3 * g_ps[k, i])}")
-    for i, state in enumerate(states):
-        for k, port in enumerate(ports):
-            if g_sp[i, k] != 0.0:
-                cards.append(f"G{state}_{port} {state} {datum} {port} {datum} {_number(1e-3 * g_sp[i, k])}")
-    return cards
-
-
-def write_macromodel(reduced, subckt_name):
+def write_macromodel(reduced, subckt_name, grounded=True):
     """ngspice .subckt of one reduced network. Pins are the ports in
     order, then the datum."""
-    return _macromodel(reduced, subckt_name)[0]
+    return _macromodel(reduced, subckt_name, grounded)[0]
 
 
-def _macromodel(reduced, subckt_name):
+def _macromodel(reduced, subckt_name, grounded=True):
     if not isinstance(subckt_name, str) or not NAME.match(subckt_name):
         raise PlaybackError(f"'{subckt_name}' is not a legal subcircuit name")
     ports, datum, blocks = _blocks(reduced)
-    lam, g_ps, g_sp, c_ps = _state_space(reduced, blocks)
+    y_dc, c_pp, lam, c_ps = _state_space(reduced, blocks)
 
     pins = [f"p{k + 1}" for k in range(len(ports))]
     states = [f"s{i + 1}" for i in range(len(lam))]
     ref = "ref"
 
-    # Port block, conductance
-    cards = _branch_cards("R", pins, ref, blocks["G_pp"], lambda g: 1e3 / g)
+    # DC conductance among the ports
+    # The DC rows of a network with no resistor to the datum sum to zero
+    # by topology. What is left of them is rounding, which on a supply net
+    # of a few ohms would be picoamps of false leakage, so no branch to
+    # the datum is written.
+    cards = _branch_cards("R", pins, ref, y_dc, lambda g: 1e3 / g, to_datum=grounded)
 
     # Capacitance of ports and states
     # The whole symmetric C of ports and states is stamped as capacitors,
     # so the port-to-state coupling appears as capacitors that may be
     # negative. B sources with ddt() are not used because ngspice gives
     # them no AC stamp, which would drop the coupling from an AC run.
-    capacitance = np.block([[blocks["C_pp"], c_ps], [c_ps.T, np.diag(lam)]])
+    capacitance = np.block([[c_pp, c_ps], [c_ps.T, np.diag(lam)]])
     cards += _branch_cards("C", pins + states, ref, capacitance, lambda c: 1e-15 * c)
 
-    # States, 1 kOhm each
+    # States, 1 kOhm each, coupled to the ports through capacitance only
     cards += [f"R{state}_ref {state} {ref} 1000" for state in states]
-
-    # Conductive coupling
-    cards += _coupling_sources(pins, states, ref, g_ps, g_sp)
 
     head = [f"* {reduced.name}: {len(ports)} ports, {len(states)} states, datum {datum}"]
     head += [f"* {pin} {port}" for pin, port in zip(pins, ports)]
@@ -250,6 +244,11 @@ def _partition_view(partition):
     except (AttributeError, TypeError) as error:
         raise PlaybackError(f"partition lacks a field: {error}")
     return networks, kept
+
+
+def grounded(network):
+    """True when a resistor of the network ends on its datum."""
+    return any(network.datum in element.nodes for element in network.resistors)
 
 
 def replaced(network, reduced):
@@ -315,7 +314,7 @@ def write_cell(subckt, partition, reduced_by_network, path, replace_all=False):
             instance = f"Xrc{index}"
             if instance.lower() in device_names:
                 raise PlaybackError(f"{subckt.name}: instance name {instance} is taken by a device")
-            text, states = _macromodel(reduced, model_name)
+            text, states = _macromodel(reduced, model_name, grounded(network))
             models.append(text)
             model_elements += element_count(text)
             state_count += states

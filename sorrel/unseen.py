@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, pending
-from .flow import extracted_netlist, reduced_netlist, short_name
+from .flow import extracted_netlist, left_out, reduced_netlist, short_name
 
 LIMITS  = Path("spec/limits.toml")
 REPORT  = Path("build/reports/playback.json")
@@ -188,4 +188,12 @@ def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.
     text = table(report)
     (REPORT.with_suffix(".txt")).write_text(text)
     print(text, end="")
+
+    # A cell that misses may not stand in the Liberty.
+    outside = left_out(corner_name, pending_path)
+    for cell, entry in report["cells"].items():
+        if entry["missed"] and cell not in outside:
+            print(f"FAIL {cell} misses at unseen points but is not left out of the Liberty "
+                  f"(no row sorrel:liberty:{cell}/{corner_name}/present)")
+            ok = False
     return pending.report("playback", misses, rows) and ok

@@ -163,12 +163,13 @@ def test_exact_macromodel_admittance_matches_original():
 
 
 def test_negative_branches_are_written():
-    model = hand_model(states=3)
+    model = hand_model(states=0)
     model.G_pp[0, 1] = model.G_pp[1, 0] = 0.05
     model.C_pp[0, 2] = model.C_pp[2, 0] = 0.2
     text = playback.write_macromodel(model, "negative")
-    assert "Rp1_p2 p1 p2 -20000" in text
-    assert "Cp1_p3 p1 p3 -2e-16" in text
+    cards = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line[:1] in "RC"}
+    assert cards["Rp1_p2"][:2] == ["p1", "p2"] and float(cards["Rp1_p2"][2]) == pytest.approx(-20000)
+    assert cards["Cp1_p3"][:2] == ["p1", "p3"] and float(cards["Cp1_p3"][2]) == pytest.approx(-2e-16)
     error, _ = ac_error(model, "negative", "ac_negative")
     assert error <= AC_RELATIVE, error
 
@@ -188,43 +189,33 @@ def test_port_only_model_is_its_port_block():
 ORIGINAL_STATE_SPACE = playback._state_space
 
 
-def state_space_wrong_sign(reduced, blocks):
-    # Deliberate test bug: the capacitive coupling between ports and
-    # states is written with the wrong sign.
-    lam, g_ps, g_sp, c_ps = ORIGINAL_STATE_SPACE(reduced, blocks)
-    return lam, g_ps, g_sp, -c_ps
+def state_space_wrong_basis(reduced, blocks):
+    # Deliberate test bug: the port-to-state coupling is left in the
+    # basis of the reduction while the states are written in the
+    # eigenbasis of the internal pencil.
+    y_dc, c_pp, lam, c_ps = ORIGINAL_STATE_SPACE(reduced, blocks)
+    static = -np.linalg.solve(blocks["G_ii"], blocks["G_ip"])
+    return y_dc, c_pp, lam, blocks["C_pi"] + static.T @ blocks["C_ii"]
 
 
-def coupling_sources_reversed(ports, states, datum, g_ps, g_sp):
-    # Deliberate test bug: the sources of the port rows drive current
-    # into the port instead of drawing it out.
-    cards = []
-    for k, port in enumerate(ports):
-        for i, state in enumerate(states):
-            cards.append(f"G{port}_{state} {datum} {port} {state} {datum} {1e-3 * g_ps[k, i]:.12g}")
-    for i, state in enumerate(states):
-        for k, port in enumerate(ports):
-            cards.append(f"G{state}_{port} {state} {datum} {port} {datum} {1e-3 * g_sp[i, k]:.12g}")
-    return cards
+def state_space_no_static_dc(reduced, blocks):
+    # Deliberate test bug: the DC conductance is taken from the port
+    # block alone, leaving out the paths through the internal nodes.
+    y_dc, c_pp, lam, c_ps = ORIGINAL_STATE_SPACE(reduced, blocks)
+    return (blocks["G_pp"] + blocks["G_pp"].T) / 2, c_pp, lam, c_ps
 
 
-def coupling_sources_swapped(ports, states, datum, g_ps, g_sp):
-    # Deliberate test bug: the port-row sources are placed at the state
-    # and controlled by the port, so both couplings act on the states.
-    cards = []
-    for k, port in enumerate(ports):
-        for i, state in enumerate(states):
-            cards.append(f"G{port}_{state} {state} {datum} {port} {datum} {1e-3 * g_ps[k, i]:.12g}")
-    for i, state in enumerate(states):
-        for k, port in enumerate(ports):
-            cards.append(f"G{state}_{port} {state} {datum} {port} {datum} {1e-3 * g_sp[i, k]:.12g}")
-    return cards
+def state_space_no_static_charge(reduced, blocks):
+    # Deliberate test bug: the port capacitance is left as it was before
+    # the split, so the charge that the static modes store is lost.
+    y_dc, c_pp, lam, c_ps = ORIGINAL_STATE_SPACE(reduced, blocks)
+    return y_dc, blocks["C_pp"], lam, c_ps
 
 
 BUGS = {
-    "capacitive coupling sign": ("_state_space", state_space_wrong_sign),
-    "port-row source reversed": ("_coupling_sources", coupling_sources_reversed),
-    "coupling direction swapped": ("_coupling_sources", coupling_sources_swapped),
+    "coupling in the wrong basis": ("_state_space", state_space_wrong_basis),
+    "static DC dropped": ("_state_space", state_space_no_static_dc),
+    "static charge dropped": ("_state_space", state_space_no_static_charge),
 }
 
 
@@ -477,10 +468,11 @@ def test_cell_counts_by_hand(tmp_path):
     # full: A Y VNB A.n0 A.n1; X0, 3 R, 3 C
     assert (counts["full_nodes"], counts["full_elements"]) == (5, 7)
     # reduced: A Y VNB and one state; X0, C3 and the model's cards
-    # (R and C of the two ports, to the datum and between them, C to the
-    # state, the state's R and C, two G sources each way)
+    # (R between the two ports, C of the ports to the datum and between
+    # them, C to the state, the state's R and C)
+    assert not playback.grounded(network)
     model_cards = playback.element_count(
-        playback.write_macromodel(network_model(network, 1), "m"))
+        playback.write_macromodel(network_model(network, 1), "m", grounded=False))
     assert counts["reduced_nodes"] == 4
     assert counts["reduced_elements"] == 2 + model_cards
     assert not list(tmp_path.glob("*.part"))
@@ -594,3 +586,25 @@ def test_exact_models_keep_every_network_by_default(tmp_path):
     assert counts["networks_reduced"] == []
     assert (counts["reduced_nodes"], counts["reduced_elements"]) == (
         counts["full_nodes"], counts["full_elements"])
+
+
+# ----------------------------------------------------------------------
+# DC leakage of a floating supply network
+# ----------------------------------------------------------------------
+
+def test_floating_network_draws_no_dc_current_from_datum():
+    # The hand network scaled to supply-net resistances (about 1 Ohm),
+    # where rounding in the DC rows would show as picoamps.
+    resistors = [(name, a, b, ohm / 1000.0) for name, a, b, ohm in NET_RESISTORS]
+    G, C = nodal(resistors, NET_CAPACITORS, NET_PORTS + NET_INTERNAL, "0")
+    model = congruence("supply", NET_PORTS, "0", G, C, orthonormal(len(NET_INTERNAL), 3, 5))
+    text = playback.write_macromodel(model, "supply", grounded=False)
+    assert not [line for line in text.splitlines() if line.startswith("R") and line.split()[2] == "ref"
+                and not line.startswith("Rs")]
+    deck = "\n".join([
+        "floating supply network at DC", text,
+        "Xsupply a b c r supply", "Va a 0 1.8", "Vb b 0 1.8", "Vc c 0 1.8", "Vref r 0 0",
+        ".control", "op", "let leak = i(vref)", "echo \"leak = $&leak\"", ".endc", ".end", ""])
+    folder = runner.folder(RUNS, "dc_floating")
+    result = runner.run(deck, folder, "floating supply network")
+    assert abs(result.measures["leak"]) < 1e-18, result.measures

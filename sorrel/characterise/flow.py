@@ -158,7 +158,8 @@ def grid_wanted(work):
 # Characterisation
 # ----------------------------------------------------------------------
 
-def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_ROOT):
+def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_ROOT,
+                 leave_out=None, comment=""):
     """Characterise CELLS (names, or Cell) from the netlists that
     NETLIST_FOR(name) gives, and write the Liberty of the corner to
     OUT_PATH, with a JSON report beside it. A cell that fails is left out
@@ -259,7 +260,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         rounds += 1
 
     # Library
-    written = []
+    leave_out = leave_out or {}
+    measured = []
     for cell in described:
         if cell.full in failed:
             continue
@@ -268,7 +270,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             if work.cell.full == cell.full:
                 model.timings.append(writer.Timing(work.arc.input, work.arc.output, work.arc.sense,
                                                    work.slews, work.loads, tables(work)))
-        written.append(model)
+        measured.append(model)
+    written = [model for model in measured if model.cell.full not in leave_out]
     report = {
         "corner": corner.name,
         "library": library_name(corner_name),
@@ -276,17 +279,20 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         "seconds": None,
         "written": [model.cell.full for model in written],
         "failed": failed,
-        "cells": {model.cell.full: _summary(model, works) for model in written},
+        "left_out": {model.cell.full: leave_out[model.cell.full] for model in measured
+                     if model.cell.full in leave_out},
+        "cells": {model.cell.full: _summary(model, works) for model in measured},
     }
     if written:
-        writer.write(out_path, library_name(corner_name), header, written)
+        writer.write(out_path, library_name(corner_name), header, written, comment)
     report["seconds"] = round(time.time() - started, 1)
     _write_json(Path(out_path).with_suffix(".json"), report)
     for name, error in failed.items():
         print(f"FAILED {name}: {error}")
     if not written:
-        raise CharacteriseError(f"no cell of {corner.name} was characterised: "
-                                + "; ".join(f"{name}: {error}" for name, error in failed.items()))
+        reasons = {**failed, **report["left_out"]}
+        raise CharacteriseError(f"no cell of {corner.name} was written: "
+                                + "; ".join(f"{name}: {error}" for name, error in reasons.items()))
     return report
 
 

@@ -57,12 +57,17 @@ def row(values, header, convert, places=7):
 # Library
 # ----------------------------------------------------------------------
 
-def library_text(name, header, models):
-    """The whole Liberty file for MODELS (CellModel list)."""
+def library_text(name, header, models, comment=""):
+    """The whole Liberty file for MODELS (CellModel list), below a
+    comment block of the lines of COMMENT."""
     if not models:
         raise WriterError(f"library {name} has no cell to write")
     lines = []
     put = lines.append
+    if comment:
+        put("/*")
+        lines += [f" * {line}".rstrip() for line in comment.splitlines()]
+        put(" */")
     put(f"library ({name}) {{")
     put('  technology (cmos);')
     put('  delay_model : table_lookup;')
@@ -206,10 +211,10 @@ def _role(cell, pg_type):
 # File
 # ----------------------------------------------------------------------
 
-def write(path, name, header, models):
+def write(path, name, header, models, comment=""):
     """Write to a temporary name beside PATH, then rename."""
     path = Path(path)
-    text = library_text(name, header, models)
+    text = library_text(name, header, models, comment)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + f".part{os.getpid()}")
     partial.write_text(text)
