@@ -11,7 +11,8 @@ SORREL design review
 
 The plan was reviewed against the specification before design work, by
 reviewers who had no part in it and worked concrete cases through it. A
-second review of the plan added the cases R2.1 to R2.3. Every finding
+second review of the plan added the cases R2.1 to R2.3. Rows P1 and P2 are
+faults of the plan found while its first parts were built. Every finding
 that held is listed in table 1.1 with its severity, its fix and the test
 or run that covers it. A row whose part is not built yet names that part,
 and the part stands in ``signoff/pending`` until it exists.
@@ -100,9 +101,14 @@ Table 1.1 lists the findings.
      - Direct runs of the RC extraction against the kit's tables gave a
        12% median at the points signoff samples, above the 10% bound.
      - critical, open
-     - None yet. The median is measured on each written Liberty by
-       ``signoff run``. A corner that misses is left out and listed.
-     - The reference check of ``signoff run`` in CI.
+     - Measured with the first Liberty. buf_8 and inv_1 together gave
+       11.0%, buf_8 alone 5.95% and inv_1 alone 15.3%. The kit's plain
+       netlist of inv_1 is itself 20.4% slower than the kit's cell_rise
+       table, so the gap lies between that table and the current device
+       models. inv_1 is left out of the written Liberty and listed with
+       its median. No bound was widened.
+     - The reference check of ``signoff run`` in CI, and the row
+       ``sorrel:liberty:sky130_fd_sc_hd__inv_1/tt/present``.
    * - 10
      - 150 side states over nine cells on full grids, 14,700 runs, plus
        3,060 for bisections. 24 to 28 min on 2 cores against 20.
@@ -113,12 +119,15 @@ Table 1.1 lists the findings.
    * - 11
      - The internal net of buf_8 has at least 18 ports, so its macromodel
        needs at least 972 G sources against 399 elements in the cell.
-     - medium
+     - medium, open
      - A network is replaced only when its reduced internal order is
-       below its internal node count. Run times of both netlists are
-       reported.
-     - ``tests/test_playback.py`` and the playback report of ``sorrel
-       playback``.
+       below its internal node count, and the models carry no G sources
+       (row P1). Element counts and run times of both netlists are
+       reported. The reduced buf_8 still has 1937 elements against 421
+       and runs 1.6 to 2.3 times longer, because the DC conductance and
+       the port capacitance are dense among the ports.
+     - ``doc/flow.rst`` tables 4.1 and 6.2, from ``sorrel playback`` and
+       ``scripts/corner_times.py``.
    * - 12
      - buf_8 near 1 pF. C_L VDD^2 is 3,240 fJ against a bound near
        1.5 fJ, and ngspice's default chgtol of 1e-14 C is 18 fJ.
@@ -159,3 +168,27 @@ Table 1.1 lists the findings.
        is back at its leakage value.
      - Not built yet (hidden power); the rule is in the plan of the power
        part and the case is listed.
+   * - P1
+     - Reduced buf_8 with macromodels whose ports and states were coupled
+       by G sources. At DC the state currents into the datum cancelled
+       only to rounding across supply networks of a few ohms, so the
+       reduced cell leaked 4.6 pW against 9.8 pW at A = 1, and at gmin
+       1e-18 its operating point did not converge.
+     - high
+     - The model is split into its DC conductance among the ports and
+       dynamic states coupled through capacitance only. A network with no
+       resistor to the datum gets no DC branch to it. Values are written
+       with 17 digits. The reduced buf_8 now leaks 9.755 pW against
+       9.763 pW.
+     - ``tests/test_playback.py`` (a floating network of about 1 Ohm
+       draws no current from the datum at DC) and the leakage items of
+       ``signoff run``.
+   * - P2
+     - A 60-section open line. Its DC admittance from a port with no path
+       to the datum is zero by topology, but computed as 5.7e-14, which
+       read as a relative error of 1.6e-3 and drove k and m.
+     - medium
+     - Where the reference admittance is below 1e-8 of ||G_PP|| the
+       error is taken against ||G_PP|` (``dc_zero`` in
+       ``spec/limits.toml``).
+     - ``tests/test_claims.py`` and ``tests/test_reduce.py``.

@@ -407,3 +407,22 @@ def test_failed_reduction_is_a_miss(limits, tmp_path):
     misses = claims.misses_of(record)
     assert list(misses) == ["madeup_1/island:reduce"]
     assert "singular" in misses["madeup_1/island:reduce"]
+
+
+# ----------------------------------------------------------------------
+# References that are zero by topology
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("norm, scale", [
+    (1.01e-8 * 50.0, 1.01e-8 * 50.0),   # just above dc_zero: its own norm
+    (0.99e-8 * 50.0, 50.0),             # just below: the port conductance
+])
+def test_reference_scale_either_side_of_dc_zero(norm, scale):
+    assert claims.reference_scale(norm, 50.0, 1e-8) == pytest.approx(scale)
+
+
+def test_error_against_a_zero_reference_uses_the_conductance():
+    model = [np.array([[5.7e-14]])]
+    exact = [np.array([[0.0]])]
+    assert claims.relative_errors(model, exact, 40.0, 1e-8)[0] == pytest.approx(5.7e-14 / 40.0)
+    assert claims.relative_errors(model, exact, 0.0, 0.0)[0] == np.inf

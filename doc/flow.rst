@@ -1,0 +1,358 @@
+.. ----------------------------------------------------------------------
+.. flow.rst  Design and measured figures of the SORREL flow
+.. ----------------------------------------------------------------------
+
+=================
+SORREL flow
+=================
+
+1. Design
+=========
+
+Every cell passes through the same stages, and each stage reads the files
+of the stage before it, so any stage can be rerun alone. Units inside the
+matrices are kOhm, fF, ps, V, mA and mS, so RC products come out in ps.
+
+Table 1.1 lists the stages.
+
+.. list-table:: Table 1.1  Stages
+   :header-rows: 1
+
+   * - Stage
+     - Command
+     - Reads
+     - Writes
+   * - extract
+     - ``sorrel extract``
+     - kit GDS
+     - ``build/extracted/CELL.spice``
+   * - reduce and check
+     - ``sorrel check claims``
+     - extracted netlist
+     - ``build/reduced/CELL/NETWORK.npz``, ``build/reports/claims.*``
+   * - play back
+     - ``sorrel playback``
+     - extracted netlist, reduced models
+     - ``build/reduced/CELL.spice``, ``build/reports/netlists.json``
+   * - characterise
+     - ``sorrel characterise``
+     - reduced netlist, kit Liberty header
+     - ``build/lib/tt/sorrel_tt.lib`` and its JSON report
+   * - unseen points
+     - ``sorrel check playback``
+     - extracted and reduced netlists, grids of the JSON report
+     - ``build/reports/playback.*``
+
+Magic extracts each cell from the kit's GDS with ``extract do resistance``,
+``extresist`` and ``ext2spice extresist on`` (``templates/extract.tcl``),
+and the ``.subckt`` line is rewritten to the port order of the kit's SPICE
+netlist. Zero-valued capacitors that Magic writes under ``cthresh 0`` are
+dropped. A negative coupling capacitor (ebufn_2 has one of -0.016 fF) is
+kept as written.
+
+2. Partition
+============
+
+The ports of a cell are its pins and every transistor terminal. VNB is the
+datum. A reducible network is a connected component of the resistors and
+of the capacitors between two internal nodes. A capacitor between two
+ports, or between a port and the datum, stays outside every network, and
+so does a network with no internal node. Nodes with no resistive path to a
+port are kept as their original elements, because they would make G
+singular.
+
+3. Reduction
+============
+
+Level one is a block Arnoldi projection of A = G^-1 C on R = G^-1 B, with
+each new block orthogonalised twice against the basis and then by a
+column-pivoted QR. Only the internal block is projected, so the port
+voltages, the port currents, C_PP and G_PP stay exact. The number of blocks
+grows from 2 until the level-one admittance meets its bound on the
+frequency grid (200 points from 1e-6 to 2 rad/ps, and DC).
+
+Level two decomposes the internal pencil of the level-one model with
+``eigh``. The poles are ranked by their change across the band beyond DC,
+
+    d_i = ||R_i||_2 · ω_max / ( |p_i| · |jω_max - p_i| ),   ω_max = 2 rad/ps,
+
+where R_i is the residue of pole p_i at the ports. For a pole inside the
+band this is its DC contribution, and a pole far beyond the band falls as
+ω_max/|p_i|^2, which marks the redundant poles that Krylov methods place far
+from the axis. The final basis is the static modes of the internal block
+and the eigenvectors of the m most dominant poles, where m is the smallest
+count that meets the admittance bound. With the static modes in the basis
+the DC admittance and the first moment, the charge stored for each port
+voltage, stay exact.
+
+The bounds of every check are kept in ``spec/limits.toml``. Where the
+reference admittance at a grid point is below ``dc_zero`` (1e-8) of
+||G_PP||, as at DC for a port with no resistive path to the datum, the
+error there is taken against ||G_PP||. Without this rule, rounding of a
+value that is zero by topology (5.7e-14 on a 60-section open line) read as
+a relative error of 1.6e-3 and moved the choice of k and m.
+
+4. Playback
+===========
+
+A reduced network is written as an ngspice subcircuit of resistors and
+capacitors only. The model is first split by the congruence
+T = [I 0; Z0 I], Z0 = -G_II^-1 G_IP, which makes G block diagonal. The
+port block then holds the DC conductance among the ports, written as
+resistors, and the internal block holds dynamic states that are coupled to
+the ports through capacitance alone. The states are written in the
+eigenbasis of their pencil, each a node with 1 kOhm and λ_i fF to the
+datum. The whole symmetric capacitance of ports and states is stamped as
+capacitors, some of them negative. Values are printed with 17 digits.
+
+The split was chosen after the first form, with G sources coupling ports
+and states, drew 4.6 pW in place of 9.8 pW of leakage from the reduced
+buf_8 at A = 1. Its DC current to the datum cancelled only to rounding
+across the few-ohm supply networks, and with gmin 1e-18 its operating
+point did not converge. A network with no resistor to the datum gets no
+DC branch to the datum at all, because its rows sum to zero by topology.
+
+A network is replaced by its model when the reduced internal order is
+below its internal node count. Otherwise its original elements are kept.
+
+Table 4.1 gives the netlist sizes of the run ``make flow`` of 2026-12-20.
+
+.. list-table:: Table 4.1  Full and reduced netlists
+   :header-rows: 1
+
+   * - Cell
+     - Networks replaced
+     - Networks kept
+     - Nodes, full
+     - Nodes, reduced
+     - Elements, full
+     - Elements, reduced
+   * - mux4_2
+     - 8
+     - 7
+     - 230
+     - 168
+     - 517
+     - 900
+   * - fa_1
+     - 7
+     - 6
+     - 206
+     - 169
+     - 452
+     - 1074
+   * - a222oi_1
+     - 1
+     - 10
+     - 81
+     - 77
+     - 189
+     - 207
+   * - ebufn_2
+     - 2
+     - 7
+     - 82
+     - 80
+     - 177
+     - 255
+   * - sdfxtp_1
+     - 8
+     - 7
+     - 256
+     - 187
+     - 559
+     - 1070
+   * - buf_8
+     - 5
+     - 0
+     - 191
+     - 133
+     - 421
+     - 1937
+   * - inv_1
+     - 0
+     - 2
+     - 16
+     - 16
+     - 37
+     - 37
+   * - nand2_1
+     - 0
+     - 4
+     - 28
+     - 28
+     - 66
+     - 66
+   * - dfxtp_1
+     - 7
+     - 5
+     - 189
+     - 141
+     - 405
+     - 834
+
+Note that the reduced netlists have fewer nodes but more elements. The DC
+conductance and the port capacitance of a network are dense among its
+ports, and the states couple to every port, so a network of p ports and q
+states needs about p^2 + p·q elements. The run times of section 6 show the
+cost.
+
+5. Characterisation
+===================
+
+The Liberty is characterised from the reduced netlists at tt_025C_1v80.
+Units, thresholds, operating conditions and the voltage_map are read from
+the kit's Liberty header of that corner. The decks include the model files
+of the corner's section of ``libs.tech/combined/sky130.lib.spice``
+directly. Each ngspice process serves one arc and walks its points in a
+``.control`` loop, both edges in one run.
+
+The index has 7 input slews from 5 ps to 1.5 ns (20-80%) and 7 loads from
+0.5 fF to max_capacitance, both geometric. max_capacitance is the load at
+which the slower output edge reaches a 1.5 ns slew with a 1.5 ns input
+slew, found by a 12-step bisection whose bracket ends are simulated first.
+Every midpoint between index points is then simulated, and an interval is
+split where bilinear interpolation misses 0.8 of the between-point bound
+(5% or 2 ps), so that a second simulator keeps some room.
+
+Transient runs use ``reltol=1e-4 chgtol=1e-17 trtol=0.5``. With the default
+chgtol, inv_1 at a 1.5 ns input slew and 0.5 fF gave a slew four times too
+large. Leakage runs use ``gmin=1e-18``, because the default 1e-12 S across
+every junction draws more than the leakage of inv_1 itself. Pin
+capacitance is the charge drawn by the pin over its swing.
+
+A cell whose model misses an accuracy gate is characterised and reported,
+and left out of the written Liberty while ``signoff/pending`` holds its row
+``sorrel:liberty:CELL/CORNER/present``.
+
+6. Measured figures
+===================
+
+The figures below come from the runs ``make flow`` and ``signoff run
+signoff/sorrel.toml`` of 2026-12-20 on an 8-core machine.
+
+Table 6.1 gives the median error against the kit's tables, as signoff's
+reference check reports it.
+
+.. list-table:: Table 6.1  Median error against the kit's tables at tt
+   :header-rows: 1
+
+   * - Library
+     - Entries
+     - Median
+   * - buf_8 and inv_1
+     - 596
+     - 11.0%
+   * - buf_8 alone
+     - 196
+     - 5.95%
+   * - inv_1 alone
+     - 400
+     - 15.3%
+
+inv_1 misses the 10% bound on its own. Its cell_rise is 35.5% slower than
+the kit's table and its rise_transition 21.6%. The kit's plain SPICE
+netlist, with no parasitics, is already 20.4% slower than that table on
+cell_rise, and at 130 fF it rises in 975 ps against the table's 753 ps.
+The gap is therefore between the kit's table and the current device models,
+with the extraction adding about 15% on top. inv_1 is left out of the
+written Liberty and listed with its median.
+
+Table 6.2 gives the ngspice time of one arc run (both edges, one process,
+model load included) at the four corners of the grid, median of three
+runs, from ``scripts/corner_times.py``.
+
+.. list-table:: Table 6.2  Run time at the grid corners (s)
+   :header-rows: 1
+
+   * - Cell
+     - Netlist
+     - 5 ps, 0.5 fF
+     - 5 ps, max load
+     - 1.5 ns, 0.5 fF
+     - 1.5 ns, max load
+   * - buf_8
+     - full
+     - 1.20
+     - 0.70
+     - 0.65
+     - 0.69
+   * - buf_8
+     - reduced
+     - 1.89
+     - 1.47
+     - 1.43
+     - 1.62
+   * - inv_1
+     - full
+     - 0.30
+     - 0.33
+     - 0.34
+     - 0.32
+   * - inv_1
+     - reduced
+     - 0.31
+     - 0.33
+     - 0.28
+     - 0.33
+
+At the unseen points the reduced buf_8 agrees with the full one within
+0.011 ps in delay and 0.25 ps in slew. inv_1 has no network whose order
+drops, so its reduced netlist equals the full one.
+
+7. Budget
+=========
+
+Table 7.1 gives the CI run measured on 8 cores, and the estimate for 2
+cores from the CPU time of each step.
+
+.. list-table:: Table 7.1  CI budget
+   :header-rows: 1
+
+   * - Step
+     - 8 cores (min)
+     - 2 cores (min)
+   * - set-up and unit tests
+     - 1.0
+     - 1.5
+   * - extract 9 cells
+     - 0.2
+     - 0.5
+   * - reduce and check 86 networks
+     - 0.2
+     - 0.5
+   * - play back 9 cells
+     - 0.1
+     - 0.1
+   * - characterise buf_8 and inv_1
+     - 1.5
+     - 3.5
+   * - unseen points
+     - 0.2
+     - 0.3
+   * - signoff run
+     - 0.1
+     - 0.2
+   * - total
+     - 3.3
+     - 6.6
+
+8. Parts not built yet
+======================
+
+The parts below are on the list of unmet figures. Their rules are fixed
+here because a review of the plan showed cases that the first plan got
+wrong.
+
+Internal energy of an event is shared between the outputs that switch in
+it. The charge delivered to every output load is subtracted, not only that
+of the output whose group is written, and the groups of all outputs of one
+event add up to the measured energy. In fa_1, A rising with B = 1 and
+CI = 0 makes COUT rise and SUM fall in one event, and the plan of one
+group per output would have written its energy twice.
+
+Every hidden-power event (mux4_2 data pins with the other select, ebufn_2
+A while disabled, the opposite toggles of fa_1) joins the energy check of
+full against reduced netlists. Its window ends after the input ramp, once
+the VPWR current is back at its leakage value, because the output never
+moves and a window that waits for the output to settle would be empty.

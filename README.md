@@ -42,3 +42,7 @@ Table 3.1 gives the stages and their outputs.
 The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
 
 `lib/sorrel_tt.lib` is a committed sample of the Liberty, made by `make sample`.
+
+## 4. Status
+
+The written Liberty holds sky130_fd_sc_hd__buf_8 at tt_025C_1v80. sky130_fd_sc_hd__inv_1 is characterised but left out of it, because its tables lie 15.3% from the kit's at the median against a bound of 10%, so `signoff run` ends in SIGNOFF OPEN, not PASS. The other cells of the specification, the generated RC nets, the fault entries, the transient solver, internal power, SPEF, SDF and timed paths are not built yet. `signoff/pending` lists each of them with its reason. The design, the rules of the reduction and the measured figures are in `doc/flow.rst`, and the findings against the plan in `doc/design_review.rst`.
