@@ -15,7 +15,7 @@ from sorrel.characterise.header import read_header
 
 PORTS    = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
-EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted"
+EXTRACTED = Path(__file__).resolve().parent / "cases" / "extracted"
 
 
 def made_up(tmp_path, name, body, function="A"):

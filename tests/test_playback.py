@@ -552,7 +552,7 @@ def cell_delays(cell, vectors):
 
 
 def exact_playback(cell):
-    full_path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    full_path = ROOT / "tests" / "cases" / "extracted" / f"{cell}.spice"
     subckt = netlist.read(full_path)
     partition = mna.partition(subckt)
     models = {network.name: network_model(network, len(network.internal), seed=11)
@@ -578,7 +578,7 @@ def test_cell_with_exact_macromodels_keeps_delay(cell):
 
 
 def test_exact_models_keep_every_network_by_default(tmp_path):
-    subckt = netlist.read(ROOT / "build" / "extracted" / f"{MUX}.spice")
+    subckt = netlist.read(ROOT / "tests" / "cases" / "extracted" / f"{MUX}.spice")
     partition = mna.partition(subckt)
     models = {network.name: network_model(network, len(network.internal))
               for network in partition.networks}
