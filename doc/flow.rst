@@ -303,39 +303,44 @@ drops, so its reduced netlist equals the full one.
 7. Budget
 =========
 
-Table 7.1 gives the CI run measured on 8 cores, and the estimate for 2
-cores from the CPU time of each step.
+Table 7.1 gives the time of each step of ``make check``, measured on
+2026-12-20 on a fresh clone, once on 8 cores and once held to 2 cores with
+``taskset``. The whole CI run on 2 cores, with the virtual environment made
+from nothing, took 5.4 min against the 60 min allowed.
 
 .. list-table:: Table 7.1  CI budget
    :header-rows: 1
 
    * - Step
-     - 8 cores (min)
-     - 2 cores (min)
-   * - set-up and unit tests
-     - 1.0
-     - 1.5
+     - 8 cores (s)
+     - 2 cores (s)
+   * - virtual environment and packages
+     - not timed
+     - 70
+   * - unit tests
+     - 31
+     - 30
    * - extract 9 cells
-     - 0.2
-     - 0.5
+     - 8
+     - 18
    * - reduce and check 86 networks
-     - 0.2
-     - 0.5
+     - 8
+     - 19
    * - play back 9 cells
-     - 0.1
-     - 0.1
-   * - characterise buf_8 and inv_1
      - 1.5
-     - 3.5
+     - 1.8
+   * - characterise buf_8 and inv_1
+     - 91
+     - 165
    * - unseen points
-     - 0.2
-     - 0.3
+     - 18
+     - 12
    * - signoff run
-     - 0.1
-     - 0.2
-   * - total
-     - 3.3
-     - 6.6
+     - 5
+     - 4
+   * - whole CI run
+     - not timed
+     - 322
 
 8. Parts not built yet
 ======================
