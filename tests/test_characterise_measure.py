@@ -163,3 +163,20 @@ def test_window_of_a_point(header):
     assert window.turn == pytest.approx(decks.LEAD + window.rise + window.settle)
     assert window.stop == pytest.approx(window.turn + window.fall + window.settle)
     assert window.settle == pytest.approx(decks.QUIET + decks.SETTLE * 100e-12)
+
+
+# ----------------------------------------------------------------------
+# max_capacitance against a second run
+# ----------------------------------------------------------------------
+
+def test_max_capacitance_gives_the_target_slew_in_a_second_run(tmp_path, header):
+    netlist = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
+    cell = cells.cell("inv_1")
+    job = measure.LoadJob(cell, "Y", netlist, "tt", header, tmp_path / "load", grid.SLEW_HIGH)
+    load, _ = measure.run_max_capacitance(job)
+    found = measure_points(netlist, cell, [(grid.SLEW_HIGH, load), (grid.SLEW_HIGH, 0.8 * load)],
+                           "tt", tmp_path / "check", 1)
+    at_limit = max(found["A->Y"]["rise"][0][1], found["A->Y"]["fall"][0][1])
+    below = max(found["A->Y"]["rise"][1][1], found["A->Y"]["fall"][1][1])
+    assert at_limit == pytest.approx(grid.SLEW_HIGH, rel=0.01)
+    assert below < 0.9 * grid.SLEW_HIGH
