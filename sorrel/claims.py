@@ -6,7 +6,6 @@ import json
 import multiprocessing
 import os
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -16,9 +15,10 @@ import scipy.sparse.linalg as spla
 from scipy.optimize import linear_sum_assignment
 
 from . import kit, mna, netlist, pending
+from . import limits as limits_file
 from . import reduce as reducer
 
-LIMITS = Path("spec/limits.toml")
+LIMITS = limits_file.LIMITS
 DENSE_POLES = 500       # internal nodes; ARPACK at and above
 EXTRA_MOMENTS = 2       # reported beyond the matched ones
 
@@ -56,20 +56,12 @@ LIMIT_OF = {key: limit for key, _, _, limit in ROWS}
 
 
 def load_limits(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise ClaimsError(f"limits file missing: {path}")
     try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ClaimsError(f"{path}: {error}")
-    section = table.get("claims")
-    if section is None:
-        raise ClaimsError(f"{path}: no [claims] section")
-    missing = [key for key in LIMIT_KEYS if key not in section]
-    if missing:
-        raise ClaimsError(f"{path}: [claims] lacks {', '.join(missing)}")
-    return {key: section[key] for key in LIMIT_KEYS}
+        values = limits_file.section("claims", LIMIT_KEYS, path)
+    except limits_file.LimitsError as error:
+        raise ClaimsError(str(error)) from None
+    values["k_max"] = int(values["k_max"])
+    return values
 
 
 def passes(key, figure, limits):

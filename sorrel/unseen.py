@@ -6,16 +6,16 @@ import json
 import math
 import sys
 import time
-import tomllib
 import zlib
 from pathlib import Path
 
 import numpy as np
 
 from . import kit, pending
+from . import limits as limits_file
 from .flow import extracted_netlist, left_out, reduced_netlist, short_name
 
-LIMITS  = Path("spec/limits.toml")
+LIMITS  = limits_file.LIMITS
 REPORT  = Path("build/reports/playback.json")
 SEED    = 20261219
 DRAWS   = 100      # redraws of the seeded point before giving up
@@ -31,14 +31,10 @@ class UnseenError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def load_limits(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise UnseenError(f"limits file missing: {path}")
-    section = tomllib.loads(path.read_text()).get("playback")
-    keys = ("delay_pct", "delay_ps", "slew_pct", "slew_ps")
-    if not section or any(key not in section for key in keys):
-        raise UnseenError(f"{path}: [playback] needs {', '.join(keys)}")
-    return {key: float(section[key]) for key in keys}
+    try:
+        return limits_file.section("playback", ("delay_pct", "delay_ps", "slew_pct", "slew_ps"), path)
+    except limits_file.LimitsError as error:
+        raise UnseenError(str(error)) from None
 
 
 def bound(reference, percent, floor):

@@ -67,7 +67,7 @@ def test_limits_missing_or_incomplete(tmp_path):
         unseen.load_limits(tmp_path / "absent.toml")
     path = tmp_path / "limits.toml"
     path.write_text("[playback]\ndelay_pct = 5.0\n")
-    with pytest.raises(unseen.UnseenError, match="needs"):
+    with pytest.raises(unseen.UnseenError, match="has no delay_ps, slew_pct, slew_ps"):
         unseen.load_limits(path)
 
 

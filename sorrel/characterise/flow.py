@@ -5,15 +5,15 @@
 import json
 import os
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit, runner
+from .. import limits as limits_file
 from . import cells as cells_module, grid, lef, measure, writer
 from .header import check_corner, read_header
 
-LIMITS    = Path(__file__).resolve().parent.parent.parent / "spec" / "limits.toml"
+LIMITS    = limits_file.LIMITS
 RUN_ROOT  = Path("build/runs")
 
 # Points of one arc that one ngspice process walks
@@ -29,17 +29,11 @@ class CharacteriseError(RuntimeError):
 
 
 def limits(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"limits file not found: {path}")
-    data = tomllib.loads(path.read_text())
-    section = data.get("characterise")
-    if section is None:
-        raise CharacteriseError(f"{path}: no [characterise] table")
     try:
-        return section["between_pct"] / 100.0, section["between_ps"] * 1e-12
-    except KeyError as error:
-        raise CharacteriseError(f"{path}: [characterise] has no {error}") from None
+        values = limits_file.section("characterise", ("between_pct", "between_ps"), path)
+    except limits_file.LimitsError as error:
+        raise CharacteriseError(str(error)) from None
+    return values["between_pct"] / 100.0, values["between_ps"] * 1e-12
 
 
 def library_name(corner_name):
