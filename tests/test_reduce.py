@@ -10,38 +10,7 @@ from sorrel.mna import Network
 from sorrel.netlist import Element
 from sorrel.reduce import arnoldi, dominant
 
-
-@pytest.fixture(scope="module")
-def limits():
-    return claims.load_limits()
-
-
-def single_rc():
-    """Port P, 2 kOhm to N, 3 fF from N to the datum: RC = 6 ps."""
-    return Network("rc", ["P"], ["N"], "0",
-                   [Element("R1", ("P", "N"), 2000.0, 1)],
-                   [Element("C1", ("N", "0"), 3e-15, 2)])
-
-
-def two_port():
-    """50 and 80 Ohm through one internal node N, with 0.3 fF at port P1,
-    0.5 fF at N and 0.2 fF at port P2, each to the datum."""
-    return Network("two_port", ["P1", "P2"], ["N"], "0",
-                   [Element("R1", ("P1", "N"), 50.0, 1), Element("R2", ("N", "P2"), 80.0, 2)],
-                   [Element("C1", ("P1", "0"), 0.3e-15, 3), Element("C2", ("N", "0"), 0.5e-15, 4),
-                    Element("C3", ("P2", "0"), 0.2e-15, 5)])
-
-
-def ladder(sections, ohms=50.0, farads=0.2e-15, far_port=True):
-    """Uniform RC line from port P0 to port P1 (or open) in sections."""
-    nodes = [f"N{i}" for i in range(1, sections)]
-    path = ["P0"] + nodes + (["P1"] if far_port else [f"N{sections}"])
-    if not far_port:
-        nodes.append(f"N{sections}")
-    resistors = [Element(f"R{i}", (path[i], path[i + 1]), ohms, i) for i in range(sections)]
-    capacitors = [Element(f"C{i}", (node, "0"), farads, 100 + i) for i, node in enumerate(nodes)]
-    ports = ["P0", "P1"] if far_port else ["P0"]
-    return Network("line", ports, nodes, "0", resistors, capacitors)
+from networks import ladder, single_rc, two_port
 
 
 def comb(sections=60, taps=(0, 12, 24, 36, 48, 60), ohms=10.0, farads=0.05e-15):
