@@ -164,9 +164,19 @@ def table(report):
     return "\n".join(lines) + "\n"
 
 
+def wholesale(rows):
+    """Rows that would waive the unseen-point gate for more than one
+    arc, edge and point. Each miss must stand on the list by name."""
+    return [key for key in rows if key.startswith("playback:") and "*" in key]
+
+
 def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.PENDING):
     limits = load_limits()
     rows = pending.load(pending_path)
+    broad = wholesale(rows)
+    for key in broad:
+        print(f"FAIL {key}: an accuracy gate cannot stand on {pending_path}; "
+              f"list each miss by cell, arc, edge and point")
     report, misses, ok = {"corner": corner_name, "limits": limits, "cells": {}}, {}, True
     for cell in cells:
         try:
@@ -192,4 +202,4 @@ def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.
             print(f"FAIL {cell} misses at unseen points but is not left out of the Liberty "
                   f"(no row sorrel:liberty:{cell}/{corner_name}/present)")
             ok = False
-    return pending.report("playback", misses, rows) and ok
+    return pending.report("playback", misses, rows) and ok and not broad

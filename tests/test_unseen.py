@@ -73,3 +73,9 @@ def test_limits_missing_or_incomplete(tmp_path):
 
 def test_project_limits_are_the_specification():
     assert unseen.load_limits() == LIMITS
+
+
+def test_wholesale_rows_are_refused():
+    rows = {"playback:*": "r r r", "playback:buf_8/*": "r r r",
+            "playback:buf_8/A->X/rise/mid1:delay": "r r r", "claims:*": "r r r"}
+    assert sorted(unseen.wholesale(rows)) == ["playback:*", "playback:buf_8/*"]
