@@ -306,7 +306,8 @@ drops, so its reduced netlist equals the full one.
 Table 7.1 gives the time of each step of ``make check``, measured on
 2026-12-20 on a fresh clone, once on 8 cores and once held to 2 cores with
 ``taskset``. The whole CI run on 2 cores, with the virtual environment made
-from nothing, took 5.4 min against the 60 min allowed.
+from nothing, took 5.4 min against the 60 min allowed. The steps were timed
+alone, so their sum differs a little from the whole run.
 
 .. list-table:: Table 7.1  CI budget
    :header-rows: 1
@@ -314,8 +315,8 @@ from nothing, took 5.4 min against the 60 min allowed.
    * - Step
      - 8 cores (s)
      - 2 cores (s)
-   * - virtual environment and packages
-     - not timed
+   * - virtual environment and packages, the rest of the whole run
+     - 56
      - 70
    * - unit tests
      - 31
@@ -339,7 +340,7 @@ from nothing, took 5.4 min against the 60 min allowed.
      - 5
      - 4
    * - whole CI run
-     - not timed
+     - 227
      - 322
 
 8. Parts not built yet
