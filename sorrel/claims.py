@@ -476,11 +476,6 @@ def _check_one(cell, network, limits, out_dir):
 # Whole run
 # ----------------------------------------------------------------------
 
-def short_name(cell):
-    prefix = kit.LIBRARY + "__"
-    return cell[len(prefix):] if cell.startswith(prefix) else cell
-
-
 def misses_of(record):
     """item -> measured error text for every row a record misses."""
     item = f"{record['cell']}/{record['network']}"
@@ -587,7 +582,7 @@ def run_claims(cells, extracted_dir="build/extracted", out_dir="build",
     # partition
     cell_records, tasks, misses = [], [], {}
     for cell in cells:
-        short = short_name(cell)
+        short = kit.short_name(cell)
         path = Path(extracted_dir) / f"{kit.full_name(short)}.spice"
         try:
             subckt = netlist.read(path)

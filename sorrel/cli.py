@@ -65,37 +65,31 @@ def do_characterise(arguments):
 # Parser
 # ----------------------------------------------------------------------
 
+def _stage(group, name, function, help_text, corner=False):
+    sub = group.add_parser(name, help=help_text)
+    sub.add_argument("--cells", nargs="+", default=CELLS)
+    sub.add_argument("--jobs", type=int, default=cores())
+    if corner:
+        sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    sub.set_defaults(function=function)
+    return sub
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sorrel")
     stages = parser.add_subparsers(dest="stage", required=True)
 
-    def stage(name, function, help_text, corner=False):
-        sub = stages.add_parser(name, help=help_text)
-        sub.add_argument("--cells", nargs="+", default=CELLS)
-        sub.add_argument("--jobs", type=int, default=cores())
-        if corner:
-            sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
-        sub.set_defaults(function=function)
-        return sub
-
-    stage("extract", do_extract, "Magic RC extraction").add_argument(
+    _stage(stages, "extract", do_extract, "Magic RC extraction").add_argument(
         "--out", default="build/extracted")
-    stage("playback", do_playback, "write reduced cell netlists")
-    sub = stage("characterise", do_characterise, "Liberty from reduced netlists", corner=True)
+    _stage(stages, "playback", do_playback, "write reduced cell netlists")
+    sub = _stage(stages, "characterise", do_characterise, "Liberty from reduced netlists", corner=True)
     sub.add_argument("--out", default=None)
     sub.add_argument("--netlists", default=None, help="folder of CELL.spice in place of build/reduced")
 
-    check = stages.add_parser("check", help="judge the project's own figures")
-    checks = check.add_subparsers(dest="check", required=True)
-    for name, function, help_text, corner in (
-            ("claims", do_claims, "reduction claims and passivity", False),
-            ("playback", do_unseen, "full against reduced at unseen points", True)):
-        sub = checks.add_parser(name, help=help_text)
-        sub.add_argument("--cells", nargs="+", default=CELLS)
-        sub.add_argument("--jobs", type=int, default=cores())
-        if corner:
-            sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
-        sub.set_defaults(function=function)
+    checks = stages.add_parser("check", help="judge the project's own figures").add_subparsers(
+        dest="check", required=True)
+    _stage(checks, "claims", do_claims, "reduction claims and passivity")
+    _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
 
     arguments = parser.parse_args(argv)
     return arguments.function(arguments)

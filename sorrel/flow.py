@@ -23,10 +23,6 @@ def reduced_netlist(cell):
     return REDUCED / f"{kit.full_name(cell)}.spice"
 
 
-def short_name(cell):
-    return cell.removeprefix(kit.LIBRARY + "__")
-
-
 # ----------------------------------------------------------------------
 # Playback
 # ----------------------------------------------------------------------
@@ -36,7 +32,7 @@ def playback(cells):
     Returns False when a cell could not be written."""
     records, ok = [], True
     for cell in cells:
-        short = short_name(cell)
+        short = kit.short_name(cell)
         try:
             subckt = netlist.read(extracted_netlist(short))
             part = mna.partition(subckt)
@@ -67,7 +63,7 @@ def characterise(cells, corner_name, out_path, jobs, netlists=None):
     leaves out at this corner."""
     from .characterise import flow as characterisation
     started = time.time()
-    chosen = [short_name(cell) for cell in cells]
+    chosen = [kit.short_name(cell) for cell in cells]
     leave_out = left_out(corner_name)
     netlist_for = reduced_netlist
     if netlists:

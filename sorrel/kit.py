@@ -96,6 +96,10 @@ def full_name(cell, library=LIBRARY):
     return cell if cell.startswith(library + "__") else f"{library}__{cell}"
 
 
+def short_name(cell, library=LIBRARY):
+    return cell.removeprefix(library + "__")
+
+
 def kit_ports(cell, library=LIBRARY):
     """Port order of the cell's .subckt line in the kit's SPICE netlist."""
     name = full_name(cell, library)

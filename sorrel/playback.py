@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -223,27 +222,12 @@ def element_count(text):
 # Reduced cell netlist
 # ----------------------------------------------------------------------
 
-@dataclass
-class Net:
-    name: str
-    ports: list
-    internal: list
-    datum: str
-    resistors: list
-    capacitors: list
-
-
 def _partition_view(partition):
-    """(networks, kept) from a partition of sorrel.mna, the one place
-    that reads its fields."""
+    """(networks, kept) of a partition of sorrel.mna."""
     try:
-        networks = [Net(str(network.name), list(network.ports), list(network.internal),
-                        str(network.datum), list(network.resistors), list(network.capacitors))
-                    for network in partition.networks]
-        kept = list(partition.kept)
+        return list(partition.networks), list(partition.kept)
     except (AttributeError, TypeError) as error:
         raise PlaybackError(f"partition lacks a field: {error}")
-    return networks, kept
 
 
 def grounded(network):

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import kit, pending
 from . import limits as limits_file
-from .flow import extracted_netlist, left_out, reduced_netlist, short_name
+from .flow import extracted_netlist, left_out, reduced_netlist
 
 LIMITS  = limits_file.LIMITS
 REPORT  = Path("build/reports/playback.json")
@@ -117,8 +117,8 @@ def check_cell(cell, corner_name, limits, jobs, run_root):
     timings, measured = {}, {}
     for which, path in (("full", extracted_netlist(cell)), ("reduced", reduced_netlist(cell))):
         started = time.time()
-        measured[which] = measure_points(path, short_name(cell), union, corner_name,
-                                         Path(run_root) / f"unseen_{short_name(cell)}_{which}", jobs)
+        measured[which] = measure_points(path, kit.short_name(cell), union, corner_name,
+                                         Path(run_root) / f"unseen_{kit.short_name(cell)}_{which}", jobs)
         timings[which] = round(time.time() - started, 2)
 
     entry = {"seconds": timings, "arcs": {}, "missed": []}
@@ -136,7 +136,7 @@ def check_cell(cell, corner_name, limits, jobs, run_root):
                     row.update(point=label, slew_ps=point[0] * 1e12, load_ff=point[1] * 1e15, edge=edge)
                     rows.append(row)
                     if not row["pass"]:
-                        item = f"{short_name(cell)}/{arc}/{edge}/{label}:{row['figure']}"
+                        item = f"{kit.short_name(cell)}/{arc}/{edge}/{label}:{row['figure']}"
                         misses[item] = (f"{row['error_ps']:+.2f} ps against a bound of "
                                         f"{row['bound_ps']:.2f} ps ({row['full_ps']:.2f} ps full)")
                         entry["missed"].append(item)
@@ -155,11 +155,11 @@ def table(report):
             for (edge, label), pair in pairs.items():
                 delay, slew = pair["delay"], pair["slew"]
                 lines.append(
-                    f"{short_name(cell):<9} {arc:<7} {edge:<5} {label:<6} {delay['slew_ps']:>8.2f} "
+                    f"{kit.short_name(cell):<9} {arc:<7} {edge:<5} {label:<6} {delay['slew_ps']:>8.2f} "
                     f"{delay['load_ff']:>9.2f}  {delay['full_ps']:>9.2f} {delay['reduced_ps']:>8.2f} "
                     f"{delay['error_ps']:>+7.3f}   {slew['full_ps']:>8.2f} {slew['reduced_ps']:>8.2f} "
                     f"{slew['error_ps']:>+7.3f}")
-        lines.append(f"{short_name(cell):<9} ngspice time full {entry['seconds']['full']} s, "
+        lines.append(f"{kit.short_name(cell):<9} ngspice time full {entry['seconds']['full']} s, "
                      f"reduced {entry['seconds']['reduced']} s")
     return "\n".join(lines) + "\n"
 

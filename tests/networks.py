@@ -32,3 +32,24 @@ def ladder(sections, ohms=50.0, farads=0.2e-15, far_port=True):
     capacitors = [Element(f"C{i}", (node, "0"), farads, 100 + i) for i, node in enumerate(nodes)]
     ports = ["P0", "P1"] if far_port else ["P0"]
     return Network("line", ports, nodes, "0", resistors, capacitors)
+
+
+# Made-up inverter in Magic's naming, as a .subckt body
+INVERTER = """\
+X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y.t1 A.t1 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+R0 A A.n0 100
+R1 A.n0 A.t0 50
+R2 A.n0 A.t1 50
+R3 Y Y.n0 20
+R4 Y.n0 Y.t0 30
+R5 Y.n0 Y.t1 30
+R6 VGND VGND.t0 10
+R7 VPWR VPWR.t0 10
+R8 VPB VPB.t0 500
+R9 VNB VNB.t0 700
+C0 A.n0 VNB 0.2f
+C1 Y.n0 VNB 0.3f
+C2 A Y 0.05f
+C3 Y VNB 0.4f
+"""

@@ -16,7 +16,7 @@ from sorrel.mna import Network
 from sorrel.netlist import Element
 from sorrel.reduce import dominant
 
-from networks import ladder, single_rc, two_port
+from networks import INVERTER, ladder, single_rc, two_port
 
 
 def two_pole():
@@ -300,29 +300,16 @@ def test_matching_handles_repeated_eigenvalues():
 # Claims run
 # ----------------------------------------------------------------------
 
-CELL = """\
-* made-up cell
-.subckt sky130_fd_sc_hd__{name} A Y VGND VNB VPB VPWR
-X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X1 Y.t1 A.t1 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-R0 A A.n0 100
-R1 A.n0 A.t0 50
-R2 A.n0 A.t1 50
-R3 Y Y.n0 20
-R4 Y.n0 Y.t0 {value}
-R5 Y.n0 Y.t1 30
-R6 VGND VGND.t0 10
-C0 A.n0 VNB 0.2f
-C1 Y.n0 VNB 0.3f
-C2 A Y 0.05f
-.ends
-"""
+def made_up_cell(name, y_ohms):
+    body = INVERTER.replace("R4 Y.n0 Y.t0 30", f"R4 Y.n0 Y.t0 {y_ohms}")
+    return (f"* made-up cell\n.subckt sky130_fd_sc_hd__{name} A Y VGND VNB VPB VPWR\n"
+            f"{body}.ends\n")
 
 
 def cell_dir(tmp_path, name="madeup_1", value="30"):
     folder = tmp_path / "extracted"
     folder.mkdir(exist_ok=True)
-    (folder / f"sky130_fd_sc_hd__{name}.spice").write_text(CELL.format(name=name, value=value))
+    (folder / f"sky130_fd_sc_hd__{name}.spice").write_text(made_up_cell(name, value))
     return folder
 
 

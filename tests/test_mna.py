@@ -8,6 +8,8 @@ import pytest
 from sorrel import mna, netlist
 from sorrel.netlist import Element
 
+from networks import INVERTER
+
 
 def write(tmp_path, body, name="sky130_fd_sc_hd__madeup_1", pins="A Y VGND VNB VPB VPWR"):
     path = tmp_path / f"{name}.spice"
@@ -15,24 +17,6 @@ def write(tmp_path, body, name="sky130_fd_sc_hd__madeup_1", pins="A Y VGND VNB V
     return path
 
 
-INVERTER = """\
-X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-X1 Y.t1 A.t1 VPWR.t0 VPB.t0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-R0 A A.n0 100
-R1 A.n0 A.t0 50
-R2 A.n0 A.t1 50
-R3 Y Y.n0 20
-R4 Y.n0 Y.t0 30
-R5 Y.n0 Y.t1 30
-R6 VGND VGND.t0 10
-R7 VPWR VPWR.t0 10
-R8 VPB VPB.t0 500
-R9 VNB VNB.t0 700
-C0 A.n0 VNB 0.2f
-C1 Y.n0 VNB 0.3f
-C2 A Y 0.05f
-C3 Y VNB 0.4f
-"""
 
 
 def partition_of(tmp_path, body):

@@ -2,7 +2,7 @@
 # test_playback.py  Macromodels and reduced cell netlists in ngspice
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +21,8 @@ TRANSIENT_V = 0.01 * 0.005 * VDD      # one hundredth of the 0.5% of VDD bound
 DELAY_PS = 0.1
 
 
+# Stand-in holding only the fields that the writer reads; the reducer's
+# own Reduced carries the level-one model and the figures as well.
 @dataclass
 class Reduced:
     name: str
@@ -37,16 +39,6 @@ class Reduced:
     C_ip: np.ndarray
     G_ii: np.ndarray
     C_ii: np.ndarray
-
-
-@dataclass
-class Network:
-    name: str
-    ports: list
-    internal: list
-    datum: str
-    resistors: list = field(default_factory=list)
-    capacitors: list = field(default_factory=list)
 
 
 @dataclass
@@ -422,7 +414,7 @@ def tiny_cell(tmp_path):
     path.write_text(text)
     subckt = netlist.read(path)
     by_name = {element.name: element for element in subckt.resistors + subckt.capacitors}
-    network = Network("A", ["A", "Y"], ["A.n0", "A.n1"], "VNB",
+    network = mna.Network("A", ["A", "Y"], ["A.n0", "A.n1"], "VNB",
                       [by_name["R1"], by_name["R2"], by_name["R3"]],
                       [by_name["C1"], by_name["C2"]])
     return subckt, Partition([network], [by_name["C3"]]), network
