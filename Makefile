@@ -8,9 +8,10 @@ SORREL   := $(VENV)/bin/sorrel
 CORNER   := tt
 CELLS    := buf_8 inv_1
 ALL      := mux4_2 fa_1 a222oi_1 ebufn_2 sdfxtp_1 buf_8 inv_1 nand2_1 dfxtp_1
+CASES    := tree_300 tree_1000 htree_2000 bus_2400 mesh_4000 line_5000
 JOBS     ?= $(shell nproc)
 
-.PHONY: all check test flow sample clean
+.PHONY: all check test flow sample nets faults clean
 
 all: flow
 
@@ -30,16 +31,40 @@ $(VENV)/.done: pyproject.toml
 
 flow: $(VENV)/.done
 	$(SORREL) extract --cells $(ALL) --jobs $(JOBS)
-	$(SORREL) check claims --cells $(ALL) --jobs $(JOBS)
+	$(SORREL) check claims --cells $(ALL) --cases $(CASES) --jobs $(JOBS)
+	$(SORREL) report
 	$(SORREL) playback --cells $(ALL)
 	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 
-# The committed sample is the Liberty of the flow, made by the same command.
+# The committed samples are the Liberty and reduction report of the flow,
+# made by the same commands.
 sample: flow
 	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) \
 	    --out lib/sorrel_$(CORNER).lib
 	rm -f lib/sorrel_$(CORNER).json
+	$(SORREL) report --summary reports/reduction.md --label "make sample"
+
+# The generated nets are committed; this remakes them from the kit.
+nets: $(VENV)/.done
+	$(SORREL) generate --out tests/cases/nets
+
+# ----------------------------------------------------------------------
+# Faults
+# ----------------------------------------------------------------------
+
+# Fixed set of every [[fault]] entry: three generated cases and two cell
+# networks. The module is run from the working folder, so that a patched
+# copy of the project runs its own sources and not the installed ones.
+FAULT_CELLS := buf_8 fa_1
+FAULT_CASES := tree_300 tree_1000 bus_2400
+FAULT_NETS  := buf_8/a_27_47 fa_1/A tree_300/tree_300 tree_1000/tree_1000 \
+               bus_2400/bus_2400_a+bus_2400_b+bus_2400_c
+
+faults:
+	test -x $(VENV)/bin/python || $(MAKE) $(VENV)/.done
+	$(VENV)/bin/python -m sorrel.cli check claims --cells $(FAULT_CELLS) \
+	    --cases $(FAULT_CASES) --only $(FAULT_NETS) --out build/faults --jobs $(JOBS)
 
 # ----------------------------------------------------------------------
 # Checks

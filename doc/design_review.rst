@@ -11,8 +11,8 @@ SORREL design review
 
 The plan was reviewed against the specification before design work, by
 reviewers who had no part in it and worked concrete cases through it. A
-second review of the plan added the cases R2.1 to R2.3. Rows P1 and P2 are
-faults of the plan found while its first parts were built. Every finding
+second review of the plan added the cases R2.1 to R2.3. Rows P1 to P4 are
+faults of the plan found while its parts were built. Every finding
 that held is listed in table 1.1 with its severity, its fix and the test
 or run that covers it. A row whose part is not built yet names that part,
 and the part stands in ``signoff/pending`` until it exists.
@@ -57,16 +57,19 @@ Table 1.1 lists the findings.
      - Dominance is the pole's change across the band beyond DC, and m is
        the smallest count that meets the admittance bound. The dominance
        row recomputes d from the models.
-     - The generated cases and their faults are not built yet and are
-       listed (``case:tree_1000``, ``fault:least_dominant``).
+     - ``tests/test_cases.py`` (q2 below q1 on tree_1000, and the
+       least-dominant patch applied to a copy changes the model) and the
+       [[fault]] entry ``least_dominant``, which fails the dominance row
+       on all five networks of the fixed set.
    * - 4
      - bus_2400 with coupling every 2 um. Promoting each coupled node to
        a port gave about 800 ports and nothing to reduce.
      - high
      - A reducible network is a component of resistors and of capacitors
        between internal nodes, so coupled wires are reduced together.
-     - ``tests/test_mna.py`` (coupled internal nodes form one network).
-       bus_2400 is not built yet and is listed.
+     - ``tests/test_mna.py`` (coupled internal nodes form one network),
+       ``tests/test_generate.py`` (bus_2400 is one network of 6 ports)
+       and the claims run on bus_2400 in CI.
    * - 5
      - tree_1000 pi model taken from the stored model, whose Y11 sees the
        sinks shorted. OpenSTA would see 3% of the wire load.
@@ -96,7 +99,9 @@ Table 1.1 lists the findings.
      - The fault patches touch only ``sorrel/reduce/``, and each entry
        rebuilds the reduction of a fixed set of five networks and runs
        ``sorrel check claims``.
-     - Not built yet (fault entries); listed.
+     - The [[fault]] entries of ``signoff/sorrel.toml``. The three
+       faults and the clean copy took 31 s together in ``signoff run
+       --only faults`` on 8 cores.
    * - 9
      - Direct runs of the RC extraction against the kit's tables gave a
        12% median at the points signoff samples, above the 10% bound.
@@ -192,3 +197,25 @@ Table 1.1 lists the findings.
        error is taken against ||G_PP|` (``dc_zero`` in
        ``spec/limits.toml``).
      - ``tests/test_claims.py`` and ``tests/test_reduce.py``.
+   * - P3
+     - htree_2000. Level two keeps twin poles at -18.27 rad/ps whose
+       nearest pole of the full network is -14.64 rad/ps, 25% away, and
+       another kept pole is 20% away. They are Ritz values of level one
+       inside clusters of full-network poles, not converged poles, so the
+       kept poles are not all poles of the network.
+     - medium, open
+     - None yet. The admittance still meets 1e-3 and every claims row
+       holds, because the claims concern the level-one eigenvalues. The
+       pole errors are reported as histograms and the case is listed.
+     - ``tests/test_cases.py`` and the row
+       ``test:htree_2000:kept-poles``.
+   * - P4
+     - line_5000. The admittance bound is relative in the Frobenius norm
+       of the whole matrix, which the driving-point terms dominate. At
+       2 rad/ps the final |Y21| is about 1e-3 mS where the full network's
+       is far below 1e-30 mS, yet the bound holds at 7.6e-4.
+     - medium, open
+     - None yet. Whether the far-end waveforms suffer is for the
+       transient check against ngspice to show.
+     - The |Y| plots of ``sorrel report``. The transient check is not
+       built yet and is listed (``part:transient``).

@@ -26,10 +26,18 @@ Table 1.1 lists the stages.
      - ``sorrel extract``
      - kit GDS
      - ``build/extracted/CELL.spice``
+   * - generate (committed)
+     - ``sorrel generate``
+     - kit Magic tech file
+     - ``tests/cases/nets/CASE.sp``, ``.spef`` and ``.toml``
    * - reduce and check
      - ``sorrel check claims``
-     - extracted netlist
+     - extracted netlists, generated nets
      - ``build/reduced/CELL/NETWORK.npz``, ``build/reports/claims.*``
+   * - report
+     - ``sorrel report``
+     - ``build/reports/claims.json``
+     - ``build/reports/reduction.md`` and ``build/reports/reduction/``
    * - play back
      - ``sorrel playback``
      - extracted netlist, reduced models
@@ -343,8 +351,183 @@ alone, so their sum differs a little from the whole run.
      - 227
      - 322
 
-8. Parts not built yet
-======================
+8. Generated RC nets
+====================
+
+Six routed-looking nets test the reduction beyond the small networks of
+the cells. ``sorrel generate`` builds them from fixed seeds and writes
+each as a SPICE subcircuit, a SPEF D_NET and a TOML sidecar with its
+ports, their roles and the layer values used. The files are committed in
+``tests/cases/nets`` and a test checks that the generator still writes
+them byte for byte.
+
+The layer values come from the extract style ngspice of the kit's Magic
+tech file, nominal variant: ``resist`` (mOhm per square), ``contact`` (mOhm
+per cut), ``defaultareacap`` (aF/um^2), ``defaultperimeter`` (aF/um) and
+``defaultsidewall``. Coupling between parallel wires is the sidewall value
+over the spacing plus its offset, so met2 at 0.14 um couples at
+113.6 aF/um. Every wire is cut into pi sections of at most 2 um, horizontal
+wires run on the lower layer of a case and vertical ones on the upper,
+and a via of two cuts (four on the mesh) joins them at each bend. An edge
+of a bus line that faces a neighbour couples to it and does not fringe to
+the substrate. Every capacitance other than the bus coupling goes to the
+datum, node 0.
+
+Table 8.1 lists the cases.
+
+.. list-table:: Table 8.1  Generated nets
+   :header-rows: 1
+
+   * - Case
+     - Topology
+     - Layers, width
+     - Nodes
+     - Ports
+   * - tree_300
+     - rectilinear tree to 6 sinks in 290 um
+     - met1 and met2, 0.14 um
+     - 306
+     - 7
+   * - tree_1000
+     - rectilinear tree to 16 sinks in 690 um
+     - met2 and met3, 0.14 um
+     - 1000
+     - 17
+   * - htree_2000
+     - two-level H-tree to 16 sinks, driven at its centre
+     - met3 and met4, 0.3 um
+     - 2047
+     - 17
+   * - bus_2400
+     - three lines of 1600 um at 0.14 um spacing
+     - met2, 0.14 um
+     - 2403
+     - 6
+   * - mesh_4000
+     - 8 by 8 straps at 62 um pitch, 4 feeds and 4 loads
+     - met4 and met5, 1.6 um
+     - 4000
+     - 8
+   * - line_5000
+     - one line of 9998 um
+     - met1, 0.14 um
+     - 5000
+     - 2
+
+Each case is reduced and checked by ``sorrel check claims`` with the same
+code as the cell networks. bus_2400 forms one coupled network of six
+ports, and the symmetry of the H-tree gives repeated poles, which the
+survival row matches one to one.
+
+Table 8.2 gives the orders of the run ``make flow`` of 2026-12-20. PRIMA q
+is the order that level one alone needs to meet the final admittance
+bound of 1e-3.
+
+.. list-table:: Table 8.2  Orders of the generated nets
+   :header-rows: 1
+
+   * - Case
+     - q1
+     - q2
+     - Kept poles
+     - PRIMA q
+     - Final admittance error
+   * - tree_300
+     - 14
+     - 13
+     - 6
+     - 14
+     - 9.5e-4
+   * - tree_1000
+     - 51
+     - 39
+     - 22
+     - 34
+     - 7.8e-4
+   * - htree_2000
+     - 51
+     - 39
+     - 22
+     - 51
+     - 9.2e-4
+   * - bus_2400
+     - 54
+     - 53
+     - 47
+     - 48
+     - 5.7e-4
+   * - mesh_4000
+     - 16
+     - 10
+     - 2
+     - 16
+     - 7.4e-4
+   * - line_5000
+     - 30
+     - 29
+     - 27
+     - 26
+     - 7.6e-4
+
+Every claims row holds on every case. Level two drops order on
+tree_1000, htree_2000 and mesh_4000, but the static modes fill p columns
+of q2, so on tree_1000, bus_2400 and
+line_5000 the final model is larger than the PRIMA model of the same
+bound. The gain of the first reference, order 50 against 150 on 1448
+nodes, is not reached on these nets. Note that the kept poles are
+eigenvalues of level one, and some of them are Ritz values inside
+clusters of full-network poles rather than poles of the network
+(htree_2000 keeps a pair 25% from the nearest full pole). Note also that
+the admittance bound is taken over the whole matrix, which the
+driving-point terms dominate, so a transfer term such as |Y21| of
+line_5000 at 2 rad/ps can be wrong by many decades while the bound holds.
+
+``sorrel report`` prints and writes the per-case table, every failed
+network with its error, decade histograms of the moment errors beyond
+those matched and of the pole errors over all networks, a pole map of
+each case (level-one poles, kept poles and the 24 slowest poles of the
+full network) and |Y11| and |Y21| of the full, level-one and final models
+over the grid. ``reports/reduction.md`` is the committed copy, made by
+``make sample``. ``reports/benchmark.md`` gives the reduction time and
+memory of each case from ``scripts/reduction_bench.py``.
+
+9. Faults of the reduction
+==========================
+
+Each fault of the specification is a patch under ``tests/faults`` and a
+[[fault]] entry of ``signoff/sorrel.toml``. Signoff applies the patch to
+a copy of the project, and ``make faults`` reduces and checks a fixed set
+of five networks again: tree_300, tree_1000 and bus_2400, and the cell
+networks buf_8 a_27_47 and fa_1 A. The module is run from the working
+folder, so that the copy runs its own patched sources.
+
+Table 9.1 gives the rows that fail under each patch, from ``signoff run
+--only faults`` on 2026-12-20.
+
+.. list-table:: Table 9.1  Faults and the rows that catch them
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Rows that fail
+   * - least_dominant
+     - sort of level two reversed
+     - dominance on all five networks
+   * - zeroth_moment
+     - Arnoldi started at AR
+     - block moments at j = 0, DC and first moment, level-one
+       admittance (tree_300, tree_1000, bus_2400)
+   * - left_projection
+     - final model of level two formed with W = orth(G_II Q) on the left
+     - non-negative definite and C symmetry on all five networks
+
+A left basis that differs from the right in level one makes the
+internal pencil indefinite, so the reduction stops with an error before
+any row is judged. The patch is therefore placed in the final
+projection, where the model is formed and checked as it is.
+
+10. Parts not built yet
+=======================
 
 The parts below are on the list of unmet figures. Their rules are fixed
 here because a review of the plan showed cases that the first plan got

@@ -19,8 +19,10 @@ from . import limits as limits_file
 from . import reduce as reducer
 
 LIMITS = limits_file.LIMITS
+CASES_DIR = Path("tests/cases/nets")
 DENSE_POLES = 500       # internal nodes; ARPACK at and above
 EXTRA_MOMENTS = 2       # reported beyond the matched ones
+SLOWEST       = 24      # slowest full-network poles kept for the pole map
 
 LIMIT_KEYS = (
     "level_one_admittance", "k_max", "eigenvalue_survival", "block_moments",
@@ -437,18 +439,53 @@ def check(network, reduced, limits, dense_limit=DENSE_POLES):
 
     errors = pole_errors(final_lambda, C_node[p:, p:], G_node[p:, p:], dense_limit)
     kept_errors = pole_errors(reduced.kept_lambda, C_node[p:, p:], G_node[p:, p:], dense_limit)
+    level_one_Y = mna_admittance(G_one, C_one, B_one, s_values)
+    entries = [(0, 0)] + ([(1, 0)] if p > 1 else [])
     return {
         "rows": rows,
         "level_one_moments": moment_one,
         "final_moments": moment_final,
         "pole_errors": errors,
         "kept_pole_errors": kept_errors,
+        "level_one_poles": [float(-1.0 / value) for value in np.real(one_lambda) if value > 0],
+        "full_slowest_poles": [float(-1.0 / value) for value in
+                               slowest(C_node[p:, p:], G_node[p:, p:], SLOWEST, dense_limit)],
+        "curves": {f"Y{i + 1}{j + 1}": {"full": np.abs(full[:, i, j]),
+                                        "level_one": np.abs(level_one_Y[:, i, j]),
+                                        "final": np.abs(final_Y[:, i, j])}
+                   for i, j in entries},
     }
 
 
-def _check_one(cell, network, limits, out_dir):
+def slowest(C_ii, G_ii, count, dense_limit=DENSE_POLES):
+    """The COUNT largest eigenvalues of the full internal pencil, that is
+    its slowest poles, dense below dense_limit nodes and by ARPACK above."""
+    size = C_ii.shape[0]
+    if size < dense_limit:
+        values = la.eigh(C_ii.toarray(), G_ii.toarray(), eigvals_only=True)
+    else:
+        values = spla.eigsh(C_ii.tocsc(), k=min(count, size - 1), M=G_ii.tocsc(), which="LA",
+                            v0=np.ones(size), return_eigenvectors=False)
+    values = np.sort(values[values > 0])[::-1]
+    return values[:count]
+
+
+def prima_order(network, limits):
+    """Internal order that level one alone needs to meet the final
+    admittance bound, and whether it met it within the block cap."""
+    G, C = network.node_matrices()
+    p = network.p
+    s_values = 1j * reducer.frequency_grid()
+    full = reducer.node_admittance(G, C, p, s_values, network.name)
+    conductance = np.linalg.norm(G[:p, :p].toarray())
+    alone = dict(limits, level_one_admittance=limits["admittance"])
+    one = reducer.arnoldi.level_one(G, C, p, s_values, full, conductance, alone, network.name)
+    return one.q1, one.met
+
+
+def _check_one(cell, network, limits, out_dir, kind="cell"):
     started = time.perf_counter()
-    record = {"cell": cell, "network": network.name, "n": network.n, "p": network.p,
+    record = {"cell": cell, "kind": kind, "network": network.name, "n": network.n, "p": network.p,
               "n_internal": len(network.internal), "q1": None, "q2": None,
               "k": None, "m": None, "reason": None}
 
@@ -466,6 +503,7 @@ def _check_one(cell, network, limits, out_dir):
     try:
         reducer.save(reduced, Path(out_dir) / "reduced" / cell / f"{network.name.replace('/', '_')}.npz")
         record.update(check(network, reduced, limits))
+        record["prima_order"], record["prima_met"] = prima_order(network, limits)
     except Exception as error:
         record["reason"] = f"check failed: {type(error).__name__}: {error}"
     record["seconds"] = time.perf_counter() - started
@@ -486,11 +524,11 @@ def misses_of(record):
     for key, _, _, _ in ROWS:
         result = record["rows"][key]
         if not result["pass"]:
-            found[f"{item}:{key}"] = f"{_figure(result['figure'])} ({result['bound']}; {result['detail']})"
+            found[f"{item}:{key}"] = f"{figure_text(result['figure'])} ({result['bound']}; {result['detail']})"
     return found
 
 
-def _figure(value):
+def figure_text(value):
     if value is None:
         return "-"
     if isinstance(value, int):
@@ -498,7 +536,7 @@ def _figure(value):
     return f"{value:.2e}"
 
 
-def _table(headings, lines):
+def text_table(headings, lines):
     widths = [max(len(row[i]) for row in [headings] + lines) for i in range(len(headings))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
                      for row in [headings] + lines) + "\n"
@@ -510,16 +548,16 @@ def summary_table(records):
     lines = []
     for record in records:
         line = [record["cell"], record["network"], str(record["n"]), str(record["p"]),
-                _figure(record["q1"]), _figure(record["q2"])]
+                figure_text(record["q1"]), figure_text(record["q2"])]
         if record.get("reason"):
             line += ["-"] * len(ROWS) + ["miss: " + record["reason"]]
         else:
-            line += [_figure(record["rows"][key]["figure"]) for key, _, _, _ in ROWS]
+            line += [figure_text(record["rows"][key]["figure"]) for key, _, _, _ in ROWS]
             line += ["pass" if not misses_of(record) else "miss"]
         lines.append(line)
     worst = worst_by_row(records)
-    lines.append(["worst", "", "", "", "", ""] + [_figure(worst[key]) for key, _, _, _ in ROWS] + [""])
-    return _table(headings, lines)
+    lines.append(["worst", "", "", "", "", ""] + [figure_text(worst[key]) for key, _, _, _ in ROWS] + [""])
+    return text_table(headings, lines)
 
 
 def worst_by_row(records):
@@ -548,18 +586,18 @@ def cell_table(summaries):
                            for network, rows in summary["missed"].items()) or "none"
         lines.append([summary["cell"], str(counts["networks"]), str(summary["reduced"]),
                       str(summary["order dropped"]), kept_networks, kept, missed])
-    text = _table(headings, lines)
+    text = text_table(headings, lines)
 
     headings = ["cell"] + [heading for _, heading, _, _ in ROWS] + ["L1 beyond", "final beyond", "pole median", "pole worst"]
     lines = []
     for summary in summaries:
         if "error" in summary:
             continue
-        line = [summary["cell"]] + [_figure(summary["worst"][key]) for key, _, _, _ in ROWS]
-        line += [_figure(summary[key]) for key in ("level-one moments beyond", "final moments beyond",
+        line = [summary["cell"]] + [figure_text(summary["worst"][key]) for key, _, _, _ in ROWS]
+        line += [figure_text(summary[key]) for key in ("level-one moments beyond", "final moments beyond",
                                                    "pole error median", "pole error worst")]
         lines.append(line)
-    return text + "\n" + _table(headings, lines)
+    return text + "\n" + text_table(headings, lines)
 
 
 def _write(path, text):
@@ -569,11 +607,25 @@ def _write(path, text):
     partial.replace(path)
 
 
-def run_claims(cells, extracted_dir="build/extracted", out_dir="build",
-               pending_path="signoff/pending", jobs=None, limits_path=LIMITS):
-    """Partition, reduce and check every network of the cells; write the
-    models and reports; judge the misses against the list of unmet
-    figures. Returns True when nothing unlisted misses and no row is stale."""
+def sources(cells=(), cases=(), extracted_dir="build/extracted", cases_dir=CASES_DIR):
+    """(name, netlist, datum, kind) of each cell and generated case."""
+    found = []
+    for cell in cells:
+        short = kit.short_name(cell)
+        found.append((short, Path(extracted_dir) / f"{kit.full_name(short)}.spice", "VNB", "cell"))
+    for case in cases:
+        found.append((case, Path(cases_dir) / f"{case}.sp", "0", "case"))
+    return found
+
+
+def run_claims(cells=(), extracted_dir="build/extracted", out_dir="build",
+               pending_path="signoff/pending", jobs=None, limits_path=LIMITS,
+               cases=(), cases_dir=CASES_DIR, only=None):
+    """Partition, reduce and check every network of the cells and
+    generated cases; write the models and reports; judge the misses
+    against the list of unmet figures. ONLY, a list of NAME/NETWORK,
+    runs those networks alone, and then only their rows can be stale.
+    Returns True when nothing unlisted misses and no row is stale."""
     started = time.perf_counter()
     limits = load_limits(limits_path)
     listed = pending.load(pending_path)
@@ -581,18 +633,21 @@ def run_claims(cells, extracted_dir="build/extracted", out_dir="build",
 
     # partition
     cell_records, tasks, misses = [], [], {}
-    for cell in cells:
-        short = kit.short_name(cell)
-        path = Path(extracted_dir) / f"{kit.full_name(short)}.spice"
+    for name, path, datum, kind in sources(cells, cases, extracted_dir, cases_dir):
         try:
             subckt = netlist.read(path)
-            part = mna.partition(subckt)
+            part = mna.partition(subckt, datum)
         except (netlist.NetlistError, mna.PartitionError) as error:
-            misses[f"{short}:netlist"] = str(error)
-            cell_records.append({"cell": short, "error": str(error)})
+            misses[f"{name}:netlist"] = str(error)
+            cell_records.append({"cell": name, "kind": kind, "error": str(error)})
             continue
-        cell_records.append({"cell": short, "counts": part.counts})
-        tasks += [(short, network) for network in part.networks]
+        cell_records.append({"cell": name, "kind": kind, "counts": part.counts})
+        tasks += [(name, network, kind) for network in part.networks
+                  if only is None or f"{name}/{network.name}" in only]
+    if only is not None:
+        missing = sorted(set(only) - {f"{name}/{network.name}" for name, network, _ in tasks})
+        for item in missing:
+            misses[f"{item}:select"] = "no such network"
 
     # reduce and check
     workers = jobs or len(os.sched_getaffinity(0))
@@ -613,7 +668,8 @@ def run_claims(cells, extracted_dir="build/extracted", out_dir="build",
     _write(out_dir / "reports" / "claims.txt", text)
     print(text, end="")
 
-    return pending.report("claims", misses, listed)
+    scope = None if only is None else sorted(set(only) | {record["cell"] for record in cell_records})
+    return pending.report("claims", misses, listed, scope)
 
 
 def _map_networks(tasks, limits, out_dir, workers):
@@ -625,7 +681,8 @@ def _map_networks(tasks, limits, out_dir, workers):
     try:
         context = multiprocessing.get_context("spawn")
         with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-            futures = [pool.submit(_check_one, cell, network, limits, out_dir) for cell, network in tasks]
+            futures = [pool.submit(_check_one, cell, network, limits, out_dir, kind)
+                       for cell, network, kind in tasks]
             return [future.result() for future in futures]
     finally:
         for name, value in saved.items():

@@ -36,9 +36,32 @@ def do_extract(arguments):
     return 1 if failed else 0
 
 
+def do_generate(arguments):
+    from . import generate
+    try:
+        counts = generate.write(arguments.cases, arguments.out, arguments.tech)
+    except generate.TechError as error:
+        print(f"FAIL generate: {error}", file=sys.stderr)
+        return 1
+    for case, (nodes, ports) in counts.items():
+        print(f"generated {case}: {nodes} nodes, {ports} ports")
+    return 0
+
+
+def do_report(arguments):
+    from . import report
+    try:
+        report.run(summary=arguments.summary, label=arguments.label)
+    except report.ReportError as error:
+        print(f"FAIL report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def do_claims(arguments):
     from . import claims
-    ok = claims.run_claims(arguments.cells, jobs=arguments.jobs)
+    ok = claims.run_claims(arguments.cells, out_dir=arguments.out, jobs=arguments.jobs,
+                           cases=arguments.cases, only=arguments.only)
     return 0 if ok else 1
 
 
@@ -67,7 +90,7 @@ def do_characterise(arguments):
 
 def _stage(group, name, function, help_text, corner=False):
     sub = group.add_parser(name, help=help_text)
-    sub.add_argument("--cells", nargs="+", default=CELLS)
+    sub.add_argument("--cells", nargs="*", default=CELLS)
     sub.add_argument("--jobs", type=int, default=cores())
     if corner:
         sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
@@ -82,13 +105,26 @@ def main(argv=None):
     _stage(stages, "extract", do_extract, "Magic RC extraction").add_argument(
         "--out", default="build/extracted")
     _stage(stages, "playback", do_playback, "write reduced cell netlists")
+    sub = stages.add_parser("report", help="reduction report and error histograms")
+    sub.add_argument("--summary", default="build/reports/reduction.md")
+    sub.add_argument("--label", default=None, help="the run named in the summary")
+    sub.set_defaults(function=do_report)
+    sub = stages.add_parser("generate", help="RC nets from the kit's layer values")
+    sub.add_argument("--cases", nargs="+", default=None)
+    sub.add_argument("--out", default="tests/cases/nets")
+    sub.add_argument("--tech", default=None, help="Magic tech file in place of the kit's")
+    sub.set_defaults(function=do_generate)
     sub = _stage(stages, "characterise", do_characterise, "Liberty from reduced netlists", corner=True)
     sub.add_argument("--out", default=None)
     sub.add_argument("--netlists", default=None, help="folder of CELL.spice in place of build/reduced")
 
     checks = stages.add_parser("check", help="judge the project's own figures").add_subparsers(
         dest="check", required=True)
-    _stage(checks, "claims", do_claims, "reduction claims and passivity")
+    sub = _stage(checks, "claims", do_claims, "reduction claims and passivity")
+    sub.add_argument("--cases", nargs="*", default=[], help="generated nets in tests/cases/nets")
+    sub.add_argument("--only", nargs="+", default=None, metavar="NAME/NETWORK",
+                     help="check these networks alone")
+    sub.add_argument("--out", default="build", help="folder of the models and reports")
     _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
 
     arguments = parser.parse_args(argv)

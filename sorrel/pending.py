@@ -36,21 +36,26 @@ def _matches(pattern, key):
     return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), key) is not None
 
 
-def judge(kind, misses, rows):
+def judge(kind, misses, rows, scope=None):
     """Compare the misses of one check (item -> measured error) with the
     rows under KIND:. Returns (unlisted, stale): misses with no row, and
-    rows that no longer cover a miss. Both fail the check."""
+    rows that no longer cover a miss. Both fail the check. A run of part
+    of the check gives SCOPE, the items it ran, and only rows whose item
+    is one of them can be stale."""
     keys = {f"{kind}:{item}": error for item, error in misses.items()}
     own = [key for key in rows if key.startswith(kind + ":")]
+    if scope is not None:
+        own = [key for key in own
+               if any(_matches(key[len(kind) + 1:].split(":")[0], item) for item in scope)]
     unlisted = {key: error for key, error in keys.items()
                 if not any(_matches(row, key) for row in own)}
     stale = [row for row in own if not any(_matches(row, key) for key in keys)]
     return unlisted, stale
 
 
-def report(kind, misses, rows):
+def report(kind, misses, rows, scope=None):
     """Print the verdict of one check; return True when it passes."""
-    unlisted, stale = judge(kind, misses, rows)
+    unlisted, stale = judge(kind, misses, rows, scope)
     for key, error in sorted(misses.items()):
         listed = f"{kind}:{key}" not in unlisted
         print(f"  {'listed miss' if listed else 'MISS'}  {kind}:{key}  {error}")

@@ -387,3 +387,44 @@ def test_error_against_a_zero_reference_uses_the_conductance():
     exact = [np.array([[0.0]])]
     assert claims.relative_errors(model, exact, 40.0, 1e-8)[0] == pytest.approx(5.7e-14 / 40.0)
     assert claims.relative_errors(model, exact, 0.0, 0.0)[0] == np.inf
+
+
+# ----------------------------------------------------------------------
+# Generated cases and a chosen set of networks
+# ----------------------------------------------------------------------
+
+def case_dir(tmp_path):
+    folder = tmp_path / "nets"
+    folder.mkdir()
+    body = "\n".join(line for line in INVERTER.splitlines() if not line.startswith("X"))
+    (folder / "madeup_net.sp").write_text(
+        ".subckt madeup_net A.t0 A.t1 Y.t0 Y.t1 A Y\n" + body.replace("VNB", "0") + "\n.ends\n")
+    return folder
+
+
+def test_case_is_reduced_against_node_zero(tmp_path):
+    ok = claims.run_claims([], out_dir=tmp_path / "build", pending_path=pending_list(tmp_path),
+                           jobs=1, cases=["madeup_net"], cases_dir=case_dir(tmp_path))
+    assert ok
+    report = json.loads((tmp_path / "build" / "reports" / "claims.json").read_text())
+    assert {record["kind"] for record in report["networks"]} == {"case"}
+    assert all(record["prima_order"] >= 1 for record in report["networks"])
+
+
+def test_only_runs_the_named_networks(tmp_path):
+    folder = cell_dir(tmp_path)
+    listed = pending_list(tmp_path, "claims:madeup_1/Y:admittance a made-up listed miss\n")
+    assert claims.run_claims(["madeup_1"], folder, tmp_path / "build", listed, jobs=1, only=["madeup_1/A"])
+    report = json.loads((tmp_path / "build" / "reports" / "claims.json").read_text())
+    assert [record["network"] for record in report["networks"]] == ["A"]
+
+    # the row of the network run is judged, and fails as stale
+    assert not claims.run_claims(["madeup_1"], folder, tmp_path / "build", listed, jobs=1,
+                                 only=["madeup_1/Y"])
+
+
+def test_only_with_an_unknown_network_fails(tmp_path, capsys):
+    folder = cell_dir(tmp_path)
+    assert not claims.run_claims(["madeup_1"], folder, tmp_path / "build", pending_list(tmp_path),
+                                 jobs=1, only=["madeup_1/nokit_net"])
+    assert "madeup_1/nokit_net:select" in capsys.readouterr().out

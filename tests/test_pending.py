@@ -47,3 +47,13 @@ def test_wildcard_covers_and_passes():
     assert unlisted == {} and stale == []
     assert pending.report("claims", {"inv_1/Y:pr": "x"}, rows)
     assert not pending.report("claims", {}, rows)
+
+
+def test_scope_limits_stale_rows_to_the_items_run():
+    rows = {"claims:buf_8/X:admittance": "r r r", "claims:fa_1/*": "r r r", "claims:fa_1:netlist": "r r r"}
+    unlisted, stale = pending.judge("claims", {}, rows, scope=["buf_8/X"])
+    assert unlisted == {} and stale == ["claims:buf_8/X:admittance"]
+    unlisted, stale = pending.judge("claims", {}, rows, scope=["fa_1/A", "fa_1"])
+    assert stale == ["claims:fa_1/*", "claims:fa_1:netlist"]
+    unlisted, stale = pending.judge("claims", {}, rows, scope=[])
+    assert stale == []
