@@ -336,9 +336,16 @@ def run_text(claims, label):
     """The run as claims.json and the caller give it, and nothing else."""
     sentences = []
     if label:
-        sentences.append(f"It comes from the run labelled {label}.")
+        sentences.append(f"It comes from the run `{label}`.")
     sentences.append(f"That claims run checked {len(claims['networks'])} networks.")
     return " ".join(sentences)
+
+
+def section(title, intro, headings, lines, empty):
+    """A heading and its table, or a sentence when there is nothing."""
+    if not lines:
+        return [f"## {title}\n", empty]
+    return [f"## {title}\n", intro, markdown_table(headings, lines)]
 
 
 def markdown(claims, claims_path, plot_dir, histograms, label):
@@ -350,31 +357,18 @@ def markdown(claims, claims_path, plot_dir, histograms, label):
              f"`sorrel check claims` writes. The figures are in `{plot_dir}`. "
              + run_text(claims, label) + "\n"]
 
-    parts.append("## Cases\n")
+    case_intro = ("The table below gives the orders and the errors of each generated case. "
+                  "PRIMA q is the order that level one alone needs to meet the final admittance "
+                  "bound. The moment errors are those beyond the matched ones, from block k on "
+                  "for level one and from the second moment on for the final model.\n")
+    parts += section("Cases", case_intro, CASE_HEADINGS, cases, "No case was checked.\n")
     if cases:
-        parts.append("The table below gives the orders and the errors of each generated case. "
-                     "PRIMA q is the order that level one alone needs to meet the final admittance "
-                     "bound. The moment errors are those beyond the matched ones, from block k on "
-                     "for level one and from the second moment on for the final model.\n")
-        parts.append(markdown_table(CASE_HEADINGS, cases))
-        parts.append("The figures of the claims rows for each case follow.\n")
-        parts.append(markdown_table(ROW_HEADINGS, rows))
-    else:
-        parts.append("No case was checked.\n")
-
-    parts.append("## Cells\n")
-    if cells:
-        parts.append("The table below gives the worst errors over the networks of each cell.\n")
-        parts.append(markdown_table(CELL_HEADINGS, cells))
-    else:
-        parts.append("No cell was checked.\n")
-
-    parts.append("## Failed networks\n")
-    if failures:
-        parts.append("The networks below failed and were not checked.\n")
-        parts.append(markdown_table(["Network", "Error"], failures))
-    else:
-        parts.append("No network failed.\n")
+        parts += ["The figures of the claims rows for each case follow.\n",
+                  markdown_table(ROW_HEADINGS, rows)]
+    parts += section("Cells", "The table below gives the worst errors over the networks of each cell.\n",
+                     CELL_HEADINGS, cells, "No cell was checked.\n")
+    parts += section("Failed networks", "The networks below failed and were not checked.\n",
+                     ["Network", "Error"], failures, "No network failed.\n")
 
     parts.append("## Error histograms\n")
     parts.append("The histograms below count the errors of every checked network by decade.\n")

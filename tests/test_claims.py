@@ -428,3 +428,24 @@ def test_only_with_an_unknown_network_fails(tmp_path, capsys):
     assert not claims.run_claims(["madeup_1"], folder, tmp_path / "build", pending_list(tmp_path),
                                  jobs=1, only=["madeup_1/nokit_net"])
     assert "madeup_1/nokit_net:select" in capsys.readouterr().out
+
+
+def test_prima_order_of_one_section_by_hand(limits):
+    assert claims.prima_order(single_rc(), limits) == (1, True)
+
+
+def test_prima_order_at_the_looser_bound_is_no_larger(limits):
+    network = ladder(60)
+    reduced = reducer.reduce(network, limits)
+    order, met = claims.prima_order(network, limits)
+    assert met and order <= reduced.q1
+
+
+def test_slowest_poles_by_hand_in_either_path():
+    """Two separate sections of 6 ps and 2 ps: slowest first, dense and
+    by ARPACK alike."""
+    import scipy.sparse as sp
+    C = sp.diags([3.0, 1.0, 0.5]).tocsc()
+    G = sp.diags([0.5, 0.5, 1.0]).tocsc()
+    for limit in (500, 2):
+        assert claims.slowest(C, G, 2, dense_limit=limit) == pytest.approx([6.0, 2.0])
