@@ -382,7 +382,8 @@ def check(network, reduced, limits, dense_limit=DENSE_POLES):
 
     # level one
     G_one, C_one, B_one = nodal_mna(reduced.level_one_G, reduced.level_one_C, p)
-    error, omega = worst_point(relative_errors(mna_admittance(G_one, C_one, B_one, s_values), full,
+    level_one_Y = mna_admittance(G_one, C_one, B_one, s_values)
+    error, omega = worst_point(relative_errors(level_one_Y, full,
                                                       conductance, dc_zero), grid)
     row("level-one-admittance", error, f"k {reduced.k} (cap {limits['k_max']}), worst at {omega:.3g} rad/ps")
 
@@ -439,7 +440,6 @@ def check(network, reduced, limits, dense_limit=DENSE_POLES):
 
     errors = pole_errors(final_lambda, C_node[p:, p:], G_node[p:, p:], dense_limit)
     kept_errors = pole_errors(reduced.kept_lambda, C_node[p:, p:], G_node[p:, p:], dense_limit)
-    level_one_Y = mna_admittance(G_one, C_one, B_one, s_values)
     entries = [(0, 0)] + ([(1, 0)] if p > 1 else [])
     return {
         "rows": rows,
@@ -473,13 +473,8 @@ def slowest(C_ii, G_ii, count, dense_limit=DENSE_POLES):
 def prima_order(network, limits):
     """Internal order that level one alone needs to meet the final
     admittance bound, and whether it met it within the block cap."""
-    G, C = network.node_matrices()
-    p = network.p
-    s_values = 1j * reducer.frequency_grid()
-    full = reducer.node_admittance(G, C, p, s_values, network.name)
-    conductance = np.linalg.norm(G[:p, :p].toarray())
     alone = dict(limits, level_one_admittance=limits["admittance"])
-    one = reducer.arnoldi.level_one(G, C, p, s_values, full, conductance, alone, network.name)
+    one = reducer.arnoldi.level_one(*reducer.prepare(network), alone, network.name)
     return one.q1, one.met
 
 

@@ -89,12 +89,8 @@ def test_dependent_column_of_a_block_is_deflated():
 def test_exhausted_krylov_space_stops_level_one(limits):
     """The two-port network has one internal node, so the Krylov space of
     its MNA is exhausted after a few blocks, which deflate to nothing."""
-    net = two_port()
-    G, C = net.node_matrices()
-    s_values = 1j * reducer.frequency_grid()
-    full = reducer.node_admittance(G, C, net.p, s_values)
     strict = dict(limits, level_one_admittance=0.0)
-    one = arnoldi.level_one(G, C, net.p, s_values, full, 1.0, strict)
+    one = arnoldi.level_one(*reducer.prepare(two_port()), strict)
     assert one.q1 == 1
     assert one.k < limits["k_max"]
 

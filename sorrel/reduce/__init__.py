@@ -64,13 +64,19 @@ class Reduced:
 # Reduction
 # ----------------------------------------------------------------------
 
-def reduce(network, limits):
-    """Level one (block Arnoldi) then level two (dominant eigenvectors)."""
+def prepare(network):
+    """Nodal G and C, port count, grid, full admittance on the grid and
+    port conductance: what both levels compare against."""
     G, C = network.node_matrices()
     p = network.p
     s_values = 1j * frequency_grid()
     full = node_admittance(G, C, p, s_values, network.name)
-    conductance = np.linalg.norm(G[:p, :p].toarray())
+    return G, C, p, s_values, full, np.linalg.norm(G[:p, :p].toarray())
+
+
+def reduce(network, limits):
+    """Level one (block Arnoldi) then level two (dominant eigenvectors)."""
+    G, C, p, s_values, full, conductance = prepare(network)
 
     one = arnoldi.level_one(G, C, p, s_values, full, conductance, limits, network.name)
     two = dominant.level_two(one.G, one.C, p, s_values, full, conductance, limits, network.name)
