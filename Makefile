@@ -33,6 +33,8 @@ flow: $(VENV)/.done
 	$(SORREL) extract --cells $(ALL) --jobs $(JOBS)
 	$(SORREL) check claims --cells $(ALL) --cases $(CASES) --jobs $(JOBS)
 	$(SORREL) report
+	$(SORREL) check transient --cells $(ALL) --cases $(CASES) --jobs $(JOBS)
+	$(SORREL) driver --cells $(CELLS) --jobs $(JOBS)
 	$(SORREL) playback --cells $(ALL)
 	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
 	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)

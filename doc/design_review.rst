@@ -120,7 +120,7 @@ Table 1.1 lists the findings.
      - high
      - Only the slowest screened side state gets a full grid. Both edges
        share a run. The budget is redone from measured run times.
-     - The budget table in ``doc/flow.rst``, from a timed run.
+     - The budget table of *SORREL flow*, section 7, from a timed run.
    * - 11
      - The internal net of buf_8 has at least 18 ports, so its macromodel
        needs at least 972 G sources against 399 elements in the cell.
@@ -131,7 +131,7 @@ Table 1.1 lists the findings.
        reported. The reduced buf_8 still has 1937 elements against 421
        and runs 1.6 to 2.3 times longer, because the DC conductance and
        the port capacitance are dense among the ports.
-     - ``doc/flow.rst`` tables 4.1 and 6.2, from ``sorrel playback`` and
+     - *SORREL flow*, tables 4.1 and 6.2, from ``sorrel playback`` and
        ``scripts/corner_times.py``.
    * - 12
      - buf_8 near 1 pF. C_L VDD^2 is 3,240 fJ against a bound near
@@ -214,8 +214,9 @@ Table 1.1 lists the findings.
        of the whole matrix, which the driving-point terms dominate. At
        2 rad/ps the final |Y21| is about 1e-3 mS where the full network's
        is far below 1e-30 mS, yet the bound holds at 7.6e-4.
-     - medium, open
-     - None yet. Whether the far-end waveforms suffer is for the
-       transient check against ngspice to show.
-     - The |Y| plots of ``sorrel report``. The transient check is not
-       built yet and is listed (``part:transient``).
+     - medium, covered
+     - The transient check compares the far end with ngspice. The
+       reduced model of line_5000 stays within 0.2 mV of ngspice there,
+       against a bound of 9 mV, so the error in |Y21| lies where the
+       line passes no signal.
+     - ``sorrel check transient`` in CI, and ``tests/test_transient.py``.

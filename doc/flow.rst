@@ -38,6 +38,14 @@ Table 1.1 lists the stages.
      - ``sorrel report``
      - ``build/reports/claims.json``
      - ``build/reports/reduction.md`` and ``build/reports/reduction/``
+   * - transient check
+     - ``sorrel check transient``
+     - extracted netlists, generated nets, reduced models
+     - ``build/reports/transient.json`` and ``transient.txt``
+   * - driver model
+     - ``sorrel driver``
+     - extracted netlists, tree_300
+     - ``build/reports/driver.json``
    * - play back
      - ``sorrel playback``
      - extracted netlist, reduced models
@@ -491,8 +499,191 @@ over the grid. ``reports/reduction.md`` is the committed copy, made by
 ``make sample``. ``reports/benchmark.md`` gives the reduction time and
 memory of each case from ``scripts/reduction_bench.py``.
 
-9. Faults of the reduction
-==========================
+9. Transient solver
+===================
+
+``sorrel/transient.py`` integrates a network model, full or reduced,
+closed by its terminations. The terminations are an ideal ramp, a ramp
+behind a resistance, a load capacitor and an open port, which is the
+default. The closed circuit is assembled as in equation (2) of *Passive
+Parameterized Time-Domain Macromodels for High-Speed Transmission-Line
+Networks*. Each port has a terminal node outside the model, an ideal
+source adds its branch current, and the model enters in its MNA form with
+the port currents as unknowns, joined to the terminal nodes by the
+selector D. A ramp behind a resistance is stamped as its Norton
+equivalent.
+
+Backward Euler solves (C/h + G) x1 = C/h x0 + b1 and the trapezoidal rule
+solves (2C/h + G) x1 = (2C/h - G) x0 + b0 + b1 at a fixed step h. Rows with
+no capacitance (sources, port currents, nodes without capacitors) are
+imposed at the new point in both methods, so that they do not ring under
+the trapezoidal rule. One LU factor serves every step of a run. A system
+of up to 400 unknowns keeps its step matrix dense, which is the case for
+every reduced model. A run starts from zero or from the DC solution at
+t = 0. Internal node voltages of the full network are recovered from a
+reduced run as v_I = S z, where S is the product of the bases of the two
+levels and is saved with each model.
+
+The check (``sorrel check transient``) drives every reducible network of
+the cells and every generated case with a ramp from 0 to VDD in 20 ps at
+its driver port, with the other ports open. The driver port is the first
+port declared ``driver`` of a case (on mesh_4000, the first ``feed``), and
+in a cell network its pin or else its first terminal in name order.
+Capacitors from a port to the datum belong to no network, so each network
+takes those at its own ports as loads in both runs. A capacitor between
+two ports is left out. The run stops 7 slowest time constants after the
+ramp (at least 20 ps), the settling to 0.1%, where the time constant is
+that of the reduced model closed by the same terminations.
+
+ngspice runs the network's own elements with the same source,
+``reltol=1e-6``, a maximum step of 0.1 ps and ``uic``, with every network
+of a cell in one deck. The own solver runs the full and the reduced model
+by both methods, backward Euler at 0.05 ps and the trapezoidal rule at
+0.1 ps. Backward Euler lags a ramp by about half a step, which is 2.25 mV
+at 0.05 ps. Each of the four runs is interpolated linearly onto the ngspice
+time points, and the worst difference at any port must be at most 0.5% of
+VDD (9 mV at 1.8 V, ``[transient]`` in ``spec/limits.toml``). A miss is
+named ``transient:SOURCE/NETWORK:MODEL-METHOD``, and a network whose model,
+ngspice run or own run fails is a miss as well. The list of unmet figures
+is applied as in the claims check.
+
+Table 9.1 gives the worst difference of each run over the networks,
+from ``sorrel check transient`` on every cell and case, held to 2 cores on
+2026-12-20 (247 s). Every network meets the bound.
+
+.. list-table:: Table 9.1  Worst port difference against ngspice
+   :header-rows: 1
+
+   * - Nets
+     - Networks
+     - Full, backward Euler (mV)
+     - Full, trapezoidal (mV)
+     - Reduced, backward Euler (mV)
+     - Reduced, trapezoidal (mV)
+   * - cells (9)
+     - 86
+     - 1.13
+     - 0.96
+     - 1.15
+     - 1.00
+   * - tree_300
+     - 1
+     - 1.099
+     - 0.544
+     - 1.111
+     - 0.754
+   * - tree_1000
+     - 1
+     - 1.099
+     - 0.267
+     - 1.105
+     - 0.295
+   * - htree_2000
+     - 1
+     - 0.897
+     - 0.007
+     - 0.897
+     - 0.034
+   * - bus_2400
+     - 1
+     - 0.638
+     - 0.034
+     - 0.679
+     - 0.127
+   * - mesh_4000
+     - 1
+     - 0.936
+     - 0.216
+     - 0.838
+     - 0.249
+   * - line_5000
+     - 1
+     - 0.018
+     - 0.000
+     - 0.201
+     - 0.202
+
+The differences of the cell networks fall at the corners of the ramp. A
+port behind a few ohms follows the ramp with a lag of some tens of fs,
+which a step of 0.1 ps can't resolve, and under the trapezoidal rule that
+lag rings without decay at about the slope of the ramp times the time
+constant, near 1 mV. Backward Euler's worst falls at the end of the ramp. At
+line_5000 the far end of the reduced model stays within 0.2 mV of
+ngspice although its |Y21| at 2 rad/ps is wrong by many decades (finding
+P4 of the design review).
+
+**Driver model.** ``sorrel driver`` fits a ramp behind a resistance to the
+output of each arc and edge of buf_8 and inv_1. The cell's full extracted
+netlist drives a lumped capacitor equal to the whole capacitance of
+tree_300 to the datum (48.06 fF) at an input slew of 86.6 ps, the middle of
+the characterisation index. The start, ramp time and resistance are fitted
+by least squares to the output between its 10% and 90% crossings,
+resampled at 401 even points. The fitted driver then drives the full
+tree_300 model in the own solver, and ngspice runs the cell on the same
+net. The error is reported, not bounded.
+
+Table 9.2 gives the fitted drivers and their errors on tree_300, from
+``sorrel driver`` held to 2 cores on 2026-12-20 (8.1 s).
+
+.. list-table:: Table 9.2  Driver model of each arc on tree_300
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Edge
+     - Rise (ps)
+     - R (kOhm)
+     - Fit rms (mV)
+     - Worst (mV)
+     - Delay error (ps)
+     - Slew error (ps)
+   * - buf_8
+     - A to X
+     - rise
+     - 100.3
+     - 1.233
+     - 15.9
+     - 87.5
+     - +0.62
+     - +1.15
+   * - buf_8
+     - A to X
+     - fall
+     - 77.2
+     - 0.532
+     - 5.0
+     - 52.0
+     - +0.75
+     - +0.12
+   * - inv_1
+     - A to Y
+     - fall
+     - 293.9
+     - 2.543
+     - 18.9
+     - 80.6
+     - +3.74
+     - +1.14
+   * - inv_1
+     - A to Y
+     - rise
+     - 618.8
+     - 7.043
+     - 19.9
+     - 106.0
+     - +6.50
+     - +1.06
+
+The worst difference falls at the driver port, where the cell's own
+waveform (its Miller bump and the tail of a transistor leaving
+saturation) departs from an exponential. At the far sink the 50% delay is
+within 6.5 ps and the 20-80% slew within 1.2 ps of ngspice.
+
+``reports/transient.md`` compares the run times of the own solver and of
+ngspice on the full and reduced models of each generated case.
+
+10. Faults of the reduction
+===========================
 
 Each fault of the specification is a patch under ``tests/faults`` and a
 [[fault]] entry of ``signoff/sorrel.toml``. Signoff applies the patch to
@@ -501,10 +692,10 @@ of five networks again: tree_300, tree_1000 and bus_2400, and the cell
 networks buf_8 a_27_47 and fa_1 A. The module is run from the working
 folder, so that the copy runs its own patched sources.
 
-Table 9.1 gives the rows that fail under each patch, from ``signoff run
+Table 10.1 gives the rows that fail under each patch, from ``signoff run
 --only faults`` on 2026-12-20.
 
-.. list-table:: Table 9.1  Faults and the rows that catch them
+.. list-table:: Table 10.1  Faults and the rows that catch them
    :header-rows: 1
 
    * - Fault
@@ -526,7 +717,7 @@ internal pencil indefinite, so the reduction stops with an error before
 any row is judged. The patch is therefore placed in the final
 projection, where the model is formed and checked as it is.
 
-10. Parts not built yet
+11. Parts not built yet
 =======================
 
 The parts below are on the list of unmet figures. Their rules are fixed

@@ -2,7 +2,6 @@
 # claims.py  Claims and passivity checks of reduced networks
 # ----------------------------------------------------------------------
 
-import json
 import multiprocessing
 import os
 import time
@@ -14,7 +13,7 @@ import scipy.linalg as la
 import scipy.sparse.linalg as spla
 from scipy.optimize import linear_sum_assignment
 
-from . import kit, mna, netlist, pending
+from . import files, kit, mna, netlist, pending
 from . import limits as limits_file
 from . import reduce as reducer
 
@@ -595,13 +594,6 @@ def cell_table(summaries):
     return text + "\n" + text_table(headings, lines)
 
 
-def _write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(text)
-    partial.replace(path)
-
-
 def sources(cells=(), cases=(), extracted_dir="build/extracted", cases_dir=CASES_DIR):
     """(name, netlist, datum, kind) of each cell and generated case."""
     found = []
@@ -657,10 +649,10 @@ def run_claims(cells=(), extracted_dir="build/extracted", out_dir="build",
     elapsed = time.perf_counter() - started
     report = {"limits": limits, "seconds": elapsed, "workers": workers,
               "cells": _cell_summaries(cell_records, records), "networks": records}
-    _write(out_dir / "reports" / "claims.json", json.dumps(report, indent=1, default=_json_value) + "\n")
+    files.write_json(out_dir / "reports" / "claims.json", report, default=_json_value)
     text = (summary_table(records) + "\n" + cell_table(report["cells"])
             + f"\n{len(records)} networks in {elapsed:.1f} s on {workers} workers\n")
-    _write(out_dir / "reports" / "claims.txt", text)
+    files.write(out_dir / "reports" / "claims.txt", text)
     print(text, end="")
 
     scope = None if only is None else sorted(set(only) | {record["cell"] for record in cell_records})

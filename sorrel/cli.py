@@ -65,6 +65,23 @@ def do_claims(arguments):
     return 0 if ok else 1
 
 
+def do_transient(arguments):
+    from . import waveform
+    ok = waveform.run(arguments.cells, arguments.cases, arguments.corner, jobs=arguments.jobs,
+                      out_dir=arguments.out)
+    return 0 if ok else 1
+
+
+def do_driver(arguments):
+    from . import driver
+    try:
+        records = driver.run(arguments.cells, arguments.case, arguments.corner, jobs=arguments.jobs)
+    except driver.DriverError as error:
+        print(f"FAIL driver: {error}", file=sys.stderr)
+        return 1
+    return 0 if records else 1
+
+
 def do_playback(arguments):
     from . import flow
     return 0 if flow.playback(arguments.cells) else 1
@@ -114,6 +131,9 @@ def main(argv=None):
     sub.add_argument("--out", default="tests/cases/nets")
     sub.add_argument("--tech", default=None, help="Magic tech file in place of the kit's")
     sub.set_defaults(function=do_generate)
+    sub = _stage(stages, "driver", do_driver, "ramp-behind-resistance driver of each arc",
+                 corner=True)
+    sub.add_argument("--case", default="tree_300", help="generated net the driver is tried on")
     sub = _stage(stages, "characterise", do_characterise, "Liberty from reduced netlists", corner=True)
     sub.add_argument("--out", default=None)
     sub.add_argument("--netlists", default=None, help="folder of CELL.spice in place of build/reduced")
@@ -125,6 +145,9 @@ def main(argv=None):
     sub.add_argument("--only", nargs="+", default=None, metavar="NAME/NETWORK",
                      help="check these networks alone")
     sub.add_argument("--out", default="build", help="folder of the models and reports")
+    sub = _stage(checks, "transient", do_transient, "own solver against ngspice", corner=True)
+    sub.add_argument("--cases", nargs="*", default=[], help="generated nets in tests/cases/nets")
+    sub.add_argument("--out", default="build", help="folder of the reports")
     _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
 
     arguments = parser.parse_args(argv)

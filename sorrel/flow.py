@@ -2,12 +2,11 @@
 # flow.py  Playback and characterisation stages of the flow
 # ----------------------------------------------------------------------
 
-import json
 import sys
 import time
 from pathlib import Path
 
-from . import kit, mna, netlist, pending, reduce
+from . import files, kit, mna, netlist, pending, reduce
 from . import playback as writer
 
 EXTRACTED = Path("build/extracted")
@@ -49,7 +48,7 @@ def playback(cells):
               f"{len(counts['networks_kept'])} kept; nodes {counts['full_nodes']} -> "
               f"{counts['reduced_nodes']}, elements {counts['full_elements']} -> "
               f"{counts['reduced_elements']}")
-    _write_json(REPORTS / "netlists.json", records)
+    files.write_json(REPORTS / "netlists.json", records)
     return ok
 
 
@@ -96,10 +95,3 @@ def left_out(corner_name, path=pending.PENDING):
         if len(parts) == 3 and parts[1] == "liberty" and parts[2].endswith(f"/{corner_name}/present"):
             cells[parts[2].split("/")[0]] = reason
     return cells
-
-
-def _write_json(path, data):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(json.dumps(data, indent=1) + "\n")
-    partial.replace(path)

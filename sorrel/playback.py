@@ -367,9 +367,16 @@ def simulate(deck, run_root, name, label, expect=(), raw="out.raw"):
     aborted = [line for line in log.read_text(errors="replace").splitlines() if ABORT.search(line)]
     if aborted:
         raise PlaybackError(f"{label}: {aborted[0].strip()} (see {log})")
-    output = path / raw
+    return read_raw(path / raw, label, expect, log)
+
+
+def read_raw(output, label, expect=(), log=None):
+    """Vectors of an ngspice raw file by lower-case name; every name in
+    EXPECT must be among them."""
+    output = Path(output)
+    see = f" (see {log})" if log else ""
     if not output.is_file():
-        raise PlaybackError(f"{label}: ngspice wrote no {output} (see {log})")
+        raise PlaybackError(f"{label}: ngspice wrote no {output}{see}")
 
     # spicelib reads a garbled file as one with no vectors, so the
     # vectors are counted here.
@@ -381,6 +388,9 @@ def simulate(deck, run_root, name, label, expect=(), raw="out.raw"):
         raise PlaybackError(f"{label}: cannot read {output}: {error}")
     if not vectors or any(len(wave) == 0 for wave in vectors.values()):
         raise PlaybackError(f"{label}: {output} holds no points")
+    lengths = {len(wave) for wave in vectors.values()}
+    if len(lengths) > 1:
+        raise PlaybackError(f"{label}: {output} holds vectors of unequal length")
     missing = [vector for vector in expect if vector.lower() not in vectors]
     if missing:
         raise PlaybackError(f"{label}: {output} lacks {', '.join(missing)}")

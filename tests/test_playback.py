@@ -376,11 +376,14 @@ def test_garbled_deck_fails_with_its_folder():
                           RUNS, "garbled", "broken deck")
 
 
-def test_garbled_raw_file_fails():
-    deck = "\n".join(["garbled raw", "R1 a 0 1k", "V1 a 0 1", ".control", "op",
-                      "write out.raw all", "shell echo junk > out.raw", ".endc", ".end", ""])
-    with pytest.raises(playback.PlaybackError, match="garbled raw file: .*out.raw holds no points"):
-        playback.simulate(deck, RUNS, "garbled_raw", "deck with a garbled raw file")
+def test_empty_or_garbled_raw_file_fails(tmp_path):
+    raw = tmp_path / "out.raw"
+    raw.write_bytes(b"")
+    with pytest.raises(playback.PlaybackError, match="empty raw: .*out.raw"):
+        playback.read_raw(raw, "empty raw")
+    raw.write_bytes(b"Title: junk\nNo. Points: 3\n\x00\x7fjunk")
+    with pytest.raises(playback.PlaybackError, match="garbled raw: .*out.raw"):
+        playback.read_raw(raw, "garbled raw")
 
 
 def test_missing_vector_fails():

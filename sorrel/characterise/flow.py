@@ -2,13 +2,11 @@
 # flow.py  Characterisation of cells into one Liberty
 # ----------------------------------------------------------------------
 
-import json
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit, runner
+from .. import files, kit, runner
 from .. import limits as limits_file
 from . import cells as cells_module, grid, lef, measure, writer
 from .header import check_corner, read_header
@@ -280,7 +278,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     if written:
         writer.write(out_path, library_name(corner_name), header, written, comment)
     report["seconds"] = round(time.time() - started, 1)
-    _write_json(Path(out_path).with_suffix(".json"), report)
+    files.write_json(Path(out_path).with_suffix(".json"), report, indent=2)
     for name, error in failed.items():
         print(f"FAILED {name}: {error}")
     if not written:
@@ -325,14 +323,6 @@ def _summary(model, works):
                        for state, watts in model.leakage],
         "arcs": arcs,
     }
-
-
-def _write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + f".part{os.getpid()}")
-    partial.write_text(json.dumps(data, indent=2) + "\n")
-    partial.replace(path)
 
 
 # ----------------------------------------------------------------------

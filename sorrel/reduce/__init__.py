@@ -48,6 +48,7 @@ class Reduced:
     level_one_C: np.ndarray
     level_one_error: float
     final_error: float
+    basis: np.ndarray           # internal nodes by the q2 coordinates: v_I = basis z
     faults: list = field(default_factory=list)
 
     @property
@@ -93,6 +94,7 @@ def reduce(network, limits):
         G_ii=two.G[p:, p:], C_ii=two.C[p:, p:],
         level_one_G=one.G, level_one_C=one.C,
         level_one_error=one.error, final_error=two.error,
+        basis=one.basis @ two.basis,
         faults=one.faults + two.faults)
 
 
@@ -179,6 +181,7 @@ def _check_shapes(reduced, path):
         "G_ip": (q2, p), "C_ip": (q2, p), "G_ii": (q2, q2), "C_ii": (q2, q2),
         "level_one_G": (p + q1, p + q1), "level_one_C": (p + q1, p + q1),
         "poles": (reduced.m,), "kept_lambda": (reduced.m,),
+        "basis": (reduced.n_internal, q2),
     }
     for name, shape in expected.items():
         if getattr(reduced, name).shape != shape:

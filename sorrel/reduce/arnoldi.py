@@ -25,6 +25,7 @@ class LevelOne:
     q1: int
     error: float
     met: bool
+    basis: np.ndarray = None    # internal nodes by the q1 coordinates
     faults: list = field(default_factory=list)
 
 
@@ -156,4 +157,4 @@ def level_one(G, C, p, s_values, full, conductance, limits, where=""):
         if error <= bound or exhausted or V.shape[1] == n_internal or k >= k_max:
             break
 
-    return LevelOne(G_one, C_one, k, V.shape[1], error, error <= bound)
+    return LevelOne(G_one, C_one, k, V.shape[1], error, error <= bound, V)

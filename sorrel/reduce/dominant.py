@@ -22,6 +22,7 @@ class LevelTwo:
     error: float
     met: bool
     faults: list = field(default_factory=list)
+    basis: np.ndarray = None    # level-one coordinates by the q2 final ones
 
 
 # ----------------------------------------------------------------------
@@ -82,4 +83,4 @@ def level_two(G, C, p, s_values, full, conductance, limits, where=""):
             break
 
     return LevelTwo(G_two, C_two, m, lam[ranked[:m]], strength[order][:m],
-                    error, error <= bound, faults)
+                    error, error <= bound, faults, Q)

@@ -37,14 +37,18 @@ Table 3.1 gives the stages and their outputs.
 | generate (committed) | `sorrel generate` | `tests/cases/nets/CASE.sp`, `.spef` and `.toml` from the kit's Magic tech file |
 | reduce and check | `sorrel check claims` | `build/reduced/CELL/NETWORK.npz`, `build/reports/claims.json` and `claims.txt` |
 | report | `sorrel report` | `build/reports/reduction.md`, error histograms, pole maps and admittance plots |
+| transient check | `sorrel check transient` | `build/reports/transient.json` and `transient.txt` |
+| driver model | `sorrel driver` | `build/reports/driver.json` |
 | play back | `sorrel playback` | `build/reduced/CELL.spice` |
 | unseen points | `sorrel check playback` | `build/reports/playback.json` |
 | characterise | `sorrel characterise` | `build/lib/tt/sorrel_tt.lib` |
 
 The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
 
-`lib/sorrel_tt.lib` and `reports/reduction.md` are committed samples of the Liberty and of the reduction report, made by `make sample`. `make faults` reduces and checks the fixed set of networks that the fault entries of `signoff/sorrel.toml` use.
+The transient check integrates the full and reduced model of every reducible network and generated case with the project's own solver, by backward Euler and the trapezoidal rule, and compares each with ngspice on the original elements. The worst difference at any port must be at most 0.5% of VDD.
+
+`lib/sorrel_tt.lib` and `reports/reduction.md` are committed samples of the Liberty and of the reduction report, made by `make sample`. `reports/transient.md` gives the run times of the own solver and of ngspice on the full and reduced models of each generated case, made by `scripts/transient_bench.py`. `make faults` reduces and checks the fixed set of networks that the fault entries of `signoff/sorrel.toml` use.
 
 ## 4. Status
 
-The written Liberty holds sky130_fd_sc_hd__buf_8 at tt_025C_1v80. sky130_fd_sc_hd__inv_1 is characterised but left out of it, because its tables lie 15.3% from the kit's at the median against a bound of 10%, so `signoff run` ends in SIGNOFF OPEN, not PASS. The six generated RC nets are reduced and checked with the cells, and the three faults of the specification are signoff's fault entries. The other cells of the specification, the transient solver, internal power, SPEF output, SDF and timed paths are not built yet. `signoff/pending` lists each of them with its reason. The design, the rules of the reduction and the measured figures are in `doc/flow.rst`, and the findings against the plan in `doc/design_review.rst`.
+The written Liberty holds sky130_fd_sc_hd__buf_8 at tt_025C_1v80. sky130_fd_sc_hd__inv_1 is characterised but left out of it, because its tables lie 15.3% from the kit's at the median against a bound of 10%, so `signoff run` ends in SIGNOFF OPEN, not PASS. The six generated RC nets are reduced and checked with the cells, every network passes the transient check against ngspice, and the three faults of the specification are signoff's fault entries. A ramp-behind-resistance driver is fitted to each arc of buf_8 and inv_1 and its error on a generated net is reported. The other cells of the specification, internal power, SPEF output, SDF and timed paths are not built yet. `signoff/pending` lists each of them with its reason. The design, the rules of the reduction and the measured figures are in *SORREL flow* (`doc/`), and the findings against the plan in *SORREL design review*.
