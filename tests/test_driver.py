@@ -14,6 +14,7 @@ from sorrel.characterise import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "runs" / "test_driver"
+EXTRACTED = ROOT / "tests" / "cases" / "extracted"
 VDD = 1.8
 
 
@@ -105,7 +106,8 @@ def test_failed_scout_fails_both_edges(monkeypatch, tmp_path):
         raise measure.MeasureError(f"{job.cell.full} {job.output}: scout refused")
 
     monkeypatch.setattr(measure, "scout", no_scout)
-    records = driver.run(["inv_1"], jobs=1, run_root=tmp_path / "runs", out=tmp_path / "out.json")
+    records = driver.run(["inv_1"], jobs=1, run_root=tmp_path / "runs", out=tmp_path / "out.json",
+                         extracted=EXTRACTED)
     assert not records
     assert [record["error"] for record in records] == [
         f"sky130_fd_sc_hd__inv_1 A to Y, output {edge}: drive scout failed: "
@@ -118,12 +120,12 @@ def test_failed_scout_fails_both_edges(monkeypatch, tmp_path):
 # ngspice
 # ----------------------------------------------------------------------
 
-def test_buf_8_against_ngspice(tmp_path):
+def test_inv_1_against_ngspice(tmp_path):
     out = tmp_path / "driver.json"
-    records = driver.run(["buf_8"], jobs=4, run_root=RUNS / "buf_8", out=out)
+    records = driver.run(["inv_1"], jobs=2, run_root=RUNS / "inv_1", out=out, extracted=EXTRACTED)
     assert records, [record["error"] for record in records]
-    assert [(record["arc"], record["edge"]) for record in records] == [("A->X", "rise"),
-                                                                       ("A->X", "fall")]
+    assert [(record["arc"], record["edge"]) for record in records] == [("A->Y", "fall"),
+                                                                       ("A->Y", "rise")]
     assert json.loads(out.read_text())["records"] == list(records)
     net = driver.read_net("tree_300")
     for record in records:
