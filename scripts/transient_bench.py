@@ -66,7 +66,7 @@ def macromodel_deck(net, reduced, vdd, stop):
     lines = [f"* macromodel transient of {net.item}", f".options reltol={waveform.RELTOL:g}",
              subckt, f"x1 {' '.join(nodes)} 0 macro", *loads,
              f"v1 {driven} 0 pwl(0 0 {waveform.RAMP:g}p {vdd:.9g})",
-             ".control",
+             ".control", f"save {' '.join(vectors.values())}",
              f"tran {waveform.MAX_STEP:g}p {stop:.6g}p 0 {waveform.MAX_STEP:g}p uic",
              f"write out.raw {' '.join(vectors.values())}", ".endc", ".end", ""]
     return "\n".join(lines), vectors, playback.element_count(subckt)

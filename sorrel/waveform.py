@@ -172,7 +172,10 @@ def reference_deck(title, nets, vdd, stop):
         for port, node in zip(network.ports, nodes):
             vectors[(net.item, port)] = f"v({node})"
     lines += body
-    lines += [".control", f"tran {MAX_STEP:g}p {stop:.6g}p 0 {MAX_STEP:g}p uic",
+    # Only the port voltages are kept: line_5000 holds 5000 nodes over
+    # 215,000 points, 6 GB when every vector is saved.
+    lines += [".control", f"save {' '.join(vectors.values())}",
+              f"tran {MAX_STEP:g}p {stop:.6g}p 0 {MAX_STEP:g}p uic",
               f"write out.raw {' '.join(vectors.values())}", ".endc", ".end", ""]
     return "\n".join(lines), vectors
 
