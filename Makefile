@@ -29,15 +29,48 @@ $(VENV)/.done: pyproject.toml
 # Flow
 # ----------------------------------------------------------------------
 
-flow: $(VENV)/.done
+# Each stage leaves a stamp when it has run to the end, and reruns when a
+# stage before it, a source, a generated net or a bound is newer, so that
+# `make check` after `make` reuses the flow.
+STAMPS := build/stamps
+CODE   := pyproject.toml sorrel/cells.toml $(wildcard sorrel/*.py sorrel/*/*.py templates/*)
+NETS   := $(wildcard tests/cases/nets/*.sp tests/cases/nets/*.toml)
+JUDGED := spec/limits.toml signoff/pending
+
+flow: $(STAMPS)/unseen $(STAMPS)/transient $(STAMPS)/driver $(STAMPS)/acref
+
+$(STAMPS)/extract: $(VENV)/.done $(CODE)
 	$(SORREL) extract --cells $(ALL) --jobs $(JOBS)
+	@mkdir -p $(@D) && touch $@
+
+$(STAMPS)/claims: $(STAMPS)/extract $(NETS) $(JUDGED)
 	$(SORREL) check claims --cells $(ALL) --cases $(CASES) --jobs $(JOBS)
 	$(SORREL) report
+	@touch $@
+
+$(STAMPS)/acref: $(STAMPS)/extract $(NETS) $(JUDGED)
+	$(SORREL) check acref --cells $(ALL) --cases $(CASES)
+	@touch $@
+
+$(STAMPS)/transient: $(STAMPS)/claims
 	$(SORREL) check transient --cells $(ALL) --cases $(CASES) --jobs $(JOBS)
+	@touch $@
+
+$(STAMPS)/driver: $(STAMPS)/extract
 	$(SORREL) driver --cells $(CELLS) --jobs $(JOBS)
+	@touch $@
+
+$(STAMPS)/playback: $(STAMPS)/claims
 	$(SORREL) playback --cells $(ALL)
+	@touch $@
+
+$(STAMPS)/characterise: $(STAMPS)/playback
 	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	@touch $@
+
+$(STAMPS)/unseen: $(STAMPS)/characterise
 	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+	@touch $@
 
 # The committed samples are the Liberty and reduction report of the flow,
 # made by the same commands.
@@ -61,7 +94,7 @@ nets: $(VENV)/.done
 FAULT_CELLS := buf_8 fa_1
 FAULT_CASES := tree_300 tree_1000 bus_2400
 FAULT_NETS  := buf_8/a_27_47 fa_1/A tree_300/tree_300 tree_1000/tree_1000 \
-               bus_2400/bus_2400_a+bus_2400_b+bus_2400_c
+               bus_2400/bus_2400_a+2
 
 faults:
 	test -x $(VENV)/bin/python || $(MAKE) $(VENV)/.done

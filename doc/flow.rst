@@ -38,6 +38,10 @@ Table 1.1 lists the stages.
      - ``sorrel report``
      - ``build/reports/claims.json``
      - ``build/reports/reduction.md`` and ``build/reports/reduction/``
+   * - admittance reference
+     - ``sorrel check acref``
+     - extracted netlists, generated nets
+     - ``build/reports/acref.json`` and ``acref.txt``
    * - transient check
      - ``sorrel check transient``
      - extracted netlists, generated nets, reduced models
@@ -76,6 +80,16 @@ ports, or between a port and the datum, stays outside every network, and
 so does a network with no internal node. Nodes with no resistive path to a
 port are kept as their original elements, because they would make G
 singular.
+
+Every check of the reduction compares with the same G and C that the
+reducer is given, so a fault in how a resistor or capacitor is stamped
+would pass them all. ``sorrel check acref`` therefore takes the network
+with the most internal nodes of every cell and case and compares its MNA
+admittance with an ngspice run of the network's cards as the netlist file
+holds them, one copy for each driven port, at DC (``op``) and at 0.02, 0.2
+and 2 rad/ps (``ac``). The bound is 1e-6 relative in the Frobenius norm
+(``[admittance]`` in ``spec/limits.toml``). On 2026-12-20 the 15 networks
+agreed within 2.1e-11 (line_5000 at DC), and 3.4e-12 at worst elsewhere.
 
 3. Reduction
 ============
@@ -130,6 +144,16 @@ DC branch to the datum at all, because its rows sum to zero by topology.
 
 A network is replaced by its model when the reduced internal order is
 below its internal node count. Otherwise its original elements are kept.
+
+The reduced order has a floor. The static modes -G_II^-1 G_IP fill as many
+columns of the final basis as the rank of G_IP, which is the number of
+ports with a resistive path into the internal nodes, so q2 is never below
+it. A network whose internal nodes do not outnumber its connected ports
+can't drop order at all. Most cell networks are of this kind (a pin, a
+branch node and one terminal per transistor gate). The reduction of the
+routed nets of a small design, run for the first review, dropped order in
+only 10 of 265 networks and grew the element count by 14%. ``sorrel
+report`` lists the ports, internal nodes, q1 and q2 of every cell network.
 
 Table 4.1 gives the netlist sizes of the run ``make flow`` of 2026-12-20.
 
@@ -228,8 +252,9 @@ The index has 7 input slews from 5 ps to 1.5 ns (20-80%) and 7 loads from
 which the slower output edge reaches a 1.5 ns slew with a 1.5 ns input
 slew, found by a 12-step bisection whose bracket ends are simulated first.
 Every midpoint between index points is then simulated, and an interval is
-split where bilinear interpolation misses 0.8 of the between-point bound
-(5% or 2 ps), so that a second simulator keeps some room.
+split where bilinear interpolation misses by more than 0.8 of the
+between-point bound (5% or 2 ps), so that a second simulator keeps some
+room. The share is ``refine_margin`` in ``spec/limits.toml``.
 
 Transient runs use ``reltol=1e-4 chgtol=1e-17 trtol=0.5``. With the default
 chgtol, inv_1 at a 1.5 ns input slew and 0.5 fF gave a slew four times too

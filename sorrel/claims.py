@@ -479,7 +479,8 @@ def prima_order(network, limits):
 
 def _check_one(cell, network, limits, out_dir, kind="cell"):
     started = time.perf_counter()
-    record = {"cell": cell, "kind": kind, "network": network.name, "n": network.n, "p": network.p,
+    record = {"cell": cell, "kind": kind, "network": network.name, "nets": list(network.nets),
+              "n": network.n, "p": network.p,
               "n_internal": len(network.internal), "q1": None, "q2": None,
               "k": None, "m": None, "reason": None}
 
@@ -495,7 +496,7 @@ def _check_one(cell, network, limits, out_dir, kind="cell"):
                   poles=[float(pole) for pole in reduced.poles],
                   faults=list(reduced.faults))
     try:
-        reducer.save(reduced, Path(out_dir) / "reduced" / cell / f"{network.name.replace('/', '_')}.npz")
+        reducer.save(reduced, reducer.model_path(Path(out_dir) / "reduced", cell, network.name))
         record.update(check(network, reduced, limits))
         record["prima_order"], record["prima_met"] = prima_order(network, limits)
     except Exception as error:

@@ -82,6 +82,11 @@ def do_driver(arguments):
     return 0 if records else 1
 
 
+def do_acref(arguments):
+    from . import acref
+    return 0 if acref.run(arguments.cells, arguments.cases, out_dir=arguments.out) else 1
+
+
 def do_playback(arguments):
     from . import flow
     return 0 if flow.playback(arguments.cells) else 1
@@ -145,6 +150,9 @@ def main(argv=None):
     sub.add_argument("--only", nargs="+", default=None, metavar="NAME/NETWORK",
                      help="check these networks alone")
     sub.add_argument("--out", default="build", help="folder of the models and reports")
+    sub = _stage(checks, "acref", do_acref, "MNA admittance against an ngspice AC run")
+    sub.add_argument("--cases", nargs="*", default=[], help="generated nets in tests/cases/nets")
+    sub.add_argument("--out", default="build", help="folder of the reports")
     sub = _stage(checks, "transient", do_transient, "own solver against ngspice", corner=True)
     sub.add_argument("--cases", nargs="*", default=[], help="generated nets in tests/cases/nets")
     sub.add_argument("--out", default="build", help="folder of the reports")

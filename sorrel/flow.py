@@ -35,7 +35,7 @@ def playback(cells):
         try:
             subckt = netlist.read(extracted_netlist(short))
             part = mna.partition(subckt)
-            models = {network.name: reduce.load(REDUCED / short / f"{network.name}.npz")
+            models = {network.name: reduce.load(reduce.model_path(REDUCED, short, network.name))
                       for network in part.networks}
             counts = writer.write_cell(subckt, part, models, reduced_netlist(short))
         except (netlist.NetlistError, mna.PartitionError, reduce.ReductionError,

@@ -20,6 +20,9 @@ BETWEEN      = "between ports"
 NO_INTERNAL  = "no internal node"
 NO_PORT      = "no port"
 
+# Longest network name, well inside the 255 bytes of a file name
+NAME_LIMIT   = 96
+
 
 class PartitionError(RuntimeError):
     pass
@@ -42,6 +45,7 @@ class Network:
     datum: str
     resistors: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
+    nets: list = field(default_factory=list)
 
     @property
     def n(self):
@@ -131,6 +135,15 @@ def net_of(node):
 
 def natural(text):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
+
+
+def network_name(nets, index):
+    """The first net, and the count of the others joined to it. A name
+    past NAME_LIMIT is cut and takes the network's index instead."""
+    name = nets[0] if len(nets) == 1 else f"{nets[0]}+{len(nets) - 1}"
+    if len(name) > NAME_LIMIT:
+        name = f"{name[:NAME_LIMIT - 12]}~{index}"
+    return name
 
 
 def partition(subckt, datum="VNB"):
@@ -226,12 +239,12 @@ def partition(subckt, datum="VNB"):
                 keep(element, reason)
             continue
         nets = sorted({net_of(node) for node in group}, key=natural)
-        name = "+".join(nets)
+        name = network_name(nets, len(networks) + 1)
         used[name] += 1
         if used[name] > 1:
             name = f"{name}#{used[name]}"
         networks.append(Network(name, own_ports, inner, datum,
-                                group_resistors, group_capacitors))
+                                group_resistors, group_capacitors, nets))
 
     kept.sort(key=lambda element: element.line)
     reasons = Counter(element.reason for element in kept)

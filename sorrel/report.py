@@ -20,10 +20,11 @@ BAR_WIDTH   = 50        # '#' in the longest bar
 PLOT_FOLDER = "reduction"
 KINDS       = ("cell", "case")
 
-CELL_FIELDS = ("k", "level_one_moments", "final_moments", "pole_errors", "rows")
-CASE_FIELDS = CELL_FIELDS + ("n", "p", "q1", "q2", "m", "prima_order", "prima_met",
+CELL_FIELDS = ("k", "level_one_moments", "final_moments", "pole_errors", "rows", "nets",
+               "p", "n_internal", "q1", "q2")
+CASE_FIELDS = CELL_FIELDS + ("n", "m", "prima_order", "prima_met",
                              "poles", "level_one_poles", "full_slowest_poles", "curves")
-COUNTS      = ("n", "p", "q1", "q2", "k", "m", "prima_order")
+COUNTS      = ("n", "p", "n_internal", "q1", "q2", "k", "m", "prima_order")
 ERRORS      = ("level_one_moments", "final_moments", "pole_errors")
 POLES       = ("poles", "level_one_poles", "full_slowest_poles")
 CURVES      = ("full", "level_one", "final")
@@ -89,6 +90,9 @@ def validate(record, path, index, points):
     for field in COUNTS:
         if field in fields and not _is_count(record[field]):
             raise ReportError(f"{where}: {field} is {record[field]!r}, not a count")
+    if not isinstance(record["nets"], list) or not record["nets"] or not all(
+            isinstance(net, str) for net in record["nets"]):
+        raise ReportError(f"{where}: nets is {record['nets']!r}, not a list of net names")
     if "prima_met" in fields and not isinstance(record["prima_met"], bool):
         raise ReportError(f"{where}: prima_met is {record['prima_met']!r}, not true or false")
     for field in ERRORS:
@@ -256,8 +260,9 @@ def histograms_text(records):
 # Tables
 # ----------------------------------------------------------------------
 
-CASE_HEADINGS = ["case", "network", "n", "p", "q1", "q2", "k", "m", "PRIMA q", "PRIMA met",
+CASE_HEADINGS = ["case", "network", "nets", "n", "p", "q1", "q2", "k", "m", "PRIMA q", "PRIMA met",
                  "L1 beyond", "final beyond", "pole worst", "pole median"]
+NETWORK_HEADINGS = ["cell", "network", "nets", "ports", "internal nodes", "q1", "q2", "order dropped"]
 ROW_HEADINGS = ["case", "network"] + [heading for _, heading, _, _ in ROWS] + ["verdict"]
 CELL_HEADINGS = ["cell", "networks", "failed", "rows missed", "L1 beyond", "final beyond",
                  "pole worst", "pole median"]
@@ -270,7 +275,7 @@ def case_lines(records):
             continue
         level_one, final = beyond(record)
         poles = record["pole_errors"]
-        lines.append([record["cell"], record["network"]]
+        lines.append([record["cell"], record["network"], " ".join(record["nets"])]
                      + [figure_text(record[field]) for field in ("n", "p", "q1", "q2", "k", "m", "prima_order")]
                      + ["yes" if record["prima_met"] else "no"]
                      + [figure_text(value) for value in (worst(level_one), worst(final), worst(poles), median(poles))])
@@ -285,6 +290,18 @@ def row_lines(records):
         lines.append([record["cell"], record["network"]]
                      + [figure_text(record["rows"][key]["figure"]) for key, _, _, _ in ROWS]
                      + [verdict(record)])
+    return lines
+
+
+def network_lines(records):
+    """Ports, internal nodes and both orders of every checked cell network."""
+    lines = []
+    for record in records:
+        if record["kind"] != "cell" or failed(record):
+            continue
+        lines.append([record["cell"], record["network"], " ".join(record["nets"])]
+                     + [figure_text(record[field]) for field in ("p", "n_internal", "q1", "q2")]
+                     + ["yes" if record["q2"] < record["n_internal"] else "no"])
     return lines
 
 
@@ -315,6 +332,9 @@ def text_report(records, label):
     if rows:
         parts.append(text_table(ROW_HEADINGS, rows))
     parts.append(text_table(CELL_HEADINGS, cells) if cells else "No cell was checked.\n")
+    networks = network_lines(records)
+    if networks:
+        parts.append(text_table(NETWORK_HEADINGS, networks))
     failures = failure_lines(records)
     parts.append(text_table(["failed network", "error"], failures) if failures else "No network failed.\n")
     return "\n".join(parts)
@@ -367,6 +387,12 @@ def markdown(claims, claims_path, plot_dir, histograms, label):
                   markdown_table(ROW_HEADINGS, rows)]
     parts += section("Cells", "The table below gives the worst errors over the networks of each cell.\n",
                      CELL_HEADINGS, cells, "No cell was checked.\n")
+    parts += section("Cell networks",
+                     "The table below gives the ports, internal nodes and orders of every "
+                     "network of the cells. A network whose internal nodes do not outnumber "
+                     "the rank of its port coupling can't drop order, because the static "
+                     "modes fill that many columns.\n",
+                     NETWORK_HEADINGS, network_lines(records), "No cell network was checked.\n")
     parts += section("Failed networks", "The networks below failed and were not checked.\n",
                      ["Network", "Error"], failures, "No network failed.\n")
 

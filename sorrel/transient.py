@@ -5,6 +5,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+import scipy.linalg as la
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
 
@@ -37,9 +38,6 @@ class Ramp:
             return np.where(np.asarray(time) < self.start, self.low, self.high)
         fraction = np.clip((np.asarray(time, dtype=float) - self.start) / self.rise, 0.0, 1.0)
         return self.low + (self.high - self.low) * fraction
-
-    def corners(self):
-        return (self.start, self.start + self.rise)
 
 
 @dataclass(frozen=True)
@@ -108,7 +106,6 @@ class System:
     offset: int             # first row of the model's unknowns
     model: Model
     algebraic: np.ndarray   # rows with no capacitance
-    corners: list
 
 
 def close(model, terminations):
@@ -180,8 +177,7 @@ def close(model, terminations):
 
     row_weight = np.asarray(abs(C).sum(axis=1)).ravel()
     algebraic = np.flatnonzero(row_weight == 0.0)
-    corners = sorted({corner for ramp in ramps for corner in ramp.corners()})
-    return System(G, C, sources, terminal, outside, model, algebraic, corners)
+    return System(G, C, sources, terminal, outside, model, algebraic)
 
 
 def _column(size, row, value):
@@ -328,7 +324,6 @@ def slowest_time_constant(model, terminations):
     """Largest finite time constant (ps) of the closed circuit, from the
     dense pencil of a small model; a node held by capacitance alone has
     an infinite one and is passed over."""
-    import scipy.linalg as la
     system = close(model, terminations)
     if system.G.shape[0] > 2000:
         raise TransientError(f"{model.name}: {system.G.shape[0]} unknowns is too many for a "

@@ -110,7 +110,7 @@ def nets_of(cells=(), cases=(), extracted_dir="build/extracted", cases_dir=claim
                     driver = case_driver(Path(cases_dir) / f"{name}.toml", network)
                 else:
                     driver = network.ports[0]
-                model = Path(reduced_dir) / name / f"{network.name.replace('/', '_')}.npz"
+                model = reducer.model_path(reduced_dir, name, network.name)
                 capacitors = [element for port in network.ports for element in at_port.get(port, [])]
                 found.append(Net(name, network, driver, model, capacitors))
         except (netlist.NetlistError, mna.PartitionError, WaveformError) as error:
@@ -321,7 +321,8 @@ def run(cells=(), cases=(), corner_name="tt", jobs=2, out_dir="build", run_root=
         for run_name, figure in figures.items():
             if not figure["pass"]:
                 misses[f"{net.item}:{run_name}"] = miss_text(figure, bound, vdd)
-        records.append({"source": net.source, "network": net.network.name, "driver": net.driver,
+        records.append({"source": net.source, "network": net.network.name,
+                        "nets": list(net.network.nets), "driver": net.driver,
                         "port_capacitors": len(net.port_capacitors),
                         "n": net.network.n, "p": net.network.p, "stop_ps": stops[net.item],
                         "ngspice_points": len(reference_time), "ngspice_seconds": seconds,

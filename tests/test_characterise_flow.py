@@ -23,7 +23,7 @@ def work_of(function):
 
 def test_bilinear_surface_needs_no_points():
     work = work_of(lambda slew, load: 20e-12 + 0.3 * slew + 2e3 * load + 1e15 * slew * load)
-    assert flow.check_between(work, 0.05, 2e-12) == (set(), set())
+    assert flow.check_between(work, 0.05, 2e-12, 0.8) == (set(), set())
     assert work.worst[0] < 1e-6
 
 
@@ -39,17 +39,17 @@ def knee_in_load(slew, load):
 
 
 def test_knee_along_the_slews_splits_that_slew_interval_only():
-    assert flow.check_between(work_of(knee_in_slew), 0.05, 2e-12) == ({3}, set())
+    assert flow.check_between(work_of(knee_in_slew), 0.05, 2e-12, 0.8) == ({3}, set())
 
 
 def test_knee_along_the_loads_splits_that_load_interval_only():
-    assert flow.check_between(work_of(knee_in_load), 0.05, 2e-12) == (set(), {3})
+    assert flow.check_between(work_of(knee_in_load), 0.05, 2e-12, 0.8) == (set(), {3})
 
 
 def test_worst_miss_is_kept_with_its_table():
     work = work_of(knee_in_slew)
     work.measured[(SLEWS[0], LOADS[0])]["fall"] = (1e-9, 1e-9)
-    flow.check_between(work, 0.05, 2e-12)
+    flow.check_between(work, 0.05, 2e-12, 0.8)
     assert work.worst[1] in ("cell_fall", "fall_transition")
 
 
@@ -61,8 +61,9 @@ def test_tables_hold_slews_in_rows():
 
 
 def test_limits_are_read():
-    share, floor = flow.limits()
+    share, floor, margin = flow.limits()
     assert share == pytest.approx(0.05) and floor == pytest.approx(2e-12)
+    assert margin == pytest.approx(0.8)
 
 
 def test_limits_without_a_section_fail(tmp_path):
@@ -81,3 +82,17 @@ def test_limits_without_a_bound_fail(tmp_path):
 
 def test_library_name():
     assert flow.library_name("tt") == "sorrel_tt"
+
+
+@pytest.mark.parametrize("target, split", [(0.799, False), (0.801, True)])
+def test_interval_is_split_just_past_the_margin(target, split):
+    work = work_of(lambda slew, load: 20e-12 + 0.3 * slew + 2e3 * load)
+    x, y, kind, i, j = grid.between_points(work.slews, work.loads)[0]
+    interpolated = work.measured[(x, y)]["rise"][0]
+    # near 20 ps the 2 ps floor is the bound
+    missed = interpolated + target * 2e-12
+    assert 0.05 * missed < 2e-12
+    work.measured[(x, y)]["rise"] = (missed, interpolated)
+    along_slew, along_load = flow.check_between(work, 0.05, 2e-12, 0.8)
+    assert work.worst[0] == pytest.approx(target)
+    assert bool(along_slew or along_load) is split

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 import sorrel.reduce
-from sorrel import claims, pending, reduce as reducer
+from sorrel import claims, mna, pending, reduce as reducer
 from sorrel.mna import Network
 from sorrel.netlist import Element
 from sorrel.reduce import dominant
@@ -449,3 +449,31 @@ def test_slowest_poles_by_hand_in_either_path():
     G = sp.diags([0.5, 0.5, 1.0]).tocsc()
     for limit in (500, 2):
         assert claims.slowest(C, G, 2, dense_limit=limit) == pytest.approx([6.0, 2.0])
+
+
+def test_network_of_many_long_nets_gets_a_short_file_name(tmp_path):
+    # 40 nets with 20-character names, joined by coupling to one hub net
+    names = [f"wire_{k:02d}".ljust(20, "q") for k in range(40)]
+    lines = ["R_hub hub hub.n0 50", "C_hub hub.n0 VNB 0.1f"]
+    for k, name in enumerate(names):
+        lines += [f"R{k} {name} {name}.n0 50", f"C{k} {name}.n0 VNB 0.1f",
+                  f"C_x{k} {name}.n0 hub.n0 0.01f"]
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / "sky130_fd_sc_hd__madeup_40.spice").write_text(
+        f"* made-up cell\n.subckt sky130_fd_sc_hd__madeup_40 hub {' '.join(names)} VNB\n"
+        + "\n".join(lines) + "\n.ends\n")
+    ok = claims.run_claims(["madeup_40"], folder, tmp_path / "build", pending_list(tmp_path), jobs=1)
+    assert ok
+    report = json.loads((tmp_path / "build" / "reports" / "claims.json").read_text())
+    record, = report["networks"]
+    assert record["network"] == "hub+40"
+    assert record["nets"] == ["hub"] + names
+    assert (tmp_path / "build" / "reduced" / "madeup_40" / "hub+40.npz").is_file()
+
+
+def test_network_name_is_cut_with_its_index():
+    assert mna.network_name(["a"], 1) == "a"
+    assert mna.network_name(["a", "b", "c"], 1) == "a+2"
+    long = mna.network_name(["n" * 200], 7)
+    assert len(long) <= mna.NAME_LIMIT and long.endswith("~7")

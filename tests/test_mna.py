@@ -81,8 +81,9 @@ def test_coupling_to_a_port_of_another_net_adds_that_port(tmp_path):
 
 def test_coupled_internal_nodes_give_one_network(tmp_path):
     part = partition_of(tmp_path, INVERTER + "C4 A.n0 Y.n0 0.07f\n")
-    assert [item.name for item in part.networks] == ["A+Y"]
+    assert [item.name for item in part.networks] == ["A+1"]
     both = part.networks[0]
+    assert both.nets == ["A", "Y"]
     assert both.internal == ["A.n0", "Y.n0"]
     assert both.ports == ["A", "Y", "A.t0", "A.t1", "Y.t0", "Y.t1"]
     _, C = both.node_matrices()

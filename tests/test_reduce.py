@@ -189,3 +189,43 @@ def test_load_model_with_a_wrong_shape_fails(tmp_path, limits):
     np.savez(tmp_path / "bent.npz", **arrays)
     with pytest.raises(reducer.ReductionError, match="bent.npz: G_pi"):
         reducer.load(tmp_path / "bent.npz")
+
+
+# ----------------------------------------------------------------------
+# Edge cases that a changed line would pass unseen
+# ----------------------------------------------------------------------
+
+def test_block_with_no_rows_has_no_columns():
+    assert arnoldi.orth_columns(np.zeros((0, 3))).shape == (0, 0)
+    assert arnoldi.orth_columns(np.zeros((4, 0))).shape == (4, 0)
+
+
+def test_level_one_model_without_internal_coordinates_reduces_to_order_zero(limits):
+    s_values = 1j * reducer.frequency_grid()
+    G, C = np.array([[2.0]]), np.array([[1.0]])
+    full = G[None] + s_values[:, None, None] * C[None]
+    two = dominant.level_two(G, C, 1, s_values, full, 2.0, limits, "ports only")
+    assert two.G.shape == (1, 1) and two.m == 0 and two.error == 0.0
+
+
+def test_indefinite_level_one_pencil_fails_naming_the_network(limits):
+    s_values = 1j * reducer.frequency_grid()
+    G = np.array([[1.0, -1.0], [-1.0, -2.0]])
+    C = np.diag([0.0, 1.0])
+    full = G[:1, :1][None] + 0.0 * s_values[:, None, None]
+    with pytest.raises(arnoldi.ReductionError, match="indefinite net: eigh"):
+        dominant.level_two(G, C, 1, s_values, full, 1.0, limits, "indefinite net")
+
+
+@pytest.mark.parametrize("model, reference, expected", [(2.0, 1.0, 1.0), (1.0, 2.0, 0.5)])
+def test_relative_error_divides_by_the_reference_in_either_order(model, reference, expected):
+    assert arnoldi.relative_error([np.array([[model]])], [np.array([[reference]])],
+                                  0.0, 0.0) == pytest.approx(expected)
+
+
+def test_stored_final_error_is_the_claims_admittance_figure(limits):
+    network = comb()
+    reduced = reducer.reduce(network, limits)
+    figure = claims.check(network, reduced, limits)["rows"]["admittance"]["figure"]
+    assert figure > 1e-8
+    assert reduced.final_error == pytest.approx(figure, rel=1e-6)

@@ -17,7 +17,7 @@ POINTS = len(frequency_grid())
 
 def case(name="tree_9", **changes):
     record = {
-        "cell": name, "kind": "case", "network": name, "n": 9, "p": 2, "n_internal": 7,
+        "cell": name, "kind": "case", "network": name, "nets": [name], "n": 9, "p": 2, "n_internal": 7,
         "q1": 4, "q2": 3, "k": 2, "m": 1, "reason": None, "poles": [-2.0], "faults": [],
         "rows": {key: {"figure": 1e-6, "pass": True, "bound": "at most 1", "detail": ""}
                  for key, _, _, _ in ROWS},
@@ -97,7 +97,7 @@ def test_worst_and_median_of_pole_errors(errors):
 def test_worst_moment_beyond_matched(final):
     record = case(level_one_moments=[9e-1, 9e-1, 7e-12, 2e-13], final_moments=final)
     line = report.case_lines([record])[0]
-    assert line[10:12] == ["7.00e-12", "3.00e-02"]
+    assert line[11:13] == ["7.00e-12", "3.00e-02"]
 
 
 def test_empty_list_shown_as_dash(tmp_path):
@@ -202,3 +202,16 @@ def test_interrupted_write_leaves_old_file(tmp_path):
         report.replace(path, broken)
     assert path.read_text() == "old\n"
     assert list(tmp_path.iterdir()) == [path]
+
+
+def test_cell_networks_table_gives_ports_internal_nodes_and_orders():
+    lines = report.network_lines([cell("A+1", nets=["A", "Y"], p=6, n_internal=2, q1=2, q2=2),
+                                  cell("B", nets=["B"], p=2, n_internal=9, q1=4, q2=3),
+                                  case()])
+    assert lines == [["inv_1", "A+1", "A Y", "6", "2", "2", "2", "no"],
+                     ["inv_1", "B", "B", "2", "9", "4", "3", "yes"]]
+
+
+def test_record_without_its_nets_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="nets"):
+        run(tmp_path, [cell(nets=[])])

@@ -17,21 +17,17 @@ RUN_ROOT  = Path("build/runs")
 # Points of one arc that one ngspice process walks
 CHUNK = 25
 
-# Tables are refined where interpolation misses by more than this share
-# of the bound, to leave room for a second simulator's own error.
-MARGIN = 0.8
-
-
 class CharacteriseError(RuntimeError):
     pass
 
 
 def limits(path=LIMITS):
     try:
-        values = limits_file.section("characterise", ("between_pct", "between_ps"), path)
+        values = limits_file.section("characterise", ("between_pct", "between_ps", "refine_margin"),
+                                     path)
     except limits_file.LimitsError as error:
         raise CharacteriseError(str(error)) from None
-    return values["between_pct"] / 100.0, values["between_ps"] * 1e-12
+    return values["between_pct"] / 100.0, values["between_ps"] * 1e-12, values["refine_margin"]
 
 
 def library_name(corner_name):
@@ -108,10 +104,10 @@ def tables(work):
     return found
 
 
-def check_between(work, share, floor):
+def check_between(work, share, floor, margin):
     """Intervals of each index to split where interpolation misses a
-    direct run. Keeps the worst miss as (share of the bound, table,
-    slew, load, simulated, interpolated)."""
+    direct run by more than MARGIN of the bound. Keeps the worst miss as
+    (share of the bound, table, slew, load, simulated, interpolated)."""
     values = tables(work)
     ratios, worst = {}, work.worst
     tally = {"points": 0, "missed": 0}
@@ -125,17 +121,17 @@ def check_between(work, share, floor):
             ratio = max(ratio, part)
             if worst is None or part > worst[0]:
                 worst = (part, name, x, y, simulated, interpolated)
-            if part > MARGIN:
+            if part > margin:
                 tally[name] = tally.get(name, 0) + 1
         ratios[(kind, i, j)] = ratio
         work.checked[(x, y)] = ratio
         tally["points"] += 1
-        if ratio > MARGIN:
+        if ratio > margin:
             tally["missed"] += 1
             tally[kind] = tally.get(kind, 0) + 1
     work.worst = worst
     work.rounds.append(tally)
-    return grid.refinement(ratios, MARGIN)
+    return grid.refinement(ratios, margin)
 
 
 def between_wanted(work):
@@ -160,7 +156,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     corner = kit.corner(corner_name)
     header = read_header(kit.liberty_file(corner_name))
     check_corner(header, corner)
-    share, floor = limits()
+    share, floor, margin = limits()
     run_root = Path(run_root) / f"characterise_{corner.name}"
     cells = list(cells)
     described = [_describe(cell) for cell in cells]
@@ -230,7 +226,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         for work in live:
             if work.cell.full in failed:
                 continue
-            refine_1, refine_2 = check_between(work, share, floor)
+            refine_1, refine_2 = check_between(work, share, floor, margin)
             if not refine_1 and not refine_2:
                 work.done = True
                 continue

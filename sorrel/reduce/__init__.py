@@ -125,6 +125,11 @@ def node_admittance(G, C, p, s_values, where=""):
 # Files
 # ----------------------------------------------------------------------
 
+def model_path(folder, cell, network_name):
+    """File of one network's model: FOLDER/CELL/NAME.npz."""
+    return Path(folder) / cell / f"{network_name.replace('/', '_')}.npz"
+
+
 TEXT = ("name", "datum")
 LISTS = ("ports", "faults")
 

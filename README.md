@@ -37,13 +37,14 @@ Table 3.1 gives the stages and their outputs.
 | generate (committed) | `sorrel generate` | `tests/cases/nets/CASE.sp`, `.spef` and `.toml` from the kit's Magic tech file |
 | reduce and check | `sorrel check claims` | `build/reduced/CELL/NETWORK.npz`, `build/reports/claims.json` and `claims.txt` |
 | report | `sorrel report` | `build/reports/reduction.md`, error histograms, pole maps and admittance plots |
+| admittance reference | `sorrel check acref` | `build/reports/acref.json` and `acref.txt` |
 | transient check | `sorrel check transient` | `build/reports/transient.json` and `transient.txt` |
 | driver model | `sorrel driver` | `build/reports/driver.json` |
 | play back | `sorrel playback` | `build/reduced/CELL.spice` |
 | unseen points | `sorrel check playback` | `build/reports/playback.json` |
 | characterise | `sorrel characterise` | `build/lib/tt/sorrel_tt.lib` |
 
-The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
+Each stage leaves a stamp in `build/stamps/` and reruns only when what it reads has changed, so `make check` after `make` reuses the flow. The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
 
 The transient check integrates the full and reduced model of every reducible network and generated case with the project's own solver, by backward Euler and the trapezoidal rule, and compares each with ngspice on the original elements. The worst difference at any port must be at most 0.5% of VDD.
 
