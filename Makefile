@@ -6,8 +6,9 @@ PYTHON   ?= python3.11
 VENV     := .venv
 SORREL   := $(VENV)/bin/sorrel
 CORNER   := tt
-CELLS    := buf_8 inv_1
 ALL      := mux4_2 fa_1 a222oi_1 ebufn_2 sdfxtp_1 buf_8 inv_1 nand2_1 dfxtp_1
+# Cells of the Liberty, characterised in CI as well
+CELLS    := buf_8 inv_1 nand2_1 mux4_2 fa_1 a222oi_1 ebufn_2
 CASES    := tree_300 tree_1000 htree_2000 bus_2400 mesh_4000 line_5000
 JOBS     ?= $(shell nproc)
 
@@ -75,9 +76,7 @@ $(STAMPS)/unseen: $(STAMPS)/characterise
 # The committed samples are the Liberty and reduction report of the flow,
 # made by the same commands.
 sample: flow
-	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) \
-	    --out lib/sorrel_$(CORNER).lib
-	rm -f lib/sorrel_$(CORNER).json
+	cp build/lib/$(CORNER)/sorrel_$(CORNER).lib lib/sorrel_$(CORNER).lib
 	$(SORREL) report --summary reports/reduction.md --label "make sample"
 
 # The generated nets are committed; this remakes them from the kit.

@@ -11,7 +11,7 @@ SORREL design review
 
 The plan was reviewed against the specification before design work, by
 reviewers who had no part in it and worked concrete cases through it. A
-second review of the plan added the cases R2.1 to R2.3. Rows P1 to P4 are
+second review of the plan added the cases R2.1 to R2.3. Rows P1 to P6 are
 faults of the plan found while its parts were built. Every finding
 that held is listed in table 1.1 with its severity, its fix and the test
 or run that covers it. A row whose part is not built yet names that part,
@@ -89,9 +89,11 @@ Table 1.1 lists the findings.
      - ebufn_2 disabled with Z at 1.8 V on 1 fF. Only leakage moves Z, so
        the 50% point is reached after 0.9 to 90 us.
      - medium
-     - A disable run pulls Z toward the other rail through 10 kOhm and
-       measures the time to move 10% of VDD.
-     - Not built yet (three-state arcs); listed.
+     - A disable run pulls Z toward the other rail and measures the time
+       from TE_B at 50% until Z has moved 10% of VDD. The pull is
+       100 kOhm, not 10 kOhm (row P5).
+     - ``tests/test_tristate.py``, with a second simulation of the
+       disable delay, and the ebufn_2 characterisation in CI.
    * - 8
      - Catching the zeroth-moment fault by energy needs stages 3 to 6 in
        the copy. With a full rebuild for each fault CI reached 152 min.
@@ -118,9 +120,13 @@ Table 1.1 lists the findings.
      - 150 side states over nine cells on full grids, 14,700 runs, plus
        3,060 for bisections. 24 to 28 min on 2 cores against 20.
      - high
-     - Only the slowest screened side state gets a full grid. Both edges
-       share a run. The budget is redone from measured run times.
-     - The budget table of *SORREL flow*, section 7, from a timed run.
+     - Every side state is run at the four grid corners. The slowest
+       state at most corners and any state slower than it by more than
+       2% get full grids, and the table takes the slower point by point.
+       Both edges share a run. The budget is redone from measured run
+       times.
+     - ``tests/test_characterise_flow.py`` and the budget table of
+       *SORREL flow*, section 7, from a timed run.
    * - 11
      - The internal net of buf_8 has at least 18 ports, so its macromodel
        needs at least 972 G sources against 399 elements in the cell.
@@ -220,3 +226,24 @@ Table 1.1 lists the findings.
        against a bound of 9 mV, so the error in |Y21| lies where the
        line passes no signal.
      - ``sorrel check transient`` in CI, and ``tests/test_transient.py``.
+   * - P5
+     - ebufn_2 against the plan's 10 kOhm disable pull. The driver holds Z
+       at only 0.895 V driven high and 0.333 V driven low, so a move of
+       10% of VDD can't be told from the sag, and the high level lies
+       below VDD / 2.
+     - medium, covered
+     - The pull is 100 kOhm, against which Z holds 1.702 V and 0.036 V.
+       A disable run fails when the held level is not within 10% of VDD
+       of its rail. The convention is written in the cell's comment in
+       the Liberty.
+     - ``tests/test_tristate.py``: the plan's pull fails on ebufn_2, and
+       the disable delay agrees with a second simulation at 100 kOhm.
+   * - P6
+     - ebufn_2's reduced network a_27_47 under the trapezoidal rule. Its
+       state capacitances are left by couplings of opposite sign that
+       cancel to about 1%, and ngspice stopped with "timestep too small"
+       at the fastest input edge.
+     - high, covered
+     - Timing, capacitance and three-state decks integrate by Gear. On
+       the full netlist the delays moved by less than 0.01%.
+     - The characterisation of ebufn_2 in CI.

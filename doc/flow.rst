@@ -244,23 +244,60 @@ The Liberty is characterised from the reduced netlists at tt_025C_1v80.
 Units, thresholds, operating conditions and the voltage_map are read from
 the kit's Liberty header of that corner. The decks include the model files
 of the corner's section of ``libs.tech/combined/sky130.lib.spice``
-directly. Each ngspice process serves one arc and walks its points in a
-``.control`` loop, both edges in one run.
+directly. Each ngspice process serves one arc in one side state and walks
+its points in a ``.control`` loop, both edges in one run. The cells,
+their pins, functions and three-state conditions are kept in
+``sorrel/cells.toml``, and a test compares each with the kit's Liberty.
+
+An arc is kept for each input, output and timing sense. An input whose
+toggle moves the output both ways (fa_1's SUM) gives two arcs, named
+``.pos`` and ``.neg``, written as two timing groups of that related pin.
+The side states of an arc are the levels of the other inputs in which the
+toggle moves the output with that sense. Every state is run at the four
+corners of the grid. The state that is slowest at most corners and edges
+is characterised on the whole grid, and so is any other state slower than
+it by more than 2% at some corner and edge (``side_state_pct``). The table
+holds, point by point and edge by edge, the delay of the slower state and
+that state's slew. Arcs carry no ``when``.
 
 The index has 7 input slews from 5 ps to 1.5 ns (20-80%) and 7 loads from
 0.5 fF to max_capacitance, both geometric. max_capacitance is the load at
 which the slower output edge reaches a 1.5 ns slew with a 1.5 ns input
 slew, found by a 12-step bisection whose bracket ends are simulated first.
-Every midpoint between index points is then simulated, and an interval is
-split where bilinear interpolation misses by more than 0.8 of the
-between-point bound (5% or 2 ps), so that a second simulator keeps some
-room. The share is ``refine_margin`` in ``spec/limits.toml``.
+A midpoint between index points is simulated where the grid's second
+differences predict that bilinear interpolation misses it by more than
+half the between-point bound (``predict_share``). The prediction takes
+the larger of the two quadratics through three index points that hold the
+interval, |f[x0, x1, x2]| h^2 / 4, and at a centre point the sum of both
+axes. An interval is split where a simulated midpoint misses by more than
+0.8 of the bound (5% or 2 ps, ``refine_margin``), so that a second
+simulator keeps some room.
 
-Transient runs use ``reltol=1e-4 chgtol=1e-17 trtol=0.5``. With the default
-chgtol, inv_1 at a 1.5 ns input slew and 0.5 fF gave a slew four times too
-large. Leakage runs use ``gmin=1e-18``, because the default 1e-12 S across
-every junction draws more than the leakage of inv_1 itself. Pin
-capacitance is the charge drawn by the pin over its swing.
+ebufn_2 has an A to Z arc with TE_B low, and three_state_enable and
+three_state_disable arcs from TE_B on the same kind of index. An enable
+run holds Z at the other rail through the operating point with ``.ic``, so
+that Z floats until the driver turns on, and the run fails unless Z starts
+within 0.1% of VDD of that rail. A disable run pulls Z toward the other
+rail through 100 kOhm, and the delay runs from TE_B at 50% until Z has
+moved 10% of VDD from the level it held before the edge. That level must
+lie within 10% of VDD of its rail. Against the plan's 10 kOhm, ebufn_2
+holds only 0.895 V driven high and 0.333 V driven low, so the pull was
+raised (design review, row P5). Disable arcs carry no transition of their
+own, and their transitions are written as zero. The convention is written
+in the cell's comment in the Liberty. Z's capacitance is measured with
+TE_B high.
+
+Timing and capacitance runs use ``reltol=1e-4 chgtol=1e-17 trtol=0.5`` and
+Gear integration. With the default chgtol, inv_1 at a 1.5 ns input slew
+and 0.5 fF gave a slew four times too large. Under the trapezoidal rule
+the reduced network a_27_47 of ebufn_2 rang until ngspice stopped with
+"timestep too small" (row P6). Leakage runs use ``gmin=1e-18`` and
+``itl1=1000``, because the default 1e-12 S across every junction draws
+more than the leakage of inv_1 itself, and at 1e-18 the default 100
+iterations left some states of mux4_2 to ngspice's transient operating
+point, which ended tens of nA from the true one. A leakage point whose
+supply currents do not sum to zero within 1% is refused. Pin capacitance
+is the charge drawn by the pin over its swing.
 
 A cell whose model misses an accuracy gate is characterised and reported,
 and left out of the written Liberty while ``signoff/pending`` holds its row
@@ -269,39 +306,97 @@ and left out of the written Liberty while ``signoff/pending`` holds its row
 6. Measured figures
 ===================
 
-The figures below come from the runs ``make flow`` and ``signoff run
-signoff/sorrel.toml`` of 2026-12-20 on an 8-core machine.
+The figures below come from ``sorrel characterise``, ``sorrel check
+playback`` and ``signoff run signoff/sorrel.toml --only
+liberty,reference,arcs,logic`` on the seven cells, run on 2026-12-20 on
+6 cores of an 8-core machine, with a Liberty that held every cell but
+inv_1.
 
-Table 6.1 gives the median error against the kit's tables, as signoff's
-reference check reports it.
+The median error against the kit's tables is the library's at a corner
+(signoff's reference check). It misses at 14.9% over 4952 entries. The
+median holds when the entries within 10% are at least as many as those
+beyond, so each cell weighs by its excess of entries beyond the bound over
+entries within it. Cells leave in order of that excess, largest first,
+until the library holds, and a cell with no excess never leaves. Table 6.1
+gives each cell's entries and its place in that order.
 
-.. list-table:: Table 6.1  Median error against the kit's tables at tt
+.. list-table:: Table 6.1  Error against the kit's tables at tt
    :header-rows: 1
 
-   * - Library
+   * - Cell
      - Entries
      - Median
-   * - buf_8 and inv_1
-     - 596
-     - 11.0%
-   * - buf_8 alone
+     - Within 10%
+     - Beyond 10%
+     - Excess
+     - Leaves
+   * - buf_8
      - 196
-     - 5.95%
-   * - inv_1 alone
+     - 6.0%
+     - 135
+     - 61
+     - -74
+     - stays
+   * - nand2_1
+     - 448
+     - 19.4%
+     - 48
      - 400
-     - 15.3%
+     - 352
+     - 4
+   * - mux4_2
+     - 1400
+     - 12.9%
+     - 358
+     - 1042
+     - 684
+     - 2
+   * - fa_1
+     - 1512
+     - 13.8%
+     - 572
+     - 940
+     - 368
+     - 3
+   * - a222oi_1
+     - 1204
+     - 18.8%
+     - 156
+     - 1048
+     - 892
+     - 1
+   * - ebufn_2
+     - 192
+     - 18.0%
+     - 9
+     - 183
+     - 174
+     - 5
+   * - library
+     - 4952
+     - 14.9%
+     - 1278
+     - 3674
+     - 2396
+     - 
 
-inv_1 misses the 10% bound on its own. Its cell_rise is 35.5% slower than
-the kit's table and its rise_transition 21.6%. The kit's plain SPICE
-netlist, with no parasitics, is already 20.4% slower than that table on
-cell_rise, and at 130 fF it rises in 975 ps against the table's 753 ps.
-The gap is therefore between the kit's table and the current device models,
-with the extraction adding about 15% on top. inv_1 is left out of the
-written Liberty and listed with its median.
+The library holds with buf_8 alone, so every other cell is left out of
+the written Liberty and listed with its median. inv_1 was left out before
+on its own median of 15.3% over 400 entries, and a library of buf_8 and
+inv_1 gave 11.0%. The kit's plain SPICE netlist of inv_1, with no
+parasitics, is already 20.4% slower than the kit's cell_rise table, and at
+130 fF it rises in 975 ps against the table's 753 ps. The gap therefore
+lies between the kit's tables and the current device models, with the
+extraction adding to it. Against direct ngspice runs of the full
+extracted netlists the same tables hold: signoff's arcs check passed 265
+of 266 items. The one miss is an enable delay of ebufn_2 at a small load,
+because signoff's bench leaves charge on the driver's inner nodes that the
+project's bench does not (row ``part:enable_start`` of the list of unmet
+figures).
 
 Table 6.2 gives the ngspice time of one arc run (both edges, one process,
-model load included) at the four corners of the grid, median of three
-runs, from ``scripts/corner_times.py``.
+model load included) at the four corners of the grid, in the arc's first
+side state, from one run of ``scripts/corner_times.py`` held to 2 cores.
 
 .. list-table:: Table 6.2  Run time at the grid corners (s)
    :header-rows: 1
@@ -314,32 +409,145 @@ runs, from ``scripts/corner_times.py``.
      - 1.5 ns, max load
    * - buf_8
      - full
-     - 1.20
-     - 0.70
-     - 0.65
-     - 0.69
+     - 1.02
+     - 0.91
+     - 0.78
+     - 0.79
    * - buf_8
      - reduced
-     - 1.89
-     - 1.47
-     - 1.43
+     - 1.56
      - 1.62
+     - 1.49
+     - 1.53
    * - inv_1
      - full
-     - 0.30
-     - 0.33
-     - 0.34
-     - 0.32
+     - 0.36
+     - 0.35
+     - 0.35
+     - 0.36
    * - inv_1
      - reduced
-     - 0.31
+     - 0.37
+     - 0.34
+     - 0.37
+     - 0.35
+   * - nand2_1
+     - full
+     - 0.38
+     - 0.39
+     - 0.37
+     - 0.39
+   * - nand2_1
+     - reduced
+     - 0.38
+     - 0.38
+     - 0.36
+     - 0.40
+   * - mux4_2
+     - full
+     - 0.98
+     - 1.01
+     - 1.01
+     - 1.02
+   * - mux4_2
+     - reduced
+     - 1.04
+     - 1.13
+     - 0.79
+     - 0.80
+   * - fa_1
+     - full
+     - 0.79
+     - 0.86
+     - 1.00
+     - 1.04
+   * - fa_1
+     - reduced
+     - 1.31
+     - 1.50
+     - 1.31
+     - 1.18
+   * - a222oi_1
+     - full
      - 0.33
-     - 0.28
-     - 0.33
+     - 0.34
+     - 0.45
+     - 0.38
+   * - a222oi_1
+     - reduced
+     - 0.34
+     - 0.34
+     - 0.42
+     - 0.32
+   * - ebufn_2
+     - full
+     - 0.61
+     - 0.51
+     - 0.45
+     - 0.34
+   * - ebufn_2
+     - reduced
+     - 0.35
+     - 0.39
+     - 0.40
+     - 0.54
 
-At the unseen points the reduced buf_8 agrees with the full one within
-0.011 ps in delay and 0.25 ps in slew. inv_1 has no network whose order
-drops, so its reduced netlist equals the full one.
+Full and reduced netlists run the same testbench at four points of every
+arc that no grid holds. Table 6.3 gives, for each cell, the number of
+figures compared and the one nearest its bound. Every figure is within
+its bound.
+
+.. list-table:: Table 6.3  Full against reduced netlists at unseen points
+   :header-rows: 1
+
+   * - Cell
+     - Figures
+     - Worst arc, edge and figure
+     - Point
+     - Error (ps)
+     - Bound (ps)
+   * - buf_8
+     - 16
+     - A->X fall slew
+     - seed (417.0 ps, 82.46 fF)
+     - +0.017
+     - 4.08
+   * - inv_1
+     - 16
+     - A->Y rise delay
+     - mid1 (109.8 ps, 4.03 fF)
+     - +0.000
+     - 5.14
+   * - nand2_1
+     - 32
+     - A->Y rise slew
+     - mid1 (139.3 ps, 5.07 fF)
+     - +0.000
+     - 4.40
+   * - mux4_2
+     - 128
+     - S0->X.pos rise slew
+     - seed (56.9 ps, 5.27 fF)
+     - +0.029
+     - 3.64
+   * - fa_1
+     - 144
+     - CIN->SUM.pos fall slew
+     - mid2 (139.3 ps, 12.31 fF)
+     - +0.078
+     - 6.95
+   * - a222oi_1
+     - 96
+     - C2->Y rise slew
+     - mid1 (53.8 ps, 3.59 fF)
+     - +0.042
+     - 19.28
+   * - ebufn_2
+     - 40
+     - A->Z fall slew
+     - seed (85.9 ps, 2.76 fF)
+     - -0.012
+     - 2.00
 
 7. Budget
 =========

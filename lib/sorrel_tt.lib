@@ -1,7 +1,7 @@
 /*
  * sorrel_tt.lib: written by `sorrel characterise --corner tt` from the netlists in build/reduced.
  * Every table comes from ngspice runs of those netlists with the kit's tt device models.
- * Cells left out for a missed accuracy gate: sky130_fd_sc_hd__inv_1 (see signoff/pending).
+ * Cells left out for a missed accuracy gate: sky130_fd_sc_hd__a222oi_1, sky130_fd_sc_hd__ebufn_2, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux4_2, sky130_fd_sc_hd__nand2_1 (see signoff/pending).
  */
 library (sorrel_tt) {
   technology (cmos);
@@ -46,14 +46,14 @@ library (sorrel_tt) {
   cell ("sky130_fd_sc_hd__buf_8") {
     area : 15.0144;
     leakage_power () {
-      value : 0.022267494;
+      value : 0.0222675426;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0097545888;
+      value : 0.0097546392;
       when : "A";
     }
-    cell_leakage_power : 0.0160110414;
+    cell_leakage_power : 0.0160110909;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -72,16 +72,16 @@ library (sorrel_tt) {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.0071883;
-      rise_capacitance : 0.0071898;
-      fall_capacitance : 0.0071868;
+      capacitance : 0.007184;
+      rise_capacitance : 0.0071843;
+      fall_capacitance : 0.0071837;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : "output";
       function : "A";
-      max_capacitance : 0.932619;
+      max_capacitance : 0.9327781;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -90,51 +90,51 @@ library (sorrel_tt) {
         timing_type : combinational;
         cell_rise (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
-          index_2 ("0.0005, 0.0017543, 0.0061548, 0.0215942, 0.0757634, 0.2658165, 0.932619");
-          values ("0.0626981, 0.0647854, 0.0714723, 0.0914585, 0.152664, 0.359405, 1.08256", \
-                  "0.0655048, 0.0675938, 0.0742734, 0.0942662, 0.155515, 0.362238, 1.08497", \
-                  "0.0730103, 0.0750949, 0.0817604, 0.101701, 0.162976, 0.369751, 1.09281", \
-                  "0.0926065, 0.0946587, 0.101234, 0.120988, 0.182261, 0.389261, 1.11231", \
-                  "0.127341, 0.129531, 0.136448, 0.156716, 0.218381, 0.425619, 1.14854", \
-                  "0.169812, 0.172531, 0.180751, 0.202868, 0.265261, 0.472925, 1.1968", \
-                  "0.18753, 0.190717, 0.200322, 0.224942, 0.288663, 0.495966, 1.21946", \
-                  "0.194911, 0.198636, 0.209926, 0.238651, 0.305683, 0.512687, 1.23582");
+          index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
+          values ("0.0627, 0.0647896, 0.0714775, 0.0914681, 0.152685, 0.3594, 1.08258", \
+                  "0.0655048, 0.0675943, 0.0742808, 0.0942742, 0.155523, 0.362261, 1.08541", \
+                  "0.0730109, 0.0750974, 0.0817691, 0.101704, 0.162973, 0.369772, 1.09294", \
+                  "0.0926084, 0.0946643, 0.101243, 0.12099, 0.18226, 0.389337, 1.11246", \
+                  "0.127345, 0.129536, 0.136452, 0.156722, 0.218387, 0.425612, 1.14902", \
+                  "0.169824, 0.172541, 0.180761, 0.202885, 0.26527, 0.472954, 1.19641", \
+                  "0.187546, 0.190725, 0.20032, 0.224954, 0.288689, 0.495984, 1.21945", \
+                  "0.194909, 0.198638, 0.209944, 0.23866, 0.305718, 0.51271, 1.23601");
         }
         rise_transition (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
-          index_2 ("0.0005, 0.0017543, 0.0061548, 0.0215942, 0.0757634, 0.2658165, 0.932619");
-          values ("0.0219279, 0.0238803, 0.0306458, 0.0543095, 0.13898, 0.440197, 1.49919", \
-                  "0.0219242, 0.0238826, 0.0306625, 0.0543146, 0.138924, 0.440153, 1.49917", \
-                  "0.0219065, 0.0238534, 0.0306518, 0.0542964, 0.139005, 0.440149, 1.49894", \
-                  "0.0220196, 0.0239556, 0.030754, 0.0543709, 0.139005, 0.440061, 1.49918", \
-                  "0.0254735, 0.02729, 0.0336737, 0.0564189, 0.139752, 0.440334, 1.49917", \
-                  "0.0348512, 0.0364954, 0.0420407, 0.0622864, 0.141996, 0.440968, 1.49902", \
-                  "0.0424758, 0.0442629, 0.0500313, 0.0688723, 0.144556, 0.441533, 1.4994", \
-                  "0.0521115, 0.0542002, 0.0607465, 0.0795996, 0.149766, 0.442385, 1.49988");
+          index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
+          values ("0.021911, 0.0238654, 0.0306647, 0.0543116, 0.139003, 0.440276, 1.49919", \
+                  "0.0219132, 0.0238703, 0.0306642, 0.0543143, 0.138998, 0.440286, 1.49919", \
+                  "0.0218969, 0.0238662, 0.0306572, 0.0543125, 0.138994, 0.440286, 1.49916", \
+                  "0.0220011, 0.0239708, 0.0307686, 0.0543941, 0.138984, 0.440154, 1.49928", \
+                  "0.0254739, 0.0272962, 0.0336855, 0.0564355, 0.13974, 0.440276, 1.49926", \
+                  "0.034847, 0.0364701, 0.0420761, 0.0622989, 0.141964, 0.441085, 1.49931", \
+                  "0.0424676, 0.0442656, 0.0500188, 0.0688989, 0.144559, 0.441779, 1.49947", \
+                  "0.0521549, 0.0542159, 0.0607453, 0.0796453, 0.149823, 0.442327, 1.49937");
         }
         cell_fall (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
-          index_2 ("0.0005, 0.0017543, 0.0061548, 0.0215942, 0.0757634, 0.2658165, 0.932619");
-          values ("0.0930482, 0.0948096, 0.10021, 0.114558, 0.149724, 0.247625, 0.574701", \
-                  "0.0960701, 0.0978251, 0.103241, 0.117606, 0.152791, 0.250704, 0.577761", \
-                  "0.104694, 0.106447, 0.111843, 0.126183, 0.161385, 0.25931, 0.586426", \
-                  "0.128469, 0.130209, 0.135576, 0.149865, 0.185062, 0.283026, 0.610107", \
-                  "0.191065, 0.192838, 0.198249, 0.212579, 0.247918, 0.346052, 0.673274", \
-                  "0.311887, 0.314172, 0.32121, 0.339208, 0.379078, 0.480102, 0.807298", \
-                  "0.401824, 0.404482, 0.412638, 0.433602, 0.47833, 0.582336, 0.910431", \
-                  "0.520935, 0.524011, 0.533394, 0.557793, 0.609608, 0.719156, 1.04761");
+          index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
+          values ("0.0930471, 0.0948107, 0.100219, 0.114567, 0.149736, 0.247647, 0.574813", \
+                  "0.096071, 0.0978293, 0.103241, 0.117609, 0.152801, 0.250717, 0.577882", \
+                  "0.104698, 0.106448, 0.111841, 0.126187, 0.161393, 0.259325, 0.586448", \
+                  "0.12847, 0.130216, 0.135585, 0.149871, 0.185072, 0.283041, 0.610193", \
+                  "0.191062, 0.192834, 0.198243, 0.212578, 0.247928, 0.346074, 0.673331", \
+                  "0.311869, 0.314174, 0.321214, 0.33922, 0.379082, 0.48012, 0.807348", \
+                  "0.401835, 0.404492, 0.412628, 0.433595, 0.47834, 0.582363, 0.910474", \
+                  "0.520954, 0.523999, 0.533387, 0.557832, 0.609607, 0.719213, 1.04772");
         }
         fall_transition (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
-          index_2 ("0.0005, 0.0017543, 0.0061548, 0.0215942, 0.0757634, 0.2658165, 0.932619");
-          values ("0.0221945, 0.0232177, 0.0265766, 0.0372954, 0.0727519, 0.198663, 0.656367", \
-                  "0.0221935, 0.0232233, 0.0265811, 0.037295, 0.0727587, 0.198682, 0.656374", \
-                  "0.0221985, 0.0232177, 0.0265795, 0.0372866, 0.0727466, 0.19869, 0.656468", \
-                  "0.0221703, 0.0232025, 0.0265745, 0.0373126, 0.0727661, 0.198684, 0.656311", \
-                  "0.0236687, 0.0246139, 0.0277872, 0.0381033, 0.0731071, 0.198672, 0.656455", \
-                  "0.0353707, 0.0364869, 0.0399872, 0.0498862, 0.0815499, 0.202288, 0.656453", \
-                  "0.0440839, 0.0453775, 0.0493793, 0.0601693, 0.090536, 0.206523, 0.657643", \
-                  "0.0550517, 0.0565276, 0.0611097, 0.0734422, 0.104137, 0.213654, 0.659525");
+          index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
+          values ("0.022201, 0.0232245, 0.0265819, 0.0373019, 0.0727628, 0.198645, 0.656486", \
+                  "0.022198, 0.0232275, 0.0265854, 0.0373035, 0.0727642, 0.198665, 0.656557", \
+                  "0.0221954, 0.0232258, 0.0265834, 0.0373053, 0.0727739, 0.198665, 0.656568", \
+                  "0.0221733, 0.0232002, 0.0265758, 0.0373248, 0.0727699, 0.198655, 0.656573", \
+                  "0.0236643, 0.0246257, 0.0278051, 0.0381104, 0.0730983, 0.198741, 0.656384", \
+                  "0.0353769, 0.0364877, 0.0399998, 0.0499016, 0.0815637, 0.20228, 0.656658", \
+                  "0.0441054, 0.0453818, 0.0493708, 0.0601856, 0.090534, 0.206506, 0.657975", \
+                  "0.0550732, 0.0565293, 0.0611192, 0.073455, 0.104169, 0.213675, 0.659638");
         }
       }
     }

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------
 # corner_times.py  ngspice run time at the four grid corners
 # ----------------------------------------------------------------------
-# Usage: .venv/bin/python scripts/corner_times.py CELL... [--repeat N]
-# Reads the grids of build/lib/tt/sorrel_tt.json and times one arc run
+# Usage: .venv/bin/python scripts/corner_times.py CELL... [--repeat N] [--report JSON]
+# Reads the grids of the characterisation report and times one arc run
 # (both edges, one process, model load included) of the full and the
-# reduced netlist at each corner of the grid. A benchmark, not a test.
+# reduced netlist at each corner of the grid, in the arc's first side
+# state. A benchmark, not a test.
 
 import argparse
 import json
@@ -23,9 +24,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--repeat", type=int, default=3)
+    parser.add_argument("--report", default="build/lib/tt/sorrel_tt.json")
     arguments = parser.parse_args()
     liberty = header.read_header(kit.liberty_file("tt"))
-    report = json.loads(Path("build/lib/tt/sorrel_tt.json").read_text())
+    report = json.loads(Path(arguments.report).read_text())
     print("cell      netlist  slew ps   load fF   seconds")
     for name in arguments.cells:
         cell = cells.cell(name)
@@ -39,7 +41,7 @@ def main():
                     times = []
                     for repeat in range(arguments.repeat):
                         job = measure.arc_jobs(cell, arc, path, "tt", liberty, [(slew, load)], drive,
-                                               RUNS, f"{which}{repeat}")
+                                               RUNS, f"{which}{repeat}", arc.states[0])
                         start = time.perf_counter()
                         measure.run_arc(job)
                         times.append(time.perf_counter() - start)

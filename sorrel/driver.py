@@ -460,7 +460,8 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
     for plan in plans:
         for edge, input_rising, begin, end in plan.edges:
             name = f"{plan.label}, output {edge}"
-            record = {"cell": plan.cell.full, "arc": plan.arc.name, "edge": edge, "error": None}
+            record = {"cell": plan.cell.full, "arc": plan.arc.name, "edge": edge,
+                      "state": cells_module.when(plan.arc.states[0]), "error": None}
             broken = [waves[k] for k in plan.runs if isinstance(waves[k], Exception)]
             if plan.error or broken:
                 reason = plan.error or str(broken[0]).removeprefix(f"{plan.label}: ")
@@ -499,9 +500,8 @@ def _arc_runs(cell, arc, label, netlist_path, corner, header, net, drive, run_ro
     edge as (edge, input rising, begin, end) in ps."""
     if isinstance(drive, Exception):
         raise DriverError(f"drive scout failed: {drive}")
-    if len(arc.states) != 1:
-        raise DriverError(f"{len(arc.states)} side states; screening of side states "
-                          f"is not built yet")
+    # An arc with side states is fitted in its first one, which the
+    # record names.
     state = arc.states[0]
     sense = measure.sense_of(cell, arc, state)
     load = net.capacitance / FF_PER_FARAD

@@ -92,6 +92,9 @@ def run(deck, path, label, points=None, expect=()):
 
 ERROR   = re.compile(r"^\s*(error\b|.*\berror:|.*\bfailed!?\s*$|.*\bno such vector"
                      r"|.*\btimestep too small|.*\baborted\b)", re.IGNORECASE)
+# ngspice goes on to the next homotopy when one gmin or source stepping
+# fails; a point that none of them solves ends in an error or an abort.
+STEPPING = re.compile(r"^\s*warning: (dynamic |true )?(gmin|source) stepping failed\s*$", re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 RECORD  = re.compile(rf"^\s*{TAG}\s+(\S+)\s+(\S+)\s*(.*)$")
 
@@ -105,7 +108,7 @@ def parse(text, label, path=None, points=None, expect=()):
         raise RunError(f"{label}: ngspice printed nothing{where_log}")
 
     for number, line in enumerate(lines):
-        if ERROR.match(line):
+        if ERROR.match(line) and not STEPPING.match(line):
             where = _point_of(text, number, points)
             raise RunError(f"{label}{where}: {line.strip()}{where_log}")
 
@@ -171,7 +174,7 @@ def _point_of(text, number, points):
 
 def _first_error(text):
     for line in text.splitlines():
-        if ERROR.match(line):
+        if ERROR.match(line) and not STEPPING.match(line):
             return line.strip()
     tail = [line.strip() for line in text.splitlines() if line.strip()]
     return tail[-1] if tail else "no output"

@@ -84,6 +84,11 @@ def compare(full, reduced, limits):
     ps, and whether each passes."""
     rows = []
     for figure, index in (("delay", 0), ("slew", 1)):
+        # a disable arc has no slew
+        if full[index] is None and reduced[index] is None:
+            continue
+        if full[index] is None or reduced[index] is None:
+            raise UnseenError(f"{figure} measured in one netlist only")
         reference, value = full[index] * 1e12, reduced[index] * 1e12
         if not (math.isfinite(reference) and math.isfinite(value)):
             raise UnseenError(f"{figure} is not a number: full {reference}, reduced {value}")
@@ -103,22 +108,66 @@ def grids(corner_name, cell):
     if full not in report.get("cells", {}):
         raise UnseenError(f"{path}: no grid for {full}")
     arcs = report["cells"][full]["arcs"]
+    for arc, entry in arcs.items():
+        if not isinstance(entry.get("states"), list):
+            raise UnseenError(f"{path}: {full} {arc} has no side states")
+    # a three-state arc has no side states of its own
     return {arc: ([value * 1e-12 for value in entry["slews_ps"]],
-                  [value * 1e-15 for value in entry["loads_ff"]])
+                  [value * 1e-15 for value in entry["loads_ff"]],
+                  entry["states"] if entry.get("kind", "combinational") == "combinational" else None)
             for arc, entry in arcs.items()}
+
+
+def three_state_points(path, cell, arcs, points, corner_name, run_root, jobs):
+    """Delay and slew of the three-state arcs ARCS {"TE_B->Z kind": ...}
+    of CELL at POINTS on one netlist, in the form of measure_points."""
+    from .characterise import cells, grid, measure, tristate
+    from .characterise.header import read_header
+    from . import runner
+    described = cells.cell(cell)
+    header = read_header(kit.liberty_file(corner_name))
+    run_root = Path(run_root)
+    outputs = sorted({name.split(" ")[0].split("->")[1] for name in arcs})
+    drives = {output: measure.scout(measure.LoadJob(described, output, path, corner_name, header,
+                                                    run_root / f"{output}_drive", grid.SLEW_HIGH))
+              for output in outputs}
+    tasks = []
+    for name in arcs:
+        kind = name.split(" ")[1]
+        make = tristate.enable_jobs if kind == "three_state_enable" else tristate.disable_jobs
+        run = tristate.run_enable if kind == "three_state_enable" else tristate.run_disable
+        output = name.split(" ")[0].split("->")[1]
+        for job in make(described, path, corner_name, header, points, drives, run_root, "unseen"):
+            if job.output == output:
+                tasks.append((name, run, job))
+    results = runner.run_all(_run_task, [(run, job) for _, run, job in tasks], jobs,
+                             [job.label for _, _, job in tasks])
+    return {name: {edge: [result[k][edge] for k in range(len(points))] for edge in ("rise", "fall")}
+            for (name, _, _), result in zip(tasks, results)}
+
+
+def _run_task(task):
+    run, job = task
+    return run(job)
 
 
 def check_cell(cell, corner_name, limits, jobs, run_root):
     from .characterise.flow import measure_points
     arcs = grids(corner_name, cell)
-    chosen = {arc: choose(slews, loads, seed_of(cell, arc)) for arc, (slews, loads) in arcs.items()}
+    chosen = {arc: choose(slews, loads, seed_of(cell, arc)) for arc, (slews, loads, _) in arcs.items()}
+    states = {arc: entry[2] for arc, entry in arcs.items() if entry[2] is not None}
+    three_state = [arc for arc, entry in arcs.items() if entry[2] is None]
     union = sorted({point for points in chosen.values() for point in points.values()})
 
     timings, measured = {}, {}
     for which, path in (("full", extracted_netlist(cell)), ("reduced", reduced_netlist(cell))):
         started = time.time()
-        measured[which] = measure_points(path, kit.short_name(cell), union, corner_name,
-                                         Path(run_root) / f"unseen_{kit.short_name(cell)}_{which}", jobs)
+        folder = Path(run_root) / f"unseen_{kit.short_name(cell)}_{which}"
+        measured[which] = measure_points(path, kit.short_name(cell), union, corner_name, folder, jobs,
+                                         states=states)
+        if three_state:
+            measured[which].update(three_state_points(path, kit.short_name(cell), three_state, union,
+                                                      corner_name, folder, jobs))
         timings[which] = round(time.time() - started, 2)
 
     entry = {"seconds": timings, "arcs": {}, "missed": []}
@@ -153,12 +202,14 @@ def table(report):
             for row in rows:
                 pairs.setdefault((row["edge"], row["point"]), {})[row["figure"]] = row
             for (edge, label), pair in pairs.items():
-                delay, slew = pair["delay"], pair["slew"]
-                lines.append(
-                    f"{kit.short_name(cell):<9} {arc:<7} {edge:<5} {label:<6} {delay['slew_ps']:>8.2f} "
-                    f"{delay['load_ff']:>9.2f}  {delay['full_ps']:>9.2f} {delay['reduced_ps']:>8.2f} "
-                    f"{delay['error_ps']:>+7.3f}   {slew['full_ps']:>8.2f} {slew['reduced_ps']:>8.2f} "
-                    f"{slew['error_ps']:>+7.3f}")
+                delay, slew = pair["delay"], pair.get("slew")
+                line = (f"{kit.short_name(cell):<9} {arc:<7} {edge:<5} {label:<6} {delay['slew_ps']:>8.2f} "
+                        f"{delay['load_ff']:>9.2f}  {delay['full_ps']:>9.2f} {delay['reduced_ps']:>8.2f} "
+                        f"{delay['error_ps']:>+7.3f}")
+                if slew is not None:
+                    line += (f"   {slew['full_ps']:>8.2f} {slew['reduced_ps']:>8.2f} "
+                             f"{slew['error_ps']:>+7.3f}")
+                lines.append(line)
         lines.append(f"{kit.short_name(cell):<9} ngspice time full {entry['seconds']['full']} s, "
                      f"reduced {entry['seconds']['reduced']} s")
     return "\n".join(lines) + "\n"

@@ -2,7 +2,10 @@
 * Both edges of one arc at each (input slew, load) point, in one run.
 * The default chgtol (1e-14 C) lets the step control pass over an output
 * edge that is short against a slow input ramp, so it is tightened here.
-.option noinit reltol=1e-4 chgtol=1e-17 trtol=0.5
+* Gear integration is used because the trapezoidal rule rings on a
+* macromodel whose couplings of opposite sign cancel to a small state
+* capacitance, until the step falls below its floor.
+.option noinit reltol=1e-4 chgtol=1e-17 trtol=0.5 method=gear
 .temp {{TEMP}}
 {{MODELS}}
 .include {{NETLIST}}

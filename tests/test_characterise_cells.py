@@ -75,15 +75,60 @@ def test_side_states_of_an_or_are_the_other_level():
     assert [arc.states for arc in cell.arcs] == [[{"B": 0}], [{"A": 0}]]
 
 
-def test_exclusive_or_is_non_unate():
+def test_exclusive_or_gives_an_arc_of_each_sense():
     cell = made_up("A^B")
-    arcs = {arc.input: arc for arc in cell.arcs}
-    assert arcs["A"].sense == "non_unate" and arcs["A"].states == [{"B": 0}, {"B": 1}]
+    arcs = {arc.name: arc for arc in cell.arcs if arc.input == "A"}
+    assert arcs["A->Y.pos"].sense == "positive_unate" and arcs["A->Y.pos"].states == [{"B": 0}]
+    assert arcs["A->Y.neg"].sense == "negative_unate" and arcs["A->Y.neg"].states == [{"B": 1}]
 
 
 def test_input_that_never_matters_has_no_arc():
     cell = made_up("A")
     assert [arc.input for arc in cell.arcs] == ["A"]
+
+
+def test_side_states_of_a222oi_against_its_truth_table():
+    cell = cells.cell("a222oi_1")
+    arc = next(arc for arc in cell.arcs if arc.name == "A1->Y")
+    assert arc.sense == "negative_unate"
+    # A1 toggles Y when A2 = 1 and neither B1&B2 nor C1&C2 holds: 1 x 3 x 3 states
+    expected = [{"A2": 1, "B1": b1, "B2": b2, "C1": c1, "C2": c2}
+                for b1 in (0, 1) for b2 in (0, 1) for c1 in (0, 1) for c2 in (0, 1)
+                if not (b1 and b2) and not (c1 and c2)]
+    assert arc.states == expected and len(expected) == 9
+    assert len(cell.arcs) == 6
+
+
+def test_side_states_of_mux4_against_its_truth_table():
+    cell = cells.cell("mux4_2")
+    arcs = {arc.name: arc for arc in cell.arcs}
+    # a data pin passes when the selects pick it, whatever the other data pins
+    assert arcs["A2->X"].sense == "positive_unate"
+    assert all(state["S0"] == 0 and state["S1"] == 1 for state in arcs["A2->X"].states)
+    assert len(arcs["A2->X"].states) == 8
+    # a select toggles X when the two data pins it chooses between differ
+    rise = arcs["S0->X.pos"].states
+    assert all(state["A0"] == 0 and state["A1"] == 1 for state in rise if state["S1"] == 0)
+    assert all(state["A2"] == 0 and state["A3"] == 1 for state in rise if state["S1"] == 1)
+    assert len(rise) == 8 and len(arcs["S0->X.neg"].states) == 8
+    assert sorted(arcs) == ["A0->X", "A1->X", "A2->X", "A3->X", "S0->X.neg", "S0->X.pos",
+                            "S1->X.neg", "S1->X.pos"]
+
+
+def test_three_state_output_counts_only_driven_states():
+    cell = cells.cell("ebufn_2")
+    assert [(arc.name, arc.sense, arc.states) for arc in cell.arcs] == [
+        ("A->Z", "positive_unate", [{"TE_B": 0}])]
+    assert cell.pins["Z"].three_state == "TE_B"
+
+
+def test_full_adder_sum_has_both_senses_and_carry_one():
+    cell = cells.cell("fa_1")
+    names = sorted(arc.name for arc in cell.arcs)
+    assert names == ["A->COUT", "A->SUM.neg", "A->SUM.pos", "B->COUT", "B->SUM.neg", "B->SUM.pos",
+                     "CIN->COUT", "CIN->SUM.neg", "CIN->SUM.pos"]
+    arcs = {arc.name: arc for arc in cell.arcs}
+    assert arcs["A->SUM.pos"].states == [{"B": 0, "CIN": 0}, {"B": 1, "CIN": 1}]
 
 
 def test_when_text():
@@ -104,6 +149,10 @@ def test_descriptions_agree_with_the_kit_functions():
         inputs = [pin.name for pin in cell.inputs]
         for pin in cell.outputs:
             assert cells.same_function(pin.function, kit_functions[pin.name], inputs), (name, pin.name)
+        kit_states = cell_functions(liberty, cell.full, "three_state")
+        assert set(kit_states) == {pin.name for pin in cell.outputs if pin.three_state}, name
+        for pin, condition in kit_states.items():
+            assert cells.same_function(cell.pins[pin].three_state, condition, inputs), (name, pin)
 
 
 def test_a_wrong_function_is_seen():

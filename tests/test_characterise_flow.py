@@ -61,9 +61,10 @@ def test_tables_hold_slews_in_rows():
 
 
 def test_limits_are_read():
-    share, floor, margin = flow.limits()
+    share, floor, margin, side, predict = flow.limits()
+    assert predict == pytest.approx(0.5)
     assert share == pytest.approx(0.05) and floor == pytest.approx(2e-12)
-    assert margin == pytest.approx(0.8)
+    assert margin == pytest.approx(0.8) and side == pytest.approx(0.02)
 
 
 def test_limits_without_a_section_fail(tmp_path):
@@ -96,3 +97,63 @@ def test_interval_is_split_just_past_the_margin(target, split):
     along_slew, along_load = flow.check_between(work, 0.05, 2e-12, 0.8)
     assert work.worst[0] == pytest.approx(target)
     assert bool(along_slew or along_load) is split
+
+
+# ----------------------------------------------------------------------
+# Side states
+# ----------------------------------------------------------------------
+
+KEYS = [(corner, edge) for corner in range(4) for edge in ("rise", "fall")]
+
+
+def delays(*values):
+    """A state's delays at every corner and edge, from one value each."""
+    return [{key: value for key in KEYS} for value in values]
+
+
+@pytest.mark.parametrize("first, second, slowest", [(10.0, 12.0, 1), (12.0, 10.0, 0)])
+def test_slowest_state_in_either_order(first, second, slowest):
+    assert flow.pick_states(delays(first, second), 0.5) == [slowest]
+
+
+def test_slowest_state_is_the_one_slowest_at_most_corners():
+    states = delays(10.0, 11.0)
+    states[0][(0, "rise")] = 12.0          # state 0 slower at one of eight
+    assert flow.pick_states(states, 0.5)[0] == 1
+
+
+@pytest.mark.parametrize("excess, kept", [(1.0199, [0]), (1.0201, [0, 1])])
+def test_state_just_past_two_percent_is_kept(excess, kept):
+    states = delays(10.0, 9.0)
+    states[1][(3, "fall")] = 10.0 * excess
+    assert flow.pick_states(states, 0.02) == kept
+
+
+def test_no_state_fails():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        flow.pick_states([], 0.02)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_table_takes_the_slower_state_and_its_slew(order):
+    points = [{"rise": (10e-12, 30e-12), "fall": (8e-12, 20e-12)},
+              {"rise": (12e-12, 25e-12), "fall": (7e-12, 40e-12)}]
+    points = [points[k] for k in order]
+    merged, source = flow.slower(points)
+    assert merged == {"rise": (12e-12, 25e-12), "fall": (8e-12, 20e-12)}
+    assert source == {"rise": order.index(1), "fall": order.index(0)}
+
+
+def test_corners_of_the_grid():
+    assert flow.corners([1, 2, 3], [4, 5]) == [(1, 4), (1, 5), (3, 4), (3, 5)]
+
+
+def test_between_points_are_run_only_where_a_miss_is_predicted():
+    plain = work_of(lambda slew, load: 20e-12 + 0.3 * slew + 2e3 * load + 1e15 * slew * load)
+    assert flow.between_wanted(plain, 0.05, 2e-12, 0.5) == []
+    knee = work_of(knee_in_slew)
+    chosen = flow.between_wanted(knee, 0.05, 2e-12, 0.5)
+    # the quadratics that hold the knee's interval reach one interval out
+    assert all(SLEWS[2] < slew < SLEWS[5] for slew, _ in chosen)
+    assert any(SLEWS[3] < slew < SLEWS[4] for slew, _ in chosen)
+    assert len(flow.between_wanted(knee, 0.05, 2e-12, None)) == len(grid.between_points(SLEWS, LOADS))

@@ -156,3 +156,48 @@ def test_search_bracket_just_either_side():
         grid.search_load(slew_at, 150e-15, 151e-15, target, steps=4)
     with pytest.raises(GridError):
         grid.search_load(slew_at, 148e-15, 149.99e-15, target, steps=4)
+
+
+# ----------------------------------------------------------------------
+# Predicted misses
+# ----------------------------------------------------------------------
+
+X = [1.0, 2.0, 4.0, 8.0]
+Y = [10.0, 30.0, 60.0]
+
+
+def table(function):
+    return [[function(x, y) for y in Y] for x in X]
+
+
+@pytest.mark.parametrize("i", [0, 1, 2])
+def test_quadratic_along_slew_is_predicted_exactly(i):
+    values = table(lambda x, y: 3.0 * x * x + 0.1 * y)
+    j = 1
+    middle = (X[i] + X[i + 1]) / 2
+    actual = grid.bilinear(X, Y, values, middle, Y[j]) - (3.0 * middle ** 2 + 0.1 * Y[j])
+    assert grid.predicted_miss(X, Y, values, "slew", i, j) == pytest.approx(abs(actual))
+
+
+@pytest.mark.parametrize("j", [0, 1])
+def test_quadratic_along_load_is_predicted_exactly_in_the_last_interval_too(j):
+    values = table(lambda x, y: 0.5 * x + 0.02 * y * y)
+    i = 3
+    middle = (Y[j] + Y[j + 1]) / 2
+    actual = grid.bilinear(X, Y, values, X[i], middle) - (0.5 * X[i] + 0.02 * middle ** 2)
+    assert grid.predicted_miss(X, Y, values, "load", i, j) == pytest.approx(abs(actual))
+
+
+def test_bilinear_surface_predicts_no_miss_anywhere():
+    values = table(lambda x, y: 2.0 + 0.3 * x + 0.01 * y + 0.05 * x * y)
+    assert len({values[0][0], values[0][-1], values[-1][0], values[-1][-1]}) == 4
+    for x, y, kind, i, j in grid.between_points(X, Y):
+        assert grid.predicted_miss(X, Y, values, kind, i, j) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_centre_adds_both_axes():
+    values = table(lambda x, y: x * x + y * y)
+    centre = grid.predicted_miss(X, Y, values, "centre", 1, 0)
+    along_slew = max(grid.predicted_miss(X, Y, values, "slew", 1, j) for j in (0, 1))
+    along_load = max(grid.predicted_miss(X, Y, values, "load", i, 0) for i in (1, 2))
+    assert centre == pytest.approx(along_slew + along_load)

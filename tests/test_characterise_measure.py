@@ -180,3 +180,16 @@ def test_max_capacitance_gives_the_target_slew_in_a_second_run(tmp_path, header)
     below = max(found["A->Y"]["rise"][1][1], found["A->Y"]["fall"][1][1])
     assert at_limit == pytest.approx(grid.SLEW_HIGH, rel=0.01)
     assert below < 0.9 * grid.SLEW_HIGH
+
+
+@pytest.mark.parametrize("currents", [[3.157e-12, 4.6e-15, -2.998e-12, -1.63e-13],
+                                      [-2.998e-12, -1.63e-13, 3.157e-12, 4.6e-15]])
+def test_balanced_supply_currents_pass(currents):
+    measure.balance(currents, "mux4_2 leakage")
+
+
+def test_supply_currents_just_past_their_balance_fail():
+    # a sum t passes while t <= 1% of (2 pA - t) + 10 fA, that is t <= 29.70 fA
+    measure.balance([1e-12, -1e-12 + 29.6e-15], "nand2_1 leakage")
+    with pytest.raises(measure.MeasureError, match="mux4_2 leakage: source currents sum to 2.98e-14"):
+        measure.balance([1e-12, -1e-12 + 29.8e-15], "mux4_2 leakage")

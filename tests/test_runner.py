@@ -149,3 +149,17 @@ def test_aborted_transient_names_the_point():
                "tran simulation(s) aborted")
     with pytest.raises(RunError, match=r"at input slew 1500 ps, load 130 fF: doAnalyses: TRAN:  Timestep too small"):
         runner.parse(text, "inv_1 A to Y", points=POINTS)
+
+
+def test_failed_gmin_stepping_that_another_homotopy_mends_passes():
+    text = log("sorrel 0 point", "Note: Starting dynamic gmin stepping",
+               "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+               "Note: True gmin stepping completed", "sorrel 0 current_vgnd 4.0E-12")
+    assert runner.parse(text, "fa_1 leakage").records["0"]["current_vgnd"] == pytest.approx(4e-12)
+
+
+def test_stepping_that_ends_in_an_abort_fails():
+    text = log("sorrel 0 point", "Warning: Dynamic gmin stepping failed",
+               "Warning: source stepping failed", "op simulation(s) aborted")
+    with pytest.raises(RunError, match="aborted"):
+        runner.parse(text, "fa_1 leakage")

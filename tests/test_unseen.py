@@ -79,3 +79,11 @@ def test_wholesale_rows_are_refused():
     rows = {"playback:*": "r r r", "playback:buf_8/*": "r r r",
             "playback:buf_8/A->X/rise/mid1:delay": "r r r", "claims:*": "r r r"}
     assert sorted(unseen.wholesale(rows)) == ["playback:*", "playback:buf_8/*"]
+
+
+def test_disable_arc_is_compared_on_its_delay_alone():
+    rows = unseen.compare((100e-12, None), (104e-12, None), LIMITS)
+    assert [row["figure"] for row in rows] == ["delay"]
+    assert rows[0]["pass"] and rows[0]["error_ps"] == pytest.approx(4.0)
+    with pytest.raises(unseen.UnseenError, match="slew measured in one netlist only"):
+        unseen.compare((100e-12, None), (104e-12, 30e-12), LIMITS)

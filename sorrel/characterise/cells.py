@@ -13,6 +13,7 @@ from .. import kit
 CELLS_FILE = Path(__file__).resolve().parent.parent / "cells.toml"
 
 PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
+SUFFIX   = {"positive_unate": ".pos", "negative_unate": ".neg"}
 
 
 class CellError(RuntimeError):
@@ -24,18 +25,20 @@ class Pin:
     name: str
     direction: str
     function: str = ""
+    three_state: str = ""   # high impedance while this is true
 
 
 @dataclass
 class Arc:
     input: str
     output: str
-    sense: str          # positive_unate, negative_unate or non_unate
+    sense: str          # positive_unate or negative_unate
     states: list        # side states {pin: 0 or 1} in which the input toggles the output
+    suffix: str = ""    # of the two arcs of an input and output with both senses
 
     @property
     def name(self):
-        return f"{self.input}->{self.output}"
+        return f"{self.input}->{self.output}{self.suffix}"
 
 
 @dataclass
@@ -106,7 +109,10 @@ def cell(name, ports=None, path=CELLS_FILE, library=kit.LIBRARY):
         function = fields.get("function", "")
         if direction == "output" and not function:
             raise CellError(f"{path}: {short} output {pin_name} has no function")
-        pins[pin_name] = Pin(pin_name, direction, function)
+        three_state = fields.get("three_state", "")
+        if three_state and direction != "output":
+            raise CellError(f"{path}: {short} input {pin_name} has a three_state condition")
+        pins[pin_name] = Pin(pin_name, direction, function, three_state)
 
     full = kit.full_name(short, library)
     ports = list(ports) if ports is not None else kit.kit_ports(short, library)
@@ -120,7 +126,7 @@ def cell(name, ports=None, path=CELLS_FILE, library=kit.LIBRARY):
 
     result = Cell(short, full, ports, pins, supplies)
     for output in result.outputs:
-        names = variables(output.function)
+        names = variables(output.function) + variables(output.three_state or "0")
         strange = [name for name in names if name not in pins or pins[name].direction != "input"]
         if strange:
             raise CellError(f"{full}: function of {output.name} reads {', '.join(strange)}, not inputs")
@@ -129,22 +135,28 @@ def cell(name, ports=None, path=CELLS_FILE, library=kit.LIBRARY):
 
 
 def arcs(cell):
-    """Every input to output arc, with its sense and side states."""
+    """Every input to output arc, one for each timing sense, with the side
+    states in which a toggle of the input toggles the output. A three-state
+    output counts only in states where it is driven. An input and output
+    with both senses give two arcs, named with .pos and .neg."""
     found = []
     for output in cell.outputs:
         for pin in cell.inputs:
             others = [other.name for other in cell.inputs if other.name != pin.name]
-            states, senses = [], set()
+            by_sense = {}
             for bits in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, bits))
+                if output.three_state and any(
+                        evaluate(output.three_state, {**side, pin.name: level}) for level in (0, 1)):
+                    continue
                 low = evaluate(output.function, {**side, pin.name: 0})
                 high = evaluate(output.function, {**side, pin.name: 1})
                 if low != high:
-                    states.append(side)
-                    senses.add("positive_unate" if high else "negative_unate")
-            if states:
-                sense = senses.pop() if len(senses) == 1 else "non_unate"
-                found.append(Arc(pin.name, output.name, sense, states))
+                    by_sense.setdefault("positive_unate" if high else "negative_unate", []).append(side)
+            for sense in ("positive_unate", "negative_unate"):
+                if sense in by_sense:
+                    suffix = "" if len(by_sense) == 1 else SUFFIX[sense]
+                    found.append(Arc(pin.name, output.name, sense, by_sense[sense], suffix))
     return found
 
 

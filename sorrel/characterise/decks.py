@@ -189,6 +189,10 @@ def leakage_deck(cell, states, netlist, corner_name, header, loads):
         name = f"current_{pin.lower()}"
         currents.append(f"  let {name} = i(vsupply_{pin.lower()})")
         currents.append(f'  echo "sorrel $&k {name} $&{name}"')
+    for pin in inputs:
+        name = f"input_{pin.lower()}"
+        currents.append(f"  let {name} = i(vhold_{pin.lower()})")
+        currents.append(f'  echo "sorrel $&k {name} $&{name}"')
     values.update({
         "SOURCES":  values["SOURCES"] + "\n" + "\n".join(sources),
         "LOADS":    _loads(loads),
@@ -202,3 +206,95 @@ def leakage_deck(cell, states, netlist, corner_name, header, loads):
 
 def _loads(loads):
     return "\n".join(f"cload_{pin.lower()} {pin} 0 {number(load)}" for pin, load in loads.items())
+
+
+# ----------------------------------------------------------------------
+# Three-state enable and disable
+# ----------------------------------------------------------------------
+
+def three_state_deck(kind, cell, output, control, before, states, netlist, corner_name, header,
+                     windows, pull=None, move=None):
+    """Deck of the enable or disable of OUTPUT by CONTROL over the WINDOWS
+    (Timing) list. Two instances share the control: one whose output
+    rises, with its other inputs at STATES["rise"], and one whose output
+    falls. BEFORE is the control level ahead of the edge. A disable deck
+    pulls each output toward the other rail through PULL ohms and times
+    a movement of MOVE volts."""
+    if kind not in ("enable", "disable"):
+        raise DeckError(f"{cell.full}: no three-state deck of kind '{kind}'")
+    values = common(cell, netlist, corner_name, header)
+    del values["PORTS"]
+    vdd = header.voltage
+    control_edge = "rise" if before == 0 else "fall"
+    sources = [values["SOURCES"]]
+    for edge in ("rise", "fall"):
+        for pin, level in states[edge].items():
+            sources.append(f"vhold_{pin.lower()}_{edge} {pin}_{edge} 0 {number(level * vdd)}")
+
+    def ports(edge):
+        return " ".join(port if port in cell.supplies or port == control else f"{port}_{edge}"
+                        for port in cell.ports)
+
+    def slew_levels(edge):
+        low = header.fraction(f"slew_lower_threshold_pct_{edge}") * vdd
+        high = header.fraction(f"slew_upper_threshold_pct_{edge}") * vdd
+        return (low, high) if edge == "rise" else (high, low)
+
+    values.update({
+        "SOURCES":        "\n".join(sources),
+        "CONTROL":        control,
+        "OUTPUT":         output,
+        "OUTPUT_RISE":    f"{output}_rise",
+        "OUTPUT_FALL":    f"{output}_fall",
+        "PORTS_RISE":     ports("rise"),
+        "PORTS_FALL":     ports("fall"),
+        "VDD":            number(vdd),
+        "BEFORE":         number(before * vdd),
+        "AFTER":          number((1 - before) * vdd),
+        "CONTROL_EDGE":   control_edge,
+        "CONTROL_MIDDLE": number(header.fraction(f"input_threshold_pct_{control_edge}") * vdd),
+    })
+    if kind == "enable":
+        rise_from, rise_to = slew_levels("rise")
+        fall_from, fall_to = slew_levels("fall")
+        values.update({
+            "RISE_MIDDLE": number(header.fraction("output_threshold_pct_rise") * vdd),
+            "FALL_MIDDLE": number(header.fraction("output_threshold_pct_fall") * vdd),
+            "RISE_FROM":   number(rise_from),
+            "RISE_TO":     number(rise_to),
+            "FALL_FROM":   number(fall_from),
+            "FALL_TO":     number(fall_to),
+        })
+    else:
+        if not (pull and pull > 0.0 and move and 0.0 < move < vdd):
+            raise DeckError(f"{cell.full}: disable pull {pull} ohm or movement {move} V is not usable")
+        values.update({"PULL": number(pull), "MOVE": number(move)})
+
+    ramps = [window.rise if control_edge == "rise" else window.fall for window in windows]
+    columns = {
+        "LOADS":  [window.load for window in windows],
+        "STARTS": [window.start for window in windows],
+        "RAMPS":  ramps,
+        "STOPS":  [window.stop for window in windows],
+        "STEPS":  [window.step for window in windows],
+        "LIMITS": [window.limit for window in windows],
+    }
+    for field, column in columns.items():
+        values[field] = " ".join(number(value) for value in column + column[-1:])
+    values["COUNT"] = str(len(windows))
+    return render(f"{kind}.sp", values)
+
+
+def three_state_window(slew, load, output_slew, header, edge):
+    """Window of one point of a three-state run, whose control moves once
+    (EDGE) at START and whose output then has the settling time of
+    OUTPUT_SLEW. RISE and FALL both hold that ramp."""
+    span = (header.fraction(f"slew_upper_threshold_pct_{edge}")
+            - header.fraction(f"slew_lower_threshold_pct_{edge}"))
+    ramp = slew / span
+    settle = QUIET + SETTLE * output_slew
+    stop = LEAD + ramp + settle
+    # These decks keep ngspice's default trtol (see the templates), so
+    # their step limit is a tenth of that of timing().
+    limit = max(ramp, settle / 10.0) / 50.0
+    return Timing(slew, load, settle, LEAD, ramp, ramp, stop, stop, stop, stop / STEPS, limit)

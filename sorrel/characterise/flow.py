@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import files, kit, runner
 from .. import limits as limits_file
-from . import cells as cells_module, grid, lef, measure, writer
+from . import cells as cells_module, grid, lef, measure, tristate, writer
 from .header import check_corner, read_header
 
 LIMITS    = limits_file.LIMITS
@@ -23,11 +23,12 @@ class CharacteriseError(RuntimeError):
 
 def limits(path=LIMITS):
     try:
-        values = limits_file.section("characterise", ("between_pct", "between_ps", "refine_margin"),
-                                     path)
+        values = limits_file.section("characterise", ("between_pct", "between_ps", "refine_margin",
+                                                      "side_state_pct", "predict_share"), path)
     except limits_file.LimitsError as error:
         raise CharacteriseError(str(error)) from None
-    return values["between_pct"] / 100.0, values["between_ps"] * 1e-12, values["refine_margin"]
+    return (values["between_pct"] / 100.0, values["between_ps"] * 1e-12, values["refine_margin"],
+            values["side_state_pct"] / 100.0, values["predict_share"])
 
 
 def library_name(corner_name):
@@ -46,45 +47,169 @@ def _describe(cell, ports=None):
 
 @dataclass
 class ArcWork:
-    """Tables of one arc as they are built: measured points by (slew, load)."""
+    """Tables of one arc as they are built. Each of its characterised
+    side states is measured at every point, and `measured` holds at each
+    (slew, load) the slower state's delay and that state's slew, edge by
+    edge."""
     cell: object
     arc: object
     netlist: Path
     drive: object
     slews: list
     loads: list
+    states: list = None                              # characterised side states
+    by_state: dict = field(default_factory=dict)     # state index -> {(slew, load): point}
+    source: dict = field(default_factory=dict)       # (slew, load) -> {edge: state index}
     measured: dict = field(default_factory=dict)
     checked: dict = field(default_factory=dict)     # (slew, load) -> worst share of the bound
     added: list = field(default_factory=list)        # (round, axis, value)
     rounds: list = field(default_factory=list)       # misses of each round, by table and kind of point
     worst: tuple = None
     done: bool = False
+    screened: list = field(default_factory=list)     # corner delays of every side state
+    kind: str = "combinational"                      # or three_state_enable, three_state_disable
 
 
 def _chunks(items, size):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-def run_points(works, wanted, corner_name, header, run_root, jobs, tag):
-    """Measure WANTED[k] (list of (slew, load)) of each work item, chunked
-    over the pool. Stores results in each work's `measured`."""
+def states_of(work):
+    if work.states is None:
+        work.states = [work.arc.states[0]] if len(work.arc.states) == 1 else list(work.arc.states)
+    return work.states
+
+
+def run_points(works, wanted, corner_name, header, run_root, jobs, tag, tally=None):
+    """Measure WANTED[k] (list of (slew, load)) of each work item in each
+    of its states, chunked over the pool. Stores the results by state, and
+    in `measured` once every state holds the point."""
     jobs_list, owners = [], []
-    for k, (work, points) in enumerate(zip(works, wanted)):
-        points = [point for point in points if point not in work.measured]
-        for n, chunk in enumerate(_chunks(points, CHUNK)):
-            job = measure.arc_jobs(work.cell, work.arc, work.netlist, corner_name, header,
-                                   chunk, work.drive, run_root, f"{tag}{n}")
-            jobs_list.append(job)
-            owners.append((work, chunk))
-    names = [f"{job.label} {job.folder.name}" for job in jobs_list]
-    results = runner.run_all(measure.run_arc, jobs_list, jobs, names, strict=False)
+    for work, points in zip(works, wanted):
+        for number, state in enumerate(states_of(work)):
+            done = work.by_state.setdefault(number, {})
+            missing = [point for point in points if point not in done]
+            for n, chunk in enumerate(_chunks(missing, CHUNK)):
+                jobs_list.append(_point_job(work, state, chunk, corner_name, header, run_root,
+                                            f"{tag}{n}"))
+                owners.append((work, number, chunk))
+    names = [f"{job.label} {job.folder.name}" for _, job in jobs_list]
+    if tally is not None:
+        tally["runs"] = tally.get("runs", 0) + len(jobs_list)
+        tally["points"] = tally.get("points", 0) + sum(len(chunk) for _, _, chunk in owners)
+    results = runner.run_all(_call, jobs_list, jobs, names, strict=False)
     failures = {}
-    for (work, chunk), result in zip(owners, results):
+    for (work, number, chunk), result in zip(owners, results):
         if isinstance(result, Exception):
             failures.setdefault(work.cell.full, result)
             continue
         for k, point in enumerate(chunk):
-            work.measured[point] = result[k]
+            work.by_state[number][point] = result[k]
+    for work, points in zip(works, wanted):
+        for point in points:
+            if all(point in work.by_state.get(number, {}) for number in range(len(work.states))):
+                work.measured[point], work.source[point] = slower(
+                    [work.by_state[number][point] for number in range(len(work.states))])
+    return failures
+
+
+def _point_job(work, state, chunk, corner_name, header, run_root, tag):
+    """(run function, job) of one chunk of points of a work item."""
+    if work.kind == "combinational":
+        return measure.run_arc, measure.arc_jobs(work.cell, work.arc, work.netlist, corner_name,
+                                                 header, chunk, work.drive, run_root, tag, state)
+    enable = work.kind == "three_state_enable"
+    make = tristate.enable_jobs if enable else tristate.disable_jobs
+    run = tristate.run_enable if enable else tristate.run_disable
+    for job in make(work.cell, work.netlist, corner_name, header, chunk,
+                    {work.arc.output: work.drive}, run_root, tag):
+        if job.output == work.arc.output:
+            return run, job
+    raise CharacteriseError(f"{work.cell.full}: no {work.kind} job for {work.arc.output}")
+
+
+def three_state_works(cell, netlist, drives, models):
+    """Enable and disable work items of each three-state output, on the
+    output's own index."""
+    works = []
+    for pin in tristate.three_state_outputs(cell):
+        control, disabling = tristate.control_of(cell, pin.name)
+        for kind in tristate.KINDS:
+            arc = cells_module.Arc(control, pin.name, tristate.sense_of(kind, disabling), [{}],
+                                   f" {kind}")
+            works.append(ArcWork(cell, arc, netlist, drives[(cell.full, pin.name)],
+                                 grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH),
+                                 grid.geometric(grid.LOAD_LOW, models[cell.full].max_capacitance[pin.name]),
+                                 kind=kind))
+    return works
+
+
+def slower(points):
+    """Edge by edge, the (delay, slew) of the state with the larger delay,
+    and the index of that state; the first of equal ones."""
+    merged, source = {}, {}
+    for edge in ("rise", "fall"):
+        index = max(range(len(points)), key=lambda k: (points[k][edge][0], -k))
+        merged[edge], source[edge] = points[index][edge], index
+    return merged, source
+
+
+# ----------------------------------------------------------------------
+# Side states
+# ----------------------------------------------------------------------
+
+def corners(slews, loads):
+    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+
+
+def pick_states(delays, share):
+    """Side states to characterise from their delays at the grid corners,
+    DELAYS[state][(corner, edge)]. The slowest state is the one slowest at
+    most corners and edges (the first among equals); another state is
+    kept where it is slower than that one by more than SHARE somewhere.
+    Returns the kept state indices, the slowest first."""
+    if not delays:
+        raise CharacteriseError("no side state to pick from")
+    keys = list(delays[0])
+    wins = [0] * len(delays)
+    for key in keys:
+        wins[max(range(len(delays)), key=lambda k: (delays[k][key], -k))] += 1
+    slowest = max(range(len(delays)), key=lambda k: (wins[k], -k))
+    kept = [slowest]
+    for k in range(len(delays)):
+        if k != slowest and any(delays[k][key] > (1.0 + share) * delays[slowest][key] for key in keys):
+            kept.append(k)
+    return kept
+
+
+def screen(works, corner_name, header, run_root, jobs, share, tally=None):
+    """Run every side state of each multi-state arc at the four grid
+    corners and keep the states that pick_states chooses. The corner runs
+    stay as measured points of the kept states."""
+    live = [work for work in works if len(work.arc.states) > 1]
+    if not live:
+        return {}
+    for work in live:
+        work.states = list(work.arc.states)
+    wanted = [corners(work.slews, work.loads) for work in live]
+    failures = run_points(live, wanted, corner_name, header, run_root, jobs, "screen", tally)
+    for work, points in zip(live, wanted):
+        if work.cell.full in failures:
+            continue
+        delays = [{(point, edge): work.by_state[number][point][edge][0]
+                   for point in points for edge in ("rise", "fall")}
+                  for number in range(len(work.states))]
+        kept = pick_states(delays, share)
+        work.screened = [{"state": cells_module.when(state), "kept": number in kept,
+                          "delays_ps": [round(delays[number][(point, edge)] * 1e12, 4)
+                                        for point in points for edge in ("rise", "fall")]}
+                         for number, state in enumerate(work.states)]
+        work.by_state = {new: work.by_state[old] for new, old in enumerate(kept)}
+        work.states = [work.states[old] for old in kept]
+        work.measured, work.source = {}, {}
+        for point in points:
+            work.measured[point], work.source[point] = slower(
+                [work.by_state[number][point] for number in range(len(work.states))])
     return failures
 
 
@@ -96,9 +221,17 @@ QUANTITIES = {"cell_rise": ("rise", 0), "rise_transition": ("rise", 1),
               "cell_fall": ("fall", 0), "fall_transition": ("fall", 1)}
 
 
+DISABLE = {"cell_rise": ("rise", 0), "cell_fall": ("fall", 0)}
+
+
+def quantities(work):
+    """Tables of a work item; a disable arc has no transition of its own."""
+    return DISABLE if work.kind == "three_state_disable" else QUANTITIES
+
+
 def tables(work):
     found = {}
-    for name, (edge, position) in QUANTITIES.items():
+    for name, (edge, position) in quantities(work).items():
         found[name] = [[work.measured[(slew, load)][edge][position] for load in work.loads]
                        for slew in work.slews]
     return found
@@ -112,9 +245,11 @@ def check_between(work, share, floor, margin):
     ratios, worst = {}, work.worst
     tally = {"points": 0, "missed": 0}
     for x, y, kind, i, j in grid.between_points(work.slews, work.loads):
+        if (x, y) not in work.measured:
+            continue
         direct = work.measured[(x, y)]
         ratio = 0.0
-        for name, (edge, position) in QUANTITIES.items():
+        for name, (edge, position) in quantities(work).items():
             simulated = direct[edge][position]
             interpolated = grid.bilinear(work.slews, work.loads, values[name], x, y)
             part = abs(interpolated - simulated) / max(share * abs(simulated), floor)
@@ -134,8 +269,23 @@ def check_between(work, share, floor, margin):
     return grid.refinement(ratios, margin)
 
 
-def between_wanted(work):
-    return [(x, y) for x, y, *_ in grid.between_points(work.slews, work.loads)]
+def between_wanted(work, share=None, floor=None, predict=None):
+    """Between points to run: all of them, or with PREDICT those where the
+    grid's second differences predict a miss of more than PREDICT of the
+    bound in some table."""
+    points = grid.between_points(work.slews, work.loads)
+    if predict is None:
+        return [(x, y) for x, y, *_ in points]
+    values = tables(work)
+    chosen = []
+    for x, y, kind, i, j in points:
+        for name in quantities(work):
+            miss = grid.predicted_miss(work.slews, work.loads, values[name], kind, i, j)
+            reference = grid.bilinear(work.slews, work.loads, values[name], x, y)
+            if miss > predict * max(share * abs(reference), floor):
+                chosen.append((x, y))
+                break
+    return chosen
 
 
 def grid_wanted(work):
@@ -156,7 +306,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     corner = kit.corner(corner_name)
     header = read_header(kit.liberty_file(corner_name))
     check_corner(header, corner)
-    share, floor, margin = limits()
+    share, floor, margin, side_share, predict = limits()
     run_root = Path(run_root) / f"characterise_{corner.name}"
     cells = list(cells)
     described = [_describe(cell) for cell in cells]
@@ -185,8 +335,17 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
                                         run_root / f"{cell.name}_leakage"))
         names.append(f"{cell.full} leakage")
         kinds.append(("leakage", cell, None))
+        for job in tristate.capacitance_jobs(cell, netlist, corner_name, header, run_root):
+            tasks.append(job)
+            names.append(f"{cell.full} {job.pin} capacitance with its driver off")
+            kinds.append(("off capacitance", cell, job.pin))
     print(f"characterise {corner.name}: loads, capacitance and leakage of {len(described)} cells")
-    results = runner.run_all(_dispatch, tasks, jobs, names, strict=False)
+    stages = {"loads, capacitance and leakage": {"runs": len(tasks)}, "side states": {},
+              "grids": {}, "between points": {}}
+    stage_started = time.time()
+    results = runner.run_all(_dispatch, [(kind[0], task) for kind, task in zip(kinds, tasks)],
+                             jobs, names, strict=False)
+    stages["loads, capacitance and leakage"]["seconds"] = round(time.time() - stage_started, 1)
 
     models = {cell.full: writer.CellModel(cell, lef.area(cell.full), [], {}, {}) for cell in described}
     drives = {}
@@ -197,7 +356,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         model = models[cell.full]
         if kind == "load":
             model.max_capacitance[pin], drives[(cell.full, pin)] = result
-        elif kind == "capacitance":
+        elif kind in ("capacitance", "off capacitance"):
             model.capacitance[pin] = result
         else:
             model.leakage = result
@@ -212,16 +371,37 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             works.append(ArcWork(cell, arc, netlists[cell.full], drives[(cell.full, arc.output)],
                                  grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH),
                                  grid.geometric(grid.LOAD_LOW, top)))
+        works += three_state_works(cell, netlists[cell.full], drives, models)
+    print(f"characterise {corner.name}: side states of "
+          f"{sum(len(work.arc.states) > 1 for work in works)} arcs at the grid corners")
+    stage_started = time.time()
+    for name, error in screen(works, corner_name, header, run_root, jobs, side_share,
+                              stages["side states"]).items():
+        failed.setdefault(name, str(error))
+    stages["side states"]["seconds"] = round(time.time() - stage_started, 1)
     rounds = 0
     while True:
         live = [work for work in works if work.cell.full not in failed and not work.done]
         if not live:
             break
-        print(f"characterise {corner.name}: round {rounds}, grids and between points of {len(live)} arcs")
-        wanted = [grid_wanted(work) + between_wanted(work) for work in live]
+        print(f"characterise {corner.name}: round {rounds}, grids of {len(live)} arcs")
+        wanted = [grid_wanted(work) for work in live]
+        stage_started = time.time()
         for name, error in run_points(live, wanted, corner_name, header, run_root, jobs,
-                                      f"r{rounds}_").items():
+                                      f"r{rounds}g", stages["grids"]).items():
             failed.setdefault(name, str(error))
+        stages["grids"]["seconds"] = round(stages["grids"].get("seconds", 0.0)
+                                           + time.time() - stage_started, 1)
+        live = [work for work in live if work.cell.full not in failed]
+        wanted = [between_wanted(work, share, floor, predict) for work in live]
+        print(f"characterise {corner.name}: round {rounds}, {sum(map(len, wanted))} between points "
+              f"predicted to miss")
+        stage_started = time.time()
+        for name, error in run_points(live, wanted, corner_name, header, run_root, jobs,
+                                      f"r{rounds}b", stages["between points"]).items():
+            failed.setdefault(name, str(error))
+        stages["between points"]["seconds"] = round(stages["between points"].get("seconds", 0.0)
+                                                    + time.time() - stage_started, 1)
         growing = False
         for work in live:
             if work.cell.full in failed:
@@ -257,7 +437,9 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         for work in works:
             if work.cell.full == cell.full:
                 model.timings.append(writer.Timing(work.arc.input, work.arc.output, work.arc.sense,
-                                                   work.slews, work.loads, tables(work)))
+                                                   work.slews, work.loads, tables(work), work.kind))
+        if tristate.three_state_outputs(cell):
+            model.note = tristate.note()
         measured.append(model)
     written = [model for model in measured if model.cell.full not in leave_out]
     report = {
@@ -265,6 +447,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         "library": library_name(corner_name),
         "jobs": jobs,
         "seconds": None,
+        "stages": stages,
         "written": [model.cell.full for model in written],
         "failed": failed,
         "left_out": {model.cell.full: leave_out[model.cell.full] for model in measured
@@ -284,12 +467,16 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     return report
 
 
-def _dispatch(job):
-    if isinstance(job, measure.LoadJob):
-        return measure.run_max_capacitance(job)
-    if isinstance(job, measure.CapacitanceJob):
-        return measure.run_capacitance(job)
-    return measure.run_leakage(job)
+def _call(task):
+    function, job = task
+    return function(job)
+
+
+def _dispatch(task):
+    kind, job = task
+    run = {"load": measure.run_max_capacitance, "capacitance": measure.run_capacitance,
+           "off capacitance": tristate.run_z_capacitance, "leakage": measure.run_leakage}
+    return run[kind](job)
 
 
 def _summary(model, works):
@@ -297,18 +484,25 @@ def _summary(model, works):
     for work in works:
         if work.cell.full != model.cell.full:
             continue
-        part, name, x, y, simulated, interpolated = work.worst
+        worst = None
+        if work.worst is not None:
+            part, name, x, y, simulated, interpolated = work.worst
+            worst = {"share_of_bound": round(part, 4), "table": name,
+                     "slew_ps": round(x * 1e12, 4), "load_ff": round(y * 1e15, 4),
+                     "simulated_ps": round(simulated * 1e12, 4),
+                     "interpolated_ps": round(interpolated * 1e12, 4)}
         arcs[work.arc.name] = {
+            "kind": work.kind,
+            "sense": work.arc.sense,
+            "states": [cells_module.when(state) for state in work.states],
+            "screened": work.screened,
             "slews_ps": [round(value * 1e12, 4) for value in work.slews],
             "loads_ff": [round(value * 1e15, 4) for value in work.loads],
             "between_points": len(work.checked),
             "rounds": work.rounds,
             "added": [[step, axis, round(value * (1e12 if axis == "slew" else 1e15), 4)]
                       for step, axis, value in work.added],
-            "worst_between": {"share_of_bound": round(part, 4), "table": name,
-                              "slew_ps": round(x * 1e12, 4), "load_ff": round(y * 1e15, 4),
-                              "simulated_ps": round(simulated * 1e12, 4),
-                              "interpolated_ps": round(interpolated * 1e12, 4)},
+            "worst_between": worst,
         }
     return {
         "area_um2": model.area,
@@ -325,11 +519,14 @@ def _summary(model, works):
 # Points for comparison of netlists
 # ----------------------------------------------------------------------
 
-def measure_points(netlist_path, cell, points, corner_name, run_root, jobs, ports=None):
+def measure_points(netlist_path, cell, points, corner_name, run_root, jobs, ports=None,
+                   states=None):
     """Delay and slew of every arc and output edge of CELL at each
     (input slew, load) of POINTS, in seconds:
     {arc name: {"rise": [(delay, slew), ...], "fall": [...]}}, lists in
-    the order of POINTS. Edges are those of the output."""
+    the order of POINTS. Edges are those of the output. STATES names the
+    side states of each arc by their `when` text (all of them when not
+    given), and each point takes the slower of them."""
     cell = _describe(cell, ports)
     corner = kit.corner(corner_name)
     header = read_header(kit.liberty_file(corner_name))
@@ -348,7 +545,19 @@ def measure_points(netlist_path, cell, points, corner_name, run_root, jobs, port
               for output in outputs]
     drives = dict(zip(outputs, runner.run_all(measure.scout, scouts, jobs,
                                               [f"{cell.full} {output} drive" for output in outputs])))
-    works = [ArcWork(cell, arc, netlist_path, drives[arc.output], [], []) for arc in cell.arcs]
+    works = []
+    for arc in cell.arcs:
+        chosen = list(arc.states)
+        if states is not None:
+            if arc.name not in states:
+                raise CharacteriseError(f"{cell.full}: no side states given for {arc.name}")
+            known = {cells_module.when(state): state for state in arc.states}
+            unknown = [text for text in states[arc.name] if text not in known]
+            if unknown or not states[arc.name]:
+                raise CharacteriseError(f"{cell.full} {arc.name}: side states {unknown or 'none'} "
+                                        f"are not those of the arc")
+            chosen = [known[text] for text in states[arc.name]]
+        works.append(ArcWork(cell, arc, netlist_path, drives[arc.output], [], [], chosen))
     failures = run_points(works, [points] * len(works), corner_name, header, run_root, jobs, "points")
     if failures:
         name, error = next(iter(failures.items()))

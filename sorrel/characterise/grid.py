@@ -82,6 +82,37 @@ def between_points(index_1, index_2):
     return points
 
 
+def _second_difference(index, values, a):
+    """Second divided difference over index points a, a + 1, a + 2."""
+    x0, x1, x2 = index[a:a + 3]
+    f0, f1, f2 = values[a:a + 3]
+    return ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+
+
+def midpoint_miss(index, values, k):
+    """Predicted miss of linear interpolation at the middle of interval K:
+    a quadratic through three neighbouring points departs from the chord
+    there by |f[x0, x1, x2]| h^2 / 4. The larger of the two quadratics
+    that hold the interval is taken."""
+    if len(index) < 3:
+        return 0.0
+    h = index[k + 1] - index[k]
+    starts = [a for a in (k - 1, k) if 0 <= a <= len(index) - 3]
+    return max(abs(_second_difference(index, values, a)) for a in starts) * h * h / 4.0
+
+
+def predicted_miss(index_1, index_2, values, kind, i, j):
+    """Predicted miss of a between point of between_points in one table."""
+    column = lambda b: [row[b] for row in values]
+    if kind == "slew":
+        return midpoint_miss(index_1, column(j), i)
+    if kind == "load":
+        return midpoint_miss(index_2, values[i], j)
+    along_1 = max(midpoint_miss(index_1, column(b), i) for b in (j, j + 1))
+    along_2 = max(midpoint_miss(index_2, values[a], j) for a in (i, i + 1))
+    return along_1 + along_2
+
+
 def refinement(ratios, limit):
     """Intervals of each index to split, from RATIOS {(kind, i, j): miss
     over bound} of the points of between_points. A missed slew or load
@@ -96,8 +127,8 @@ def refinement(ratios, limit):
         elif kind == "load":
             split_2.add(j)
         else:
-            along_1 = max(ratios[("slew", i, j)], ratios[("slew", i, j + 1)])
-            along_2 = max(ratios[("load", i, j)], ratios[("load", i + 1, j)])
+            along_1 = max(ratios.get(("slew", i, j), 0.0), ratios.get(("slew", i, j + 1), 0.0))
+            along_2 = max(ratios.get(("load", i, j), 0.0), ratios.get(("load", i + 1, j), 0.0))
             if along_1 >= along_2:
                 split_1.add(i)
             else:

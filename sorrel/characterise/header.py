@@ -193,9 +193,10 @@ def _unit(text, base, path, name):
 # Cell functions
 # ----------------------------------------------------------------------
 
-def cell_functions(path, cell):
-    """{output pin: function} of one cell group of a Liberty file. Only
-    the functions are taken, for comparison with the cell descriptions."""
+def cell_functions(path, cell, attribute="function"):
+    """{output pin: function} of one cell group of a Liberty file, or of
+    another attribute of its pins (three_state). Only these are taken, for
+    comparison with the cell descriptions."""
     path = Path(path)
     if not path.is_file():
         raise HeaderError(f"Liberty file not found: {path}")
@@ -220,7 +221,7 @@ def cell_functions(path, cell):
         raise HeaderError(f"{path}: cell {cell} does not parse: {error}") from None
     functions = {}
     for pin in library.get_groups("cell")[0].get_groups("pin"):
-        function = pin.get("function")
+        function = pin.get(attribute)
         if function is not None:
             functions[_text(pin.args[0])] = _text(function)
     return functions

@@ -97,15 +97,24 @@ def run_arc(job):
     return measured
 
 
-def arc_jobs(cell, arc, netlist, corner_name, header, points, drive, run_root, tag):
-    """One job for ARC in its side state over POINTS [(slew, load)]."""
-    if len(arc.states) != 1:
-        raise MeasureError(f"{cell.full} {arc.name}: {len(arc.states)} side states; "
-                           f"screening of side states is not built yet")
+def arc_jobs(cell, arc, netlist, corner_name, header, points, drive, run_root, tag, state=None):
+    """One job for ARC in one side state (its only one by default) over
+    POINTS [(slew, load)]."""
+    if state is None:
+        if len(arc.states) != 1:
+            raise MeasureError(f"{cell.full} {arc.name}: {len(arc.states)} side states; "
+                               f"name the one to run")
+        state = arc.states[0]
+    if state not in arc.states:
+        raise MeasureError(f"{cell.full} {arc.name}: {when(state)} is not a side state of the arc")
     estimates = [(slew, load, drive.slew(load)) for slew, load in points]
-    name = f"{cell.name}_{arc.input}_{arc.output}_{tag}"
-    label = f"{cell.full} {arc.input} to {arc.output}"
-    return ArcJob(cell, arc, arc.states[0], Path(netlist), corner_name, header,
+    number = arc.states.index(state)
+    suffix = arc.suffix.replace(".", "_")
+    name = f"{cell.name}_{arc.input}_{arc.output}{suffix}_s{number}_{tag}"
+    label = f"{cell.full} {arc.input} to {arc.output}{arc.suffix}"
+    if len(arc.states) > 1:
+        label += f" when {when(state)}"
+    return ArcJob(cell, arc, state, Path(netlist), corner_name, header,
                   estimates, Path(run_root) / name, label)
 
 
@@ -234,6 +243,24 @@ class LeakageJob:
     folder: Path
 
 
+# Share of the source currents by which they may fail to sum to zero, and
+# a floor. ngspice's branch currents carry a few fA of noise at reltol
+# 1e-6 (nand2_1 with both inputs low sums to -1.4 fA over 21 fA), while a
+# transient operating point misses by tens of nA.
+BALANCE = 0.01
+BALANCE_FLOOR = 10e-15  # A
+
+
+def balance(currents, where):
+    """The currents of every source of an operating point (supplies and
+    held inputs) must sum to zero. When ngspice falls back to its
+    transient operating point, they need not, and the point is refused."""
+    total = sum(currents)
+    if abs(total) > BALANCE * sum(abs(value) for value in currents) + BALANCE_FLOOR:
+        raise MeasureError(f"{where}: source currents sum to {total:.3g} A, not zero, so the "
+                           f"operating point did not converge")
+
+
 def run_leakage(job):
     """[(state, watts)]: the sum of V times I drawn over every supply."""
     cell, header = job.cell, job.header
@@ -243,11 +270,13 @@ def run_leakage(job):
     folder = runner.folder(job.folder.parent, job.folder.name)
     label = f"{cell.full} leakage"
     names = {k: f"state {when(state) or 'none'}" for k, state in enumerate(states)}
-    expect = [f"current_{pin.lower()}" for pin in cell.supplies]
+    expect = ([f"current_{pin.lower()}" for pin in cell.supplies]
+              + [f"input_{pin.name.lower()}" for pin in cell.inputs])
     result = runner.run(deck, folder, label, names, expect)
     found = []
     for k, state in enumerate(states):
         record = result.records[str(k)]
+        balance([record[name] for name in expect], f"{label} at {names[k]}")
         # A source's current is positive into its + node, so the power
         # it delivers is -V I.
         power = sum(-header.supply(pin) * record[f"current_{pin.lower()}"]

@@ -10,6 +10,16 @@ from .cells import when
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
+# Measured tables of each timing type. A disable arc is measured for its
+# delays only. Its transitions are written as a scalar zero, because the
+# output is left undriven and OpenSTA warns when they are missing.
+TYPE_TABLES = {
+    "combinational":       TABLES,
+    "three_state_enable":  TABLES,
+    "three_state_disable": ("cell_rise", "cell_fall"),
+}
+UNDRIVEN = {"three_state_disable": ("rise_transition", "fall_transition")}
+
 
 class WriterError(RuntimeError):
     pass
@@ -24,6 +34,7 @@ class Timing:
     slews: list
     loads: list
     tables: dict        # name in TABLES -> rows over slews, columns over loads
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -31,9 +42,10 @@ class CellModel:
     cell: object
     area: float                                     # um2
     leakage: list                                   # [(state, watts)]
-    capacitance: dict                               # input -> (rise, fall) in farads
+    capacitance: dict                               # pin -> (rise, fall) in farads
     max_capacitance: dict                           # output -> farads
     timings: list = field(default_factory=list)
+    note: str = ""                                  # comment lines at the top of the cell
 
 
 # ----------------------------------------------------------------------
@@ -124,6 +136,10 @@ def cell_lines(model, header):
     put = lines.append
     put("")
     put(f'  cell ("{cell.full}") {{')
+    if model.note:
+        put("    /*")
+        lines += [f"     * {line}".rstrip() for line in model.note.splitlines()]
+        put("     */")
     put(f"    area : {fixed(model.area, 4)};")
 
     if not model.leakage:
@@ -149,12 +165,9 @@ def cell_lines(model, header):
     for pin in cell.inputs:
         if pin.name not in model.capacitance:
             raise WriterError(f"{cell.full}: no capacitance measured on {pin.name}")
-        rise, fall = model.capacitance[pin.name]
         put(f'    pin ("{pin.name}") {{')
         put('      direction : "input";')
-        put(f"      capacitance : {fixed(header.capacitance((rise + fall) / 2))};")
-        put(f"      rise_capacitance : {fixed(header.capacitance(rise))};")
-        put(f"      fall_capacitance : {fixed(header.capacitance(fall))};")
+        lines += capacitance_lines(model.capacitance[pin.name], header)
         put(f'      related_power_pin : "{power}";')
         put(f'      related_ground_pin : "{ground}";')
         put("    }")
@@ -165,6 +178,13 @@ def cell_lines(model, header):
         put(f'    pin ("{pin.name}") {{')
         put('      direction : "output";')
         put(f'      function : "{pin.function}";')
+        if pin.three_state:
+            if pin.name not in model.capacitance:
+                raise WriterError(f"{cell.full}: no capacitance measured on {pin.name} "
+                                  f"with its driver off")
+            put(f'      three_state : "{pin.three_state}";')
+        if pin.name in model.capacitance:
+            lines += capacitance_lines(model.capacitance[pin.name], header)
         put(f"      max_capacitance : {fixed(header.capacitance(model.max_capacitance[pin.name]))};")
         put(f'      related_power_pin : "{power}";')
         put(f'      related_ground_pin : "{ground}";')
@@ -181,10 +201,13 @@ def timing_lines(timing, header):
     put = lines.append
     put("      timing () {")
     put(f'        related_pin : "{timing.input}";')
+    if timing.timing_type not in TYPE_TABLES:
+        raise WriterError(f"{timing.input} to {timing.output}: timing type "
+                          f"'{timing.timing_type}' is not written")
     put(f"        timing_sense : {timing.sense};")
-    put("        timing_type : combinational;")
+    put(f"        timing_type : {timing.timing_type};")
     name = template(len(timing.slews), len(timing.loads))
-    for table in TABLES:
+    for table in TYPE_TABLES[timing.timing_type]:
         values = timing.tables.get(table)
         if values is None:
             raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
@@ -196,8 +219,19 @@ def timing_lines(timing, header):
         body = ", \\\n                  ".join(f'"{row(line, header, header.time)}"' for line in values)
         put(f"          values ({body});")
         put("        }")
+    for table in UNDRIVEN.get(timing.timing_type, ()):
+        put(f"        {table} (scalar) {{")
+        put('          values ("0.0");')
+        put("        }")
     put("      }")
     return lines
+
+
+def capacitance_lines(pair, header):
+    rise, fall = pair
+    return [f"      capacitance : {fixed(header.capacitance((rise + fall) / 2))};",
+            f"      rise_capacitance : {fixed(header.capacitance(rise))};",
+            f"      fall_capacitance : {fixed(header.capacitance(fall))};"]
 
 
 def _role(cell, pg_type):

@@ -1,0 +1,281 @@
+# ----------------------------------------------------------------------
+# tristate.py  Three-state enable, disable and off-state capacitance
+# ----------------------------------------------------------------------
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import runner
+from . import decks, grid, writer
+from .cells import evaluate, variables, when
+from .measure import CAPACITANCE_SLEW, SCOUT_SLEW, SETTLED, CapacitanceJob, MeasureError
+
+# Disable convention. A disabled output is pulled toward the other rail
+# through PULL ohms, and its delay ends when it has moved SHARE of VDD
+# from the level it held just before the control edge. That level must
+# lie within SHARE of VDD of its rail, or the driver's sag against the
+# pull is as large as the movement that marks the disable. Against the
+# plan's 10 kOhm, ebufn_2 holds only 0.895 V driven high and 0.333 V
+# driven low, so the pull is 100 kOhm (1.702 V and 0.036 V).
+PULL  = 100e3
+SHARE = 0.10
+
+KINDS = ("three_state_enable", "three_state_disable")
+EDGES = ("rise", "fall")
+
+
+@dataclass
+class TristateJob:
+    cell: object
+    output: str
+    control: str
+    kind: str           # three_state_enable or three_state_disable
+    before: int         # control level ahead of the edge
+    states: dict        # output edge -> levels of the other inputs
+    netlist: Path
+    corner_name: str
+    header: object
+    points: list        # (input slew, load, output slew estimate)
+    folder: Path
+    label: str
+    pull: float = None  # ohms, disable runs only
+
+
+# ----------------------------------------------------------------------
+# Pins, states and senses
+# ----------------------------------------------------------------------
+
+def three_state_outputs(cell):
+    return [pin for pin in cell.outputs if pin.three_state]
+
+
+def control_of(cell, output):
+    """(control pin, level at which it disables OUTPUT)."""
+    pin = cell.pins.get(output)
+    if pin is None or not pin.three_state:
+        raise MeasureError(f"{cell.full}: {output} is not a three-state output")
+    names = variables(pin.three_state)
+    if len(names) != 1:
+        raise MeasureError(f"{cell.full} {output}: three_state '{pin.three_state}' reads "
+                           f"{len(names)} pins; one control pin is handled")
+    control = names[0]
+    return control, evaluate(pin.three_state, {control: 1})
+
+
+def driven_states(cell, output, control):
+    """{driven level of OUTPUT: levels of the other inputs}, one state for
+    each level."""
+    others = [pin.name for pin in cell.inputs if pin.name != control]
+    found = {0: [], 1: []}
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        found[cell.evaluate(output, side)].append(side)
+    for level in (0, 1):
+        if len(found[level]) != 1:
+            raise MeasureError(f"{cell.full} {output}: {len(found[level])} states drive "
+                               f"it to {level}; one is handled")
+    return {level: found[level][0] for level in (0, 1)}
+
+
+def sense_of(kind, disabling):
+    """Timing sense of a three-state arc whose control disables at level
+    DISABLING."""
+    rises_to_disable = disabling == 1
+    if kind == "three_state_disable":
+        return "positive_unate" if rises_to_disable else "negative_unate"
+    return "negative_unate" if rises_to_disable else "positive_unate"
+
+
+# ----------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------
+
+def _jobs(kind, cell, netlist, corner_name, header, points, drives, run_root, tag, pull):
+    jobs = []
+    for pin in three_state_outputs(cell):
+        control, disabling = control_of(cell, pin.name)
+        driven = driven_states(cell, pin.name, control)
+        if pin.name not in drives:
+            raise MeasureError(f"{cell.full} {pin.name}: no drive estimate")
+        drive = drives[pin.name]
+        if kind == "three_state_enable":
+            before = disabling
+            states = {"rise": driven[1], "fall": driven[0]}
+            estimates = [(slew, load, drive.slew(load)) for slew, load in points]
+        else:
+            before = 1 - disabling
+            states = {"rise": driven[0], "fall": driven[1]}
+            # The run ends one pull time constant of the load after the
+            # driver's settling time, well past the movement it times.
+            estimates = [(slew, load, drive.slew(load) + pull * load / decks.SETTLE)
+                         for slew, load in points]
+        name = f"{cell.name}_{control}_{pin.name}_{kind}_{tag}"
+        label = f"{cell.full} {control} to {pin.name} {kind}"
+        jobs.append(TristateJob(cell, pin.name, control, kind, before, states, Path(netlist),
+                                corner_name, header, list(estimates), Path(run_root) / name,
+                                label, pull))
+    if not jobs:
+        raise MeasureError(f"{cell.full}: no three-state output")
+    return jobs
+
+
+def enable_jobs(cell, netlist, corner_name, header, points, drives, run_root, tag):
+    """One enable job for each three-state output of CELL over POINTS
+    [(input slew, load)]. DRIVES maps each output to its measure.Drive."""
+    return _jobs("three_state_enable", cell, netlist, corner_name, header, points, drives,
+                 run_root, tag, None)
+
+
+def disable_jobs(cell, netlist, corner_name, header, points, drives, run_root, tag, pull=PULL):
+    """One disable job for each three-state output of CELL over POINTS,
+    pulled through PULL ohms."""
+    return _jobs("three_state_disable", cell, netlist, corner_name, header, points, drives,
+                 run_root, tag, pull)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def _run(job, kind, expect):
+    if job.kind != kind:
+        raise MeasureError(f"{job.label}: not a {kind} job")
+    edge = "rise" if job.before == 0 else "fall"
+    windows = [decks.three_state_window(slew, load, estimate, job.header, edge)
+               for slew, load, estimate in job.points]
+    if kind == "three_state_enable":
+        deck = decks.three_state_deck("enable", job.cell, job.output, job.control, job.before,
+                                      job.states, job.netlist, job.corner_name, job.header, windows)
+    else:
+        deck = decks.three_state_deck("disable", job.cell, job.output, job.control, job.before,
+                                      job.states, job.netlist, job.corner_name, job.header, windows,
+                                      job.pull, SHARE * job.header.voltage)
+    names = {k: f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+             for k, (slew, load, _) in enumerate(job.points)}
+    folder = runner.folder(job.folder.parent, job.folder.name)
+    result = runner.run(deck, folder, job.label, names, expect)
+    return result, names
+
+
+def run_enable(job):
+    """{point number: {"rise": (delay, slew), "fall": (delay, slew)}} in
+    seconds, output edges. Each output starts at the other rail."""
+    expect = [f"{name}_{edge}" for edge in EDGES for name in ("delay", "slew", "begin", "rest")]
+    result, names = _run(job, "three_state_enable", expect)
+    vdd = job.header.voltage
+    measured = {}
+    for k in range(len(job.points)):
+        record = result.records[str(k)]
+        point = {}
+        for edge in EDGES:
+            rail, other = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
+            begin, rest = record[f"begin_{edge}"], record[f"rest_{edge}"]
+            if abs(begin - other) > SETTLED * vdd:
+                raise MeasureError(f"{job.label} at {names[k]}: output {edge} did not start at "
+                                   f"the other rail ({begin:.4g} V)")
+            if abs(rest - rail) > SETTLED * vdd:
+                raise MeasureError(f"{job.label} at {names[k]}: output {edge} had not settled "
+                                   f"at the end of its window ({rest:.4g} V)")
+            slew = record[f"slew_{edge}"]
+            if slew <= 0.0:
+                raise MeasureError(f"{job.label} at {names[k]}: {edge} slew is {slew:g} s")
+            point[edge] = (record[f"delay_{edge}"], slew)
+        measured[k] = point
+    return measured
+
+
+def run_disable(job):
+    """{point number: {"rise": (delay, None), "fall": (delay, None)}} in
+    seconds, output edges. A disable has no slew of its own."""
+    expect = [f"{name}_{edge}" for edge in EDGES for name in ("held", "delay")]
+    result, names = _run(job, "three_state_disable", expect)
+    vdd = job.header.voltage
+    measured = {}
+    for k in range(len(job.points)):
+        record = result.records[str(k)]
+        point = {}
+        for edge in EDGES:
+            rail = 0.0 if edge == "rise" else vdd
+            held = record[f"held_{edge}"]
+            if abs(held - rail) >= SHARE * vdd:
+                level = "low" if edge == "rise" else "high"
+                raise MeasureError(f"{job.label} at {names[k]}: output driven {level} holds "
+                                   f"{held:.4g} V against the {job.pull:g} ohm pull, not within "
+                                   f"{SHARE:.0%} of VDD of its rail")
+            point[edge] = (record[f"delay_{edge}"], None)
+        measured[k] = point
+    return measured
+
+
+# ----------------------------------------------------------------------
+# Output capacitance with the driver off
+# ----------------------------------------------------------------------
+
+def capacitance_jobs(cell, netlist, corner_name, header, run_root):
+    return [CapacitanceJob(cell, pin.name, Path(netlist), corner_name, header,
+                           Path(run_root) / f"{cell.name}_{pin.name}_off_capacitance")
+            for pin in three_state_outputs(cell)]
+
+
+def run_z_capacitance(job):
+    """(rise, fall) capacitance in farads of a three-state output with
+    its driver off and every other input low: charge over swing."""
+    cell, header = job.cell, job.header
+    control, disabling = control_of(cell, job.pin)
+    state = {pin.name: 0 for pin in cell.inputs}
+    state[control] = disabling
+    window = decks.timing(CAPACITANCE_SLEW, grid.LOAD_LOW, SCOUT_SLEW, header)
+    loads = {pin.name: grid.LOAD_LOW for pin in cell.outputs if pin.name != job.pin}
+    deck = decks.capacitance_deck(cell, job.pin, state, job.netlist, job.corner_name, header,
+                                  window, loads)
+    folder = runner.folder(job.folder.parent, job.folder.name)
+    label = f"{cell.full} pin {job.pin} capacitance with {when(state)}"
+    result = runner.run(deck, folder, label, {0: f"input slew {CAPACITANCE_SLEW * 1e12:.4g} ps"},
+                        ("charge_rise", "charge_fall"))
+    record = result.records["0"]
+    swing = header.voltage
+    # The source current is positive into its + node, so the charge that
+    # the source pushes into the pin on a rising edge is negative.
+    rise, fall = -record["charge_rise"] / swing, record["charge_fall"] / swing
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if value <= 0.0:
+            raise MeasureError(f"{label}: {edge} capacitance {value:g} F is not positive")
+    return rise, fall
+
+
+# ----------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------
+
+def timing(cell, output, kind, slews, loads, measured):
+    """writer.Timing of one three-state arc from MEASURED {(slew, load):
+    {"rise": (delay, slew), "fall": ...}} on the index SLEWS by LOADS."""
+    if kind not in KINDS:
+        raise MeasureError(f"{cell.full} {output}: no three-state arc of kind '{kind}'")
+    control, disabling = control_of(cell, output)
+    quantities = {"cell_rise": ("rise", 0), "cell_fall": ("fall", 0)}
+    if kind == "three_state_enable":
+        quantities.update({"rise_transition": ("rise", 1), "fall_transition": ("fall", 1)})
+    tables = {}
+    for name, (edge, position) in quantities.items():
+        rows = []
+        for slew in slews:
+            row = []
+            for load in loads:
+                if (slew, load) not in measured:
+                    raise MeasureError(f"{cell.full} {control} to {output} {kind}: no result at "
+                                       f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+                row.append(measured[(slew, load)][edge][position])
+            rows.append(row)
+        tables[name] = rows
+    return writer.Timing(control, output, sense_of(kind, disabling), list(slews), list(loads),
+                         tables, kind)
+
+
+def note(pull=PULL):
+    """Liberty comment that states the disable convention."""
+    return (f"Three-state disable delays run from the control crossing its input threshold\n"
+            f"until the output has moved {SHARE * 100:g}% of VDD from its driven level, while a\n"
+            f"{pull / 1e3:g} kOhm resistor pulls it toward the other rail. Their transitions are\n"
+            f"written as zero, because the output is then undriven.")

@@ -1,0 +1,346 @@
+# ----------------------------------------------------------------------
+# test_tristate.py  Three-state arcs against hand figures and a second run
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from sorrel import kit, playback, runner
+from sorrel.characterise import cells, grid, measure, tristate, writer
+from sorrel.characterise.cells import Cell, Pin
+from sorrel.characterise.header import read_header
+from sorrel.characterise.measure import MeasureError
+
+PORTS     = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+SUPPLIES  = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+EXTRACTED = Path(__file__).resolve().parent / "cases" / "extracted"
+EBUFN     = EXTRACTED / "sky130_fd_sc_hd__ebufn_2.spice"
+
+# An ideal driver behind a switch that opens when TE_B rises through
+# 0.9 V, the kit's 50% input threshold
+SWITCH = ("E1 drive 0 A 0 1\n"
+          "S1 drive {far} 0 TE_B release\n"
+          ".model release sw vt=-0.9 vh=0 ron=1m roff=1e15")
+
+
+
+def made_up(tmp_path, name, body, three_state="TE_B"):
+    """A three-state buffer of ebufn_2's ports whose netlist is BODY."""
+    full = f"sky130_fd_sc_hd__{name}"
+    path = tmp_path / f"{full}.spice"
+    path.write_text(f".subckt {full} {' '.join(PORTS)}\n{body}\n.ends\n")
+    pins = {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
+            "Z": Pin("Z", "output", "A", three_state)}
+    cell = Cell(name, full, PORTS, pins, SUPPLIES)
+    cell.arcs = cells.arcs(cell)
+    return cell, path
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(kit.liberty_file("tt"))
+
+
+@pytest.fixture(scope="module")
+def ebufn(header, tmp_path_factory):
+    cell = cells.cell("ebufn_2")
+    root = tmp_path_factory.mktemp("ebufn")
+    drive = measure.scout(measure.LoadJob(cell, "Z", EBUFN, "tt", header, root / "scout",
+                                          grid.SLEW_HIGH))
+    return cell, {"Z": drive}
+
+
+# ----------------------------------------------------------------------
+# Pins, states and senses
+# ----------------------------------------------------------------------
+
+def test_control_states_and_senses_of_ebufn(header, tmp_path):
+    cell = cells.cell("ebufn_2")
+    assert tristate.control_of(cell, "Z") == ("TE_B", 1)
+    assert tristate.driven_states(cell, "Z", "TE_B") == {0: {"A": 0}, 1: {"A": 1}}
+    drives = {"Z": measure.Drive(1e-11, 1e4)}
+    enable = tristate.enable_jobs(cell, EBUFN, "tt", header, [(5e-12, 1e-15)], drives, tmp_path, "t")
+    disable = tristate.disable_jobs(cell, EBUFN, "tt", header, [(5e-12, 1e-15)], drives, tmp_path, "t")
+    assert [(job.before, job.states) for job in enable] == [(1, {"rise": {"A": 1}, "fall": {"A": 0}})]
+    assert [(job.before, job.states, job.pull) for job in disable] == [
+        (0, {"rise": {"A": 0}, "fall": {"A": 1}}, tristate.PULL)]
+    assert tristate.sense_of("three_state_enable", 1) == "negative_unate"
+    assert tristate.sense_of("three_state_disable", 1) == "positive_unate"
+
+
+def test_active_high_enable_reverses_the_senses(tmp_path):
+    cell, _ = made_up(tmp_path, "einvp_1", "R1 Z VGND 1k", three_state="!TE_B")
+    assert tristate.control_of(cell, "Z") == ("TE_B", 0)
+    assert tristate.sense_of("three_state_enable", 0) == "positive_unate"
+    assert tristate.sense_of("three_state_disable", 0) == "negative_unate"
+
+
+def test_cell_without_three_state_output_fails(header, tmp_path):
+    cell = cells.cell("inv_1")
+    with pytest.raises(MeasureError, match="sky130_fd_sc_hd__inv_1: no three-state output"):
+        tristate.enable_jobs(cell, EXTRACTED / "sky130_fd_sc_hd__inv_1.spice", "tt", header,
+                             [(5e-12, 1e-15)], {}, tmp_path, "t")
+
+
+# ----------------------------------------------------------------------
+# Hand figures
+# ----------------------------------------------------------------------
+
+def test_disable_of_a_released_capacitor_against_the_hand_figure(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "release_1", SWITCH.format(far="Z"))
+    loads = [20e-15, 100e-15]
+    jobs = tristate.disable_jobs(cell, netlist, "tt", header, [(5e-12, load) for load in loads],
+                                 {"Z": measure.Drive(0.0, 1e3)}, tmp_path, "hand")
+    found = tristate.run_disable(jobs[0])
+    for k, load in enumerate(loads):
+        # Released at the control's 50% point, the output decays through
+        # the pull alone and has moved 10% after -R C ln(0.9).
+        hand = -tristate.PULL * load * math.log(1.0 - tristate.SHARE)
+        for edge in ("rise", "fall"):
+            delay, slew = found[k][edge]
+            assert delay == pytest.approx(hand, rel=0.002), (edge, load)
+            assert slew is None
+
+
+def test_enable_of_a_switched_resistor_against_the_hand_figure(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "switched_1", SWITCH.format(far="middle") + "\nR1 middle Z 10k")
+    loads = [20e-15, 100e-15]
+    jobs = tristate.enable_jobs(cell, netlist, "tt", header, [(5e-12, load) for load in loads],
+                                {"Z": measure.Drive(0.0, 10e3 * math.log(4))}, tmp_path, "hand")
+    found = tristate.run_enable(jobs[0])
+    for k, load in enumerate(loads):
+        # From the other rail through 10 kOhm: 0.69 RC and 1.39 RC.
+        tau = 10e3 * load
+        for edge in ("rise", "fall"):
+            delay, slew = found[k][edge]
+            assert delay == pytest.approx(math.log(2) * tau, rel=0.002), (edge, load)
+            assert slew == pytest.approx(math.log(4) * tau, rel=0.002), (edge, load)
+
+
+def test_off_state_capacitance_of_a_plain_capacitor(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "off_1", SWITCH.format(far="Z") + "\nC1 Z VGND 3f")
+    job = tristate.capacitance_jobs(cell, netlist, "tt", header, tmp_path)[0]
+    assert job.pin == "Z"
+    rise, fall = tristate.run_z_capacitance(job)
+    assert rise == pytest.approx(3e-15, rel=0.005)
+    assert fall == pytest.approx(3e-15, rel=0.005)
+
+
+# ----------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------
+
+def test_driver_that_sags_against_the_pull_fails(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "weak_1", SWITCH.format(far="middle") + "\nR1 middle Z 100k")
+    jobs = tristate.disable_jobs(cell, netlist, "tt", header, [(5e-12, 20e-15)],
+                                 {"Z": measure.Drive(0.0, 1e4)}, tmp_path, "weak")
+    with pytest.raises(MeasureError, match=r"sky130_fd_sc_hd__weak_1 TE_B to Z three_state_disable "
+                                           r"at input slew 5 ps, load 20 fF: output driven low "
+                                           r"holds 0.9 V against the 100000 ohm pull, not within 10%"):
+        tristate.run_disable(jobs[0])
+
+
+def test_enable_that_never_drives_names_cell_arc_and_point(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "dead_1", "C1 Z VGND 1f")
+    jobs = tristate.enable_jobs(cell, netlist, "tt", header, [(5e-12, 2e-15)],
+                                {"Z": measure.Drive(1e-11, 1e4)}, tmp_path, "dead")
+    with pytest.raises(runner.RunError, match=r"sky130_fd_sc_hd__dead_1 TE_B to Z three_state_enable "
+                                              r"at input slew 5 ps, load 2 fF: Error"):
+        tristate.run_enable(jobs[0])
+
+
+def test_disable_that_never_moves_names_cell_arc_and_point(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "stuck_1", "E1 drive 0 A 0 1\nR1 drive Z 1")
+    jobs = tristate.disable_jobs(cell, netlist, "tt", header, [(5e-12, 2e-15)],
+                                 {"Z": measure.Drive(1e-11, 1e4)}, tmp_path, "stuck")
+    with pytest.raises(runner.RunError, match=r"sky130_fd_sc_hd__stuck_1 TE_B to Z three_state_disable "
+                                              r"at input slew 5 ps, load 2 fF: Error"):
+        tristate.run_disable(jobs[0])
+
+
+def test_garbled_netlist_names_the_cell_and_arc(tmp_path, header):
+    cell, netlist = made_up(tmp_path, "garbled_1", "R1 A Z 10k\nQ9 A Z")
+    jobs = tristate.enable_jobs(cell, netlist, "tt", header, [(5e-12, 2e-15)],
+                                {"Z": measure.Drive(1e-11, 1e4)}, tmp_path, "garbled")
+    with pytest.raises(runner.RunError, match="sky130_fd_sc_hd__garbled_1 TE_B to Z three_state_enable"):
+        tristate.run_enable(jobs[0])
+
+
+def test_missing_netlist_names_the_cell(tmp_path, header):
+    cell, _ = made_up(tmp_path, "gone_1", "R1 A Z 10k")
+    jobs = tristate.enable_jobs(cell, tmp_path / "nokit.spice", "tt", header, [(5e-12, 2e-15)],
+                                {"Z": measure.Drive(1e-11, 1e4)}, tmp_path, "gone")
+    with pytest.raises(Exception, match="sky130_fd_sc_hd__gone_1: netlist not found: .*nokit.spice"):
+        tristate.run_enable(jobs[0])
+
+
+# ----------------------------------------------------------------------
+# ebufn_2 against a second simulation
+# ----------------------------------------------------------------------
+
+def second_run(tmp_path, kind, edge, slew, load, pull=None):
+    """One instance of ebufn_2 per run, written by hand: a PWL control
+    ramp, Gear integration, the whole Z waveform in a raw file and the
+    crossings found here. Returns (delay, slew) of the output EDGE."""
+    vdd = 1.8
+    ramp = slew / 0.6
+    start = 100e-12
+    enable = kind == "three_state_enable"
+    # The enable drives Z to A, the disable lets it leave A's level.
+    level = (edge == "rise") == enable
+    lines = ["* second run of ebufn_2", ".option method=gear reltol=1e-4 chgtol=1e-17", ".temp 25"]
+    lines += kit.model_includes("tt")
+    lines += [f".include {EBUFN}", "vp VPWR 0 1.8", "vpb VPB 0 1.8", "vg VGND 0 0", "vnb VNB 0 0",
+              f"va A 0 {vdd * level}", "x1 A TE_B VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2",
+              f"c1 Z 0 {load}"]
+    if enable:
+        lines += [f"vt TE_B 0 pwl(0 {vdd} {start} {vdd} {start + ramp} 0)",
+                  f".ic v(Z)={vdd * (1 - level)}"]
+    else:
+        lines += [f"vt TE_B 0 pwl(0 0 {start} 0 {start + ramp} {vdd})",
+                  "vtop top 0 1.8", f"r1 Z {'top' if edge == 'rise' else '0'} {pull}"]
+    stop = start + ramp + 2e-9
+    lines += [".control", f"tran 0.1p {stop} 0 0.5p", "write out.raw v(te_b) v(z)", ".endc", ".end"]
+    vectors = playback.simulate("\n".join(lines) + "\n", tmp_path, f"second_{kind}_{edge}",
+                                f"second run of ebufn_2 {kind} {edge}", ["time", "v(z)", "v(te_b)"])
+    time, z, control = vectors["time"], vectors["v(z)"], vectors["v(te_b)"]
+    rising = edge == "rise"
+    middle = playback.crossing(time, control, 0.9, not enable, after=start)
+    if enable:
+        low, high = (0.36, 1.44) if rising else (1.44, 0.36)
+        delay = playback.crossing(time, z, 0.9, rising, after=start) - middle
+        return delay, (playback.crossing(time, z, high, rising, after=start)
+                       - playback.crossing(time, z, low, rising, after=start))
+    held = float(np.interp(start, time, z))
+    target = held + 0.18 if rising else held - 0.18
+    return playback.crossing(time, z, target, rising, after=start) - middle, None
+
+
+def close(own, other):
+    return abs(own - other) <= max(0.002 * abs(other), 0.5e-12)
+
+
+@pytest.mark.parametrize("kind", tristate.KINDS)
+def test_ebufn_arcs_against_a_second_simulation(tmp_path, header, ebufn, kind):
+    cell, drives = ebufn
+    slew, load = grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH)[2], 2e-15
+    if kind == "three_state_enable":
+        job = tristate.enable_jobs(cell, EBUFN, "tt", header, [(slew, load)], drives, tmp_path, "one")[0]
+        found = tristate.run_enable(job)[0]
+    else:
+        job = tristate.disable_jobs(cell, EBUFN, "tt", header, [(slew, load)], drives, tmp_path,
+                                    "one")[0]
+        found = tristate.run_disable(job)[0]
+    other = {edge: second_run(tmp_path, kind, edge, slew, load, tristate.PULL)
+             for edge in ("rise", "fall")}
+    # The edges differ by far more than the tolerance, so a swapped edge
+    # or a doubled figure cannot pass.
+    assert abs(other["rise"][0] - other["fall"][0]) > 0.05 * other["fall"][0]
+    for edge in ("rise", "fall"):
+        assert close(found[edge][0], other[edge][0]), (edge, found[edge], other[edge])
+        if kind == "three_state_enable":
+            assert close(found[edge][1], other[edge][1]), (edge, found[edge], other[edge])
+
+
+def test_ebufn_cannot_hold_its_output_against_the_plans_pull(tmp_path, header, ebufn):
+    cell, drives = ebufn
+    job = tristate.disable_jobs(cell, EBUFN, "tt", header, [(5e-12, 2e-15)], drives, tmp_path, "pull",
+                                10e3)[0]
+    with pytest.raises(MeasureError, match=r"sky130_fd_sc_hd__ebufn_2 TE_B to Z three_state_disable at "
+                                           r"input slew 5 ps, load 2 fF: output driven low holds "
+                                           r"0\.33\d* V against the 10000 ohm pull"):
+        tristate.run_disable(job)
+    job = tristate.disable_jobs(cell, EBUFN, "tt", header, [(5e-12, 2e-15)], drives, tmp_path, "pull")[0]
+    found = tristate.run_disable(job)[0]
+    assert all(found[edge][0] > 0.0 and found[edge][1] is None for edge in ("rise", "fall"))
+
+
+def test_ebufn_off_state_capacitance_is_passive(tmp_path, header):
+    cell = cells.cell("ebufn_2")
+    job = tristate.capacitance_jobs(cell, EBUFN, "tt", header, tmp_path)[0]
+    rise, fall = tristate.run_z_capacitance(job)
+    # A disabled output is a passive node, so both swings move the same charge.
+    assert 1e-15 < rise < 20e-15
+    assert fall == pytest.approx(rise, rel=0.01)
+
+
+# ----------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------
+
+SLEWS = [5e-12, 50e-12, 1.5e-9]
+LOADS = [0.5e-15, 10e-15]
+
+
+def three_state_model():
+    cell = cells.cell("ebufn_2")
+    enable = {(slew, load): {"rise": (100e-12 + slew + load * 1e4, 30e-12 + load * 1e4),
+                             "fall": (90e-12 + slew + load * 5e3, 20e-12 + load * 5e3)}
+              for slew in SLEWS for load in LOADS}
+    disable = {(slew, load): {"rise": (60e-12 + load * 2e3, None), "fall": (40e-12 + load * 3e3, None)}
+               for slew in SLEWS for load in LOADS}
+    tables = {name: [[10e-12, 20e-12]] * 3 for name in writer.TABLES}
+    model = writer.CellModel(cell, 11.2608, [({"A": 0, "TE_B": 0}, 4e-12)],
+                             {"A": (2.1e-15, 2.2e-15), "TE_B": (4.3e-15, 4.4e-15), "Z": (4.7e-15, 4.8e-15)},
+                             {"Z": 125e-15}, note=tristate.note())
+    model.timings += [writer.Timing("A", "Z", "positive_unate", SLEWS, LOADS, tables),
+                      tristate.timing(cell, "Z", "three_state_enable", SLEWS, LOADS, enable),
+                      tristate.timing(cell, "Z", "three_state_disable", SLEWS, LOADS, disable)]
+    return model
+
+
+def test_writer_writes_the_three_state_pin_and_arcs(header):
+    text = writer.library_text("sorrel_tt", header, [three_state_model()])
+    assert 'three_state : "TE_B";' in text
+    assert "timing_type : three_state_enable;" in text
+    assert "timing_type : three_state_disable;" in text
+    assert "100 kOhm" in text and "10% of VDD" in text
+
+    library = parse_liberty(text)
+    cell = library.get_groups("cell")[0]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    assert float(pins["Z"]["rise_capacitance"]) == pytest.approx(0.0047)
+    assert float(pins["Z"]["fall_capacitance"]) == pytest.approx(0.0048)
+    timings = {str(group["timing_type"]): group for group in pins["Z"].get_groups("timing")}
+    assert str(timings["three_state_enable"]["timing_sense"]) == "negative_unate"
+    assert str(timings["three_state_disable"]["timing_sense"]) == "positive_unate"
+    assert str(timings["three_state_disable"]["related_pin"]).strip('"') == "TE_B"
+
+    enable = timings["three_state_enable"]
+    rise = enable.get_groups("cell_rise")[0].get_array("values")
+    assert rise[1][1] == pytest.approx(0.25)
+    slew = enable.get_groups("fall_transition")[0].get_array("values")
+    assert slew[2][0] == pytest.approx(0.0225)
+
+    disable = timings["three_state_disable"]
+    assert disable.get_groups("cell_fall")[0].get_array("values")[0][1] == pytest.approx(0.07)
+    for name in ("rise_transition", "fall_transition"):
+        group = disable.get_groups(name)[0]
+        assert str(group.args[0]) == "scalar"
+        assert group.get_array("values").tolist() == [[0.0]]
+
+
+def test_three_state_output_without_its_capacitance_fails(header):
+    model = three_state_model()
+    del model.capacitance["Z"]
+    with pytest.raises(writer.WriterError, match="no capacitance measured on Z with its driver off"):
+        writer.library_text("sorrel_tt", header, [model])
+
+
+def test_unknown_timing_type_fails(header):
+    model = three_state_model()
+    model.timings[1].timing_type = "three_state_nokit"
+    with pytest.raises(writer.WriterError, match="timing type 'three_state_nokit' is not written"):
+        writer.library_text("sorrel_tt", header, [model])
+
+
+def test_table_with_a_missing_point_fails():
+    cell = cells.cell("ebufn_2")
+    measured = {(SLEWS[0], LOADS[0]): {"rise": (1e-12, None), "fall": (1e-12, None)}}
+    with pytest.raises(MeasureError, match=r"TE_B to Z three_state_disable: no result at input "
+                                           r"slew 5 ps, load 10 fF"):
+        tristate.timing(cell, "Z", "three_state_disable", SLEWS[:1], LOADS, measured)

@@ -52,4 +52,4 @@ The transient check integrates the full and reduced model of every reducible net
 
 ## 4. Status
 
-The written Liberty holds sky130_fd_sc_hd__buf_8 at tt_025C_1v80. sky130_fd_sc_hd__inv_1 is characterised but left out of it, because its tables lie 15.3% from the kit's at the median against a bound of 10%, so `signoff run` ends in SIGNOFF OPEN, not PASS. The six generated RC nets are reduced and checked with the cells, every network passes the transient check against ngspice, and the three faults of the specification are signoff's fault entries. A ramp-behind-resistance driver is fitted to each arc of buf_8 and inv_1 and its error on a generated net is reported. The other cells of the specification, internal power, SPEF output, SDF and timed paths are not built yet. `signoff/pending` lists each of them with its reason. The design, the rules of the reduction and the measured figures are in *SORREL flow* (`doc/`), and the findings against the plan in *SORREL design review*.
+Seven cells are characterised at tt_025C_1v80 from their reduced netlists: buf_8, inv_1, nand2_1, mux4_2, fa_1, a222oi_1 and ebufn_2, with side states screened at the grid corners and ebufn_2's three-state arcs. At unseen points every arc of the reduced netlists agrees with the full extracted ones. Against the kit's tables the library's median is 14.9%, above the 10% bound, and it holds with buf_8 alone, so the written Liberty holds buf_8 and the six other cells are left out and listed in `signoff/pending` with their medians. `signoff run` therefore ends in SIGNOFF OPEN, not PASS. The six generated RC nets are reduced and checked with the cells, every network passes the transient check against ngspice, and the three faults of the specification are signoff's fault entries. A ramp-behind-resistance driver is fitted to each arc and its error on a generated net is reported. The flip-flops, internal power, SPEF output, SDF and timed paths are not built yet. `signoff/pending` lists each of them with its reason. The design, the rules of the reduction and the measured figures are in *SORREL flow* (`doc/`), and the findings against the plan in *SORREL design review*.
