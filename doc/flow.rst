@@ -552,45 +552,78 @@ its bound.
 7. Budget
 =========
 
-Table 7.1 gives the time of each step of ``make check``, measured on
-2026-12-20 on a fresh clone, once on 8 cores and once held to 2 cores with
-``taskset``. The whole CI run on 2 cores, with the virtual environment made
-from nothing, took 5.4 min against the 60 min allowed. The steps were timed
-alone, so their sum differs a little from the whole run.
+Table 7.1 gives the time of each step of ``make check`` on 2 cores, from
+the CI run of 2026-12-20 on a fresh clone held to 2 cores with
+``taskset`` (commit 4d987a6). That run stopped at the driver step, whose
+run folders of fa_1's and mux4_2's two-sense arcs collided, so the driver
+step is timed on 6 cores and the last steps are those of the run before
+(commit 80c3784).
 
-.. list-table:: Table 7.1  CI budget
+.. list-table:: Table 7.1  CI budget on 2 cores
    :header-rows: 1
 
    * - Step
-     - 8 cores (s)
-     - 2 cores (s)
-   * - virtual environment and packages, the rest of the whole run
-     - 56
-     - 70
-   * - unit tests
-     - 31
-     - 30
-   * - extract 9 cells
-     - 8
-     - 18
-   * - reduce and check 86 networks
-     - 8
-     - 19
-   * - play back 9 cells
-     - 1.5
-     - 1.8
-   * - characterise buf_8 and inv_1
-     - 91
-     - 165
-   * - unseen points
-     - 18
-     - 12
-   * - signoff run
-     - 5
-     - 4
+     - Seconds
+     - Source
+   * - virtual environment, packages, unit tests (422)
+     - 150
+     - CI run
+   * - extract 9 cells, reduce and check 92 networks, report
+     - 60
+     - CI run
+   * - characterise 7 cells
+     - 917
+     - CI run
+   * - unseen points of 7 cells, full and reduced netlists
+     - 280
+     - CI run
+   * - transient check of 92 networks
+     - 206
+     - CI run
+   * - driver of 56 arcs and edges
+     - 230
+     - 76 s on 6 cores, scaled by 3
+   * - admittance reference, signoff with 3 faults
+     - 60
+     - run before
    * - whole CI run
-     - 227
-     - 322
+     - about 1,900
+     - sum
+
+Table 7.2 gives the ngspice runs of the characterisation by stage, from
+the run of section 6. Each run walks up to 25 points.
+
+.. list-table:: Table 7.2  Characterisation runs at tt
+   :header-rows: 1
+
+   * - Stage
+     - Runs
+     - Points
+     - Seconds on 6 cores
+   * - loads, capacitance and leakage
+     - 37
+     - 
+     - 27
+   * - side states at the grid corners
+     - 136
+     - 544
+     - 45
+   * - grids
+     - 155
+     - 2979
+     - 174
+   * - between points predicted to miss
+     - 136
+     - 1756
+     - 88
+
+The whole CI run takes about 32 min of the 60 allowed, and the
+characterisation is half of it. Before between points were predicted,
+every midpoint was run (120 an arc and state), and fa_1 alone took 26
+CPU-minutes. The flip-flops' setup and hold bisections, power and two more
+corners would pass 60 min, so CI will then characterise a fixed sample of
+one cell of each kind while ``make`` builds the whole library (design
+review, finding 13).
 
 8. Generated RC nets
 ====================

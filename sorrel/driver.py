@@ -437,7 +437,7 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
     plans, run_jobs = [], []
     for cell in described:
         for arc in cell.arcs:
-            label = f"{cell.full} {arc.input} to {arc.output}"
+            label = f"{cell.full} {arc.input} to {arc.output}{arc.suffix}"
             edges = [(edge, None, None, None) for edge in
                      (("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall"))]
             plan = ArcPlan(cell, arc, label, edges)
@@ -510,7 +510,7 @@ def _arc_runs(cell, arc, label, netlist_path, corner, header, net, drive, run_ro
     turn, stop = window.turn * PS_PER_SECOND, window.stop * PS_PER_SECOND
     edges = [(first, True, 0.0, turn), (second, False, turn, stop)]
 
-    base = f"{cell.name}_{arc.input}_{arc.output}"
+    base = f"{cell.name}_{arc.input}_{arc.output}{arc.suffix.replace('.', '_')}"
     lumped = deck(cell, arc, state, netlist_path, corner, header, window,
                   f"cload {arc.output} 0 {decks.number(load)}",
                   [f"v({arc.input})", f"v({arc.output})"])

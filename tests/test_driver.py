@@ -133,3 +133,20 @@ def test_inv_1_against_ngspice(tmp_path):
         assert record["fit"]["rms_mv"] < 0.02 * VDD * 1e3
         assert record["net"]["worst_port"] in net.ports
         assert record["net"]["sink"] in net.sinks
+
+
+def test_arcs_of_both_senses_run_in_folders_of_their_own():
+    from sorrel import kit
+    from sorrel.characterise import cells
+    from sorrel.characterise.header import read_header
+    cell = cells.cell("mux4_2")
+    header = read_header(kit.liberty_file("tt"))
+    net = driver.read_net("tree_300")
+    names = set()
+    for arc in cell.arcs:
+        if arc.input != "S0":
+            continue
+        lumped, spread, _ = driver._arc_runs(cell, arc, arc.name, EXTRACTED / f"{cell.full}.spice",
+                                             "tt", header, net, measure.Drive(50e-12, 1e3), RUNS)
+        names |= {lumped.name, spread.name}
+    assert len(names) == 4

@@ -210,13 +210,19 @@ def sensitive_state(cell, pin):
 def run_capacitance(job):
     """(rise, fall) capacitance in farads: charge into the pin over each
     input edge, over the swing."""
+    loads = {pin.name: grid.LOAD_LOW for pin in job.cell.outputs}
+    return pin_capacitance(job, sensitive_state(job.cell, job.pin), loads,
+                           f"{job.cell.full} pin {job.pin} capacitance")
+
+
+def pin_capacitance(job, state, loads, label):
+    """(rise, fall) charge over swing of the pin of JOB, driven by a ramp
+    with the other inputs held in STATE."""
     cell, header = job.cell, job.header
     window = decks.timing(CAPACITANCE_SLEW, grid.LOAD_LOW, SCOUT_SLEW, header)
-    loads = {pin.name: grid.LOAD_LOW for pin in cell.outputs}
-    deck = decks.capacitance_deck(cell, job.pin, sensitive_state(cell, job.pin), job.netlist,
-                                  job.corner_name, header, window, loads)
+    deck = decks.capacitance_deck(cell, job.pin, state, job.netlist, job.corner_name, header,
+                                  window, loads)
     folder = runner.folder(job.folder.parent, job.folder.name)
-    label = f"{cell.full} pin {job.pin} capacitance"
     result = runner.run(deck, folder, label, {0: f"input slew {CAPACITANCE_SLEW * 1e12:.4g} ps"},
                         ("charge_rise", "charge_fall"))
     record = result.records["0"]

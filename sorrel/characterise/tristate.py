@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import runner
 from . import decks, grid, writer
 from .cells import evaluate, variables, when
-from .measure import CAPACITANCE_SLEW, SCOUT_SLEW, SETTLED, CapacitanceJob, MeasureError
+from .measure import SETTLED, CapacitanceJob, MeasureError, pin_capacitance
 
 # Disable convention. A disabled output is pulled toward the other rail
 # through PULL ohms, and its delay ends when it has moved SHARE of VDD
@@ -221,27 +221,13 @@ def capacitance_jobs(cell, netlist, corner_name, header, run_root):
 def run_z_capacitance(job):
     """(rise, fall) capacitance in farads of a three-state output with
     its driver off and every other input low: charge over swing."""
-    cell, header = job.cell, job.header
+    cell = job.cell
     control, disabling = control_of(cell, job.pin)
     state = {pin.name: 0 for pin in cell.inputs}
     state[control] = disabling
-    window = decks.timing(CAPACITANCE_SLEW, grid.LOAD_LOW, SCOUT_SLEW, header)
     loads = {pin.name: grid.LOAD_LOW for pin in cell.outputs if pin.name != job.pin}
-    deck = decks.capacitance_deck(cell, job.pin, state, job.netlist, job.corner_name, header,
-                                  window, loads)
-    folder = runner.folder(job.folder.parent, job.folder.name)
-    label = f"{cell.full} pin {job.pin} capacitance with {when(state)}"
-    result = runner.run(deck, folder, label, {0: f"input slew {CAPACITANCE_SLEW * 1e12:.4g} ps"},
-                        ("charge_rise", "charge_fall"))
-    record = result.records["0"]
-    swing = header.voltage
-    # The source current is positive into its + node, so the charge that
-    # the source pushes into the pin on a rising edge is negative.
-    rise, fall = -record["charge_rise"] / swing, record["charge_fall"] / swing
-    for edge, value in (("rise", rise), ("fall", fall)):
-        if value <= 0.0:
-            raise MeasureError(f"{label}: {edge} capacitance {value:g} F is not positive")
-    return rise, fall
+    return pin_capacitance(job, state, loads,
+                           f"{cell.full} pin {job.pin} capacitance with {when(state)}")
 
 
 # ----------------------------------------------------------------------
