@@ -554,41 +554,33 @@ its bound.
 
 Table 7.1 gives the time of each step of ``make check`` on 2 cores, from
 the CI run of 2026-12-20 on a fresh clone held to 2 cores with
-``taskset`` (commit 4d987a6). That run stopped at the driver step, whose
-run folders of fa_1's and mux4_2's two-sense arcs collided, so the driver
-step is timed on 6 cores and the last steps are those of the run before
-(commit 80c3784).
+``taskset`` (commit de3886d). The steps were read from its log, and the
+first row is the rest of the whole run.
 
 .. list-table:: Table 7.1  CI budget on 2 cores
    :header-rows: 1
 
    * - Step
      - Seconds
-     - Source
-   * - virtual environment, packages, unit tests (422)
-     - 150
-     - CI run
-   * - extract 9 cells, reduce and check 92 networks, report
-     - 60
-     - CI run
+   * - virtual environment, packages, unit tests (423), extraction,
+       report and playback, the rest of the run
+     - 141
+   * - reduce and check 92 networks
+     - 24
    * - characterise 7 cells
-     - 917
-     - CI run
+     - 922
    * - unseen points of 7 cells, full and reduced netlists
-     - 280
-     - CI run
+     - 307
    * - transient check of 92 networks
-     - 206
-     - CI run
+     - 231
    * - driver of 56 arcs and edges
-     - 230
-     - 76 s on 6 cores, scaled by 3
-   * - admittance reference, signoff with 3 faults
-     - 60
-     - run before
+     - 174
+   * - admittance reference of 15 networks
+     - 11
+   * - signoff run with 3 faults (sum of its checks)
+     - 52
    * - whole CI run
-     - about 1,900
-     - sum
+     - 1862
 
 Table 7.2 gives the ngspice runs of the characterisation by stage, from
 the run of section 6. Each run walks up to 25 points.
@@ -617,8 +609,8 @@ the run of section 6. Each run walks up to 25 points.
      - 1756
      - 88
 
-The whole CI run takes about 32 min of the 60 allowed, and the
-characterisation is half of it. Before between points were predicted,
+The whole CI run takes 31 min of the 60 allowed, and the characterisation
+is half of it. Before between points were predicted,
 every midpoint was run (120 an arc and state), and fa_1 alone took 26
 CPU-minutes. The flip-flops' setup and hold bisections, power and two more
 corners would pass 60 min, so CI will then characterise a fixed sample of
@@ -944,6 +936,13 @@ The worst difference falls at the driver port, where the cell's own
 waveform (its Miller bump and the tail of a transistor leaving
 saturation) departs from an exponential. At the far sink the 50% delay is
 within 6.5 ps and the 20-80% slew within 1.2 ps of ngspice.
+
+The same run on all 56 arcs and edges of the seven cells (``sorrel
+driver`` on 6 cores, 74 s) has its worst difference at 133.6 mV (ebufn_2
+A to Z rising, at the driver port). At the far sink the median delay error
+is 3.4 ps and the largest is 27.4 ps on a 975 ps delay (a222oi_1 C2 to Y
+rising, 2.8%), where the slew is 23.8 ps short of 1294 ps. An arc with
+side states is fitted in its first state.
 
 ``reports/transient.md`` compares the run times of the own solver and of
 ngspice on the full and reduced models of each generated case.
