@@ -87,6 +87,11 @@ def do_acref(arguments):
     return 0 if acref.run(arguments.cells, arguments.cases, out_dir=arguments.out) else 1
 
 
+def do_map(arguments):
+    from . import synth
+    return 0 if synth.run(arguments.liberty, arguments.design, out_dir=arguments.out) else 1
+
+
 def do_playback(arguments):
     from . import flow
     return 0 if flow.playback(arguments.cells) else 1
@@ -156,6 +161,11 @@ def main(argv=None):
     sub = _stage(checks, "transient", do_transient, "own solver against ngspice", corner=True)
     sub.add_argument("--cases", nargs="*", default=[], help="generated nets in tests/cases/nets")
     sub.add_argument("--out", default="build", help="folder of the reports")
+    sub = checks.add_parser("map", help="Yosys mapping of a small design onto each Liberty")
+    sub.add_argument("--liberty", nargs="+", required=True)
+    sub.add_argument("--design", default="tests/cases/paths/small.v")
+    sub.add_argument("--out", default="build", help="folder of the reports")
+    sub.set_defaults(function=do_map)
     _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
 
     arguments = parser.parse_args(argv)

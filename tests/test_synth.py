@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------
+# test_synth.py  Yosys mapping onto a Liberty
+# ----------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from sorrel import cli, synth
+
+ROOT    = Path(__file__).resolve().parent.parent
+LIBERTY = ROOT / "tests" / "cases" / "liberty" / "mapping.lib"
+SMALL   = ROOT / "tests" / "cases" / "paths" / "small.v"
+FOREIGN = ROOT / "tests" / "cases" / "paths" / "foreign.v"
+
+# two outputs, which ABC skips with a warning
+HALF_ADDER = """  cell (test_half) {
+    area : 6.0;
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (S) {
+      direction : output;
+      function : "A^B";
+    }
+    pin (C) {
+      direction : output;
+      function : "A&B";
+    }
+  }
+
+"""
+
+STAT = """
+=== small ===
+
+       41      162 cells
+        4       64   test_dff
+       13       26   test_inv
+       24       72   test_nand2
+
+   Chip area for module '\\small': 162.000000
+"""
+
+
+def liberty(tmp_path, name="mapping.lib", drop=(), add=""):
+    """mapping.lib less the cells in DROP, with ADD before the flip-flop."""
+    text = LIBERTY.read_text()
+    for cell in drop:
+        start = text.index(f"  cell ({cell})")
+        text = text[:start] + text[text.index("\n  }\n", start) + 5:]
+    text = text.replace("  cell (test_dff)", add + "  cell (test_dff)")
+    path = tmp_path / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------
+# Mapping
+# ----------------------------------------------------------------------
+
+def test_small_design_maps_onto_the_liberty_cells(tmp_path):
+    counts, log = synth.map_design(LIBERTY, SMALL, tmp_path / "run")
+    assert set(counts) <= synth.liberty_cells(LIBERTY)
+    assert {"test_dff", "test_inv", "test_nand2"} <= set(counts)
+    assert counts["test_dff"] == 4
+    assert all(count > 0 for count in counts.values())
+    assert log.is_file() and (tmp_path / "run" / "mapped.v").is_file()
+
+
+def test_cell_outside_the_liberty_is_named(tmp_path):
+    with pytest.raises(synth.MapError, match=r"foreign\.v.*mapping\.lib.*not in the Liberty: test_xor2"):
+        synth.map_design(LIBERTY, FOREIGN, tmp_path / "run")
+
+
+def test_internal_cells_count_as_outside(tmp_path):
+    netlist = tmp_path / "mapped.json"
+    netlist.write_text(json.dumps({"modules": {"small": {"cells": {
+        "a": {"type": "test_inv"}, "b": {"type": "$_XOR_"}, "c": {"type": "$_DFF_P_"}}}}}))
+    instances = synth.netlist_cells(netlist, "small")
+    assert synth.outside(instances, synth.liberty_cells(LIBERTY)) == ["$_DFF_P_", "$_XOR_"]
+    with pytest.raises(synth.MapError, match=r"mapped\.json: no module other"):
+        synth.netlist_cells(netlist, "other")
+
+
+def test_liberty_without_a_two_input_gate(tmp_path):
+    short = liberty(tmp_path, drop=["test_nand2"])
+    with pytest.raises(synth.MapError, match=r"only 2 combinational cell classes.*two-input gate"):
+        synth.map_design(short, SMALL, tmp_path / "run")
+
+
+def test_liberty_without_a_flip_flop(tmp_path):
+    short = liberty(tmp_path, drop=["test_dff"])
+    with pytest.raises(synth.MapError, match=r"no D flip-flop .* in .*mapping\.lib"):
+        synth.map_design(short, SMALL, tmp_path / "run")
+
+
+def test_missing_and_garbled_liberty_are_named(tmp_path):
+    with pytest.raises(synth.MapError, match=r"Liberty file missing: .*absent\.lib"):
+        synth.map_design(tmp_path / "absent.lib", SMALL, tmp_path / "run")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(LIBERTY.read_text()[:700] + "cell (x { pin\n")
+    with pytest.raises(synth.MapError, match=r"cannot parse .*garbled\.lib.*line"):
+        synth.map_design(garbled, SMALL, tmp_path / "run")
+
+
+def test_yosys_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(synth.MapError, match=r"small\.v with .*mapping\.lib: yosys not found"):
+        synth.map_design(LIBERTY, SMALL, tmp_path / "run")
+
+
+# ----------------------------------------------------------------------
+# Log and statistics
+# ----------------------------------------------------------------------
+
+def test_liberty_warning_fails(tmp_path):
+    wide = liberty(tmp_path, add=HALF_ADDER)
+    with pytest.raises(synth.MapError, match=r'warns:\n  ABC: Warning: .*multi-output.*"test_half"'):
+        synth.map_design(wide, SMALL, tmp_path / "run")
+
+
+def test_warning_lines_of_a_log():
+    log = ("1. Executing Liberty frontend.\n"
+           "Warning: Cell type test_odd has no area in mapping.lib.\n"
+           f"{synth.ABC_COMBINATIONAL}\n"
+           "ABC: Warning: Templates are not defined.\n")
+    assert synth.warnings(log) == ["Warning: Cell type test_odd has no area in mapping.lib.",
+                                   "ABC: Warning: Templates are not defined."]
+    assert synth.warnings(f"ABC: + scorr\n{synth.ABC_COMBINATIONAL}\n") == []
+
+
+def test_statistics_read():
+    assert synth.read_stat(STAT, "small") == {"test_dff": 4, "test_inv": 13, "test_nand2": 24}
+
+
+@pytest.mark.parametrize("text, message", [
+    (STAT.replace("       13       26   test_inv", "       13 test inv ?"), "cannot read the row"),
+    (STAT.replace("=== small ===", "=== other ==="), "no statistics of module small"),
+    (STAT.replace("162 cells", "162 gates"), "no cell total"),
+    (STAT.replace("       41 ", "       40 "), "add up to 41, the total says 40"),
+    ("", "no statistics"),
+])
+def test_garbled_statistics_fail(text, message):
+    with pytest.raises(synth.MapError, match=message):
+        synth.read_stat(text, "small")
+
+
+# ----------------------------------------------------------------------
+# Command line and the list of unmet figures
+# ----------------------------------------------------------------------
+
+def check_map(tmp_path, monkeypatch, rows, *liberties):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "pending").write_text("# unmet figures\n" + rows)
+    return cli.main(["check", "map", "--liberty", *liberties, "--design", str(SMALL),
+                     "--out", str(tmp_path / "build")])
+
+
+def test_check_map_against_the_list(tmp_path, monkeypatch):
+    liberty(tmp_path, "lib/good.lib")
+    liberty(tmp_path, "lib/short.lib", drop=["test_nand2"])
+    assert check_map(tmp_path, monkeypatch, "", "lib/good.lib") == 0
+    report = json.loads((tmp_path / "build" / "reports" / "map.json").read_text())
+    assert report["liberties"]["lib/good"]["cells"]["test_dff"] == 4
+
+    # unlisted miss, listed miss, stale row
+    assert check_map(tmp_path, monkeypatch, "", "lib/good.lib", "lib/short.lib") == 1
+    listed = "map:lib/short   ABC needs a two-input gate\n"
+    assert check_map(tmp_path, monkeypatch, listed, "lib/good.lib", "lib/short.lib") == 0
+    report = json.loads((tmp_path / "build" / "reports" / "map.json").read_text())
+    assert "two-input gate" in report["liberties"]["lib/short"]["error"]
+    assert check_map(tmp_path, monkeypatch, listed, "lib/good.lib") == 1
