@@ -106,6 +106,19 @@ def do_characterise(arguments):
     return 0 if ok else 1
 
 
+def do_median(arguments):
+    from . import median, pending
+    try:
+        name = median.config_name(arguments.config, median.read_config(arguments.config))
+        trial = arguments.trial or f"build/trial/{name}/{arguments.corner}/{name}_{arguments.corner}.lib"
+        out = arguments.out or f"build/lib/{arguments.corner}/{name}_{arguments.corner}.lib"
+        ok = median.run(arguments.config, arguments.corner, trial, out)
+    except (median.MedianError, pending.PendingError) as error:
+        print(f"FAIL median: {error}", file=sys.stderr)
+        return 1
+    return 0 if ok else 1
+
+
 # ----------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------
@@ -157,6 +170,12 @@ def main(argv=None):
     sub.add_argument("--cases", nargs="*", default=[], help="generated nets in tests/cases/nets")
     sub.add_argument("--out", default="build", help="folder of the reports")
     _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
+    sub = checks.add_parser("median", help="kit median of the trial Liberty and its leave-outs")
+    sub.add_argument("--config", default="signoff/sorrel.toml")
+    sub.add_argument("--corner", default="tt")
+    sub.add_argument("--trial", default=None, help="default build/trial/NAME/CORNER/NAME_CORNER.lib")
+    sub.add_argument("--out", default=None, help="default build/lib/CORNER/NAME_CORNER.lib")
+    sub.set_defaults(function=do_median)
 
     arguments = parser.parse_args(argv)
     return arguments.function(arguments)
