@@ -7,12 +7,32 @@ VENV     := .venv
 SORREL   := $(VENV)/bin/sorrel
 CORNER   := tt
 ALL      := mux4_2 fa_1 a222oi_1 ebufn_2 sdfxtp_1 buf_8 inv_1 nand2_1 dfxtp_1
-# Cells of the Liberty, characterised in CI as well
-CELLS    := buf_8 inv_1 nand2_1 mux4_2 fa_1 a222oi_1 ebufn_2
 CASES    := tree_300 tree_1000 htree_2000 bus_2400 mesh_4000 line_5000
 JOBS     ?= $(shell nproc)
 
-.PHONY: all check test flow sample nets faults clean
+# Characterised sets. CI builds the sample, one cell of each kind
+# (buffer, inverter, multi-input cell with side states, three-state
+# cell, flip-flop), and `make` builds the whole library.
+SAMPLE   := buf_8 inv_1 mux4_2 ebufn_2 dfxtp_1
+LIBRARY  := buf_8 inv_1 nand2_1 mux4_2 fa_1 a222oi_1 ebufn_2 dfxtp_1 sdfxtp_1
+SET      ?= library
+
+ifeq ($(SET),sample)
+CELLS    := $(SAMPLE)
+CONFIG   := signoff/sorrel.toml
+LIBERTY  := build/lib/$(CORNER)/sorrel_$(CORNER).lib
+else ifeq ($(SET),library)
+CELLS    := $(LIBRARY)
+CONFIG   := signoff/library.toml
+LIBERTY  := build/library/$(CORNER)/sorrel_$(CORNER).lib
+else
+$(error SET must be sample or library, not '$(SET)')
+endif
+NAME     := $(basename $(notdir $(CONFIG)))
+TRIAL    := build/trial/$(NAME)/$(CORNER)/sorrel_$(CORNER).lib
+REPORTS  := build/reports/$(SET)
+
+.PHONY: all check library-check test flow sample nets faults clean
 
 all: flow
 
@@ -38,7 +58,9 @@ CODE   := pyproject.toml sorrel/cells.toml $(wildcard sorrel/*.py sorrel/*/*.py 
 NETS   := $(wildcard tests/cases/nets/*.sp tests/cases/nets/*.toml)
 JUDGED := spec/limits.toml signoff/pending
 
-flow: $(STAMPS)/unseen $(STAMPS)/transient $(STAMPS)/driver $(STAMPS)/acref
+SET_STAMPS := $(STAMPS)/$(SET)
+
+flow: $(SET_STAMPS)/unseen $(SET_STAMPS)/map $(SET_STAMPS)/driver $(STAMPS)/transient $(STAMPS)/acref
 
 $(STAMPS)/extract: $(VENV)/.done $(CODE)
 	$(SORREL) extract --cells $(ALL) --jobs $(JOBS)
@@ -57,25 +79,37 @@ $(STAMPS)/transient: $(STAMPS)/claims
 	$(SORREL) check transient --cells $(ALL) --cases $(CASES) --jobs $(JOBS)
 	@touch $@
 
-$(STAMPS)/driver: $(STAMPS)/extract
-	$(SORREL) driver --cells $(CELLS) --jobs $(JOBS)
-	@touch $@
+$(SET_STAMPS)/driver: $(STAMPS)/extract
+	$(SORREL) driver --cells $(CELLS) --jobs $(JOBS) --out $(REPORTS)
+	@mkdir -p $(@D) && touch $@
 
 $(STAMPS)/playback: $(STAMPS)/claims
 	$(SORREL) playback --cells $(ALL)
 	@touch $@
 
-$(STAMPS)/characterise: $(STAMPS)/playback
-	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+# The trial Liberty holds every characterised cell. The kit median of
+# its trial sign-off decides which cells the written Liberty leaves out.
+$(SET_STAMPS)/characterise: $(STAMPS)/playback
+	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) --out $(TRIAL)
+	@mkdir -p $(@D) && touch $@
+
+$(SET_STAMPS)/median: $(SET_STAMPS)/characterise $(JUDGED) $(CONFIG)
+	$(SORREL) check median --config $(CONFIG) --corner $(CORNER) --trial $(TRIAL) --out $(LIBERTY)
 	@touch $@
 
-$(STAMPS)/unseen: $(STAMPS)/characterise
-	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)
+$(SET_STAMPS)/unseen: $(SET_STAMPS)/median $(JUDGED)
+	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) \
+	    --grids $(basename $(TRIAL)).json --config $(CONFIG) --out $(REPORTS)
 	@touch $@
 
-# The committed samples are the Liberty and reduction report of the flow,
-# made by the same commands.
-sample: flow
+$(SET_STAMPS)/map: $(SET_STAMPS)/median $(JUDGED) synth/map.ys tests/cases/paths/small.v
+	$(SORREL) check map --liberty $(LIBERTY) --out $(REPORTS)
+	@touch $@
+
+# The committed samples are the CI sample's Liberty and the reduction
+# report, made by the same commands.
+sample:
+	$(MAKE) SET=sample flow
 	cp build/lib/$(CORNER)/sorrel_$(CORNER).lib lib/sorrel_$(CORNER).lib
 	$(SORREL) report --summary reports/reduction.md --label "make sample"
 
@@ -107,8 +141,14 @@ faults:
 test: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q
 
-check: test flow
+# CI's test command: the sample and its sign-off
+check: test
+	$(MAKE) SET=sample flow
 	signoff run signoff/sorrel.toml
+
+library-check:
+	$(MAKE) SET=library flow
+	signoff run signoff/library.toml
 
 clean:
 	rm -rf build

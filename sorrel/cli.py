@@ -75,7 +75,8 @@ def do_transient(arguments):
 def do_driver(arguments):
     from . import driver
     try:
-        records = driver.run(arguments.cells, arguments.case, arguments.corner, jobs=arguments.jobs)
+        records = driver.run(arguments.cells, arguments.case, arguments.corner, jobs=arguments.jobs,
+                             out=Path(arguments.out) / "driver.json")
     except driver.DriverError as error:
         print(f"FAIL driver: {error}", file=sys.stderr)
         return 1
@@ -99,7 +100,11 @@ def do_playback(arguments):
 
 def do_unseen(arguments):
     from . import unseen
-    ok = unseen.run(arguments.cells, arguments.corner, jobs=arguments.jobs)
+    from .median import config_name, read_config
+    name = config_name(arguments.config, read_config(arguments.config))
+    grids = arguments.grids or f"build/trial/{name}/{arguments.corner}/sorrel_{arguments.corner}.json"
+    ok = unseen.run(arguments.cells, arguments.corner, jobs=arguments.jobs, grids=grids,
+                    name=name, out=Path(arguments.out) / "playback.json")
     return 0 if ok else 1
 
 
@@ -117,7 +122,7 @@ def do_median(arguments):
         name = median.config_name(arguments.config, median.read_config(arguments.config))
         trial = arguments.trial or f"build/trial/{name}/{arguments.corner}/{name}_{arguments.corner}.lib"
         out = arguments.out or f"build/lib/{arguments.corner}/{name}_{arguments.corner}.lib"
-        ok = median.run(arguments.config, arguments.corner, trial, out)
+        ok = median.run(arguments.config, arguments.corner, trial, out, reports=Path(trial).parent)
     except (median.MedianError, pending.PendingError) as error:
         print(f"FAIL median: {error}", file=sys.stderr)
         return 1
@@ -157,6 +162,7 @@ def main(argv=None):
     sub = _stage(stages, "driver", do_driver, "ramp-behind-resistance driver of each arc",
                  corner=True)
     sub.add_argument("--case", default="tree_300", help="generated net the driver is tried on")
+    sub.add_argument("--out", default="build/reports", help="folder of the report")
     sub = _stage(stages, "characterise", do_characterise, "Liberty from reduced netlists", corner=True)
     sub.add_argument("--out", default=None)
     sub.add_argument("--netlists", default=None, help="folder of CELL.spice in place of build/reduced")
@@ -179,7 +185,10 @@ def main(argv=None):
     sub.add_argument("--design", default="tests/cases/paths/small.v")
     sub.add_argument("--out", default="build", help="folder of the reports")
     sub.set_defaults(function=do_map)
-    _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
+    sub = _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
+    sub.add_argument("--config", default="signoff/sorrel.toml", help="sign-off configuration of the set")
+    sub.add_argument("--grids", default=None, help="characterisation report with the grids")
+    sub.add_argument("--out", default="build/reports", help="folder of the report")
     sub = checks.add_parser("median", help="kit median of the trial Liberty and its leave-outs")
     sub.add_argument("--config", default="signoff/sorrel.toml")
     sub.add_argument("--corner", default="tt")

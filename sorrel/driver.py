@@ -414,6 +414,13 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
     net = read_net(case, nets)
     run_root = Path(run_root)
     described = [cells_module.cell(name) for name in cells]
+    # The fit drives one input ramp; a clock arc needs its data loaded
+    # first, so flip-flops are not fitted and are named in the report.
+    not_fitted = [cell.full for cell in described
+                  if any(arc.timing_type != "combinational" for arc in cell.arcs)]
+    for name in not_fitted:
+        print(f"driver {corner}: {name} not fitted, clock arcs have no driver fit")
+    described = [cell for cell in described if cell.full not in not_fitted]
     netlists = {cell.full: Path(extracted) / f"{cell.full}.spice" for cell in described}
     for cell in described:
         if not netlists[cell.full].is_file():
@@ -488,6 +495,7 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
         "jobs":          jobs,
         "seconds":       round(clock.time() - started, 1),
         "passed":        bool(records),
+        "not_fitted":    not_fitted,
         "records":       list(records),
     }
     files.write_json(out, report, indent=2)

@@ -57,13 +57,12 @@ def playback(cells):
 # ----------------------------------------------------------------------
 
 def characterise(cells, corner_name, out_path, jobs, netlists=None):
-    """Liberty of the corner from the reduced netlists (or those in the
-    folder NETLISTS), less the cells that the list of unmet figures
-    leaves out at this corner."""
+    """Trial Liberty of the corner from the reduced netlists (or those in
+    the folder NETLISTS), with every cell that was characterised. The kit
+    median stage writes the Liberty from it."""
     from .characterise import flow as characterisation
     started = time.time()
     chosen = [kit.short_name(cell) for cell in cells]
-    leave_out = left_out(corner_name)
     netlist_for = reduced_netlist
     if netlists:
         def netlist_for(cell):
@@ -72,11 +71,9 @@ def characterise(cells, corner_name, out_path, jobs, netlists=None):
     comment = (f"{Path(out_path).name}: written by `sorrel characterise --corner {corner_name}` "
                f"from the netlists in {source}.\n"
                f"Every table comes from ngspice runs of those netlists with the kit's "
-               f"{kit.corner(corner_name).process} device models.\n"
-               f"Cells left out for a missed accuracy gate: "
-               f"{', '.join(sorted(leave_out)) or 'none'} (see signoff/pending).")
+               f"{kit.corner(corner_name).process} device models.")
     report = characterisation.characterise(chosen, netlist_for, corner_name, out_path, jobs,
-                                           leave_out=leave_out, comment=comment)
+                                           comment=comment)
     print(f"characterise {corner_name}: {len(report['written'])} cells written in "
           f"{time.time() - started:.0f} s")
     for cell, reason in report["left_out"].items():
@@ -86,12 +83,13 @@ def characterise(cells, corner_name, out_path, jobs, netlists=None):
     return not report["failed"]
 
 
-def left_out(corner_name, path=pending.PENDING):
+def left_out(corner_name, path=pending.PENDING, name="sorrel"):
     """Cells whose model missed an accuracy gate at the corner, from the
     rows NAME:liberty:CELL/CORNER/present of the list of unmet figures."""
     cells = {}
     for key, reason in pending.load(path).items():
         parts = key.split(":", 2)
-        if len(parts) == 3 and parts[1] == "liberty" and parts[2].endswith(f"/{corner_name}/present"):
+        if (len(parts) == 3 and parts[0] == name and parts[1] == "liberty"
+                and parts[2].endswith(f"/{corner_name}/present")):
             cells[parts[2].split("/")[0]] = reason
     return cells

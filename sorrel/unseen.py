@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, pending
+from . import files, kit, pending
 from . import limits as limits_file
 from .flow import extracted_netlist, left_out, reduced_netlist
 
@@ -99,8 +99,8 @@ def compare(full, reduced, limits):
     return rows
 
 
-def grids(corner_name, cell):
-    path = Path(f"build/lib/{corner_name}/sorrel_{corner_name}.json")
+def grids(path, cell):
+    path = Path(path)
     if not path.is_file():
         raise UnseenError(f"characterisation report missing: {path}")
     report = json.loads(path.read_text())
@@ -151,9 +151,9 @@ def _run_task(task):
     return run(job)
 
 
-def check_cell(cell, corner_name, limits, jobs, run_root):
+def check_cell(cell, corner_name, limits, jobs, run_root, grid_report):
     from .characterise.flow import measure_points
-    arcs = grids(corner_name, cell)
+    arcs = grids(grid_report, cell)
     chosen = {arc: choose(slews, loads, seed_of(cell, arc)) for arc, (slews, loads, _) in arcs.items()}
     states = {arc: entry[2] for arc, entry in arcs.items() if entry[2] is not None}
     three_state = [arc for arc, entry in arcs.items() if entry[2] is None]
@@ -221,7 +221,10 @@ def wholesale(rows):
     return [key for key in rows if key.startswith("playback:") and "*" in key]
 
 
-def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.PENDING):
+def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.PENDING,
+        grids=None, name="sorrel", out=REPORT):
+    grids = grids or f"build/trial/{name}/{corner_name}/sorrel_{corner_name}.json"
+    out = Path(out)
     limits = load_limits()
     rows = pending.load(pending_path)
     broad = wholesale(rows)
@@ -231,26 +234,23 @@ def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.
     report, misses, ok = {"corner": corner_name, "limits": limits, "cells": {}}, {}, True
     for cell in cells:
         try:
-            entry, found = check_cell(kit.full_name(cell), corner_name, limits, jobs, run_root)
+            entry, found = check_cell(kit.full_name(cell), corner_name, limits, jobs, run_root, grids)
         except Exception as error:  # a check that can't run fails, naming the cell
             print(f"FAIL playback {cell}: {error}", file=sys.stderr)
             ok = False
             continue
         report["cells"][kit.full_name(cell)] = entry
         misses.update(found)
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    partial = REPORT.with_name(REPORT.name + ".part")
-    partial.write_text(json.dumps(report, indent=1) + "\n")
-    partial.replace(REPORT)
+    files.write_json(out, report, indent=1)
     text = table(report)
-    (REPORT.with_suffix(".txt")).write_text(text)
+    files.write(out.with_suffix(".txt"), text)
     print(text, end="")
 
     # A cell that misses may not stand in the Liberty.
-    outside = left_out(corner_name, pending_path)
+    outside = left_out(corner_name, pending_path, name)
     for cell, entry in report["cells"].items():
         if entry["missed"] and cell not in outside:
             print(f"FAIL {cell} misses at unseen points but is not left out of the Liberty "
-                  f"(no row sorrel:liberty:{cell}/{corner_name}/present)")
+                  f"(no row {name}:liberty:{cell}/{corner_name}/present)")
             ok = False
     return pending.report("playback", misses, rows) and ok and not broad

@@ -35,6 +35,7 @@ class Arc:
     sense: str          # positive_unate or negative_unate
     states: list        # side states {pin: 0 or 1} in which the input toggles the output
     suffix: str = ""    # of the two arcs of an input and output with both senses
+    timing_type: str = "combinational"
 
     @property
     def name(self):
@@ -49,6 +50,7 @@ class Cell:
     pins: dict          # signal pins by name
     supplies: dict      # supply pin -> pg_type
     arcs: list = field(default_factory=list)
+    ff: dict = None     # state names, clocked_on and next_state of a flip-flop
 
     @property
     def inputs(self):
@@ -65,6 +67,18 @@ class Cell:
         """Every input state, as {pin: 0 or 1}."""
         names = [pin.name for pin in self.inputs]
         return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+    @property
+    def clock(self):
+        return self.ff["clocked_on"] if self.ff else None
+
+    @property
+    def data_inputs(self):
+        """Inputs of a flip-flop other than its clock."""
+        return [pin for pin in self.inputs if pin.name != self.clock]
+
+    def next_state(self, levels):
+        return evaluate(self.ff["next_state"], levels)
 
 
 # ----------------------------------------------------------------------
@@ -114,6 +128,23 @@ def cell(name, ports=None, path=CELLS_FILE, library=kit.LIBRARY):
             raise CellError(f"{path}: {short} input {pin_name} has a three_state condition")
         pins[pin_name] = Pin(pin_name, direction, function, three_state)
 
+    ff = None
+    if "ff" in entry:
+        ff = dict(entry["ff"])
+        for key in ("state", "clocked_on", "next_state"):
+            if key not in ff:
+                raise CellError(f"{path}: {short} ff group has no {key}")
+        if len(ff["state"]) != 2:
+            raise CellError(f"{path}: {short} ff state names {ff['state']} are not a pair")
+        clock = pins.get(ff["clocked_on"])
+        if clock is None or clock.direction != "input":
+            raise CellError(f"{path}: {short} is clocked on {ff['clocked_on']}, not an input")
+        strange = [name for name in variables(ff["next_state"])
+                   if name not in pins or pins[name].direction != "input" or name == clock.name]
+        if strange:
+            raise CellError(f"{path}: {short} next_state reads {', '.join(strange)}, "
+                            f"not data inputs")
+
     full = kit.full_name(short, library)
     ports = list(ports) if ports is not None else kit.kit_ports(short, library)
     supplies = {port: data["supply"][port] for port in ports if port in data["supply"]}
@@ -124,10 +155,12 @@ def cell(name, ports=None, path=CELLS_FILE, library=kit.LIBRARY):
     if absent:
         raise CellError(f"{full}: pins {', '.join(absent)} are not ports of the netlist")
 
-    result = Cell(short, full, ports, pins, supplies)
+    result = Cell(short, full, ports, pins, supplies, ff=ff)
+    stored = list(ff["state"]) if ff else []
     for output in result.outputs:
         names = variables(output.function) + variables(output.three_state or "0")
-        strange = [name for name in names if name not in pins or pins[name].direction != "input"]
+        strange = [name for name in names
+                   if name not in stored and (name not in pins or pins[name].direction != "input")]
         if strange:
             raise CellError(f"{full}: function of {output.name} reads {', '.join(strange)}, not inputs")
     result.arcs = arcs(result)
@@ -141,6 +174,9 @@ def arcs(cell):
     with both senses give two arcs, named with .pos and .neg."""
     found = []
     for output in cell.outputs:
+        if cell.ff and set(variables(output.function)) & set(cell.ff["state"]):
+            found.append(clock_arc(cell, output))
+            continue
         for pin in cell.inputs:
             others = [other.name for other in cell.inputs if other.name != pin.name]
             by_sense = {}
@@ -158,6 +194,44 @@ def arcs(cell):
                     suffix = "" if len(by_sense) == 1 else SUFFIX[sense]
                     found.append(Arc(pin.name, output.name, sense, by_sense[sense], suffix))
     return found
+
+
+def clock_arc(cell, output):
+    """The rising_edge arc from the clock to a stored output. Each side
+    state holds every data input but one, which carries the data, so the
+    state's `when` names the path that the capture takes."""
+    if cell.pins[output.name].function not in cell.ff["state"]:
+        raise CellError(f"{cell.full}: output {output.name} is {output.function}; only a stored "
+                        f"state itself can be timed")
+    if output.function != cell.ff["state"][0]:
+        raise CellError(f"{cell.full}: inverted output {output.name} is not timed yet")
+    states = []
+    for pin in cell.data_inputs:
+        for side in data_states(cell, pin.name):
+            states.append(side)
+    if not states:
+        raise CellError(f"{cell.full}: no data input moves next_state")
+    return Arc(cell.clock, output.name, "non_unate", states, "", "rising_edge")
+
+
+def data_states(cell, pin):
+    """Levels of the other data inputs in which PIN moves next_state."""
+    others = [other.name for other in cell.data_inputs if other.name != pin]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if cell.next_state({**side, pin: 0}) != cell.next_state({**side, pin: 1}):
+            found.append(side)
+    return found
+
+
+def data_pin(cell, state):
+    """The data input that a clock arc's side state leaves free."""
+    free = [pin.name for pin in cell.data_inputs if pin.name not in state]
+    if len(free) != 1:
+        raise CellError(f"{cell.full}: side state {when(state) or 'none'} leaves "
+                        f"{', '.join(free) or 'no input'} free, not one data input")
+    return free[0]
 
 
 # ----------------------------------------------------------------------

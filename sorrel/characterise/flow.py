@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import files, kit, runner
 from .. import limits as limits_file
-from . import cells as cells_module, grid, lef, measure, tristate, writer
+from . import cells as cells_module, grid, lef, measure, sequential, tristate, writer
 from .header import check_corner, read_header
 
 LIMITS    = limits_file.LIMITS
@@ -115,6 +115,9 @@ def run_points(works, wanted, corner_name, header, run_root, jobs, tag, tally=No
 
 def _point_job(work, state, chunk, corner_name, header, run_root, tag):
     """(run function, job) of one chunk of points of a work item."""
+    if work.arc.timing_type == "rising_edge":
+        return sequential.run_clock, measure.arc_jobs(work.cell, work.arc, work.netlist, corner_name,
+                                                      header, chunk, work.drive, run_root, tag, state)
     if work.kind == "combinational":
         return measure.run_arc, measure.arc_jobs(work.cell, work.arc, work.netlist, corner_name,
                                                  header, chunk, work.drive, run_root, tag, state)
@@ -331,8 +334,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
                                                 run_root / f"{cell.name}_{pin.name}_capacitance"))
             names.append(f"{cell.full} {pin.name} capacitance")
             kinds.append(("capacitance", cell, pin.name))
-        tasks.append(measure.LeakageJob(cell, netlist, corner_name, header,
-                                        run_root / f"{cell.name}_leakage"))
+        leakage = sequential.LeakageJob if cell.ff else measure.LeakageJob
+        tasks.append(leakage(cell, netlist, corner_name, header, run_root / f"{cell.name}_leakage"))
         names.append(f"{cell.full} leakage")
         kinds.append(("leakage", cell, None))
         for job in tristate.capacitance_jobs(cell, netlist, corner_name, header, run_root):
@@ -370,7 +373,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             top = models[cell.full].max_capacitance[arc.output]
             works.append(ArcWork(cell, arc, netlists[cell.full], drives[(cell.full, arc.output)],
                                  grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH),
-                                 grid.geometric(grid.LOAD_LOW, top)))
+                                 grid.geometric(grid.LOAD_LOW, top), kind=arc.timing_type))
         works += three_state_works(cell, netlists[cell.full], drives, models)
     print(f"characterise {corner.name}: side states of "
           f"{sum(len(work.arc.states) > 1 for work in works)} arcs at the grid corners")
@@ -427,6 +430,26 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             break
         rounds += 1
 
+    # Constraints
+    streams = [job for cell in described if cell.ff and cell.full not in failed
+               for job in sequential.constraint_jobs(cell, netlists[cell.full], corner_name, header,
+                                                     run_root)]
+    if streams:
+        print(f"characterise {corner.name}: {len(streams)} constraint searches")
+    stage_started = time.time()
+    results = runner.run_all(sequential.run_constraint, streams, jobs,
+                             [job.label for job in streams], strict=False)
+    stages["constraints"] = {"searches": len(streams), "seconds": round(time.time() - stage_started, 1)}
+    found = {}
+    for job, result in zip(streams, results):
+        if isinstance(result, Exception):
+            failed.setdefault(job.cell.full, f"{job.label}: {result}")
+            continue
+        found.setdefault(job.cell.full, []).append((job, result))
+    for name, pairs in found.items():
+        if name not in failed:
+            models[name].constraints = sequential.tables(pairs)
+
     # Library
     leave_out = leave_out or {}
     measured = []
@@ -476,6 +499,8 @@ def _dispatch(task):
     kind, job = task
     run = {"load": measure.run_max_capacitance, "capacitance": measure.run_capacitance,
            "off capacitance": tristate.run_z_capacitance, "leakage": measure.run_leakage}
+    if kind == "leakage" and isinstance(job, sequential.LeakageJob):
+        return sequential.run_leakage(job)
     return run[kind](job)
 
 
@@ -504,7 +529,16 @@ def _summary(model, works):
                       for step, axis, value in work.added],
             "worst_between": worst,
         }
+    constraints = [{"pin": item.pin, "timing_type": item.timing_type,
+                    "clock_slews_ps": [round(value * 1e12, 4) for value in item.index_1],
+                    "data_slews_ps": (None if item.index_2 is None
+                                      else [round(value * 1e12, 4) for value in item.index_2]),
+                    "tables_ps": {name: [[round(value * 1e12, 3) for value in line] for line in rows]
+                                  for name, rows in item.tables.items()},
+                    "states": item.states}
+                   for item in model.constraints]
     return {
+        "constraints": constraints,
         "area_um2": model.area,
         "max_capacitance_ff": {pin: round(value * 1e15, 4) for pin, value in model.max_capacitance.items()},
         "capacitance_ff": {pin: [round(value * 1e15, 5) for value in pair]

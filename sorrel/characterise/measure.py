@@ -145,7 +145,11 @@ def _worst_slew(job, arc, loads, estimates, tag):
     arc_job = ArcJob(job.cell, arc, arc.states[0], job.netlist, job.corner_name, job.header,
                      points, job.folder.parent / f"{job.folder.name}_{tag}",
                      f"{job.cell.full} {arc.input} to {arc.output}")
-    measured = run_arc(arc_job)
+    if arc.timing_type == "rising_edge":
+        from .sequential import run_clock
+        measured = run_clock(arc_job)
+    else:
+        measured = run_arc(arc_job)
     return [max(measured[k]["rise"][1], measured[k]["fall"][1]) for k in range(len(loads))]
 
 
@@ -200,8 +204,9 @@ class CapacitanceJob:
 
 
 def sensitive_state(cell, pin):
-    """Side state of the first arc from PIN, else every other input low."""
-    for arc in cell.arcs:
+    """Side state of the first arc from PIN, else every other input low.
+    A flip-flop's inputs are all taken with the others low."""
+    for arc in ([] if cell.ff else cell.arcs):
         if arc.input == pin:
             return arc.states[0]
     return {other.name: 0 for other in cell.inputs if other.name != pin}

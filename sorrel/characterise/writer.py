@@ -18,6 +18,7 @@ TYPE_TABLES = {
     "three_state_enable":  TABLES,
     "three_state_disable": ("cell_rise", "cell_fall"),
 }
+TYPE_TABLES["rising_edge"] = TABLES
 UNDRIVEN = {"three_state_disable": ("rise_transition", "fall_transition")}
 
 
@@ -38,6 +39,20 @@ class Timing:
 
 
 @dataclass
+class Constraint:
+    """Setup, hold or pulse width of one pin, in seconds. Rows run over
+    the clock's slews and columns over the pin's own (none for a pulse
+    width)."""
+    pin: str
+    timing_type: str    # setup_rising, hold_rising or min_pulse_width
+    related: str
+    index_1: list
+    index_2: list       # None for min_pulse_width
+    tables: dict        # rise_constraint and fall_constraint
+    states: list = field(default_factory=list)
+
+
+@dataclass
 class CellModel:
     cell: object
     area: float                                     # um2
@@ -46,6 +61,7 @@ class CellModel:
     max_capacitance: dict                           # output -> farads
     timings: list = field(default_factory=list)
     note: str = ""                                  # comment lines at the top of the cell
+    constraints: list = field(default_factory=list)
 
 
 # ----------------------------------------------------------------------
@@ -112,6 +128,17 @@ def library_text(name, header, models, comment=""):
 
     shapes = sorted({(len(timing.slews), len(timing.loads))
                      for model in models for timing in model.timings})
+    checks = sorted({(len(item.index_1), len(item.index_2 or ()))
+                     for model in models for item in model.constraints})
+    for clocks, datas in checks:
+        put(f"  lu_table_template ({constraint_template(clocks, datas)}) {{")
+        put("    variable_1 : related_pin_transition;")
+        if datas:
+            put("    variable_2 : constrained_pin_transition;")
+        put(f'    index_1 ("{", ".join(str(k + 1) for k in range(clocks))}");')
+        if datas:
+            put(f'    index_2 ("{", ".join(str(k + 1) for k in range(datas))}");')
+        put("  }")
     for slews, loads in shapes:
         put(f"  lu_table_template ({template(slews, loads)}) {{")
         put("    variable_1 : input_net_transition;")
@@ -130,6 +157,36 @@ def template(slews, loads):
     return f"delay_{slews}_{loads}"
 
 
+def constraint_template(clocks, datas):
+    return f"constraint_{clocks}_{datas}" if datas else f"width_{clocks}"
+
+
+def constraint_lines(item, header):
+    lines = []
+    put = lines.append
+    put("      timing () {")
+    put(f'        related_pin : "{item.related}";')
+    put(f"        timing_type : {item.timing_type};")
+    name = constraint_template(len(item.index_1), len(item.index_2 or ()))
+    for table in ("rise_constraint", "fall_constraint"):
+        values = item.tables.get(table)
+        if values is None:
+            raise WriterError(f"{item.pin} {item.timing_type}: no {table} table")
+        width = len(item.index_2) if item.index_2 else len(item.index_1)
+        height = len(item.index_1) if item.index_2 else 1
+        if len(values) != height or any(len(line) != width for line in values):
+            raise WriterError(f"{item.pin} {item.timing_type}: {table} does not fit its index")
+        put(f"        {table} ({name}) {{")
+        put(f'          index_1 ("{row(item.index_1, header, header.time)}");')
+        if item.index_2:
+            put(f'          index_2 ("{row(item.index_2, header, header.time)}");')
+        body = ", \\\n                  ".join(f'"{row(line, header, header.time)}"' for line in values)
+        put(f"          values ({body});")
+        put("        }")
+    put("      }")
+    return lines
+
+
 def cell_lines(model, header):
     cell = model.cell
     lines = []
@@ -144,6 +201,12 @@ def cell_lines(model, header):
 
     if not model.leakage:
         raise WriterError(f"{cell.full}: no leakage measured")
+    if cell.ff:
+        first, second = cell.ff["state"]
+        put(f'    ff ("{first}", "{second}") {{')
+        put(f'      clocked_on : "{cell.ff["clocked_on"]}";')
+        put(f'      next_state : "{cell.ff["next_state"]}";')
+        put("    }")
     for state, watts in model.leakage:
         put("    leakage_power () {")
         put(f"      value : {fixed(header.power(watts), 10)};")
@@ -162,14 +225,31 @@ def cell_lines(model, header):
 
     power = _role(cell, "primary_power")
     ground = _role(cell, "primary_ground")
+    inputs = {pin.name for pin in cell.inputs}
+    stray = [item.pin for item in model.constraints if item.pin not in inputs]
+    if stray:
+        raise WriterError(f"{cell.full}: constraint on {stray[0]}, which is not an input")
+    if cell.ff:
+        present = {(item.pin, item.timing_type) for item in model.constraints}
+        wanted = [(pin.name, kind) for pin in cell.data_inputs
+                  for kind in ("setup_rising", "hold_rising")]
+        wanted.append((cell.clock, "min_pulse_width"))
+        absent = [f"{kind} of {pin}" for pin, kind in wanted if (pin, kind) not in present]
+        if absent:
+            raise WriterError(f"{cell.full}: no {absent[0]} measured")
     for pin in cell.inputs:
         if pin.name not in model.capacitance:
             raise WriterError(f"{cell.full}: no capacitance measured on {pin.name}")
         put(f'    pin ("{pin.name}") {{')
         put('      direction : "input";')
+        if cell.ff and pin.name == cell.clock:
+            put("      clock : true;")
         lines += capacitance_lines(model.capacitance[pin.name], header)
         put(f'      related_power_pin : "{power}";')
         put(f'      related_ground_pin : "{ground}";')
+        for item in model.constraints:
+            if item.pin == pin.name:
+                lines += constraint_lines(item, header)
         put("    }")
 
     for pin in cell.outputs:
