@@ -84,7 +84,9 @@ Table 1.1 lists the findings.
      - Inside a bisection, Q not reaching the new value is a failed
        capture. Both bracket ends are simulated first. A crash or missing
        output still stops the part.
-     - Not built yet (constraint characterisation); listed.
+     - ``tests/test_sequential.py`` (canned outcomes that never capture,
+       bracket ends on one side, and a hand-made latch deck) and the
+       constraint searches of dfxtp_1 in CI and of sdfxtp_1 in ``make``.
    * - 7
      - ebufn_2 disabled with Z at 1.8 V on 1 fF. Only leakage moves Z, so
        the 50% point is reached after 0.9 to 90 us.
@@ -146,6 +148,33 @@ Table 1.1 lists the findings.
      - The measured load charge is subtracted, the window runs until the
        output settles to 0.1% of VDD, and power runs use chgtol=1e-17.
      - Not built yet (internal power); listed.
+   * - 13
+     - The refinement simulated 169 points an arc in its first round, and
+       buf_8 and inv_1 took 82 s an arc on 2 cores. 32 arcs, about 2,500
+       setup and hold runs and power passed 60 minutes before any corner
+       was added.
+     - critical
+     - CI characterises a fixed sample of one cell of each kind (buf_8,
+       inv_1, mux4_2, ebufn_2 and dfxtp_1), listed in the Makefile, and
+       ``make`` builds the whole library. Between points are run only
+       where the grid's second differences predict a miss of half the
+       bound.
+     - The timed CI run and table 7.1 of *SORREL flow*.
+   * - 14
+     - buf_8 with 196 entries (160 within 10%), dfxtp_1 with 196 (40
+       within) and mux4_2 with 1,176 (500 within). Removing cells by their
+       own median dropped dfxtp_1 and then mux4_2, though buf_8 with
+       dfxtp_1 holds, and a cell left out was never measured again.
+     - high
+     - A trial ``signoff run --only liberty,reference`` on every
+       characterised cell gives each cell's entries within and beyond the
+       bound. Cells leave in order of their excess, largest first and ties
+       by name, until the library's median holds, and a cell with no
+       excess never leaves. The leave-outs are computed afresh on every
+       run, and ``sorrel check median`` fails when ``signoff/pending``
+       differs from them.
+     - ``tests/test_median.py`` (the three-cell case in both orders keeps
+       buf_8 and dfxtp_1) and ``sorrel check median`` in CI.
    * - R2.1
      - fa_1 with A rising, B = 1 and CI = 0. COUT rises and SUM falls in
        one event. The SUM group keeps the energy delivered to COUT's load

@@ -287,6 +287,42 @@ own, and their transitions are written as zero. The convention is written
 in the cell's comment in the Liberty. Z's capacitance is measured with
 TE_B high.
 
+dfxtp_1 and sdfxtp_1 carry an ff group (``IQ``, ``IQ_N``, clocked on CLK)
+in ``sorrel/cells.toml``, and a test compares clocked_on and next_state
+with the kit's. CLK to Q is a rising_edge arc on the same 7 by 7 index of
+clock slew and load. Its side states hold every data input but one, which
+carries the data, so sdfxtp_1 has six (D with SCE low, SCD with SCE high,
+and SCE with D and SCD apart), screened like any other. A run clocks a 0
+in, then times Q rising at the next clock edge and falling at the one
+after. The data pin moves by a 5 ps ramp between the edges and settles
+1 ns ahead of each.
+
+Setup and hold are found by bisection of the offset between the data edge
+and the clock edge at 50%, 12 steps from -2 to +2 ns, on a 3 by 3 index of
+clock slew and data slew (5, 86.6 and 1500 ps). The constraint is the
+least offset at which Q reaches its new level with CLK to Q at most 10%
+above that of a reference run, in which the data settles 4 ns ahead
+(setup) or does not move again (hold). Q carries 0.5 fF. The reference
+and both bracket ends are simulated first. The high end must pass and the
+low end fail, or the part fails. Inside the bisection a probe in which Q
+never reaches its level is a failed capture, not an error. Each data pin
+is searched on both of its edges, and rise_constraint is that of the data
+rising. A pin takes the first side state of each sense in which it moves
+next_state, so SCE is searched storing either level and the table takes
+the larger value point by point. min_pulse_width is searched in the same
+way on the clock's high pulse (rise_constraint) and low pulse
+(fall_constraint), from the narrowest pulse that still reaches both rails
+(a triangle of the two ramps) to 2 ns wider. Where the triangle already
+captures, the width is the triangle's. This holds at a 1.5 ns clock slew.
+
+Leakage of a flip-flop is taken for each input state and stored level, and
+its ``when`` names Q. A transient clocks each level in, moves the inputs to
+the state and saves every node voltage. An operating point started from
+those voltages by ``.nodeset`` then gives the currents, because the nodes
+between stacked devices take far longer than any transient to settle at
+their leakage level. A flip-flop's pin capacitance is taken with the other
+inputs low.
+
 Timing and capacitance runs use ``reltol=1e-4 chgtol=1e-17 trtol=0.5`` and
 Gear integration. With the default chgtol, inv_1 at a 1.5 ns input slew
 and 0.5 fF gave a slew four times too large. Under the trapezoidal rule
@@ -299,9 +335,14 @@ point, which ended tens of nA from the true one. A leakage point whose
 supply currents do not sum to zero within 1% is refused. Pin capacitance
 is the charge drawn by the pin over its swing.
 
-A cell whose model misses an accuracy gate is characterised and reported,
-and left out of the written Liberty while ``signoff/pending`` holds its row
-``sorrel:liberty:CELL/CORNER/present``.
+``sorrel characterise`` writes a trial Liberty of every characterised
+cell. ``sorrel check median`` runs ``signoff run --only liberty,reference``
+on it, reads each entry's error against the kit's tables from signoff's
+reference table, and leaves cells out until the library's median holds
+(section 6). It writes the Liberty without them and fails when the rows
+``NAME:liberty:CELL/CORNER/present`` of ``signoff/pending`` differ from
+the cells it left out. NAME is ``sorrel`` for the CI sample and
+``library`` for the whole library.
 
 6. Measured figures
 ===================

@@ -60,7 +60,7 @@ def characterise(cells, corner_name, out_path, jobs, netlists=None):
     """Trial Liberty of the corner from the reduced netlists (or those in
     the folder NETLISTS), with every cell that was characterised. The kit
     median stage writes the Liberty from it."""
-    from .characterise import flow as characterisation
+    from .characterise import flow as characterisation, kitconstraints as constraints
     started = time.time()
     chosen = [kit.short_name(cell) for cell in cells]
     netlist_for = reduced_netlist
@@ -74,6 +74,13 @@ def characterise(cells, corner_name, out_path, jobs, netlists=None):
                f"{kit.corner(corner_name).process} device models.")
     report = characterisation.characterise(chosen, netlist_for, corner_name, out_path, jobs,
                                            comment=comment)
+    try:
+        constraints.run(Path(out_path).with_suffix(".json"), corner_name,
+                        Path(out_path).with_name("constraints.txt"))
+    except constraints.KitConstraintError as error:
+        print(f"FAIL characterise {corner_name}: constraints against the kit: {error}",
+              file=sys.stderr)
+        return False
     print(f"characterise {corner_name}: {len(report['written'])} cells written in "
           f"{time.time() - started:.0f} s")
     for cell, reason in report["left_out"].items():

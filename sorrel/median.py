@@ -22,6 +22,8 @@ SIGNOFF = Path("build/signoff")
 REPORTS = Path("build/reports")
 
 COLUMNS  = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+TABLES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 BIN_PCT  = 5.0
 BINS     = 10
 BAR      = 50
@@ -225,6 +227,13 @@ def read_entries(path, cells):
         for number, row in enumerate(reader, 2):
             if len(row) != len(COLUMNS):
                 raise MedianError(f"{path}:{number}: {len(row)} fields, expected {len(COLUMNS)}")
+            # constraints have their own figure in signoff and are not
+            # part of the delay and slew median
+            if row[3] in CONSTRAINT_TABLES:
+                continue
+            if row[3] not in TABLES:
+                raise MedianError(f"{path}:{number}: table '{row[3]}' is neither a delay, a "
+                                  f"slew nor a constraint")
             try:
                 own, kit = float(row[5]), float(row[6])
             except ValueError:

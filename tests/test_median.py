@@ -91,6 +91,17 @@ def test_garbled_row_fails(tmp_path, line, message):
         median.read_entries(path, [BUF])
 
 
+def test_constraints_stay_out_of_the_median_and_an_unknown_table_fails(tmp_path):
+    lines = (rows(BUF, 1, 0) + f"{BUF},D-CLK,setup_rising,rise_constraint,0 0,-12.7,-64.5\n"
+             + f"{BUF},CLK-CLK,min_pulse_width,fall_constraint,0,186.1,208.2\n")
+    path = write(tmp_path, "reference.tt.csv", HEADER + lines)
+    assert len(median.read_entries(path, [BUF])[BUF]) == 1
+    path = write(tmp_path, "reference.tt.csv",
+                 HEADER + lines + f"{BUF},A-X,combinational,cell_delay,0 0,1.0,1.0\n")
+    with pytest.raises(median.MedianError, match="cell_delay"):
+        median.read_entries(path, [BUF])
+
+
 def test_missing_csv_or_cell_fails(tmp_path):
     with pytest.raises(median.MedianError, match="reference entries missing"):
         median.read_entries(tmp_path / "reference.tt.csv", [BUF])

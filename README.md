@@ -6,10 +6,11 @@ SORREL reduces the RC parasitics of Magic-extracted sky130_fd_sc_hd cells with a
 
 On a fresh machine, from the project's root:
 
-    make          # extract, reduce, play back and characterise the library at tt_025C_1v80
-    make check    # unit tests, the flow above, `sorrel check` and `signoff run signoff/sorrel.toml`
+    make                 # extract, reduce, play back and characterise the whole library at tt_025C_1v80
+    make check           # unit tests, the CI sample's flow, `sorrel check` and `signoff run signoff/sorrel.toml`
+    make library-check   # the whole library's flow and `signoff run signoff/library.toml`
 
-Both create the virtual environment `.venv` first. `make check` is the test command that CI runs.
+All create the virtual environment `.venv` first. `make check` is the test command that CI runs. It characterises a fixed sample of one cell of each kind (buf_8, inv_1, mux4_2, ebufn_2 and dfxtp_1), listed in the Makefile as `SAMPLE`, while `make` characterises every cell of `LIBRARY`.
 
 ## 2. Tools
 
@@ -23,7 +24,7 @@ The flow needs these programs on PATH and the sky130A PDK under `$PDK_ROOT` (def
 | Yosys | maps designs with the written Liberty |
 | `signoff` | the project's sign-off |
 
-`signoff` is the project's sign-off tool. It reads the Liberty, compares its tables with fresh ngspice runs of the full extracted netlists and with the kit's own tables, and runs the fault entries. Only a run whose last line is `SIGNOFF PASS` is signed off. The configuration is `signoff/sorrel.toml`, and `signoff/pending` is the one list of unmet figures, which CI prints.
+`signoff` is the project's sign-off tool. It reads the Liberty, compares its tables with fresh ngspice runs of the full extracted netlists and with the kit's own tables, and runs the fault entries. Only a run whose last line is `SIGNOFF PASS` is signed off. The configurations are `signoff/sorrel.toml` for the CI sample and `signoff/library.toml` for the whole library, and `signoff/pending` is the one list of unmet figures, which CI prints.
 
 Python 3.11 packages are pinned in `pyproject.toml` (numpy, scipy, networkx, pytest, spicelib, liberty-parser, matplotlib).
 
@@ -39,16 +40,18 @@ Table 3.1 gives the stages and their outputs.
 | report | `sorrel report` | `build/reports/reduction.md`, error histograms, pole maps and admittance plots |
 | admittance reference | `sorrel check acref` | `build/reports/acref.json` and `acref.txt` |
 | transient check | `sorrel check transient` | `build/reports/transient.json` and `transient.txt` |
-| driver model | `sorrel driver` | `build/reports/driver.json` |
+| driver model | `sorrel driver` | `build/reports/SET/driver.json` |
 | play back | `sorrel playback` | `build/reduced/CELL.spice` |
-| unseen points | `sorrel check playback` | `build/reports/playback.json` |
-| characterise | `sorrel characterise` | `build/lib/tt/sorrel_tt.lib` |
+| unseen points | `sorrel check playback` | `build/reports/SET/playback.json` |
+| characterise | `sorrel characterise` | trial Liberty of every characterised cell, `build/trial/NAME/tt/sorrel_tt.lib` and `.json` |
+| kit median | `sorrel check median` | the Liberty without the cells left out for the kit median, `build/lib/tt/sorrel_tt.lib` (sample) or `build/library/tt/sorrel_tt.lib` |
+| mapping | `sorrel check map` | `tests/cases/paths/small.v` mapped by Yosys with the Liberty, `build/reports/SET/map.json` |
 
 Each stage leaves a stamp in `build/stamps/` and reruns only when what it reads has changed, so `make check` after `make` reuses the flow. The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
 
 The transient check integrates the full and reduced model of every reducible network and generated case with the project's own solver, by backward Euler and the trapezoidal rule, and compares each with ngspice on the original elements. The worst difference at any port must be at most 0.5% of VDD.
 
-`lib/sorrel_tt.lib` and `reports/reduction.md` are committed samples of the Liberty and of the reduction report, made by `make sample`. `reports/transient.md` gives the run times of the own solver and of ngspice on the full and reduced models of each generated case, made by `scripts/transient_bench.py`. `make faults` reduces and checks the fixed set of networks that the fault entries of `signoff/sorrel.toml` use.
+`lib/sorrel_tt.lib` and `reports/reduction.md` are committed samples of the CI sample's Liberty and of the reduction report, made by `make sample`. `reports/transient.md` gives the run times of the own solver and of ngspice on the full and reduced models of each generated case, made by `scripts/transient_bench.py`. `make faults` reduces and checks the fixed set of networks that the fault entries of `signoff/sorrel.toml` use.
 
 ## 4. Status
 
