@@ -114,7 +114,8 @@ def grids(path, cell):
     # a three-state arc has no side states of its own
     return {arc: ([value * 1e-12 for value in entry["slews_ps"]],
                   [value * 1e-15 for value in entry["loads_ff"]],
-                  entry["states"] if entry.get("kind", "combinational") == "combinational" else None)
+                  None if entry.get("kind", "combinational").startswith("three_state")
+                  else entry["states"])
             for arc, entry in arcs.items()}
 
 

@@ -257,6 +257,7 @@ class ConstraintJob:
     header: object
     folder: Path
     label: str
+    stored: int = 1         # level a pulse-width probe clocks in
 
 
 def constraint_jobs(cell, netlist, corner_name, header, run_root, tag=""):
@@ -278,12 +279,15 @@ def constraint_jobs(cell, netlist, corner_name, header, run_root, tag=""):
                     jobs.append(ConstraintJob(cell, pin.name, kind, state, edge,
                                               [(a, b) for a in index for b in index], Path(netlist),
                                               corner_name, header, Path(run_root) / name, label))
+    # A pulse can be wide enough to store one level and not the other.
     state = clock_arc(cell).states[0]
     for edge, what in (("rise", "high"), ("fall", "low")):
-        jobs.append(ConstraintJob(cell, cell.clock, "width", state, edge,
-                                  [(a, None) for a in index], Path(netlist), corner_name, header,
-                                  Path(run_root) / f"{cell.name}_width_{what}{tag}",
-                                  f"{cell.full} {cell.clock} {what} pulse width"))
+        for stored in (1, 0):
+            jobs.append(ConstraintJob(cell, cell.clock, "width", state, edge,
+                                      [(a, None) for a in index], Path(netlist), corner_name,
+                                      header, Path(run_root) / f"{cell.name}_width_{what}{stored}{tag}",
+                                      f"{cell.full} {cell.clock} {what} pulse width storing {stored}",
+                                      stored))
     return jobs
 
 
@@ -321,6 +325,8 @@ def constraint_probe(job, point, offset):
     if job.kind == "width":
         pin = data_pin(cell, job.state)
         zero, one = levels_of(cell, pin, job.state)
+        if not job.stored:
+            zero, one = one, zero
         data_rise, _ = ramps(header, DATA_SLEW)
         floor = (clock_rise + clock_fall) / 2.0
         width = floor + 2 * WIDTH_SPAN if offset is None else offset
@@ -337,7 +343,7 @@ def constraint_probe(job, point, offset):
             clock.ramp(fall, 0.0, clock_fall)
             edge = fall + clock_fall / 2.0 + width - clock_rise / 2.0
             end = clock.ramp(edge, vdd, clock_rise)
-        waves, target = {job.pin: clock, pin: data}, 1
+        waves, target = {job.pin: clock, pin: data}, job.stored
     else:
         zero, one = levels_of(cell, job.pin, job.state)
         data_rise, data_fall = ramps(header, data_slew)
