@@ -7,7 +7,7 @@ import pytest
 from sorrel import kit
 from sorrel.characterise import cells, lef
 from sorrel.characterise.cells import Cell, CellError, Pin
-from sorrel.characterise.header import HeaderError, cell_functions
+from sorrel.characterise.header import HeaderError, cell_ff, cell_functions
 
 PORTS    = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 SUPPLIES = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
@@ -147,6 +147,14 @@ def test_descriptions_agree_with_the_kit_functions():
         kit_functions = cell_functions(liberty, cell.full)
         assert set(kit_functions) == {pin.name for pin in cell.outputs}, name
         inputs = [pin.name for pin in cell.inputs]
+        kit_ff = cell_ff(liberty, cell.full)
+        assert (kit_ff is None) == (cell.ff is None), name
+        if cell.ff:
+            assert kit_ff["state"] == cell.ff["state"], name
+            assert kit_ff["clocked_on"] == cell.clock, name
+            assert cells.same_function(cell.ff["next_state"], kit_ff["next_state"], inputs), name
+            # outputs of a flip-flop read its stored state
+            inputs += cell.ff["state"]
         for pin in cell.outputs:
             assert cells.same_function(pin.function, kit_functions[pin.name], inputs), (name, pin.name)
         kit_states = cell_functions(liberty, cell.full, "three_state")

@@ -193,10 +193,8 @@ def _unit(text, base, path, name):
 # Cell functions
 # ----------------------------------------------------------------------
 
-def cell_functions(path, cell, attribute="function"):
-    """{output pin: function} of one cell group of a Liberty file, or of
-    another attribute of its pins (three_state). Only these are taken, for
-    comparison with the cell descriptions."""
+def cell_group(path, cell):
+    """The parsed cell group of one cell of a Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise HeaderError(f"Liberty file not found: {path}")
@@ -219,9 +217,34 @@ def cell_functions(path, cell, attribute="function"):
         library = parse_liberty("library (cells) {\n" + text[match.start():end] + "\n}\n")
     except Exception as error:
         raise HeaderError(f"{path}: cell {cell} does not parse: {error}") from None
+    return library.get_groups("cell")[0]
+
+
+def cell_functions(path, cell, attribute="function"):
+    """{output pin: function} of one cell group of a Liberty file, or of
+    another attribute of its pins (three_state). Only these are taken, for
+    comparison with the cell descriptions."""
     functions = {}
-    for pin in library.get_groups("cell")[0].get_groups("pin"):
+    for pin in cell_group(path, cell).get_groups("pin"):
         function = pin.get(attribute)
         if function is not None:
             functions[_text(pin.args[0])] = _text(function)
     return functions
+
+
+def cell_ff(path, cell):
+    """The ff group of one cell as {"state": [names], "clocked_on": ...,
+    "next_state": ...}, or None for a cell without one."""
+    groups = cell_group(path, cell).get_groups("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise HeaderError(f"{path}: cell {cell} has {len(groups)} ff groups")
+    group = groups[0]
+    found = {"state": [_text(name) for name in group.args]}
+    for name in ("clocked_on", "next_state"):
+        value = group.get(name)
+        if value is None:
+            raise HeaderError(f"{path}: ff group of {cell} has no {name}")
+        found[name] = _text(value)
+    return found

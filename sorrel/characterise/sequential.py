@@ -391,7 +391,7 @@ def probe_outcomes(job, probes, tag):
         names[k] = text
     folder = job.folder.parent / f"{job.folder.name}_{tag}"
     result = run_probes(job.cell, job.netlist, job.corner_name, job.header,
-                        {} if job.kind == "width" else job.state,
+                        job.state,
                         list(built[0][0].waves), next(pin.name for pin in job.cell.outputs),
                         [probe for probe, _ in built], folder, job.label, names,
                         ("loaded", "final"), f"{job.kind} of {job.pin}")
