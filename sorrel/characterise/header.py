@@ -230,3 +230,21 @@ def cell_functions(path, cell, attribute="function"):
         if function is not None:
             functions[_text(pin.args[0])] = _text(function)
     return functions
+
+
+def cell_ff(path, cell):
+    """The ff group of one cell as {"state": [names], "clocked_on": ...,
+    "next_state": ...}, or None for a cell without one."""
+    groups = cell_group(path, cell).get_groups("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise HeaderError(f"{path}: cell {cell} has {len(groups)} ff groups")
+    group = groups[0]
+    found = {"state": [_text(name) for name in group.args]}
+    for name in ("clocked_on", "next_state"):
+        value = group.get(name)
+        if value is None:
+            raise HeaderError(f"{path}: ff group of {cell} has no {name}")
+        found[name] = _text(value)
+    return found
