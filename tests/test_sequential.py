@@ -239,6 +239,8 @@ def test_worst_takes_the_larger_value_at_each_point():
     assert sequential.worst([second, first]) == [20e-12, -30e-12, 5e-12]
     with pytest.raises(SequentialError, match="no constraint table"):
         sequential.worst([])
+    with pytest.raises(SequentialError, match="cannot be merged"):
+        sequential.worst([first, second[:2]])
 
 
 CLOCKS = [5 * PICO, 150 * PICO]
@@ -293,6 +295,15 @@ def test_tables_without_one_edge_fail(header):
     job = made_up_stream(cell, header, "setup", {"SCD": 0, "SCE": 0}, "rise")
     with pytest.raises(SequentialError, match="setup of D has no fall search"):
         sequential.tables([(job, {"values": [0.0] * len(job.points)})])
+
+
+def test_tables_of_streams_with_other_points_fail(header):
+    cell = cells.cell("sdfxtp_1")
+    first = made_up_stream(cell, header, "setup", {"SCD": 0, "SCE": 0}, "rise")
+    second = made_up_stream(cell, header, "setup", {"SCD": 1, "SCE": 0}, "rise")
+    second.points = list(reversed(second.points))
+    with pytest.raises(SequentialError, match="points differ"):
+        sequential.tables([(job, {"values": [0.0] * len(job.points)}) for job in (first, second)])
 
 
 # ----------------------------------------------------------------------

@@ -486,6 +486,9 @@ def worst(tables):
     side states (lists of equal length)."""
     if not tables:
         raise SequentialError("no constraint table to take the worst of")
+    if len({len(table) for table in tables}) != 1:
+        raise SequentialError(f"constraint tables of {[len(table) for table in tables]} points "
+                              f"cannot be merged")
     return [max(values) for values in zip(*tables)]
 
 
@@ -502,6 +505,9 @@ def tables(pairs):
     found = []
     for (pin, kind), group in groups.items():
         first = group["jobs"][0]
+        strays = [job.label for job in group["jobs"] if job.points != first.points]
+        if strays:
+            raise SequentialError(f"{strays[0]}: points differ from those of {first.label}")
         clocks = sorted({point[0] for point in first.points})
         datas = None if kind == "width" else sorted({point[1] for point in first.points})
         missing = [edge for edge in ("rise", "fall") if edge not in group["edges"]]
