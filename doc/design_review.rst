@@ -114,10 +114,10 @@ Table 1.1 lists the findings.
        11.0%, buf_8 alone 5.95% and inv_1 alone 15.3%. The kit's plain
        netlist of inv_1 is itself 20.4% slower than the kit's cell_rise
        table, so the gap lies between that table and the current device
-       models. inv_1 is left out of the written Liberty and listed with
-       its median. No bound was widened.
-     - The reference check of ``signoff run`` in CI, and the row
-       ``sorrel:liberty:sky130_fd_sc_hd__inv_1/tt/present``.
+       models. Cells are left out by the rule of row 14 and listed with
+       their medians. No bound was widened.
+     - The reference check of ``signoff run`` in CI, ``sorrel check
+       median`` and the rows ``NAME:liberty:CELL/tt/present``.
    * - 10
      - 150 side states over nine cells on full grids, 14,700 runs, plus
        3,060 for bisections. 24 to 28 min on 2 cores against 20.

@@ -1023,7 +1023,28 @@ internal pencil indefinite, so the reduction stops with an error before
 any row is judged. The patch is therefore placed in the final
 projection, where the model is formed and checked as it is.
 
-11. Parts not built yet
+11. Mapping
+===========
+
+``synth/map.ys`` maps ``tests/cases/paths/small.v``, a 4-bit counter with
+an enable and a scan chain, with each Liberty written (``dfflibmap``,
+``abc -liberty``, ``opt_clean`` and ``stat -liberty``). ``sorrel check
+map`` fails on any cell of the mapped netlist that the Liberty lacks and
+on any warning in Yosys's log. ABC's note that the network is
+combinational is the one warning let through, because ABC prints it on
+every run once ``dfflibmap`` has taken the flip-flops. ABC needs three
+combinational cell classes or more. With the hand-written test Liberty
+``tests/cases/liberty/mapping.lib`` the design maps to 4 flip-flops, 13
+inverters and 24 two-input NAND gates. A Liberty that holds fa_1 fails,
+because ABC warns that it ignores multi-output cells.
+
+The CI sample's Liberty keeps buf_8 and dfxtp_1 after the kit-median
+leave-outs. ``dfflibmap`` maps the four flip-flops to dfxtp_1, but ABC
+refuses a library of one combinational cell class, so the miss is listed
+as ``map:build/lib/tt/sorrel_tt``. The design is not changed to need
+fewer cells.
+
+12. Parts not built yet
 =======================
 
 The parts below are on the list of unmet figures. Their rules are fixed
