@@ -139,7 +139,7 @@ Table 1.1 lists the findings.
        reported. The reduced buf_8 still has 1937 elements against 421
        and runs 1.6 to 2.3 times longer, because the DC conductance and
        the port capacitance are dense among the ports.
-     - *SORREL flow*, tables 4.1 and 6.2, from ``sorrel playback`` and
+     - *SORREL flow*, tables 4.1 and 6.4, from ``sorrel playback`` and
        ``scripts/corner_times.py``.
    * - 12
      - buf_8 near 1 pF. C_L VDD^2 is 3,240 fJ against a bound near

@@ -347,44 +347,36 @@ the cells it left out. NAME is ``sorrel`` for the CI sample and
 6. Measured figures
 ===================
 
-The figures below come from ``sorrel characterise``, ``sorrel check
-playback`` and ``signoff run signoff/sorrel.toml --only
-liberty,reference,arcs,logic`` on the seven cells, run on 2026-12-20 on
-6 cores of an 8-core machine, with a Liberty that held every cell but
-inv_1.
+The figures below come from ``make SET=library flow`` at commit efbda99,
+run on 2026-12-20 on 4 cores of an 8-core machine, with its trial
+``signoff run --only liberty,reference`` of every cell.
 
 The median error against the kit's tables is the library's at a corner
-(signoff's reference check). It misses at 14.9% over 4952 entries. The
-median holds when the entries within 10% are at least as many as those
-beyond, so each cell weighs by its excess of entries beyond the bound over
-entries within it. Cells leave in order of that excess, largest first,
-until the library holds, and a cell with no excess never leaves. Table 6.1
+(signoff's reference check) over every delay and slew entry. Constraints
+have their own figure in signoff and are not part of it. The median holds
+when the entries within 10% outnumber those beyond, so each cell weighs by
+its excess of entries beyond the bound over entries within it. Cells leave
+in order of that excess, largest first and ties by name, until the
+library's median holds, and a cell with no excess never leaves. Table 6.1
 gives each cell's entries and its place in that order.
 
-.. list-table:: Table 6.1  Error against the kit's tables at tt
+.. list-table:: Table 6.1  Error against the kit's tables at tt, whole library
    :header-rows: 1
 
    * - Cell
      - Entries
-     - Median
+     - Own median
      - Within 10%
      - Beyond 10%
      - Excess
      - Leaves
-   * - buf_8
-     - 196
-     - 6.0%
-     - 135
-     - 61
-     - -74
-     - stays
-   * - nand2_1
-     - 448
-     - 19.4%
-     - 48
-     - 400
-     - 352
-     - 4
+   * - a222oi_1
+     - 1204
+     - 18.8%
+     - 156
+     - 1048
+     - 892
+     - 1
    * - mux4_2
      - 1400
      - 12.9%
@@ -399,13 +391,13 @@ gives each cell's entries and its place in that order.
      - 940
      - 368
      - 3
-   * - a222oi_1
-     - 1204
-     - 18.8%
-     - 156
-     - 1048
-     - 892
-     - 1
+   * - nand2_1
+     - 448
+     - 19.4%
+     - 48
+     - 400
+     - 352
+     - 4
    * - ebufn_2
      - 192
      - 18.0%
@@ -413,33 +405,182 @@ gives each cell's entries and its place in that order.
      - 183
      - 174
      - 5
+   * - inv_1
+     - 400
+     - 15.3%
+     - 150
+     - 250
+     - 100
+     - stays
+   * - dfxtp_1
+     - 168
+     - 9.3%
+     - 90
+     - 78
+     - -12
+     - stays
+   * - sdfxtp_1
+     - 168
+     - 8.6%
+     - 92
+     - 76
+     - -16
+     - stays
+   * - buf_8
+     - 196
+     - 6.0%
+     - 135
+     - 61
+     - -74
+     - stays
    * - library
-     - 4952
-     - 14.9%
-     - 1278
-     - 3674
-     - 2396
+     - 5688
+     - 14.7%
+     - 1610
+     - 4078
+     - 2468
      - 
 
-The library holds with buf_8 alone, so every other cell is left out of
-the written Liberty and listed with its median. inv_1 was left out before
-on its own median of 15.3% over 400 entries, and a library of buf_8 and
-inv_1 gave 11.0%. The kit's plain SPICE netlist of inv_1, with no
-parasitics, is already 20.4% slower than the kit's cell_rise table, and at
-130 fF it rises in 975 ps against the table's 753 ps. The gap therefore
-lies between the kit's tables and the current device models, with the
-extraction adding to it. Against direct ngspice runs of the full
-extracted netlists the same tables hold: signoff's arcs check passed 265
-of 266 items. The one miss is an enable delay of ebufn_2 at a small load,
-because signoff's bench leaves charge on the driver's inner nodes that the
-project's bench does not (row ``part:enable_start`` of the list of unmet
-figures).
+``signoff run signoff/library.toml`` on the written Liberty of that run
+ends SIGNOFF OPEN, with only the five cells left out open. Its logic check
+passed 4 of 4 items and its arcs check 73 of 73, among them the setup,
+hold and pulse width of both flip-flops, which signoff simulates at one
+grid point and 30% short of the value.
 
-Table 6.2 gives the ngspice time of one arc run (both edges, one process,
+With every cell the library's median is 14.71%. After each leave-out it is
+13.64%, 14.48%, 15.17%, 13.38% and 9.98%, so the written Liberty holds
+buf_8, inv_1, dfxtp_1 and sdfxtp_1. The CI sample (buf_8, inv_1, mux4_2,
+ebufn_2 and dfxtp_1) gives 13.05% with every cell. mux4_2, ebufn_2 and
+inv_1 leave in turn (13.81%, 10.25% and 6.74%), so its Liberty holds buf_8
+and dfxtp_1. The errors of every entry of the whole library fall as
+follows, in bins of 5%.
+
+::
+
+      0 - 5 %     474
+     5 - 10 %    1136
+    10 - 15 %    1292
+    15 - 20 %    1030
+    20 - 25 %     618
+    25 - 30 %     653
+    30 - 35 %     231
+    35 - 40 %     126
+    40 - 45 %      64
+    45 - 50 %      22
+       > 50 %      42
+
+The kit's plain SPICE netlist of inv_1, with no parasitics, is already
+20.4% slower than the kit's cell_rise table, and at 130 fF it rises in
+975 ps against the table's 753 ps. The gap therefore lies between the
+kit's tables and the current device models, with the extraction adding
+to it. Against direct ngspice runs of the full extracted netlists the
+tables hold, and one enable delay of ebufn_2 at a small load is the only
+miss, because signoff's bench leaves charge on the driver's inner nodes
+that the project's bench does not (row ``part:enable_start``).
+
+The constraints of the flip-flops are compared with the kit's tables at
+the points of their index that lie inside the kit's (86.6 and 1500 ps of
+clock and data slew). Table 6.2 gives the difference, own less kit, by
+pin and kind, from ``build/trial/library/tt/constraints.txt`` of the same
+run. Over all 72 points the median of the absolute difference is
+31.6 ps. The kit's widths at 500 and 1500 ps of clock slew (0.833 and
+2.5 ns) are slew/0.6, a full ramp, as the project's floor is.
+
+.. list-table:: Table 6.2  Constraints against the kit's tables at tt
+   :header-rows: 1
+
+   * - Cell
+     - Pin and kind
+     - Points
+     - Median |difference| (ps)
+     - Worst (ps)
+   * - dfxtp_1
+     - D setup_rising
+     - 8
+     - 27.7
+     - 74.9
+   * - dfxtp_1
+     - D hold_rising
+     - 8
+     - 24.2
+     - 44.3
+   * - dfxtp_1
+     - CLK min_pulse_width
+     - 4
+     - 36.1
+     - 110.7
+   * - sdfxtp_1
+     - D setup_rising
+     - 8
+     - 52.8
+     - 77.1
+   * - sdfxtp_1
+     - D hold_rising
+     - 8
+     - 30.0
+     - 96.4
+   * - sdfxtp_1
+     - SCD setup_rising
+     - 8
+     - 32.6
+     - 93.2
+   * - sdfxtp_1
+     - SCD hold_rising
+     - 8
+     - 36.8
+     - 55.8
+   * - sdfxtp_1
+     - SCE setup_rising
+     - 8
+     - 42.0
+     - 131.3
+   * - sdfxtp_1
+     - SCE hold_rising
+     - 8
+     - 31.5
+     - 85.3
+   * - sdfxtp_1
+     - CLK min_pulse_width
+     - 4
+     - 38.3
+     - 112.2
+
+Table 6.3 gives dfxtp_1's constraints at a 5 ps clock slew and a 5 ps data
+slew, from the CI sample's run, beside a second simulation that sweeps
+the data offset in 2 ps steps on the extracted netlist
+(``tests/test_sequential.py``). CLK to Q of the reference runs is 272 to
+276 ps.
+
+.. list-table:: Table 6.3  dfxtp_1 constraints at 5 ps and 5 ps
+   :header-rows: 1
+
+   * - Constraint
+     - Bisection (ps)
+     - First pass of the sweep (ps)
+   * - setup, D rising
+     - 78.1
+     - 78
+   * - setup, D falling
+     - 118.2
+     - 118
+   * - hold, D falling
+     - -37.1
+     - -36
+   * - hold, D rising
+     - -35.2
+     - not swept
+   * - high pulse, storing 1 and 0
+     - 161.2 and 115.8
+     - not swept
+   * - low pulse, storing 1 and 0
+     - 186.1 and 219.8
+     - not swept
+
+Table 6.4 gives the ngspice time of one arc run (both edges, one process,
 model load included) at the four corners of the grid, in the arc's first
 side state, from one run of ``scripts/corner_times.py`` held to 2 cores.
 
-.. list-table:: Table 6.2  Run time at the grid corners (s)
+.. list-table:: Table 6.4  Run time at the grid corners (s)
    :header-rows: 1
 
    * - Cell
@@ -534,11 +675,11 @@ side state, from one run of ``scripts/corner_times.py`` held to 2 cores.
      - 0.54
 
 Full and reduced netlists run the same testbench at four points of every
-arc that no grid holds. Table 6.3 gives, for each cell, the number of
-figures compared and the one nearest its bound. Every figure is within
-its bound.
+arc that no grid holds. Table 6.5 gives, for each cell, the number of
+figures compared and the one nearest its bound, from ``sorrel check
+playback`` in the run of table 6.1. Every figure is within its bound.
 
-.. list-table:: Table 6.3  Full against reduced netlists at unseen points
+.. list-table:: Table 6.5  Full against reduced netlists at unseen points
    :header-rows: 1
 
    * - Cell
@@ -550,9 +691,9 @@ its bound.
    * - buf_8
      - 16
      - A->X fall slew
-     - seed (417.0 ps, 82.46 fF)
-     - +0.017
-     - 4.08
+     - last (1182.7 ps, 497.98 fF)
+     - -0.097
+     - 18.12
    * - inv_1
      - 16
      - A->Y rise delay
@@ -561,21 +702,21 @@ its bound.
      - 5.14
    * - nand2_1
      - 32
-     - A->Y rise slew
+     - A->Y rise delay
      - mid1 (139.3 ps, 5.07 fF)
      - +0.000
-     - 4.40
+     - 6.49
    * - mux4_2
      - 128
      - S0->X.pos rise slew
      - seed (56.9 ps, 5.27 fF)
-     - +0.029
+     - +0.030
      - 3.64
    * - fa_1
      - 144
      - CIN->SUM.pos fall slew
      - mid2 (139.3 ps, 12.31 fF)
-     - +0.078
+     - +0.079
      - 6.95
    * - a222oi_1
      - 96
@@ -589,39 +730,55 @@ its bound.
      - seed (85.9 ps, 2.76 fF)
      - -0.012
      - 2.00
+   * - dfxtp_1
+     - 16
+     - CLK->Q rise slew
+     - mid2 (139.3 ps, 12.73 fF)
+     - -0.014
+     - 8.36
+   * - sdfxtp_1
+     - 16
+     - CLK->Q rise slew
+     - mid2 (139.3 ps, 12.77 fF)
+     - +0.046
+     - 8.34
 
 7. Budget
 =========
 
 Table 7.1 gives the time of each step of ``make check`` on 2 cores, from
 the CI run of 2026-12-20 on a fresh clone held to 2 cores with
-``taskset`` (commit de3886d). The steps were read from its log, and the
-first row is the rest of the whole run.
+``taskset`` (commit e97fc91). The steps were read from the stamps of the
+stages and from the reports.
 
 .. list-table:: Table 7.1  CI budget on 2 cores
    :header-rows: 1
 
    * - Step
      - Seconds
-   * - virtual environment, packages, unit tests (423), extraction,
-       report and playback, the rest of the run
-     - 141
-   * - reduce and check 92 networks
-     - 24
-   * - characterise 7 cells
-     - 922
-   * - unseen points of 7 cells, full and reduced netlists
-     - 307
+   * - virtual environment, packages, unit tests (491) and extraction of
+       9 cells
+     - 282
+   * - reduce and check 92 networks, report, playback
+     - 43
+   * - characterise the sample of 5 cells
+     - 844
+   * - kit median, trial sign-off
+     - 3
+   * - unseen points of 5 cells, full and reduced netlists
+     - 96
+   * - mapping
+     - 1
+   * - driver of 22 arcs and edges
+     - 51
    * - transient check of 92 networks
-     - 231
-   * - driver of 56 arcs and edges
-     - 174
+     - 223
    * - admittance reference of 15 networks
-     - 11
-   * - signoff run with 3 faults (sum of its checks)
-     - 52
+     - 14
+   * - signoff run with 3 faults
+     - 34
    * - whole CI run
-     - 1862
+     - 1591
 
 Table 7.2 gives the ngspice runs of the characterisation by stage, from
 the run of section 6. Each run walks up to 25 points.

@@ -183,7 +183,7 @@ def main(argv=None):
     sub = checks.add_parser("map", help="Yosys mapping of a small design onto each Liberty")
     sub.add_argument("--liberty", nargs="+", required=True)
     sub.add_argument("--design", default="tests/cases/paths/small.v")
-    sub.add_argument("--out", default="build", help="folder of the reports")
+    sub.add_argument("--out", default="build/reports", help="folder of the report")
     sub.set_defaults(function=do_map)
     sub = _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
     sub.add_argument("--config", default="signoff/sorrel.toml", help="sign-off configuration of the set")

@@ -90,8 +90,11 @@ def run(deck, path, label, points=None, expect=()):
 # Log parsing
 # ----------------------------------------------------------------------
 
+# ngspice only warns about an element line it can't read, and runs on
+# without the element, so those warnings fail the run too.
 ERROR   = re.compile(r"^\s*(error\b|.*\berror:|.*\bfailed!?\s*$|.*\bno such vector"
-                     r"|.*\btimestep too small|.*\baborted\b)", re.IGNORECASE)
+                     r"|.*\btimestep too small|.*\baborted\b|.*\bis not a valid .* line, ignored"
+                     r"|warning, can't find model)", re.IGNORECASE)
 # ngspice goes on to the next homotopy when one gmin or source stepping
 # fails; a point that none of them solves ends in an error or an abort.
 STEPPING = re.compile(r"^\s*warning: (dynamic |true )?(gmin|source) stepping failed\s*$", re.IGNORECASE)

@@ -201,10 +201,10 @@ def item(liberty):
     return path.as_posix()
 
 
-def run(liberties, design=DESIGN, out_dir="build", pending_path=pending.PENDING):
+def run(liberties, design=DESIGN, out_dir="build/reports", pending_path=pending.PENDING):
     """Map the design with every Liberty, each in its own folder under
-    OUT_DIR/runs/map. Returns True when nothing unlisted misses and no
-    row is stale."""
+    OUT_DIR/runs/map, and write OUT_DIR/map.json. Returns True when
+    nothing unlisted misses and no row of these Liberties is stale."""
     started = time.perf_counter()
     run_root = Path(out_dir) / "runs" / "map"
     listed = pending.load(pending_path)
@@ -222,7 +222,7 @@ def run(liberties, design=DESIGN, out_dir="build", pending_path=pending.PENDING)
               + ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items())))
 
     elapsed = time.perf_counter() - started
-    files.write_json(Path(out_dir) / "reports" / "map.json",
+    files.write_json(Path(out_dir) / "map.json",
                      {"design": str(design), "seconds": elapsed, "liberties": records,
                       "misses": misses})
-    return pending.report("map", misses, listed)
+    return pending.report("map", misses, listed, scope=list(records))

@@ -371,7 +371,7 @@ def test_rc_step_delay_against_ngspice():
 
 
 def test_garbled_deck_fails_with_its_folder():
-    with pytest.raises(runner.RunError, match=r"broken deck: .*garbled/run\.log: Error on line 2"):
+    with pytest.raises(runner.RunError, match=r"broken deck: .*garbled/run\.log: warning, can't find model 'b'"):
         playback.simulate("garbled\nQ1 a b\n.control\nrun\n.endc\n.end\n",
                           RUNS, "garbled", "broken deck")
 

@@ -113,6 +113,13 @@ def test_run_of_garbled_deck_fails(tmp_path):
         runner.run("* garbled\nr1 a\n.control\nop\n.endc\n.end\n", path, "resistor", {0: "op"}, ("current",))
 
 
+def test_element_line_that_ngspice_ignores_fails(tmp_path):
+    path = runner.folder(tmp_path, "one")
+    deck = "* ignored element\nv1 a 0 1\nr1 a b\nr2 b 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(RunError, match="not a valid resistor instance line"):
+        runner.run(deck, path, "resistor", {0: "op"})
+
+
 def test_run_needs_its_folder(tmp_path):
     with pytest.raises(RunError, match="no .spiceinit"):
         runner.run(DECK.format(extra=""), tmp_path, "resistor")

@@ -175,7 +175,8 @@ def test_bracket_with_both_ends_on_one_side_names_the_stream(monkeypatch, tmp_pa
     canned(monkeypatch, answer)
     with pytest.raises(SequentialError,
                        match=rf"sky130_fd_sc_hd__dfxtp_1 setup of D rise: bracket ends -2000 ps "
-                             rf"and 2000 ps fall on the same side at point 1 \({side}\)"):
+                             rf"and 2000 ps fall on the same side at clock slew 150 ps, data "
+                             rf"slew 50 ps \({side}\)"):
         sequential.run_constraint(job)
 
 

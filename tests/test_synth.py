@@ -167,13 +167,16 @@ def test_check_map_against_the_list(tmp_path, monkeypatch):
     liberty(tmp_path, "lib/good.lib")
     liberty(tmp_path, "lib/short.lib", drop=["test_nand2"])
     assert check_map(tmp_path, monkeypatch, "", "lib/good.lib") == 0
-    report = json.loads((tmp_path / "build" / "reports" / "map.json").read_text())
+    report = json.loads((tmp_path / "build" / "map.json").read_text())
     assert report["liberties"]["lib/good"]["cells"]["test_dff"] == 4
 
     # unlisted miss, listed miss, stale row
     assert check_map(tmp_path, monkeypatch, "", "lib/good.lib", "lib/short.lib") == 1
     listed = "map:lib/short   ABC needs a two-input gate\n"
     assert check_map(tmp_path, monkeypatch, listed, "lib/good.lib", "lib/short.lib") == 0
-    report = json.loads((tmp_path / "build" / "reports" / "map.json").read_text())
+    report = json.loads((tmp_path / "build" / "map.json").read_text())
     assert "two-input gate" in report["liberties"]["lib/short"]["error"]
-    assert check_map(tmp_path, monkeypatch, listed, "lib/good.lib") == 1
+    # a row of a Liberty that maps is stale; a row of one not mapped here is not judged
+    stale = "map:lib/good   ABC needs a two-input gate\n"
+    assert check_map(tmp_path, monkeypatch, stale, "lib/good.lib") == 1
+    assert check_map(tmp_path, monkeypatch, listed, "lib/good.lib") == 0

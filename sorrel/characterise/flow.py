@@ -334,8 +334,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
                                                 run_root / f"{cell.name}_{pin.name}_capacitance"))
             names.append(f"{cell.full} {pin.name} capacitance")
             kinds.append(("capacitance", cell, pin.name))
-        leakage = sequential.LeakageJob if cell.ff else measure.LeakageJob
-        tasks.append(leakage(cell, netlist, corner_name, header, run_root / f"{cell.name}_leakage"))
+        tasks.append(measure.LeakageJob(cell, netlist, corner_name, header,
+                                        run_root / f"{cell.name}_leakage"))
         names.append(f"{cell.full} leakage")
         kinds.append(("leakage", cell, None))
         for job in tristate.capacitance_jobs(cell, netlist, corner_name, header, run_root):
@@ -499,7 +499,7 @@ def _dispatch(task):
     kind, job = task
     run = {"load": measure.run_max_capacitance, "capacitance": measure.run_capacitance,
            "off capacitance": tristate.run_z_capacitance, "leakage": measure.run_leakage}
-    if kind == "leakage" and isinstance(job, sequential.LeakageJob):
+    if kind == "leakage" and job.cell.ff:
         return sequential.run_leakage(job)
     return run[kind](job)
 

@@ -84,17 +84,23 @@ def run_arc(job):
         record = result.records[str(k)]
         point = {}
         for order, edge in (("first", first), ("second", second)):
-            rail = vdd if edge == "rise" else 0.0
-            rest = record[f"rest_{order}"]
-            if abs(rest - rail) > SETTLED * vdd:
-                raise MeasureError(f"{job.label} at {names[k]}: output {edge} had not settled "
-                                   f"at the end of its window ({rest:.4g} V)")
-            slew = record[f"slew_{order}"]
-            if slew <= 0.0:
-                raise MeasureError(f"{job.label} at {names[k]}: {edge} slew is {slew:g} s")
-            point[edge] = (record[f"delay_{order}"], slew)
+            point[edge] = settled_edge(f"{job.label} at {names[k]}", edge, vdd,
+                                       record[f"rest_{order}"], record[f"delay_{order}"],
+                                       record[f"slew_{order}"])
         measured[k] = point
     return measured
+
+
+def settled_edge(where, edge, vdd, rest, delay, slew):
+    """(delay, slew) of an output edge whose level REST at the end of its
+    window lies within SETTLED of its rail, and whose slew is positive."""
+    rail = vdd if edge == "rise" else 0.0
+    if abs(rest - rail) > SETTLED * vdd:
+        raise MeasureError(f"{where}: output {edge} had not settled at the end of its window "
+                           f"({rest:.4g} V)")
+    if slew <= 0.0:
+        raise MeasureError(f"{where}: {edge} slew is {slew:g} s")
+    return delay, slew
 
 
 def arc_jobs(cell, arc, netlist, corner_name, header, points, drive, run_root, tag, state=None):

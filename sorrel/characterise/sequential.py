@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .. import runner
 from . import decks, grid, writer
+from .measure import LeakageJob, balance, settled_edge
 from .cells import data_pin, data_states, when
 
 # Constraint search
@@ -25,6 +26,12 @@ DATA_SLEW    = grid.SLEW_LOW # data edges that are not the constrained one
 GUARD        = 0.2e-9
 SETUP_ROOM   = 1e-9          # data settled ahead of an edge that must capture it
 AFTER        = 1.5e-9        # run time after the last edge of a probe
+
+# Tolerance of the runs. Constraint probes judge a 10% push-out of CLK to
+# Q, which a tenfold looser tolerance moves by far less than one
+# bisection step.
+RELTOL            = 1e-4
+CONSTRAINT_RELTOL = 1e-3
 
 
 # Edges closer than this in time are taken to touch
@@ -117,9 +124,10 @@ def probe_lines(number, probe):
 
 
 def run_probes(cell, netlist, corner_name, header, held, pins, output, probes, folder, label,
-               names, expect, what):
+               names, expect, what, reltol=RELTOL):
     values = decks.common(cell, netlist, corner_name, header, held=held)
     values.update({
+        "RELTOL": decks.number(reltol),
         "WHAT":   what,
         "INPUTS": "\n".join(f"vin_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in pins),
         "OUTPUT": output,
@@ -134,13 +142,13 @@ def crossing(name, pin, level, edge, after):
     return f"{name} when v({pin})={decks.number(level)} {edge}=1 td={decks.number(after)}"
 
 
-def delay_line(name, clock, output, header, edge, after):
+def delay_line(name, clock, output, header, edge, after, crossing="1"):
     vdd = header.voltage
     return (f"meas tran {name} trig v({clock}) val="
             f"{decks.number(header.fraction('input_threshold_pct_rise') * vdd)} rise=1 "
             f"td={decks.number(after)} targ v({output}) val="
-            f"{decks.number(header.fraction(f'output_threshold_pct_{edge}') * vdd)} {edge}=1 "
-            f"td={decks.number(after)}")
+            f"{decks.number(header.fraction(f'output_threshold_pct_{edge}') * vdd)} "
+            f"{edge}={crossing} td={decks.number(after)}")
 
 
 def slew_line(name, output, header, edge, after):
@@ -220,15 +228,12 @@ def run_clock(job):
             raise SequentialError(f"{job.label} at {names[k]}: {arc.output} was not loaded low "
                                   f"ahead of the rising capture ({record['loaded']:.4g} V)")
         point = {}
-        for order, edge, rail in (("first", "rise", vdd), ("second", "fall", 0.0)):
-            rest = record[f"rest_{order}"]
-            if abs(rest - rail) > 1e-3 * vdd:
-                raise SequentialError(f"{job.label} at {names[k]}: output {edge} had not settled "
-                                      f"at the end of its window ({rest:.4g} V)")
-            if record[f"slew_{order}"] <= 0.0 or record[f"delay_{order}"] <= 0.0:
-                raise SequentialError(f"{job.label} at {names[k]}: {edge} delay or slew is "
-                                      f"not positive")
-            point[edge] = (record[f"delay_{order}"], record[f"slew_{order}"])
+        for order, edge in (("first", "rise"), ("second", "fall")):
+            point[edge] = settled_edge(f"{job.label} at {names[k]}", edge, vdd,
+                                       record[f"rest_{order}"], record[f"delay_{order}"],
+                                       record[f"slew_{order}"])
+            if point[edge][0] <= 0.0:
+                raise SequentialError(f"{job.label} at {names[k]}: {edge} delay is not positive")
         measured[k] = point
     return measured
 
@@ -379,7 +384,10 @@ def constraint_probe(job, point, offset):
                 f"meas tran final find v({output}) at={decks.number(stop)}"]
     middle_level = decks.number(header.fraction(f"output_threshold_pct_{edge_name}") * vdd)
     condition = f"final {'>' if target else '<'} {middle_level}"
-    checks = [(condition, [delay_line("delay", cell.clock, output, header, edge_name, edge)])]
+    # The last crossing counts, so that a glitch toward the new level that
+    # turns back before the real move does not pass as an early capture.
+    checks = [(condition, [delay_line("delay", cell.clock, output, header, edge_name, edge,
+                                      "last")])]
     return Probe(waves, PROBE_LOAD, stop, limit, measures, checks), target
 
 
@@ -393,14 +401,16 @@ def probe_outcomes(job, probes, tag):
         text = f"clock slew {point[0] * 1e12:.4g} ps"
         if point[1] is not None:
             text += f", data slew {point[1] * 1e12:.4g} ps"
-        text += ", reference" if offset is None else f", offset {offset * 1e12:.4g} ps"
+        what = "width" if job.kind == "width" else "offset"
+        text += ", reference" if offset is None else f", {what} {offset * 1e12:.4g} ps"
         names[k] = text
     folder = job.folder.parent / f"{job.folder.name}_{tag}"
     result = run_probes(job.cell, job.netlist, job.corner_name, job.header,
                         job.state,
                         list(built[0][0].waves), next(pin.name for pin in job.cell.outputs),
                         [probe for probe, _ in built], folder, job.label, names,
-                        ("loaded", "final"), f"{job.kind} of {job.pin}")
+                        ("loaded", "final"), f"{job.kind} of {job.pin}",
+                        reltol=CONSTRAINT_RELTOL)
     vdd = job.header.voltage
     outcomes = []
     for k, (probe, target) in enumerate(built):
@@ -462,7 +472,9 @@ def run_constraint(job):
         if not high_pass[k] or (low_pass[k] and not held[k]):
             raise SequentialError(
                 f"{job.label}: bracket ends {low[k] * 1e12:.4g} ps and {high[k] * 1e12:.4g} ps "
-                f"fall on the same side at point {k} (pass at low end {low_pass[k]}, "
+                f"fall on the same side at clock slew {points[k][0] * 1e12:.4g} ps"
+                + ("" if points[k][1] is None else f", data slew {points[k][1] * 1e12:.4g} ps")
+                + f" (pass at low end {low_pass[k]}, "
                 f"at high end {high_pass[k]})")
     live = [k for k in range(count) if not held[k]]
     values = list(low)
@@ -561,21 +573,11 @@ def store_probe(cell, state, header):
     return Probe(waves, PROBE_LOAD, stop, max(rise, fall, AFTER / 10.0) / 5.0, measures)
 
 
-@dataclass
-class LeakageJob:
-    cell: object
-    netlist: Path
-    corner_name: str
-    header: object
-    folder: Path
-
-
 def run_leakage(job):
     """[(state with Q, watts)]. A transient stores each state and saves
     every node; an operating point started from those nodes (nodeset)
     then gives the currents, because the floating nodes of the stacks
     take far longer than any transient to settle."""
-    from .measure import balance
     cell, header = job.cell, job.header
     output = next(pin.name for pin in cell.outputs)
     states = leakage_states(cell)
@@ -602,10 +604,16 @@ def run_leakage(job):
         deck = deck.replace("\n.control", "\n" + "\n".join(
             f".nodeset v({node})={decks.number(value)}" for node, value in nodes.items())
             + "\n.control", 1)
+        # the operating point must hold the stored level, not the other one
+        deck = deck.replace("  destroy all", f"  let held = v({output})\n"
+                            f'  echo "sorrel $&k held $&held"\n  destroy all', 1)
         point = runner.folder(folder.parent, f"{folder.name}_op{k}")
         expect = ([f"current_{pin.lower()}" for pin in cell.supplies]
                   + [f"input_{pin.name.lower()}" for pin in cell.inputs])
-        record = runner.run(deck, point, label, {0: names[k]}, expect).records["0"]
+        record = runner.run(deck, point, label, {0: names[k]}, expect + ["held"]).records["0"]
+        if abs(record["held"] - state[output] * vdd) > CAPTURED * vdd:
+            raise SequentialError(f"{label} at {names[k]}: the operating point holds {output} at "
+                                  f"{record['held']:.4g} V")
         balance([record[name] for name in expect], f"{label} at {names[k]}")
         power = sum(-header.supply(pin) * record[f"current_{pin.lower()}"] for pin in cell.supplies)
         found.append((state, power))

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import runner
 from . import decks, grid, writer
 from .cells import evaluate, variables, when
-from .measure import SETTLED, CapacitanceJob, MeasureError, pin_capacitance
+from .measure import SETTLED, CapacitanceJob, MeasureError, pin_capacitance, settled_edge
 
 # Disable convention. A disabled output is pulled toward the other rail
 # through PULL ohms, and its delay ends when it has moved SHARE of VDD
@@ -169,18 +169,14 @@ def run_enable(job):
         record = result.records[str(k)]
         point = {}
         for edge in EDGES:
-            rail, other = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
-            begin, rest = record[f"begin_{edge}"], record[f"rest_{edge}"]
+            other = 0.0 if edge == "rise" else vdd
+            begin = record[f"begin_{edge}"]
             if abs(begin - other) > SETTLED * vdd:
                 raise MeasureError(f"{job.label} at {names[k]}: output {edge} did not start at "
                                    f"the other rail ({begin:.4g} V)")
-            if abs(rest - rail) > SETTLED * vdd:
-                raise MeasureError(f"{job.label} at {names[k]}: output {edge} had not settled "
-                                   f"at the end of its window ({rest:.4g} V)")
-            slew = record[f"slew_{edge}"]
-            if slew <= 0.0:
-                raise MeasureError(f"{job.label} at {names[k]}: {edge} slew is {slew:g} s")
-            point[edge] = (record[f"delay_{edge}"], slew)
+            point[edge] = settled_edge(f"{job.label} at {names[k]}", edge, vdd,
+                                       record[f"rest_{edge}"], record[f"delay_{edge}"],
+                                       record[f"slew_{edge}"])
         measured[k] = point
     return measured
 
