@@ -11,7 +11,7 @@ SORREL design review
 
 The plan was reviewed against the specification before design work, by
 reviewers who had no part in it and worked concrete cases through it. A
-second review of the plan added the cases R2.1 to R2.3. Rows P1 to P6 are
+second review of the plan added the cases R2.1 to R2.3. Rows P1 to P7 are
 faults of the plan found while its parts were built. Every finding
 that held is listed in table 1.1 with its severity, its fix and the test
 or run that covers it. A row whose part is not built yet names that part,
@@ -276,3 +276,12 @@ Table 1.1 lists the findings.
      - Timing, capacitance and three-state decks integrate by Gear. On
        the full netlist the delays moved by less than 0.01%.
      - The characterisation of ebufn_2 in CI.
+   * - P7
+     - dfxtp_1 low pulse width at a 5 ps clock slew, searched storing a 1
+       only, gave 186.1 ps. Signoff's bench stores a 0 and still failed at
+       195.4 ps.
+     - high, covered
+     - Both pulse widths are searched storing either level and the larger
+       is written (219.8 ps for the low pulse).
+     - The arcs check of ``signoff run`` in CI, 31 of 31 items on the CI
+       sample and 73 of 73 on the whole library.

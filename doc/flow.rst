@@ -49,7 +49,7 @@ Table 1.1 lists the stages.
    * - driver model
      - ``sorrel driver``
      - extracted netlists, tree_300
-     - ``build/reports/driver.json``
+     - ``build/reports/SET/driver.json``
    * - play back
      - ``sorrel playback``
      - extracted netlist, reduced models
@@ -57,11 +57,26 @@ Table 1.1 lists the stages.
    * - characterise
      - ``sorrel characterise``
      - reduced netlist, kit Liberty header
-     - ``build/lib/tt/sorrel_tt.lib`` and its JSON report
+     - trial Liberty ``build/trial/NAME/tt/sorrel_tt.lib``, its JSON report
+       and ``constraints.txt``
+   * - kit median
+     - ``sorrel check median``
+     - trial Liberty, signoff's reference table of a trial run
+     - ``build/lib/tt/sorrel_tt.lib`` (sample) or
+       ``build/library/tt/sorrel_tt.lib``, ``median.txt``
    * - unseen points
      - ``sorrel check playback``
      - extracted and reduced netlists, grids of the JSON report
-     - ``build/reports/playback.*``
+     - ``build/reports/SET/playback.*``
+   * - mapping
+     - ``sorrel check map``
+     - Liberty, ``tests/cases/paths/small.v``
+     - ``build/reports/SET/map.json``
+
+SET is ``sample`` for the CI sample (configuration ``signoff/sorrel.toml``,
+NAME ``sorrel``) and ``library`` for the whole library
+(``signoff/library.toml``, NAME ``library``). The stages before
+characterisation serve both.
 
 Magic extracts each cell from the kit's GDS with ``extract do resistance``,
 ``extresist`` and ``ext2spice extresist on`` (``templates/extract.tcl``),
@@ -312,8 +327,14 @@ next_state, so SCE is searched storing either level and the table takes
 the larger value point by point. min_pulse_width is searched in the same
 way on the clock's high pulse (rise_constraint) and low pulse
 (fall_constraint), from the narrowest pulse that still reaches both rails
-(a triangle of the two ramps) to 2 ns wider. Where the triangle already
-captures, the width is the triangle's. This holds at a 1.5 ns clock slew.
+(a triangle of the two ramps) to 2 ns wider, storing either level, and
+the larger width is written. Where the triangle already captures, the
+width is the triangle's. This holds at a 1.5 ns clock slew.
+
+Constraint probes run at ``reltol=1e-3``, against 1e-4 for the timing
+arcs, because they judge a 10% push-out. On dfxtp_1, 4 of the 40 values of
+its setup, hold and width searches moved by one bisection step (0.98 ps)
+and the others not at all, and the searches ran 2.2 times faster.
 
 Leakage of a flip-flop is taken for each input state and stored level, and
 its ``when`` names Q. A transient clocks each level in, moves the inputs to

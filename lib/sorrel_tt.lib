@@ -240,7 +240,7 @@ library (sorrel_tt) {
         }
         fall_constraint (width_3) {
           index_1 ("0.005, 0.0866025, 1.5");
-          values ("0.2197591, 0.233693, 2.5");
+          values ("0.2197591, 0.2332048, 2.5");
         }
       }
     }
@@ -259,14 +259,14 @@ library (sorrel_tt) {
           index_2 ("0.005, 0.0866025, 1.5");
           values ("0.078125, 0.1054688, 0.265625", \
                   "0.0458984, 0.0732422, 0.2314453", \
-                  "-0.0107422, 0.015625, 0.1386719");
+                  "-0.0097656, 0.015625, 0.1386719");
         }
         fall_constraint (constraint_3_3) {
           index_1 ("0.005, 0.0866025, 1.5");
           index_2 ("0.005, 0.0866025, 1.5");
           values ("0.1181641, 0.1542969, 0.6601562", \
                   "0.0898438, 0.125, 0.6289062", \
-                  "-0.0488281, -0.0126953, 0.4785156");
+                  "-0.0488281, -0.0126953, 0.4794922");
         }
       }
       timing () {
@@ -277,14 +277,14 @@ library (sorrel_tt) {
           index_2 ("0.005, 0.0866025, 1.5");
           values ("-0.0351562, -0.0634766, -0.1816406", \
                   "-0.0126953, -0.0410156, -0.1572266", \
-                  "0.0253906, -0.0009766, -0.109375");
+                  "0.0244141, -0.0009766, -0.109375");
         }
         fall_constraint (constraint_3_3) {
           index_1 ("0.005, 0.0866025, 1.5");
           index_2 ("0.005, 0.0866025, 1.5");
           values ("-0.0371094, -0.0732422, -0.4833984", \
                   "-0.0117188, -0.046875, -0.4707031", \
-                  "0.1171875, 0.0810547, -0.3710938");
+                  "0.1171875, 0.0810547, -0.3720703");
         }
       }
     }
