@@ -368,8 +368,8 @@ the cells it left out. NAME is ``sorrel`` for the CI sample and
 6. Measured figures
 ===================
 
-The figures below come from ``make SET=library flow`` at commit efbda99,
-run on 2026-12-20 on 4 cores of an 8-core machine, with its trial
+The figures below come from ``make SET=library flow`` at commit cb5aa9d,
+run on 2026-12-20 on 6 cores of an 8-core machine, with its trial
 ``signoff run --only liberty,reference`` of every cell.
 
 The median error against the kit's tables is the library's at a corner
@@ -519,7 +519,7 @@ run. Over all 72 points the median of the absolute difference is
      - D setup_rising
      - 8
      - 27.7
-     - 74.9
+     - 75.9
    * - dfxtp_1
      - D hold_rising
      - 8
@@ -528,12 +528,12 @@ run. Over all 72 points the median of the absolute difference is
    * - dfxtp_1
      - CLK min_pulse_width
      - 4
-     - 36.1
+     - 36.4
      - 110.7
    * - sdfxtp_1
      - D setup_rising
      - 8
-     - 52.8
+     - 52.3
      - 77.1
    * - sdfxtp_1
      - D hold_rising
@@ -558,12 +558,12 @@ run. Over all 72 points the median of the absolute difference is
    * - sdfxtp_1
      - SCE hold_rising
      - 8
-     - 31.5
+     - 32.0
      - 85.3
    * - sdfxtp_1
      - CLK min_pulse_width
      - 4
-     - 38.3
+     - 38.6
      - 112.2
 
 Table 6.3 gives dfxtp_1's constraints at a 5 ps clock slew and a 5 ps data
@@ -731,13 +731,13 @@ playback`` in the run of table 6.1. Every figure is within its bound.
      - 128
      - S0->X.pos rise slew
      - seed (56.9 ps, 5.27 fF)
-     - +0.030
+     - +0.028
      - 3.64
    * - fa_1
      - 144
      - CIN->SUM.pos fall slew
      - mid2 (139.3 ps, 12.31 fF)
-     - +0.079
+     - +0.078
      - 6.95
    * - a222oi_1
      - 96
@@ -754,87 +754,101 @@ playback`` in the run of table 6.1. Every figure is within its bound.
    * - dfxtp_1
      - 16
      - CLK->Q rise slew
-     - mid2 (139.3 ps, 12.73 fF)
-     - -0.014
-     - 8.36
+     - mid1 (53.8 ps, 5.05 fF)
+     - +0.018
+     - 3.98
    * - sdfxtp_1
      - 16
-     - CLK->Q rise slew
+     - CLK->Q fall slew
      - mid2 (139.3 ps, 12.77 fF)
-     - +0.046
-     - 8.34
+     - -0.009
+     - 3.80
 
 7. Budget
 =========
 
 Table 7.1 gives the time of each step of ``make check`` on 2 cores, from
 the CI run of 2026-12-20 on a fresh clone held to 2 cores with
-``taskset`` (commit e97fc91). The steps were read from the stamps of the
-stages and from the reports.
+``taskset`` (commit cb5aa9d). The steps were read from the stamps of the
+stages and from signoff's log.
 
 .. list-table:: Table 7.1  CI budget on 2 cores
    :header-rows: 1
 
    * - Step
      - Seconds
-   * - virtual environment, packages, unit tests (491) and extraction of
+   * - virtual environment, packages, unit tests (492) and extraction of
        9 cells
-     - 282
+     - 205
    * - reduce and check 92 networks, report, playback
-     - 43
+     - 37
    * - characterise the sample of 5 cells
-     - 844
+     - 653
    * - kit median, trial sign-off
      - 3
    * - unseen points of 5 cells, full and reduced netlists
-     - 96
-   * - mapping
-     - 1
-   * - driver of 22 arcs and edges
-     - 51
+     - 106
+   * - driver of 22 arcs and edges, mapping
+     - 52
    * - transient check of 92 networks
-     - 223
+     - 221
    * - admittance reference of 15 networks
-     - 14
+     - 16
    * - signoff run with 3 faults
-     - 34
+     - 64
    * - whole CI run
-     - 1591
+     - 1357
 
-Table 7.2 gives the ngspice runs of the characterisation by stage, from
-the run of section 6. Each run walks up to 25 points.
+Table 7.2 gives the characterisation by stage, from the CI run above (CI
+sample, 2 cores) and from the run of section 6 (whole library, 6 cores).
+Each ngspice run walks up to 25 points, and a constraint search runs 14
+ngspice processes of up to 9 probes.
 
-.. list-table:: Table 7.2  Characterisation runs at tt
+.. list-table:: Table 7.2  Characterisation at tt
    :header-rows: 1
 
    * - Stage
-     - Runs
-     - Points
-     - Seconds on 6 cores
+     - Sample, runs
+     - Sample, s on 2 cores
+     - Library, runs
+     - Library, s on 6 cores
    * - loads, capacitance and leakage
-     - 37
-     - 
-     - 27
+     - 23
+     - 60
+     - 47
+     - 76
    * - side states at the grid corners
-     - 136
-     - 544
-     - 45
+     - 64
+     - 84
+     - 142
+     - 57
    * - grids
-     - 155
-     - 2979
-     - 174
+     - 35
+     - 214
+     - 159
+     - 212
    * - between points predicted to miss
-     - 136
-     - 1756
-     - 88
+     - 27
+     - 92
+     - 138
+     - 100
+   * - constraint searches
+     - 8
+     - 201
+     - 28
+     - 444
+   * - whole characterisation
+     - 
+     - 652
+     - 
+     - 888
 
-The whole CI run takes 31 min of the 60 allowed, and the characterisation
-is half of it. Before between points were predicted,
-every midpoint was run (120 an arc and state), and fa_1 alone took 26
-CPU-minutes. The flip-flops' setup and hold bisections, power and two more
-corners would pass 60 min, so CI will then characterise a fixed sample of
-one cell of each kind while ``make`` builds the whole library (design
-review, finding 13).
+The whole CI run takes 23 min of the 60 allowed. The steps that each
+corner repeats (characterisation, kit median, unseen points and the arcs
+of signoff) take about 13 min, so two more corners at the same cost bring
+CI to about 49 min, and the energy taken from the timing runs adds little
+to that. The hidden-power runs of the power part and any cell added to the
+sample come out of the remaining 11 min.
 
 8. Generated RC nets
 ====================

@@ -158,50 +158,48 @@ def _run(job, kind, expect):
     return result, names
 
 
+def _walk(job, kind, expect, figures):
+    """{point number: {edge: FIGURES(record, edge, where)}} of one run."""
+    result, names = _run(job, kind, expect)
+    return {k: {edge: figures(result.records[str(k)], edge, f"{job.label} at {names[k]}")
+                for edge in EDGES}
+            for k in range(len(job.points))}
+
+
 def run_enable(job):
     """{point number: {"rise": (delay, slew), "fall": (delay, slew)}} in
     seconds, output edges. Each output starts at the other rail."""
-    expect = [f"{name}_{edge}" for edge in EDGES for name in ("delay", "slew", "begin", "rest")]
-    result, names = _run(job, "three_state_enable", expect)
     vdd = job.header.voltage
-    measured = {}
-    for k in range(len(job.points)):
-        record = result.records[str(k)]
-        point = {}
-        for edge in EDGES:
-            other = 0.0 if edge == "rise" else vdd
-            begin = record[f"begin_{edge}"]
-            if abs(begin - other) > SETTLED * vdd:
-                raise MeasureError(f"{job.label} at {names[k]}: output {edge} did not start at "
-                                   f"the other rail ({begin:.4g} V)")
-            point[edge] = settled_edge(f"{job.label} at {names[k]}", edge, vdd,
-                                       record[f"rest_{edge}"], record[f"delay_{edge}"],
-                                       record[f"slew_{edge}"])
-        measured[k] = point
-    return measured
+
+    def figures(record, edge, where):
+        other = 0.0 if edge == "rise" else vdd
+        begin = record[f"begin_{edge}"]
+        if abs(begin - other) > SETTLED * vdd:
+            raise MeasureError(f"{where}: output {edge} did not start at the other rail "
+                               f"({begin:.4g} V)")
+        return settled_edge(where, edge, vdd, record[f"rest_{edge}"], record[f"delay_{edge}"],
+                            record[f"slew_{edge}"])
+
+    expect = [f"{name}_{edge}" for edge in EDGES for name in ("delay", "slew", "begin", "rest")]
+    return _walk(job, "three_state_enable", expect, figures)
 
 
 def run_disable(job):
     """{point number: {"rise": (delay, None), "fall": (delay, None)}} in
     seconds, output edges. A disable has no slew of its own."""
-    expect = [f"{name}_{edge}" for edge in EDGES for name in ("held", "delay")]
-    result, names = _run(job, "three_state_disable", expect)
     vdd = job.header.voltage
-    measured = {}
-    for k in range(len(job.points)):
-        record = result.records[str(k)]
-        point = {}
-        for edge in EDGES:
-            rail = 0.0 if edge == "rise" else vdd
-            held = record[f"held_{edge}"]
-            if abs(held - rail) >= SHARE * vdd:
-                level = "low" if edge == "rise" else "high"
-                raise MeasureError(f"{job.label} at {names[k]}: output driven {level} holds "
-                                   f"{held:.4g} V against the {job.pull:g} ohm pull, not within "
-                                   f"{SHARE:.0%} of VDD of its rail")
-            point[edge] = (record[f"delay_{edge}"], None)
-        measured[k] = point
-    return measured
+
+    def figures(record, edge, where):
+        rail = 0.0 if edge == "rise" else vdd
+        held = record[f"held_{edge}"]
+        if abs(held - rail) >= SHARE * vdd:
+            level = "low" if edge == "rise" else "high"
+            raise MeasureError(f"{where}: output driven {level} holds {held:.4g} V against the "
+                               f"{job.pull:g} ohm pull, not within {SHARE:.0%} of VDD of its rail")
+        return record[f"delay_{edge}"], None
+
+    expect = [f"{name}_{edge}" for edge in EDGES for name in ("held", "delay")]
+    return _walk(job, "three_state_disable", expect, figures)
 
 
 # ----------------------------------------------------------------------
