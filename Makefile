@@ -60,7 +60,7 @@ JUDGED := spec/limits.toml signoff/pending
 
 SET_STAMPS := $(STAMPS)/$(SET)
 
-flow: $(SET_STAMPS)/unseen $(SET_STAMPS)/map $(SET_STAMPS)/driver $(STAMPS)/transient $(STAMPS)/acref
+flow: $(SET_STAMPS)/median $(SET_STAMPS)/map $(SET_STAMPS)/driver $(STAMPS)/transient $(STAMPS)/acref
 
 $(STAMPS)/extract: $(VENV)/.done $(CODE)
 	$(SORREL) extract --cells $(ALL) --jobs $(JOBS)
@@ -93,13 +93,16 @@ $(SET_STAMPS)/characterise: $(STAMPS)/playback
 	$(SORREL) characterise --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) --out $(TRIAL)
 	@mkdir -p $(@D) && touch $@
 
-$(SET_STAMPS)/median: $(SET_STAMPS)/characterise $(JUDGED) $(CONFIG)
-	$(SORREL) check median --config $(CONFIG) --corner $(CORNER) --trial $(TRIAL) --out $(LIBERTY)
-	@touch $@
-
-$(SET_STAMPS)/unseen: $(SET_STAMPS)/median $(JUDGED)
+# A cell that misses at unseen points leaves the Liberty ahead of the
+# kit median.
+$(SET_STAMPS)/unseen: $(SET_STAMPS)/characterise $(JUDGED)
 	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) \
 	    --grids $(basename $(TRIAL)).json --config $(CONFIG) --out $(REPORTS)
+	@mkdir -p $(@D) && touch $@
+
+$(SET_STAMPS)/median: $(SET_STAMPS)/unseen $(JUDGED) $(CONFIG)
+	$(SORREL) check median --config $(CONFIG) --corner $(CORNER) --trial $(TRIAL) --out $(LIBERTY) \
+	    --unseen $(REPORTS)/playback.json
 	@touch $@
 
 $(SET_STAMPS)/map: $(SET_STAMPS)/median $(JUDGED) synth/map.ys tests/cases/paths/small.v

@@ -59,15 +59,15 @@ Table 1.1 lists the stages.
      - reduced netlist, kit Liberty header
      - trial Liberty ``build/trial/NAME/tt/sorrel_tt.lib``, its JSON report
        and ``constraints.txt``
-   * - kit median
-     - ``sorrel check median``
-     - trial Liberty, signoff's reference table of a trial run
-     - ``build/lib/tt/sorrel_tt.lib`` (sample) or
-       ``build/library/tt/sorrel_tt.lib``, ``median.txt``
    * - unseen points
      - ``sorrel check playback``
      - extracted and reduced netlists, grids of the JSON report
      - ``build/reports/SET/playback.*``
+   * - kit median
+     - ``sorrel check median``
+     - trial Liberty, signoff's reference table of a trial run, unseen points
+     - ``build/lib/tt/sorrel_tt.lib`` (sample) or
+       ``build/library/tt/sorrel_tt.lib``, ``median.txt``
    * - mapping
      - ``sorrel check map``
      - Liberty, ``tests/cases/paths/small.v``
@@ -357,12 +357,15 @@ supply currents do not sum to zero within 1% is refused. Pin capacitance
 is the charge drawn by the pin over its swing.
 
 ``sorrel characterise`` writes a trial Liberty of every characterised
-cell. ``sorrel check median`` runs ``signoff run --only liberty,reference``
-on it, reads each entry's error against the kit's tables from signoff's
-reference table, and leaves cells out until the library's median holds
-(section 6). It writes the Liberty without them and fails when the rows
+cell, and ``sorrel check playback`` compares it at unseen points.
+``sorrel check median`` runs ``signoff run --only liberty,reference`` on
+the trial Liberty and reads each entry's error against the kit's tables
+from signoff's reference table. A cell that misses at unseen points is
+left out first, with its entries. The other cells leave until the
+library's median holds (section 6). The stage writes the Liberty without
+the cells left out and fails when the rows
 ``NAME:liberty:CELL/CORNER/present`` of ``signoff/pending`` differ from
-the cells it left out. NAME is ``sorrel`` for the CI sample and
+them. NAME is ``sorrel`` for the CI sample and
 ``library`` for the whole library.
 
 6. Measured figures

@@ -426,8 +426,42 @@ def row_key(name, cell, corner_name):
     return f"{name}:liberty:{cell}/{corner_name}/present"
 
 
-def expected_rows(name, corner_name, outcome, counts, bound):
+def without(errors, missed):
+    """The entries of the cells that do not miss at unseen points."""
+    return {cell: values for cell, values in errors.items() if cell not in missed}
+
+
+def unseen_misses(path, cells):
+    """{cell: [missed items]} of the cells of the trial that miss at
+    unseen points, from the report of `sorrel check playback`. Every
+    cell of the trial must be in it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MedianError(f"unseen-point report missing: {path}")
+    try:
+        report = json.loads(path.read_text())
+        entries = report["cells"]
+    except (ValueError, KeyError, TypeError):
+        raise MedianError(f"{path}: not a report of unseen points") from None
+    absent = [cell for cell in cells if cell not in entries]
+    if absent:
+        raise MedianError(f"{path}: no unseen points of {', '.join(absent)}")
+    found = {}
+    for cell in cells:
+        missed = entries[cell].get("missed") if isinstance(entries[cell], dict) else None
+        if not isinstance(missed, list):
+            raise MedianError(f"{path}: {cell} has no list of misses")
+        if missed:
+            found[cell] = missed
+    return found
+
+
+def expected_rows(name, corner_name, outcome, counts, bound, missed=None):
     rows = {}
+    for cell, items in (missed or {}).items():
+        rows[row_key(name, cell, corner_name)] = (
+            f"misses at unseen points, full against reduced netlists: {len(items)} figures, "
+            f"first {items[0]} (see playback: rows)")
     for number, cell in enumerate(outcome.left, 1):
         count = counts[cell]
         rows[row_key(name, cell, corner_name)] = (
@@ -492,7 +526,7 @@ def cell_table(counts, outcome):
 # ----------------------------------------------------------------------
 
 def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
-        limits_path=LIMITS, reports=REPORTS, command=("signoff",)):
+        limits_path=LIMITS, reports=REPORTS, command=("signoff",), unseen=None):
     """Judge the trial Liberty's kit median at the corner, leave cells out
     until it holds, and compare the leave-outs with the list of unmet
     figures. The final Liberty is written only when the stage passes, so
@@ -511,18 +545,26 @@ def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
     errors = read_entries(csv_path, cells)
 
     counts = tally(errors, bound)
-    outcome = leave_outs(errors, bound)
-    if abs(outcome.median - figure) > AGREEMENT_PCT:
-        raise MedianError(f"{csv_path}: median {outcome.median:.4f}% of the entries against "
+    whole = library_median(errors, cells)
+    if abs(whole - figure) > AGREEMENT_PCT:
+        raise MedianError(f"{csv_path}: median {whole:.4f}% of the entries against "
                           f"{figure:.4f}% in {report_path}")
-    expected = expected_rows(name, corner_name, outcome, counts, bound)
+
+    # A cell that misses at unseen points leaves first, and its entries
+    # leave the median with it.
+    missed = unseen_misses(unseen, cells) if unseen is not None else {}
+    outcome = leave_outs(without(errors, missed), bound)
+    expected = expected_rows(name, corner_name, outcome, counts, bound, missed)
     add, remove = compare_rows(expected, listed, name, corner_name)
 
     # Reports
     values = [value for cell in cells for value in errors[cell]]
     summary = (f"Kit median at {corner_name} of the trial run {trial} ({csv_path})\n"
-               f"Library median {outcome.median:.3f}% over {len(values)} entries "
+               f"Library median {whole:.3f}% over {len(values)} entries "
                f"(signoff {figure:.3f}%), bound {bound:g}%\n"
+               + "".join(f"  {cell} left out first, for {len(items)} misses at unseen points\n"
+                         for cell, items in missed.items())
+               + (f"  without them {outcome.median:.3f}%\n" if missed else "")
                + cell_table(counts, outcome))
     for number, (cell, median) in enumerate(outcome.steps, 1):
         summary += f"  after {ordinal(number)} leave-out, {cell}: {median:.3f}%\n"
@@ -536,10 +578,11 @@ def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
         "cells": {cell: {"entries": count.entries, "within": count.within,
                          "beyond": count.beyond, "excess": count.excess,
                          "median_pct": count.median} for cell, count in counts.items()},
-        "library": {"entries": len(values), "median_pct": outcome.median,
-                    "signoff_median_pct": figure},
+        "library": {"entries": len(values), "median_pct": whole,
+                    "signoff_median_pct": figure, "median_without_unseen_misses_pct": outcome.median},
         "steps": [{"cell": cell, "median_pct": median} for cell, median in outcome.steps],
-        "left_out": outcome.left, "holds": outcome.holds,
+        "left_out": list(missed) + outcome.left, "unseen_misses": missed,
+        "holds": outcome.holds,
         "histogram": {"bin_pct": BIN_PCT, "counts": histogram(values)},
         "pending": {"add": add, "remove": remove}})
 
@@ -563,8 +606,14 @@ def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
 
     note = (f"Cells left out for the kit median at {corner_name}: "
             f"{', '.join(outcome.left) or 'none'} (trial run {trial}).")
-    text = without_cells(Path(trial_lib).read_text(), outcome.left, note, trial_lib)
+    if missed:
+        note += f" Left out for misses at unseen points: {', '.join(missed)}."
+    left = list(missed) + outcome.left
+    if len(left) == len(cells):
+        print(f"FAIL median {corner_name}: every cell of {trial_lib} is left out")
+        return False
+    text = without_cells(Path(trial_lib).read_text(), left, note, trial_lib)
     files.write(out_path, text)
-    print(f"median {corner_name}: {out_path} written with {len(cells) - len(outcome.left)} "
+    print(f"median {corner_name}: {out_path} written with {len(cells) - len(left)} "
           f"of {len(cells)} cells")
     return True

@@ -2,6 +2,7 @@
 # test_median.py  Kit median of the library and its leave-outs
 # ----------------------------------------------------------------------
 
+import json
 import sys
 import tomllib
 
@@ -51,6 +52,39 @@ def test_review_case_leaves_mux4_only(tmp_path, bound, order):
     assert outcome.median > bound
     assert outcome.left == [MUX] and outcome.holds
     assert outcome.final == pytest.approx(5.0)
+
+
+def test_a_cell_that_misses_at_unseen_points_leaves_first(tmp_path, bound):
+    made = {BUF: (160, 36), DFF: (40, 156), MUX: (500, 676)}
+    text = HEADER + "".join(rows(cell, *made[cell]) for cell in made)
+    errors = median.read_entries(write(tmp_path, "reference.tt.csv", text), list(made))
+    report = write(tmp_path, "playback.json", json.dumps({"cells": {
+        BUF: {"missed": []}, MUX: {"missed": []},
+        DFF: {"missed": ["dfxtp_1/CLK->Q/rise/mid1:delay"]}}}))
+    missed = median.unseen_misses(report, list(made))
+    assert list(missed) == [DFF]
+    # without dfxtp_1, buf_8 and mux4_2 miss together and mux4_2 leaves
+    outcome = median.leave_outs(median.without(errors, missed), bound)
+    assert outcome.left == [MUX] and outcome.holds
+    rows_expected = median.expected_rows("sorrel", "tt", outcome, median.tally(errors, bound),
+                                         bound, missed)
+    assert list(rows_expected) == [f"sorrel:liberty:{DFF}/tt/present",
+                                   f"sorrel:liberty:{MUX}/tt/present"]
+    assert "misses at unseen points" in rows_expected[f"sorrel:liberty:{DFF}/tt/present"]
+
+
+def test_unseen_report_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(median.MedianError, match="unseen-point report missing"):
+        median.unseen_misses(tmp_path / "none.json", [BUF])
+    garbled = write(tmp_path, "garbled.json", '{"cells": ')
+    with pytest.raises(median.MedianError, match="not a report of unseen points"):
+        median.unseen_misses(garbled, [BUF])
+    short = write(tmp_path, "short.json", json.dumps({"cells": {BUF: {"missed": []}}}))
+    with pytest.raises(median.MedianError, match=f"no unseen points of {MUX}"):
+        median.unseen_misses(short, [BUF, MUX])
+    listless = write(tmp_path, "listless.json", json.dumps({"cells": {BUF: {}}}))
+    with pytest.raises(median.MedianError, match="has no list of misses"):
+        median.unseen_misses(listless, [BUF])
 
 
 def test_a_library_that_holds_loses_nothing(bound):

@@ -42,10 +42,11 @@ Table 3.1 gives the stages and their outputs.
 | transient check | `sorrel check transient` | `build/reports/transient.json` and `transient.txt` |
 | driver model | `sorrel driver` | `build/reports/SET/driver.json` |
 | play back | `sorrel playback` | `build/reduced/CELL.spice` |
-| unseen points | `sorrel check playback` | `build/reports/SET/playback.json` |
 | characterise | `sorrel characterise` | trial Liberty of every characterised cell, `build/trial/NAME/tt/sorrel_tt.lib` and `.json` |
-| kit median | `sorrel check median` | the Liberty without the cells left out for the kit median, `build/lib/tt/sorrel_tt.lib` (sample) or `build/library/tt/sorrel_tt.lib` |
+| unseen points | `sorrel check playback` | `build/reports/SET/playback.json` |
+| kit median | `sorrel check median` | the Liberty without the cells that miss at unseen points or leave for the kit median, `build/lib/tt/sorrel_tt.lib` (sample) or `build/library/tt/sorrel_tt.lib` |
 | mapping | `sorrel check map` | `tests/cases/paths/small.v` mapped by Yosys with the Liberty, `build/reports/SET/map.json` |
+
 
 Each stage leaves a stamp in `build/stamps/` and reruns only when what it reads has changed, so `make check` after `make` reuses the flow. The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
 
