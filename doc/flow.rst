@@ -1180,6 +1180,15 @@ is 3.4 ps and the largest is 27.4 ps on a 975 ps delay (a222oi_1 C2 to Y
 rising, 2.8%), where the slew is 23.8 ps short of 1294 ps. An arc with
 side states is fitted in its first state.
 
+A clock arc is fitted on the waves of its characterisation run: Q is
+loaded low, then rises at the next clock edge and falls at the one after,
+and both delays run from the clock. On the full extracted dfxtp_1 and
+sdfxtp_1 (``sorrel driver --cells dfxtp_1 sdfxtp_1`` on 4 cores, 17.9 s)
+CLK to Q rising is fitted as a 631 ps ramp behind 7.25 kOhm and falling
+as 307 ps behind 2.64 kOhm. The worst difference is 123.2 mV at a sink,
+and at the far sink the delay is within 4.8 ps and the slew within 4.6 ps
+of ngspice.
+
 ``reports/transient.md`` compares the run times of the own solver and of
 ngspice on the full and reduced models of each generated case.
 

@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import files, kit, mna, netlist, playback, runner, transient
-from .characterise import cells as cells_module, decks, grid, measure
+from .characterise import cells as cells_module, decks, grid, measure, sequential
 from .characterise.header import check_corner, read_header
 from .claims import text_table
 
@@ -294,21 +294,34 @@ def simulate(job):
 
 
 def deck(cell, arc, state, netlist_path, corner_name, header, window, load, vectors):
+    stimulus = (f"vin {arc.input} 0 pulse(0 {decks.number(header.voltage)} "
+                + " ".join(decks.number(value) for value in (window.start, window.rise, window.fall,
+                                                              window.width, 2 * window.stop))
+                + ")")
+    return _render(cell, arc, state, netlist_path, corner_name, header, stimulus, window.step,
+                   window.stop, min(window.limit, window.rise / RESOLUTION), load, vectors)
+
+
+def clock_deck(cell, arc, state, netlist_path, corner_name, header, probe, ramp, load, vectors):
+    """Deck of a clock arc from the waves of its clock probe."""
+    stimulus = "\n".join(f"vin_{pin.lower()} {pin} 0 pwl({wave.text(probe.stop)})"
+                         for pin, wave in probe.waves.items())
+    return _render(cell, arc, state, netlist_path, corner_name, header, stimulus,
+                   probe.stop / decks.STEPS, probe.stop, min(probe.limit, ramp / RESOLUTION),
+                   load, vectors)
+
+
+def _render(cell, arc, state, netlist_path, corner_name, header, stimulus, step, stop, limit,
+            load, vectors):
     values = decks.common(cell, netlist_path, corner_name, header, held=state)
     values.update({
-        "ARC":     f"{arc.input} to {arc.output}",
-        "INPUT":   arc.input,
-        "VDD":     decks.number(header.voltage),
-        "START":   decks.number(window.start),
-        "RISE":    decks.number(window.rise),
-        "FALL":    decks.number(window.fall),
-        "WIDTH":   decks.number(window.width),
-        "PERIOD":  decks.number(2 * window.stop),
-        "STEP":    decks.number(window.step),
-        "STOP":    decks.number(window.stop),
-        "LIMIT":   decks.number(min(window.limit, window.rise / RESOLUTION)),
-        "LOAD":    load,
-        "VECTORS": " ".join(vectors),
+        "ARC":      f"{arc.input} to {arc.output}",
+        "STIMULUS": stimulus,
+        "STEP":     decks.number(step),
+        "STOP":     decks.number(stop),
+        "LIMIT":    decks.number(limit),
+        "LOAD":     load,
+        "VECTORS":  " ".join(vectors),
     })
     return decks.render("driver.sp", values)
 
@@ -414,13 +427,6 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
     net = read_net(case, nets)
     run_root = Path(run_root)
     described = [cells_module.cell(name) for name in cells]
-    # The fit drives one input ramp; a clock arc needs its data loaded
-    # first, so flip-flops are not fitted and are named in the report.
-    not_fitted = [cell.full for cell in described
-                  if any(arc.timing_type != "combinational" for arc in cell.arcs)]
-    for name in not_fitted:
-        print(f"driver {corner}: {name} not fitted, clock arcs have no driver fit")
-    described = [cell for cell in described if cell.full not in not_fitted]
     netlists = {cell.full: Path(extracted) / f"{cell.full}.spice" for cell in described}
     for cell in described:
         if not netlists[cell.full].is_file():
@@ -495,7 +501,6 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
         "jobs":          jobs,
         "seconds":       round(clock.time() - started, 1),
         "passed":        bool(records),
-        "not_fitted":    not_fitted,
         "records":       list(records),
     }
     files.write_json(out, report, indent=2)
@@ -511,20 +516,32 @@ def _arc_runs(cell, arc, label, netlist_path, corner, header, net, drive, run_ro
     # An arc with side states is fitted in its first one, which the
     # record names.
     state = arc.states[0]
-    sense = measure.sense_of(cell, arc, state)
     load = net.capacitance / FF_PER_FARAD
-    window = decks.timing(SLEW, load, drive.slew(load), header)
-    first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    turn, stop = window.turn * PS_PER_SECOND, window.stop * PS_PER_SECOND
-    edges = [(first, True, 0.0, turn), (second, False, turn, stop)]
+    if arc.timing_type == "rising_edge":
+        # Q is loaded low, rises at the second clock edge and falls at the third
+        probe = sequential.clock_probe(cell, arc, state, header, SLEW, load, drive.slew(load))
+        second, third = (mark * PS_PER_SECOND for mark in probe.marks[1:])
+        edges = [("rise", True, second, third), ("fall", True, third, probe.stop * PS_PER_SECOND)]
+        ramp = sequential.ramps(header, SLEW)[0]
+
+        def made(load_text, vectors):
+            return clock_deck(cell, arc, state, netlist_path, corner, header, probe, ramp,
+                              load_text, vectors)
+    else:
+        sense = measure.sense_of(cell, arc, state)
+        window = decks.timing(SLEW, load, drive.slew(load), header)
+        first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+        turn, stop = window.turn * PS_PER_SECOND, window.stop * PS_PER_SECOND
+        edges = [(first, True, 0.0, turn), (second, False, turn, stop)]
+
+        def made(load_text, vectors):
+            return deck(cell, arc, state, netlist_path, corner, header, window, load_text, vectors)
 
     base = f"{cell.name}_{arc.input}_{arc.output}{arc.suffix.replace('.', '_')}"
-    lumped = deck(cell, arc, state, netlist_path, corner, header, window,
-                  f"cload {arc.output} 0 {decks.number(load)}",
+    lumped = made(f"cload {arc.output} 0 {decks.number(load)}",
                   [f"v({arc.input})", f"v({arc.output})"])
     nodes = net_nodes(net, arc.output)
-    spread = deck(cell, arc, state, netlist_path, corner, header, window,
-                  f".include {net.path}\n"
+    spread = made(f".include {net.path}\n"
                   f"xnet {' '.join(nodes[port] for port in net.ports)} {net.subckt}",
                   [f"v({arc.input})"] + [f"v({nodes[port]})" for port in net.ports])
     names = {f"v({arc.input})": "input"}

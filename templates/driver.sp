@@ -1,5 +1,6 @@
 * sorrel driver {{CELL}} {{ARC}}
-* One input pulse, both output edges, every time point written out.
+* One input pulse (or a clock with its data), both output edges, every
+* time point written out.
 * The step is held to a small share of the input ramp, so that the
 * written points follow the output edge closely enough to be compared
 * without interpolation.
@@ -9,7 +10,7 @@
 .include {{NETLIST}}
 
 {{SOURCES}}
-vin {{INPUT}} 0 pulse(0 {{VDD}} {{START}} {{RISE}} {{FALL}} {{WIDTH}} {{PERIOD}})
+{{STIMULUS}}
 xdut {{PORTS}} {{SUBCKT}}
 {{LOAD}}
 

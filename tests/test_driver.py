@@ -150,3 +150,17 @@ def test_arcs_of_both_senses_run_in_folders_of_their_own():
                                              "tt", header, net, measure.Drive(50e-12, 1e3), RUNS)
         names |= {lumped.name, spread.name}
     assert len(names) == 4
+
+
+def test_dfxtp_1_clock_arc_against_ngspice(tmp_path):
+    out = tmp_path / "driver.json"
+    records = driver.run(["dfxtp_1"], jobs=2, run_root=RUNS / "dfxtp_1", out=out,
+                         extracted=EXTRACTED)
+    assert records, [record["error"] for record in records]
+    assert [(record["arc"], record["edge"]) for record in records] == [("CLK->Q", "rise"),
+                                                                       ("CLK->Q", "fall")]
+    for record in records:
+        assert record["fit"]["rise_ps"] > 0.0 and record["fit"]["resistance_kohm"] > 0.0
+        assert record["fit"]["rms_mv"] < 0.02 * VDD * 1e3
+        # the delay runs from the clock edge, so it holds CLK to Q itself
+        assert 200.0 < record["net"]["delay_ps"] < 2000.0

@@ -88,6 +88,7 @@ class Probe:
     measures: list                  # meas lines, each ending in its name
     checks: list = field(default_factory=list)  # (condition, meas lines) run only when it holds
     commands: list = field(default_factory=list)
+    marks: list = field(default_factory=list)   # start of each clock edge of a clock run
 
 
 def ramps(header, slew):
@@ -203,7 +204,7 @@ def clock_probe(cell, arc, state, header, slew, load, estimate):
         slew_line("slew_second", output, header, "fall", edges[2]),
         f"meas tran rest_second find v({output}) at={decks.number(stop)}",
     ]
-    return Probe({arc.input: clock, pin: data}, load, stop, limit, measures)
+    return Probe({arc.input: clock, pin: data}, load, stop, limit, measures, marks=edges)
 
 
 def run_clock(job):
