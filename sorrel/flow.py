@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import files, kit, mna, netlist, pending, reduce
+from . import files, kit, mna, netlist, reduce
 from . import playback as writer
 
 EXTRACTED = Path("build/extracted")
@@ -83,20 +83,6 @@ def characterise(cells, corner_name, out_path, jobs, netlists=None):
         return False
     print(f"characterise {corner_name}: {len(report['written'])} cells written in "
           f"{time.time() - started:.0f} s")
-    for cell, reason in report["left_out"].items():
-        print(f"characterise {corner_name}: {cell} left out of the Liberty: {reason}")
     for cell, error in report["failed"].items():
         print(f"FAIL characterise {cell}: {error}", file=sys.stderr)
     return not report["failed"]
-
-
-def left_out(corner_name, path=pending.PENDING, name="sorrel"):
-    """Cells whose model missed an accuracy gate at the corner, from the
-    rows NAME:liberty:CELL/CORNER/present of the list of unmet figures."""
-    cells = {}
-    for key, reason in pending.load(path).items():
-        parts = key.split(":", 2)
-        if (len(parts) == 3 and parts[0] == name and parts[1] == "liberty"
-                and parts[2].endswith(f"/{corner_name}/present")):
-            cells[parts[2].split("/")[0]] = reason
-    return cells

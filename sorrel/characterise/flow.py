@@ -299,8 +299,7 @@ def grid_wanted(work):
 # Characterisation
 # ----------------------------------------------------------------------
 
-def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_ROOT,
-                 leave_out=None, comment=""):
+def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_ROOT, comment=""):
     """Characterise CELLS (names, or Cell) from the netlists that
     NETLIST_FOR(name) gives, and write the Liberty of the corner to
     OUT_PATH, with a JSON report beside it. A cell that fails is left out
@@ -451,7 +450,6 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             models[name].constraints = sequential.tables(pairs)
 
     # Library
-    leave_out = leave_out or {}
     measured = []
     for cell in described:
         if cell.full in failed:
@@ -464,7 +462,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         if tristate.three_state_outputs(cell):
             model.note = tristate.note()
         measured.append(model)
-    written = [model for model in measured if model.cell.full not in leave_out]
+    written = measured
     report = {
         "corner": corner.name,
         "library": library_name(corner_name),
@@ -473,8 +471,6 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         "stages": stages,
         "written": [model.cell.full for model in written],
         "failed": failed,
-        "left_out": {model.cell.full: leave_out[model.cell.full] for model in measured
-                     if model.cell.full in leave_out},
         "cells": {model.cell.full: _summary(model, works) for model in measured},
     }
     if written:
@@ -484,9 +480,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     for name, error in failed.items():
         print(f"FAILED {name}: {error}")
     if not written:
-        reasons = {**failed, **report["left_out"]}
         raise CharacteriseError(f"no cell of {corner.name} was written: "
-                                + "; ".join(f"{name}: {error}" for name, error in reasons.items()))
+                                + "; ".join(f"{name}: {error}" for name, error in failed.items()))
     return report
 
 
