@@ -498,9 +498,11 @@ The kit's plain SPICE netlist of inv_1, with no parasitics, is already
 975 ps against the table's 753 ps. The gap therefore lies between the
 kit's tables and the current device models, with the extraction adding
 to it. Against direct ngspice runs of the full extracted netlists the
-tables hold, and one enable delay of ebufn_2 at a small load is the only
-miss, because signoff's bench leaves charge on the driver's inner nodes
-that the project's bench does not (row ``part:enable_start``).
+tables hold. In an earlier run of signoff's arcs check with seven cells in
+the Liberty, 265 of 266 items passed. The miss was an enable delay of
+ebufn_2 at a small load, because signoff's bench leaves charge on the
+driver's inner nodes that the project's bench does not (row
+``part:enable_start``).
 
 The constraints of the flip-flops are compared with the kit's tables at
 the points of their index that lie inside the kit's (86.6 and 1500 ps of
