@@ -1247,8 +1247,10 @@ because ABC warns that it ignores multi-output cells.
 The CI sample's Liberty keeps buf_8 and dfxtp_1 after the kit-median
 leave-outs. ``dfflibmap`` maps the four flip-flops to dfxtp_1, but ABC
 refuses a library of one combinational cell class, so the miss is listed
-as ``map:build/lib/tt/sorrel_tt``. The design is not changed to need
-fewer cells.
+as ``map:build/lib/tt/sorrel_tt``. The whole library keeps buf_8, inv_1,
+dfxtp_1 and sdfxtp_1, two combinational cell classes, and its miss is
+listed as ``map:build/library/tt/sorrel_tt``. The design is not changed to
+need fewer cells.
 
 12. Parts not built yet
 =======================
