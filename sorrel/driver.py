@@ -4,7 +4,6 @@
 
 import math
 import time as clock
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,10 +83,7 @@ def read_net(case, folder=NETS):
     for path in (spice, sidecar):
         if not path.is_file():
             raise DriverError(f"net {case}: {path} not found")
-    try:
-        data = tomllib.loads(sidecar.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DriverError(f"{sidecar}: {error}") from None
+    data = files.read_toml(sidecar, DriverError, f"net {case} sidecar")
     datum = data.get("datum")
     if datum != "0":
         # The net's subcircuit has no datum pin, so its capacitors can

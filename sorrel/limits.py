@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------
 
 import math
-import tomllib
 from pathlib import Path
+
+from . import files
 
 LIMITS = Path(__file__).resolve().parent.parent / "spec" / "limits.toml"
 
@@ -17,12 +18,7 @@ def section(name, keys, path=LIMITS):
     """{key: float} of the [NAME] table. A missing file, table or key,
     or a value that is not a finite number, fails naming the file."""
     path = Path(path)
-    if not path.is_file():
-        raise LimitsError(f"limits file missing: {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LimitsError(f"{path}: {error}") from None
+    table = files.read_toml(path, LimitsError, "limits file")
     if name not in table:
         raise LimitsError(f"{path}: no [{name}] table")
     missing = [key for key in keys if key not in table[name]]

@@ -9,7 +9,6 @@ import re
 import statistics
 import subprocess
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,13 +64,7 @@ def ordinal(number):
 # ----------------------------------------------------------------------
 
 def read_config(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MedianError(f"configuration missing: {path}")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MedianError(f"{path}: {error}") from None
+    return files.read_toml(path, MedianError, "configuration")
 
 
 def config_name(path, table):
@@ -187,12 +180,7 @@ def run_trial(config, name, corner_name, command=("signoff",)):
 def read_figure(path, name, corner_name):
     """Signoff's kit median of the corner, from report.json."""
     path = Path(path)
-    if not path.is_file():
-        raise MedianError(f"report of the trial run missing: {path}")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MedianError(f"{path}: {error}") from None
+    report = files.read_json(path, MedianError, "report of the trial run")
     if report.get("name") != name:
         raise MedianError(f"{path}: run '{report.get('name')}', expected '{name}'")
 

@@ -4,11 +4,10 @@
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit
+from .. import files, kit
 
 CELLS_FILE = Path(__file__).resolve().parent.parent / "cells.toml"
 
@@ -87,12 +86,7 @@ class Cell:
 
 def load(path=CELLS_FILE):
     path = Path(path)
-    if not path.is_file():
-        raise CellError(f"cell descriptions not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path}: {error}") from None
+    data = files.read_toml(path, CellError, "cell descriptions")
     for key in ("supply", "cell"):
         if key not in data:
             raise CellError(f"{path}: no [{key}] table")
