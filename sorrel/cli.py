@@ -122,8 +122,8 @@ def do_median(arguments):
         name = median.config_name(arguments.config, median.read_config(arguments.config))
         trial = arguments.trial or f"build/trial/{name}/{arguments.corner}/{name}_{arguments.corner}.lib"
         out = arguments.out or f"build/lib/{arguments.corner}/{name}_{arguments.corner}.lib"
-        ok = median.run(arguments.config, arguments.corner, trial, out, reports=Path(trial).parent,
-                        unseen=arguments.unseen)
+        ok = median.run(arguments.config, arguments.corner, trial, out, arguments.unseen,
+                        reports=Path(trial).parent)
     except (median.MedianError, pending.PendingError) as error:
         print(f"FAIL median: {error}", file=sys.stderr)
         return 1
@@ -195,8 +195,8 @@ def main(argv=None):
     sub.add_argument("--corner", default="tt")
     sub.add_argument("--trial", default=None, help="default build/trial/NAME/CORNER/NAME_CORNER.lib")
     sub.add_argument("--out", default=None, help="default build/lib/CORNER/NAME_CORNER.lib")
-    sub.add_argument("--unseen", default=None, help="report of `sorrel check playback`; its cells "
-                                                    "that miss are left out first")
+    sub.add_argument("--unseen", required=True, help="report of `sorrel check playback`; its "
+                                                     "cells that miss are left out first")
     sub.set_defaults(function=do_median)
 
     arguments = parser.parse_args(argv)

@@ -12,6 +12,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import tomli_w
+
 from . import files, pending
 from . import limits as limits_file
 
@@ -99,45 +101,10 @@ def trial_config(path, corner_name, trial_lib, cells):
     return trial
 
 
-def _key(name):
-    return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else json.dumps(name)
-
-
-def _value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{_key(key)} = {_value(item)}" for key, item in value.items()) + "}"
-    raise MedianError(f"no TOML form for {value!r}")
-
-
-def _is_tables(value):
-    return isinstance(value, list) and value and all(isinstance(item, dict) for item in value)
-
-
 def toml_text(table, title):
-    """TOML of a configuration: plain keys, then tables, then arrays of
-    tables. Deeper tables are written inline."""
-    lines = ["# " + "-" * 70, f"# {title}", "# " + "-" * 70, ""]
-    plain = {key: value for key, value in table.items()
-             if not isinstance(value, dict) and not _is_tables(value)}
-    lines += [f"{_key(key)} = {_value(value)}" for key, value in plain.items()]
-    for key, value in table.items():
-        if isinstance(value, dict):
-            lines += ["", f"[{_key(key)}]"]
-            lines += [f"{_key(inner)} = {_value(item)}" for inner, item in value.items()]
-    for key, value in table.items():
-        if _is_tables(value):
-            for entry in value:
-                lines += ["", f"[[{_key(key)}]]"]
-                lines += [f"{_key(inner)} = {_value(item)}" for inner, item in entry.items()]
-    return "\n".join(lines) + "\n"
+    """TOML of a configuration under a ruled title."""
+    rule = "# " + "-" * 70
+    return "\n".join([rule, f"# {title}", rule, ""]) + "\n" + tomli_w.dumps(table)
 
 
 def write_trial_config(path, corner_name, trial_lib, cells, out_dir=TRIAL):
@@ -453,20 +420,29 @@ def expected_rows(name, corner_name, outcome, counts, bound, missed=None):
     for number, cell in enumerate(outcome.left, 1):
         count = counts[cell]
         rows[row_key(name, cell, corner_name)] = (
-            f"median {count.median:.1f}% against the kit's tables at {corner_name}, "
+            f"median {count.median:.2f}% against the kit's tables at {corner_name}, "
             f"{count.beyond} of {count.entries} entries beyond {bound:g}% "
             f"(excess {count.excess}, {ordinal(number)} to leave)")
     return rows
 
 
 def compare_rows(expected, rows, name, corner_name):
-    """(to add, to remove): rows missing from the list, and listed rows
-    of this configuration and corner that no cell leaves by."""
+    """(to add, to remove, to reword): rows missing from the list, listed
+    rows of this configuration and corner that no cell leaves by, and
+    listed rows whose reason differs from the one this run gives."""
     pattern = re.compile(rf"{re.escape(name)}:liberty:[^/:]+/{re.escape(corner_name)}/present")
     listed = [key for key in rows if pattern.fullmatch(key)]
     add = {key: reason for key, reason in expected.items() if key not in rows}
     remove = [key for key in listed if key not in expected]
-    return add, remove
+    reword = {key: reason for key, reason in expected.items()
+              if key in rows and rows[key] != reason}
+    return add, remove, reword
+
+
+def rows_text(expected):
+    """The rows as they stand in the list, keys in one column."""
+    width = max((len(key) for key in expected), default=0)
+    return "".join(f"{key:<{width}}   {reason}\n" for key, reason in sorted(expected.items()))
 
 
 # ----------------------------------------------------------------------
@@ -513,8 +489,8 @@ def cell_table(counts, outcome):
 # Stage
 # ----------------------------------------------------------------------
 
-def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
-        limits_path=LIMITS, reports=REPORTS, command=("signoff",), unseen=None):
+def run(config, corner_name, trial_lib, out_path, unseen, pending_path=pending.PENDING,
+        limits_path=LIMITS, reports=REPORTS, command=("signoff",)):
     """Judge the trial Liberty's kit median at the corner, leave cells out
     until it holds, and compare the leave-outs with the list of unmet
     figures. The final Liberty is written only when the stage passes, so
@@ -540,10 +516,10 @@ def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
 
     # A cell that misses at unseen points leaves first, and its entries
     # leave the median with it.
-    missed = unseen_misses(unseen, cells) if unseen is not None else {}
+    missed = unseen_misses(unseen, cells)
     outcome = leave_outs(without(errors, missed), bound)
     expected = expected_rows(name, corner_name, outcome, counts, bound, missed)
-    add, remove = compare_rows(expected, listed, name, corner_name)
+    add, remove, reword = compare_rows(expected, listed, name, corner_name)
 
     # Reports
     values = [value for cell in cells for value in errors[cell]]
@@ -558,6 +534,8 @@ def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
         summary += f"  after {ordinal(number)} leave-out, {cell}: {median:.3f}%\n"
     summary += "\n" + histogram_text(values, f"Error of every entry against the kit's tables "
                                              f"at {corner_name}, trial run {trial}")
+    summary += (f"\nRows of {pending_path} that this run gives\n"
+                + (rows_text(expected) or "  none\n"))
     files.write(Path(reports) / "median.txt", summary)
     print(summary, end="")
     files.write_json(Path(reports) / "median.json", {
@@ -572,7 +550,7 @@ def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
         "left_out": list(missed) + outcome.left, "unseen_misses": missed,
         "holds": outcome.holds,
         "histogram": {"bin_pct": BIN_PCT, "counts": histogram(values)},
-        "pending": {"add": add, "remove": remove}})
+        "pending": {"expected": expected, "add": add, "remove": remove, "reword": reword}})
 
     # Verdict
     ok = True
@@ -582,6 +560,10 @@ def run(config, corner_name, trial_lib, out_path, pending_path=pending.PENDING,
         ok = False
     for key, reason in add.items():
         print(f"FAIL {key}: left out but not in {pending_path}; add the row\n  {key}   {reason}")
+        ok = False
+    for key, reason in reword.items():
+        print(f"FAIL {key}: listed in {pending_path} as\n  {listed[key]}\n"
+              f"but this run gives\n  {reason}")
         ok = False
     for key in remove:
         cell = key.split(":", 2)[2].split("/")[0]

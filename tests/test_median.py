@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from sorrel import median, pending
+from sorrel import cli, median, pending
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 BUF    = "sky130_fd_sc_hd__buf_8"
@@ -193,7 +193,10 @@ def test_missing_group_or_unbalanced_braces_fail():
 # Pending rows
 # ----------------------------------------------------------------------
 
-PENDING = f"""sorrel:liberty:{MUX}/tt/present      median 12.9% at tt
+ROW = ("median 12.00% against the kit's tables at tt, 676 of 1176 entries beyond 10% "
+       "(excess 176, first to leave)")
+
+PENDING = f"""sorrel:liberty:{MUX}/tt/present      {ROW}
 sorrel:liberty:{BUF}/ss/present      another corner here
 other:liberty:{DFF}/tt/present       another configuration here
 sorrel:liberty:tt/present            a whole corner
@@ -201,21 +204,35 @@ cell:dfxtp_1                         not built yet
 """
 
 
-def test_pending_rows_compared_by_key(tmp_path, bound):
-    listed = pending.load(write(tmp_path, "pending", PENDING))
+@pytest.fixture
+def expected(bound):
     outcome = median.Outcome(20.0, [(MUX, 5.0)], True)
     counts = {MUX: median.Count(1176, 500, 676, 176, 12.0)}
-    expected = median.expected_rows("sorrel", "tt", outcome, counts, bound)
-    assert expected == {f"sorrel:liberty:{MUX}/tt/present":
-                        "median 12.0% against the kit's tables at tt, 676 of 1176 entries "
-                        "beyond 10% (excess 176, first to leave)"}
-    assert median.compare_rows(expected, listed, "sorrel", "tt") == ({}, [])
+    return median.expected_rows("sorrel", "tt", outcome, counts, bound)
+
+
+def test_pending_rows_compared_by_key_and_reason(tmp_path, expected):
+    listed = pending.load(write(tmp_path, "pending", PENDING))
+    assert expected == {f"sorrel:liberty:{MUX}/tt/present": ROW}
+    assert median.compare_rows(expected, listed, "sorrel", "tt") == ({}, [], {})
 
     missing = {**expected, f"sorrel:liberty:{DFF}/tt/present": "r"}
     assert median.compare_rows(missing, listed, "sorrel", "tt") == (
-        {f"sorrel:liberty:{DFF}/tt/present": "r"}, [])
+        {f"sorrel:liberty:{DFF}/tt/present": "r"}, [], {})
     assert median.compare_rows({}, listed, "sorrel", "tt") == (
-        {}, [f"sorrel:liberty:{MUX}/tt/present"])
+        {}, [f"sorrel:liberty:{MUX}/tt/present"], {})
+
+
+def test_a_listed_row_with_another_figure_differs(tmp_path, expected):
+    listed = pending.load(write(tmp_path, "pending", PENDING.replace("12.00%", "24.60%")))
+    assert median.compare_rows(expected, listed, "sorrel", "tt") == (
+        {}, [], {f"sorrel:liberty:{MUX}/tt/present": ROW})
+
+
+def test_rows_are_printed_as_the_list_holds_them(tmp_path, expected):
+    text = median.rows_text(expected)
+    assert pending.load(write(tmp_path, "pending", text)) == expected
+    assert median.rows_text({}) == ""
 
 
 # ----------------------------------------------------------------------
@@ -278,3 +295,74 @@ def test_trial_configuration(tmp_path):
 def test_histogram_bins_hold_their_upper_edge():
     assert median.histogram([0.0, 5.0, 5.001, 10.0, 10.001, 50.0, 50.001, 400.0]) == [
         2, 2, 1, 0, 0, 0, 0, 0, 0, 1, 2]
+
+
+# ----------------------------------------------------------------------
+# Whole stage, signoff stood in for
+# ----------------------------------------------------------------------
+
+# Writes what signoff's reference check leaves: three cells 5% and 15% off
+STAND_IN = """import json, pathlib, sys
+folder = pathlib.Path("build/signoff/trial-sorrel")
+(folder / "models").mkdir(parents=True, exist_ok=True)
+(folder / "models" / "reference.tt.csv").write_text(sys.argv[1])
+(folder / "report.json").write_text(json.dumps({"name": "trial-sorrel",
+    "checks": {"reference": {"status": "fail", "items": []}},
+    "figures": {"kit_median_error_tt_extracted_pct": float(sys.argv[2])}}))
+print("SIGNOFF FAIL trial-sorrel")
+sys.exit(1)
+"""
+
+TRIAL_LIBERTY = "/*\n * trial\n */\nlibrary (trial) {\n" + "".join(
+    f'  cell ("{cell}") {{ area : 1.0; }}\n' for cell in (BUF, DFF, MUX)) + "}\n"
+
+
+@pytest.fixture
+def stage(tmp_path, monkeypatch):
+    """Run the stage in TMP_PATH on the review case, the list holding
+    PENDING_TEXT. Returns (passed, final Liberty)."""
+    monkeypatch.chdir(tmp_path)
+    made = {BUF: (160, 36), DFF: (40, 156), MUX: (500, 676)}
+    entries = HEADER + "".join(rows(cell, *made[cell]) for cell in made)
+    write(tmp_path, "sorrel.toml", CONFIG)
+    write(tmp_path, "trial.lib", TRIAL_LIBERTY)
+    write(tmp_path, "stand_in.py", STAND_IN)
+    unseen = write(tmp_path, "playback.json",
+                   json.dumps({"cells": {cell: {"missed": []} for cell in made}}))
+    command = (sys.executable, str(tmp_path / "stand_in.py"), entries, "15.0")
+
+    def run(pending_text):
+        listed = write(tmp_path, "pending", pending_text)
+        out = tmp_path / "final.lib"
+        passed = median.run("sorrel.toml", "tt", "trial.lib", out, unseen, pending_path=listed,
+                            reports=tmp_path / "reports", command=command)
+        return passed, out
+    return run
+
+
+MUX_ROW = (f"sorrel:liberty:{MUX}/tt/present   median 15.00% against the kit's tables at tt, "
+           f"676 of 1176 entries beyond 10% (excess 176, first to leave)\n")
+
+
+def test_stage_writes_the_liberty_when_the_rows_agree(stage, capsys):
+    passed, out = stage(MUX_ROW)
+    assert passed and out.is_file()
+    assert MUX not in median.cell_groups(out.read_text(), out)
+    printed = capsys.readouterr().out
+    assert MUX_ROW.split()[0] in printed and "median 15.00% against" in printed
+
+
+def test_stage_fails_on_a_row_with_another_figure(stage, capsys):
+    passed, out = stage(MUX_ROW.replace("15.00%", "24.60%"))
+    assert not passed and not out.exists()
+    assert "but this run gives" in capsys.readouterr().out
+
+
+def test_stage_fails_on_a_missing_row(stage):
+    passed, out = stage("")
+    assert not passed and not out.exists()
+
+
+def test_unseen_report_is_required():
+    with pytest.raises(SystemExit):
+        cli.main(["check", "median", "--config", "signoff/sorrel.toml"])
