@@ -2,6 +2,8 @@
 # test_kitconstraints.py  Constraints against the kit's tables
 # ----------------------------------------------------------------------
 
+import json
+
 import pytest
 
 from sorrel.characterise import kitconstraints
@@ -27,10 +29,11 @@ def own(pin, kind, clocks, datas, rows):
 def test_off_grid_in_both_axes_and_in_the_last_interval():
     entry = own("D", "setup_rising", [5.0, 250.0, 1000.0], [5.0, 1000.0, 1500.0],
                 [[0.0] * 3, [0.0] * 3, [0.0] * 3])
-    rows = kitconstraints.compare([entry], KIT, "cell")
+    rows, outside = kitconstraints.compare([entry], KIT, "cell")
     found = {(round(row[4] / PS), round(row[5] / PS)): row[7] / PS for row in rows}
-    # 5 ps lies below the kit's index and is left out
+    # 5 ps lies below the kit's index in both axes, and its five points are left out
     assert set(found) == {(250, 1000), (250, 1500), (1000, 1000), (1000, 1500)}
+    assert outside == 5
     # by hand: u = 240/490 between rows 0 and 1, v = 0.5 between columns 1 and 2
     u = 240 / 490
     first = 160 + 0.5 * (240 - 160)
@@ -42,8 +45,9 @@ def test_off_grid_in_both_axes_and_in_the_last_interval():
 
 def test_width_row_off_grid_and_in_its_last_interval():
     entry = own("CLK", "min_pulse_width", [5.0, 255.0, 1000.0], None, [[1.0, 2.0, 3.0]])
-    rows = kitconstraints.compare([entry], KIT, "cell")
+    rows, outside = kitconstraints.compare([entry], KIT, "cell")
     found = {round(row[4] / PS): (row[6] / PS, row[7] / PS) for row in rows}
+    assert outside == 1
     assert found[255] == pytest.approx((2.0, 170 + 0.5 * (830 - 170)))
     assert found[1000] == pytest.approx((3.0, 830 + 0.5 * (2500 - 830)))
 
@@ -69,7 +73,15 @@ def test_missing_report_fails(tmp_path):
 def test_garbled_report_fails(tmp_path):
     path = tmp_path / "report.json"
     path.write_text('{"cells": {')
-    with pytest.raises(ValueError):
+    with pytest.raises(KitConstraintError, match="report.json"):
+        kitconstraints.run(path, "tt", tmp_path / "constraints.txt")
+
+
+def test_a_flip_flop_with_no_point_inside_the_kit_index_fails(tmp_path):
+    entry = own("D", "hold_rising", [5.0], [5.0], [[0.0]])
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"cells": {"sky130_fd_sc_hd__dfxtp_1": {"constraints": [entry]}}}))
+    with pytest.raises(KitConstraintError, match=r"dfxtp_1: no constraint point .*\(1 left out\)"):
         kitconstraints.run(path, "tt", tmp_path / "constraints.txt")
 
 
@@ -78,8 +90,8 @@ def test_dfxtp_1_against_the_kit_at_one_point_by_hand(tmp_path):
     entry = own("D", "hold_rising", [500.0], [500.0], [[0.0]])
     entry["tables_ps"]["fall_constraint"] = [[0.0]]
     path = tmp_path / "report.json"
-    import json
     path.write_text(json.dumps({"cells": {"sky130_fd_sc_hd__dfxtp_1": {"constraints": [entry]}}}))
     rows = kitconstraints.run(path, "tt", tmp_path / "constraints.txt")
     rise = [row for row in rows if row[3] == "rise_constraint"][0]
     assert rise[7] / PS == pytest.approx(-60.2559, abs=1e-3)
+    assert "dfxtp_1: 2 points, 0 outside the kit's index left out" in (tmp_path / "constraints.txt").read_text()

@@ -2,7 +2,6 @@
 # kitconstraints.py  Constraints against the kit's tables
 # ----------------------------------------------------------------------
 
-import json
 import statistics
 from pathlib import Path
 
@@ -46,10 +45,11 @@ def kit_tables(path, cell, header):
 
 
 def compare(own, kit_groups, cell):
-    """Rows (cell, pin, timing_type, table, clock slew, data slew, own,
-    kit) at every point of the own tables OWN (entries of the
-    characterisation report) that lies inside the kit's index."""
-    rows = []
+    """(rows, outside): rows (cell, pin, timing_type, table, clock slew,
+    data slew, own, kit) at every point of the own tables OWN (entries of
+    the characterisation report) that lies inside the kit's index, and
+    the count of points that lie outside it."""
+    rows, outside = [], 0
     for entry in own:
         key = (entry["pin"], entry["timing_type"])
         if key not in kit_groups:
@@ -63,6 +63,7 @@ def compare(own, kit_groups, cell):
             index_1, index_2, table = kit_groups[key][name]
             for i, clock in enumerate(clocks):
                 if not index_1[0] <= clock <= index_1[-1]:
+                    outside += len(datas or [None])
                     continue
                 for j, data in enumerate(datas or [None]):
                     if data is None:
@@ -72,12 +73,13 @@ def compare(own, kit_groups, cell):
                         reference = _linear(index_1, table[0], clock)
                     else:
                         if not index_2[0] <= data <= index_2[-1]:
+                            outside += 1
                             continue
                         reference = grid.bilinear(index_1, index_2, table, clock, data)
                     value = values[0][i] if data is None else values[i][j]
                     rows.append((cell, key[0], key[1], name, clock, data, value * 1e-12,
                                  reference))
-    return rows
+    return rows, outside
 
 
 def _linear(index, values, x):
@@ -105,26 +107,33 @@ def run(report_path, corner_name, out_path):
     report with the kit's tables of the corner. Writes OUT_PATH (text)
     and its JSON, and returns the rows."""
     report_path = Path(report_path)
-    if not report_path.is_file():
-        raise KitConstraintError(f"characterisation report missing: {report_path}")
-    report = json.loads(report_path.read_text())
+    report = files.read_json(report_path, KitConstraintError, "characterisation report")
+    cells = report.get("cells") if isinstance(report, dict) else None
+    if not isinstance(cells, dict):
+        raise KitConstraintError(f"{report_path}: no cells in the characterisation report")
     liberty = kit.liberty_file(corner_name)
     header = read_header(liberty)
-    rows = []
-    for cell, entry in sorted(report.get("cells", {}).items()):
+    rows, outside = [], {}
+    for cell, entry in sorted(cells.items()):
         if entry.get("constraints"):
-            rows += compare(entry["constraints"], kit_tables(liberty, cell, header), cell)
+            found, outside[cell] = compare(entry["constraints"], kit_tables(liberty, cell, header),
+                                           cell)
+            if not found:
+                raise KitConstraintError(f"{cell}: no constraint point lies inside the kit's "
+                                         f"index ({outside[cell]} left out), so nothing is compared")
+            rows += found
     lines = [f"Constraints against the kit's tables at {corner_name}, from {report_path}",
              "Points inside the kit's index; difference = own - kit, ps", ""]
     if not rows:
-        lines.append("no flip-flop in the report")
+        lines.append("no cell of the report has constraints")
     by_cell = {}
     for row in rows:
         by_cell.setdefault(row[0], []).append(row[6] - row[7])
     for cell, differences in by_cell.items():
         absolute = [abs(value) * 1e12 for value in differences]
-        lines.append(f"{cell}: {len(differences)} points, median |difference| "
-                     f"{statistics.median(absolute):.1f} ps, worst {max(absolute):.1f} ps")
+        lines.append(f"{cell}: {len(differences)} points, {outside[cell]} outside the kit's index "
+                     f"left out, median |difference| {statistics.median(absolute):.1f} ps, "
+                     f"worst {max(absolute):.1f} ps")
     if rows:
         every = [row[6] - row[7] for row in rows]
         lines.append(f"all: {len(every)} points, median |difference| "
