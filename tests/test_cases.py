@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from sorrel import claims, mna, netlist, pending
+from sorrel import limits as limits_file
 from sorrel import reduce as reducer
 from sorrel.reduce import arnoldi
 
@@ -57,9 +58,6 @@ def test_htree_repeated_poles_survive(htree, limits):
     assert figure <= limits["eigenvalue_survival"]
 
 
-KEPT_POLE_BOUND = 1e-2    # own bound: a kept pole should be a pole of the full network
-
-
 def test_kept_poles_of_the_htree_are_poles_of_the_full_network(htree):
     """Each kept pole against the nearest pole of the full network. Its
     miss is listed, so the test holds the list to the figure both ways."""
@@ -68,7 +66,8 @@ def test_kept_poles_of_the_htree_are_poles_of_the_full_network(htree):
     p = net.p
     errors = claims.pole_errors(reduced.kept_lambda, C[p:, p:], G[p:, p:])
     worst = max(errors)
-    misses = {"htree_2000:kept-poles": f"{worst:.2e}"} if worst > KEPT_POLE_BOUND else {}
+    bound = limits_file.section("poles", ("kept_pole",))["kept_pole"]
+    misses = {"htree_2000:kept-poles": f"{worst:.2e}"} if worst > bound else {}
     unlisted, stale = pending.judge("test", misses, pending.load(ROOT / "signoff" / "pending"),
                                     scope=["htree_2000"])
     assert not unlisted, f"kept pole {worst:.2e} from the full network, not listed"
