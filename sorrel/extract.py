@@ -38,14 +38,20 @@ def extract(cell, out_dir, run_root, library=kit.LIBRARY):
     script = script.replace("{CELL}", name)
     (run_dir / "extract.tcl").write_text(script)
 
-    # Magic reads .magicrc from the current folder and HOME.
-    env = dict(os.environ, HOME=str(run_dir))
+    # Magic reads .magicrc from the current folder and HOME. The kit's
+    # magicrc falls back to a folder under HOME when PDK_ROOT is unset.
+    env = dict(os.environ, HOME=str(run_dir), PDK_ROOT=str(kit.pdk_root()), PDK=kit.pdk_name())
     with open(run_dir / "magic.log", "w") as log:
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "extract.tcl"],
             cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
             stdin=subprocess.DEVNULL, env=env)
     netlist = run_dir / f"{name}.spice"
+    log_text = (run_dir / "magic.log").read_text(errors="replace")
+    missing = re.search(r"Could not find file '([^']*)'", log_text)
+    if missing:
+        raise ExtractError(f"{cell}: Magic could not find {missing.group(1)}, "
+                           f"see {run_dir / 'magic.log'}")
     if result.returncode != 0 or not netlist.is_file():
         raise ExtractError(
             f"{cell}: Magic extraction failed (exit {result.returncode}), "

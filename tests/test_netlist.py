@@ -107,3 +107,31 @@ def test_port_reorder_and_mismatch():
     assert ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y" in out
     with pytest.raises(extract.ExtractError, match="differ from the kit's"):
         extract.reorder_ports(text, "sky130_fd_sc_hd__inv_1", ports[:-1] + ["Z"], "x.spice")
+
+
+def test_extraction_with_pdk_root_unset(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    path = extract.extract("inv_1", tmp_path / "out", tmp_path / "runs")
+    subckt = netlist.read(path)
+    assert subckt.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert len(subckt.devices) == 2 and subckt.resistors and subckt.capacitors
+
+
+# Stands in for Magic: names a file it could not find, exits 0 and
+# still leaves a netlist, as Magic does when its magicrc misses the kit
+MAGIC_WITHOUT_TECH = """#!/bin/sh
+echo "Could not find file '/nowhere/sky130A.tech' in any of these directories:"
+printf '.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\\n.ends\\n' > sky130_fd_sc_hd__inv_1.spice
+exit 0
+"""
+
+
+def test_magic_that_finds_no_tech_file_fails(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "magic").write_text(MAGIC_WITHOUT_TECH)
+    (bin_dir / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:/usr/bin:/bin")
+    with pytest.raises(extract.ExtractError, match="inv_1: Magic could not find /nowhere/sky130A.tech"):
+        extract.extract("inv_1", tmp_path / "out", tmp_path / "runs")
+    assert not (tmp_path / "out").exists()
