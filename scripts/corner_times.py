@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from sorrel import kit
-from sorrel.characterise import cells, grid, header, measure
+from sorrel.characterise import cells, grid, header, measure, scout
 from sorrel.flow import extracted_netlist, reduced_netlist
 
 RUNS = Path("build/runs/corner_times")
@@ -34,8 +34,8 @@ def main():
         arc = cell.arcs[0]
         top = report["cells"][cell.full]["max_capacitance_ff"][arc.output] * 1e-15
         for which, path in (("full", extracted_netlist(name)), ("reduced", reduced_netlist(name))):
-            drive = measure.scout(measure.LoadJob(cell, arc.output, path, "tt", liberty,
-                                                  RUNS / f"{name}_{which}_scout", grid.SLEW_HIGH))
+            drive = scout.scout(scout.LoadJob(cell, arc.output, path, "tt", liberty,
+                                              RUNS / f"{name}_{which}_scout", grid.SLEW_HIGH))
             for slew in (grid.SLEW_LOW, grid.SLEW_HIGH):
                 for load in (grid.LOAD_LOW, top):
                     times = []

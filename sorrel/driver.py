@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import files, kit, mna, netlist, playback, runner, transient
-from .characterise import cells as cells_module, decks, grid, measure, sequential
+from .characterise import cells as cells_module, decks, grid, measure, scout, sequential
 from .characterise.header import check_corner, read_header
 from .claims import text_table
 
@@ -433,11 +433,11 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
     # drive scouts
     outputs = [(cell, output) for cell in described
                for output in sorted({arc.output for arc in cell.arcs})]
-    scouts = [measure.LoadJob(cell, output, netlists[cell.full], corner, header,
-                              run_root / f"{cell.name}_{output}_drive", grid.SLEW_HIGH)
+    scouts = [scout.LoadJob(cell, output, netlists[cell.full], corner, header,
+                            run_root / f"{cell.name}_{output}_drive", grid.SLEW_HIGH)
               for cell, output in outputs]
     print(f"driver {corner_data.name}: drive scouts of {len(scouts)} outputs")
-    results = runner.run_all(measure.scout, scouts, jobs,
+    results = runner.run_all(scout.scout, scouts, jobs,
                              [f"{cell.full} {output} drive" for cell, output in outputs],
                              strict=False)
     drives = {(cell.full, output): result for (cell, output), result in zip(outputs, results)}

@@ -122,15 +122,15 @@ def grids(path, cell):
 def three_state_points(path, cell, arcs, points, corner_name, run_root, jobs):
     """Delay and slew of the three-state arcs ARCS {"TE_B->Z kind": ...}
     of CELL at POINTS on one netlist, in the form of measure_points."""
-    from .characterise import cells, grid, measure, tristate
+    from .characterise import cells, grid, scout, tristate
     from .characterise.header import read_header
     from . import runner
     described = cells.cell(cell)
     header = read_header(kit.liberty_file(corner_name))
     run_root = Path(run_root)
     outputs = sorted({name.split(" ")[0].split("->")[1] for name in arcs})
-    drives = {output: measure.scout(measure.LoadJob(described, output, path, corner_name, header,
-                                                    run_root / f"{output}_drive", grid.SLEW_HIGH))
+    drives = {output: scout.scout(scout.LoadJob(described, output, path, corner_name, header,
+                                                run_root / f"{output}_drive", grid.SLEW_HIGH))
               for output in outputs}
     tasks = []
     for name in arcs:

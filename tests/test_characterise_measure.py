@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from sorrel import kit, runner
-from sorrel.characterise import cells, decks, grid, measure
+from sorrel.characterise import cells, decks, grid, measure, scout
 from sorrel.characterise.cells import Cell, CellError, Pin
 from sorrel.characterise.flow import CharacteriseError, measure_points
 from sorrel.characterise.header import read_header
@@ -172,8 +172,8 @@ def test_window_of_a_point(header):
 def test_max_capacitance_gives_the_target_slew_in_a_second_run(tmp_path, header):
     netlist = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
     cell = cells.cell("inv_1")
-    job = measure.LoadJob(cell, "Y", netlist, "tt", header, tmp_path / "load", grid.SLEW_HIGH)
-    load, _ = measure.run_max_capacitance(job)
+    job = scout.LoadJob(cell, "Y", netlist, "tt", header, tmp_path / "load", grid.SLEW_HIGH)
+    load, _ = scout.run_max_capacitance(job)
     found = measure_points(netlist, cell, [(grid.SLEW_HIGH, load), (grid.SLEW_HIGH, 0.8 * load)],
                            "tt", tmp_path / "check", 1)
     at_limit = max(found["A->Y"]["rise"][0][1], found["A->Y"]["fall"][0][1])

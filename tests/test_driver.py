@@ -10,7 +10,7 @@ import pytest
 import scipy.sparse as sp
 
 from sorrel import driver, playback, runner, transient
-from sorrel.characterise import measure
+from sorrel.characterise import measure, scout
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "runs" / "test_driver"
@@ -105,7 +105,7 @@ def test_failed_scout_fails_both_edges(monkeypatch, tmp_path):
     def no_scout(job):
         raise measure.MeasureError(f"{job.cell.full} {job.output}: scout refused")
 
-    monkeypatch.setattr(measure, "scout", no_scout)
+    monkeypatch.setattr(scout, "scout", no_scout)
     records = driver.run(["inv_1"], jobs=1, run_root=tmp_path / "runs", out=tmp_path / "out.json",
                          extracted=EXTRACTED)
     assert not records

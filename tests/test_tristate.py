@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from sorrel import kit, playback, runner
-from sorrel.characterise import cells, grid, measure, tristate, writer
+from sorrel.characterise import cells, grid, measure, scout, tristate, writer
 from sorrel.characterise.cells import Cell, Pin
 from sorrel.characterise.header import read_header
 from sorrel.characterise.measure import MeasureError
@@ -49,8 +49,8 @@ def header():
 def ebufn(header, tmp_path_factory):
     cell = cells.cell("ebufn_2")
     root = tmp_path_factory.mktemp("ebufn")
-    drive = measure.scout(measure.LoadJob(cell, "Z", EBUFN, "tt", header, root / "scout",
-                                          grid.SLEW_HIGH))
+    drive = scout.scout(scout.LoadJob(cell, "Z", EBUFN, "tt", header, root / "scout",
+                                      grid.SLEW_HIGH))
     return cell, {"Z": drive}
 
 

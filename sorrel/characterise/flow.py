@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import files, kit, runner
 from .. import limits as limits_file
-from . import cells as cells_module, grid, lef, measure, sequential, tristate, writer
+from . import cells as cells_module, grid, lef, measure, scout, sequential, tristate, writer
 from .header import check_corner, read_header
 
 LIMITS    = limits_file.LIMITS
@@ -324,8 +324,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     for cell in described:
         netlist = netlists[cell.full]
         for pin in cell.outputs:
-            tasks.append(measure.LoadJob(cell, pin.name, netlist, corner_name, header,
-                                         run_root / f"{cell.name}_{pin.name}_load", grid.SLEW_HIGH))
+            tasks.append(scout.LoadJob(cell, pin.name, netlist, corner_name, header,
+                                       run_root / f"{cell.name}_{pin.name}_load", grid.SLEW_HIGH))
             names.append(f"{cell.full} {pin.name} max_capacitance")
             kinds.append(("load", cell, pin.name))
         for pin in cell.inputs:
@@ -492,7 +492,7 @@ def _call(task):
 
 def _dispatch(task):
     kind, job = task
-    run = {"load": measure.run_max_capacitance, "capacitance": measure.run_capacitance,
+    run = {"load": scout.run_max_capacitance, "capacitance": measure.run_capacitance,
            "off capacitance": tristate.run_z_capacitance, "leakage": measure.run_leakage}
     if kind == "leakage" and job.cell.ff:
         return sequential.run_leakage(job)
@@ -569,10 +569,10 @@ def measure_points(netlist_path, cell, points, corner_name, run_root, jobs, port
     run_root = Path(run_root)
 
     outputs = sorted({arc.output for arc in cell.arcs})
-    scouts = [measure.LoadJob(cell, output, netlist_path, corner_name, header,
-                              run_root / f"{cell.name}_{output}_drive", grid.SLEW_HIGH)
+    scouts = [scout.LoadJob(cell, output, netlist_path, corner_name, header,
+                            run_root / f"{cell.name}_{output}_drive", grid.SLEW_HIGH)
               for output in outputs]
-    drives = dict(zip(outputs, runner.run_all(measure.scout, scouts, jobs,
+    drives = dict(zip(outputs, runner.run_all(scout.scout, scouts, jobs,
                                               [f"{cell.full} {output} drive" for output in outputs])))
     works = []
     for arc in cell.arcs:

@@ -2,7 +2,6 @@
 # measure.py  ngspice measurements of arcs, capacitance and leakage
 # ----------------------------------------------------------------------
 
-import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,9 +13,8 @@ from .cells import when
 # its rail, that counts as settled
 SETTLED = 1e-3
 
-# Loads of the drive scout, and the output slew assumed for its windows
-SCOUT_LOADS = (2e-15, 20e-15)
-SCOUT_SLEW  = 3e-9
+# Output slew assumed for the windows of runs with no drive known yet
+SCOUT_SLEW = 3e-9
 
 # Input slew of the pin capacitance runs, the middle of the index
 CAPACITANCE_SLEW = (grid.SLEW_LOW * grid.SLEW_HIGH) ** 0.5
@@ -122,77 +120,6 @@ def arc_jobs(cell, arc, netlist, corner_name, header, points, drive, run_root, t
         label += f" when {when(state)}"
     return ArcJob(cell, arc, state, Path(netlist), corner_name, header,
                   estimates, Path(run_root) / name, label)
-
-
-# ----------------------------------------------------------------------
-# Drive scout and max_capacitance
-# ----------------------------------------------------------------------
-
-@dataclass
-class LoadJob:
-    cell: object
-    output: str
-    netlist: Path
-    corner_name: str
-    header: object
-    folder: Path
-    target: float
-
-
-def _arc_to(cell, output):
-    for arc in cell.arcs:
-        if arc.output == output:
-            return arc
-    raise MeasureError(f"{cell.full}: no arc drives {output}")
-
-
-def _worst_slew(job, arc, loads, estimates, tag):
-    points = [(grid.SLEW_HIGH, load, estimate) for load, estimate in zip(loads, estimates)]
-    arc_job = ArcJob(job.cell, arc, arc.states[0], job.netlist, job.corner_name, job.header,
-                     points, job.folder.parent / f"{job.folder.name}_{tag}",
-                     f"{job.cell.full} {arc.input} to {arc.output}")
-    if arc.timing_type == "rising_edge":
-        from .sequential import run_clock
-        measured = run_clock(arc_job)
-    else:
-        measured = run_arc(arc_job)
-    return [max(measured[k]["rise"][1], measured[k]["fall"][1]) for k in range(len(loads))]
-
-
-def scout(job):
-    """Drive of one output from two runs at the largest index slew."""
-    arc = _arc_to(job.cell, job.output)
-    low, high = _worst_slew(job, arc, SCOUT_LOADS, [SCOUT_SLEW] * 2, "scout")
-    slope = (high - low) / (SCOUT_LOADS[1] - SCOUT_LOADS[0])
-    if slope <= 0.0:
-        raise MeasureError(f"{job.cell.full} {job.output}: output slew does not grow "
-                           f"with load ({low:g} s at {SCOUT_LOADS[0]:g} F, {high:g} s at "
-                           f"{SCOUT_LOADS[1]:g} F)")
-    return Drive(low - slope * SCOUT_LOADS[0], slope)
-
-
-def run_max_capacitance(job):
-    """(max_capacitance, Drive) of one output: the load at which the
-    slower output edge reaches the target slew at the largest index
-    slew, bisected in a bracket of a factor of two about the scout's
-    estimate."""
-    drive = scout(job)
-    guess = (job.target - drive.offset) / drive.slope
-    if guess <= grid.LOAD_LOW:
-        raise MeasureError(f"{job.cell.full} {job.output}: output slew reaches "
-                           f"{job.target:g} s below {grid.LOAD_LOW:g} F")
-    arc = _arc_to(job.cell, job.output)
-    count = itertools.count()
-
-    def slew_at(load):
-        estimate = 2.0 * drive.slew(load)
-        return _worst_slew(job, arc, [load], [estimate], f"probe{next(count)}")[0]
-
-    try:
-        load = grid.search_load(slew_at, guess / 2.0, guess * 2.0, job.target)
-    except grid.GridError as error:
-        raise MeasureError(f"{job.cell.full} {job.output}: {error}") from None
-    return load, drive
 
 
 # ----------------------------------------------------------------------
