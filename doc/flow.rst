@@ -362,11 +362,13 @@ cell, and ``sorrel check playback`` compares it at unseen points.
 the trial Liberty and reads each entry's error against the kit's tables
 from signoff's reference table. A cell that misses at unseen points is
 left out first, with its entries. The other cells leave until the
-library's median holds (section 6). The stage writes the Liberty without
-the cells left out and fails when the rows
-``NAME:liberty:CELL/CORNER/present`` of ``signoff/pending`` differ from
-them. NAME is ``sorrel`` for the CI sample and
-``library`` for the whole library.
+library's median holds (section 6). The stage prints the rows
+``NAME:liberty:CELL/CORNER/present`` that this run gives, each with its
+reason and the figures of the run, and writes them to ``median.txt``
+beside the trial Liberty. It fails, and writes no Liberty, when a row of
+``signoff/pending`` differs from them in key or reason. NAME is ``sorrel`` for the CI sample and
+``library`` for the whole library. The report of unseen points is a
+required input of the stage, so no cell that missed there can stay.
 
 6. Measured figures
 ===================
@@ -509,7 +511,9 @@ the points of their index that lie inside the kit's (86.6 and 1500 ps of
 clock and data slew). Table 6.2 gives the difference, own less kit, by
 pin and kind, from ``build/trial/library/tt/constraints.txt`` of the same
 run. Over all 72 points the median of the absolute difference is
-31.6 ps. The kit's widths at 500 and 1500 ps of clock slew (0.833 and
+31.6 ps. The report counts, for each cell, the points left out because
+they lie outside the kit's index, and a cell with constraints of which no
+point lies inside fails the characterisation stage. The kit's widths at 500 and 1500 ps of clock slew (0.833 and
 2.5 ns) are slew/0.6, a full ramp, as the project's floor is.
 
 .. list-table:: Table 6.2  Constraints against the kit's tables at tt
