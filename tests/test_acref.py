@@ -2,6 +2,7 @@
 # test_acref.py  MNA admittance against an ngspice AC run
 # ----------------------------------------------------------------------
 
+import json
 from pathlib import Path
 
 import numpy as np
@@ -93,3 +94,16 @@ def test_run_on_a_made_up_cell(tmp_path, capsys):
     stale = pending_list(tmp_path, "acref:madeup_1/A:admittance   a row under which nothing misses\n")
     assert not acref.run(["madeup_1"], extracted_dir=folder, out_dir=tmp_path / "build",
                          run_root=tmp_path / "runs", pending_path=stale)
+
+
+# ----------------------------------------------------------------------
+# Report of the sweep
+# ----------------------------------------------------------------------
+
+def test_sweep_of_the_report_starts_at_dc(tmp_path, monkeypatch):
+    monkeypatch.setattr(acref, "check_network", lambda title, path, network, run_root: (2e-7, 0.2))
+    assert acref.run(["madeup_1"], extracted_dir=cell_dir(tmp_path), out_dir=tmp_path / "build",
+                     run_root=tmp_path / "runs", pending_path=pending_list(tmp_path))
+    report = json.loads((tmp_path / "build" / "reports" / "acref.json").read_text())
+    assert report["omegas"] == [0.0, 0.02, 0.2, 2.0]
+    assert [(record["network"], record["omega"]) for record in report["networks"]] == [("A", 0.2)]

@@ -193,3 +193,53 @@ def test_supply_currents_just_past_their_balance_fail():
     measure.balance([1e-12, -1e-12 + 29.6e-15], "nand2_1 leakage")
     with pytest.raises(measure.MeasureError, match="mux4_2 leakage: source currents sum to 2.98e-14"):
         measure.balance([1e-12, -1e-12 + 29.8e-15], "mux4_2 leakage")
+
+
+# ----------------------------------------------------------------------
+# Settle tolerance and drive scout by hand
+# ----------------------------------------------------------------------
+
+# The tolerance at 1.8 V is 1.8 mV from the rail.
+@pytest.mark.parametrize("edge, rest", [("rise", 1.7985), ("fall", 0.0015)])
+def test_edge_just_inside_the_settle_tolerance_passes(edge, rest):
+    assert measure.settled_edge("inv_1 A to Y", edge, 1.8, rest, 50e-12, 30e-12) == (50e-12, 30e-12)
+
+
+@pytest.mark.parametrize("edge, rest", [("rise", 1.7975), ("fall", 0.0025)])
+def test_edge_just_past_the_settle_tolerance_fails(edge, rest):
+    with pytest.raises(measure.MeasureError, match=f"inv_1 A to Y: output {edge} had not settled"):
+        measure.settled_edge("inv_1 A to Y", edge, 1.8, rest, 50e-12, 30e-12)
+
+
+def test_edge_without_a_positive_slew_fails():
+    with pytest.raises(measure.MeasureError, match="inv_1 A to Y: fall slew is 0 s"):
+        measure.settled_edge("inv_1 A to Y", "fall", 1.8, 0.0, 50e-12, 0.0)
+
+
+def scout_of(tmp_path, monkeypatch, slews):
+    """Drive of inv_1's Y from the worst slews SLEWS at the scout's loads."""
+    asked = []
+
+    def worst_slew(job, arc, loads, estimates, tag):
+        asked.append(tuple(loads))
+        return list(slews)
+
+    monkeypatch.setattr(measure, "_worst_slew", worst_slew)
+    job = measure.LoadJob(cells.cell("inv_1"), "Y", tmp_path / "unused.spice", "tt", None,
+                          tmp_path / "drive", grid.SLEW_HIGH)
+    drive = measure.scout(job)
+    assert asked == [(2e-15, 20e-15)]
+    return drive
+
+
+def test_scout_offset_and_slope_by_hand(tmp_path, monkeypatch):
+    # 100 ps at 2 fF and 280 ps at 20 fF: 10 ps/fF above an offset of 80 ps
+    drive = scout_of(tmp_path, monkeypatch, [100e-12, 280e-12])
+    assert drive.slope == pytest.approx(10e-12 / 1e-15, rel=1e-9)
+    assert drive.offset == pytest.approx(80e-12, rel=1e-9)
+    assert drive.slew(11e-15) == pytest.approx(190e-12, rel=1e-9)
+
+
+def test_scout_of_a_slew_that_falls_with_load_fails(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasureError, match="inv_1 Y: output slew does not grow with load"):
+        scout_of(tmp_path, monkeypatch, [280e-12, 100e-12])

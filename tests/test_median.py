@@ -278,3 +278,19 @@ def test_trial_configuration(tmp_path):
 def test_histogram_bins_hold_their_upper_edge():
     assert median.histogram([0.0, 5.0, 5.001, 10.0, 10.001, 50.0, 50.001, 400.0]) == [
         2, 2, 1, 0, 0, 0, 0, 0, 0, 1, 2]
+
+
+# ----------------------------------------------------------------------
+# Text around a left-out cell
+# ----------------------------------------------------------------------
+
+def test_left_out_cell_takes_its_whole_lines_and_the_blank_line_above():
+    text = median.without_cells(LIBERTY, ["b"], "Left out: b.", "made_up.lib")
+    assert text.endswith('    pin (Y) { function : "{not a brace"; }\n'
+                         '  }\n'
+                         '  /* cell ("b") { */\n'
+                         '  cell ("c") { area : 2.0; }\n'
+                         '}\n')
+    spaced = LIBERTY.replace('  cell ("c")', '\n  cell ("c")')
+    text = median.without_cells(spaced, ["c"], "Left out: c.", "made_up.lib")
+    assert text.endswith("    area : 1.0;\n  }\n}\n")

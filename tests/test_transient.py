@@ -308,3 +308,26 @@ def test_missing_reduced_model_is_a_miss(tmp_path, capsys):
                       reduced_dir=tmp_path / "none", pending_path=pending_list(tmp_path))
     assert not ok
     assert "FAIL transient:madeup_1/A:model: reduced model not found" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------
+# Table and nets of a generated case
+# ----------------------------------------------------------------------
+
+def test_worst_row_of_one_record_at_a_fifth_of_a_millivolt():
+    runs = {f"{kind}-{method}": {"volts": 0.2e-3, "pass": True}
+            for kind in waveform.MODELS for method in transient.METHODS}
+    record = {"source": "line_5000", "network": "line_5000", "n": 5000, "p": 2, "stop_ps": 60.0,
+              "runs": runs}
+    text = waveform.table([record], 9e-3)
+    assert text.splitlines()[-1].split() == ["worst"] + ["0.200", "mV"] * 4
+
+
+def test_generated_case_is_driven_at_its_declared_driver(tmp_path):
+    nets, failures = waveform.nets_of(cases=["line_5000"], cases_dir=ROOT / "tests" / "cases" / "nets",
+                                      reduced_dir=tmp_path)
+    assert failures == {}
+    assert [(net.item, net.driver) for net in nets] == [("line_5000/line_5000", "line_5000.t0")]
+    # C1 and C5000 tie the two ends to the datum
+    assert sorted(element.name for element in nets[0].port_capacitors) == ["C1", "C5000"]
+    assert nets[0].model_path == tmp_path / "line_5000" / "line_5000.npz"

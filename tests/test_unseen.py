@@ -2,6 +2,8 @@
 # test_unseen.py  Unseen-point comparison of full and reduced netlists
 # ----------------------------------------------------------------------
 
+import json
+
 import pytest
 
 from sorrel import unseen
@@ -87,3 +89,29 @@ def test_disable_arc_is_compared_on_its_delay_alone():
     assert rows[0]["pass"] and rows[0]["error_ps"] == pytest.approx(4.0)
     with pytest.raises(unseen.UnseenError, match="slew measured in one netlist only"):
         unseen.compare((100e-12, None), (104e-12, 30e-12), LIMITS)
+
+
+# ----------------------------------------------------------------------
+# One arc of a grid report, ngspice stubbed
+# ----------------------------------------------------------------------
+
+def test_side_state_of_the_grid_report_reaches_both_netlists(tmp_path, monkeypatch):
+    report = tmp_path / "sorrel_tt.json"
+    arc = {"slews_ps": [value * 1e12 for value in SLEWS], "loads_ff": [value * 1e15 for value in LOADS],
+           "states": ["B"]}
+    report.write_text(json.dumps({"cells": {"sky130_fd_sc_hd__nand2_1": {"arcs": {"A->Y": arc}}}}))
+    asked = []
+
+    # the reduced netlist is 1 ps slower in delay and slew, inside the 2 ps floor
+    def measure_points(path, cell, points, corner_name, run_root, jobs, states=None):
+        asked.append((cell, states))
+        late = 1e-12 if "reduced" in str(path) else 0.0
+        return {"A->Y": {edge: [(50e-12 + late, 30e-12 + late)] * len(points) for edge in ("rise", "fall")}}
+
+    monkeypatch.setattr("sorrel.characterise.flow.measure_points", measure_points)
+    entry, misses = unseen.check_cell("nand2_1", "tt", LIMITS, 1, tmp_path / "runs", report)
+    assert asked == [("nand2_1", {"A->Y": ["B"]})] * 2
+    assert misses == {} and entry["missed"] == []
+    rows = entry["arcs"]["A->Y"]
+    assert len(rows) == 4 * 2 * 2
+    assert all(row["error_ps"] == pytest.approx(1.0) for row in rows)
