@@ -314,13 +314,22 @@ def test_missing_reduced_model_is_a_miss(tmp_path, capsys):
 # Table and nets of a generated case
 # ----------------------------------------------------------------------
 
-def test_worst_row_of_one_record_at_a_fifth_of_a_millivolt():
-    runs = {f"{kind}-{method}": {"volts": 0.2e-3, "pass": True}
+def table_record(network, volts):
+    runs = {f"{kind}-{method}": {"volts": volts, "pass": True}
             for kind in waveform.MODELS for method in transient.METHODS}
-    record = {"source": "line_5000", "network": "line_5000", "n": 5000, "p": 2, "stop_ps": 60.0,
-              "runs": runs}
-    text = waveform.table([record], 9e-3)
+    return {"source": "line_5000", "network": network, "n": 5000, "p": 2, "stop_ps": 60.0,
+            "runs": runs}
+
+
+def test_worst_row_of_one_record_at_a_fifth_of_a_millivolt():
+    text = waveform.table([table_record("line_5000", 0.2e-3)], 9e-3)
     assert text.splitlines()[-1].split() == ["worst"] + ["0.200", "mV"] * 4
+
+
+@pytest.mark.parametrize("first, second", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_worst_row_takes_the_larger_record_in_either_order(first, second):
+    text = waveform.table([table_record("a", first), table_record("b", second)], 9e-3)
+    assert text.splitlines()[-1].split() == ["worst"] + ["0.500", "mV"] * 4
 
 
 def test_generated_case_is_driven_at_its_declared_driver(tmp_path):
