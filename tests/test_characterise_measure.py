@@ -236,8 +236,8 @@ def test_scout_offset_and_slope_by_hand(tmp_path, monkeypatch):
     # 100 ps at 2 fF and 280 ps at 20 fF: 10 ps/fF above an offset of 80 ps
     drive = scout_of(tmp_path, monkeypatch, [100e-12, 280e-12])
     assert drive.slope == pytest.approx(10e-12 / 1e-15, rel=1e-9)
-    assert drive.offset == pytest.approx(80e-12, rel=1e-9)
-    assert drive.slew(11e-15) == pytest.approx(190e-12, rel=1e-9)
+    assert drive.offset == pytest.approx(80e-12, rel=1e-9, abs=0.0)
+    assert drive.slew(11e-15) == pytest.approx(190e-12, rel=1e-9, abs=0.0)
 
 
 def test_scout_of_a_slew_that_falls_with_load_fails(tmp_path, monkeypatch):
