@@ -366,3 +366,19 @@ def test_stage_fails_on_a_missing_row(stage):
 def test_unseen_report_is_required():
     with pytest.raises(SystemExit):
         cli.main(["check", "median", "--config", "signoff/sorrel.toml"])
+
+
+# ----------------------------------------------------------------------
+# Text around a left-out cell
+# ----------------------------------------------------------------------
+
+def test_left_out_cell_takes_its_whole_lines_and_the_blank_line_above():
+    text = median.without_cells(LIBERTY, ["b"], "Left out: b.", "made_up.lib")
+    assert text.endswith('    pin (Y) { function : "{not a brace"; }\n'
+                         '  }\n'
+                         '  /* cell ("b") { */\n'
+                         '  cell ("c") { area : 2.0; }\n'
+                         '}\n')
+    spaced = LIBERTY.replace('  cell ("c")', '\n  cell ("c")')
+    text = median.without_cells(spaced, ["c"], "Left out: c.", "made_up.lib")
+    assert text.endswith("    area : 1.0;\n  }\n}\n")

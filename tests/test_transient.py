@@ -308,3 +308,35 @@ def test_missing_reduced_model_is_a_miss(tmp_path, capsys):
                       reduced_dir=tmp_path / "none", pending_path=pending_list(tmp_path))
     assert not ok
     assert "FAIL transient:madeup_1/A:model: reduced model not found" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------
+# Table and nets of a generated case
+# ----------------------------------------------------------------------
+
+def table_record(network, volts):
+    runs = {f"{kind}-{method}": {"volts": volts, "pass": True}
+            for kind in waveform.MODELS for method in transient.METHODS}
+    return {"source": "line_5000", "network": network, "n": 5000, "p": 2, "stop_ps": 60.0,
+            "runs": runs}
+
+
+def test_worst_row_of_one_record_at_a_fifth_of_a_millivolt():
+    text = waveform.table([table_record("line_5000", 0.2e-3)], 9e-3)
+    assert text.splitlines()[-1].split() == ["worst"] + ["0.200", "mV"] * 4
+
+
+@pytest.mark.parametrize("first, second", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_worst_row_takes_the_larger_record_in_either_order(first, second):
+    text = waveform.table([table_record("a", first), table_record("b", second)], 9e-3)
+    assert text.splitlines()[-1].split() == ["worst"] + ["0.500", "mV"] * 4
+
+
+def test_generated_case_is_driven_at_its_declared_driver(tmp_path):
+    nets, failures = waveform.nets_of(cases=["line_5000"], cases_dir=ROOT / "tests" / "cases" / "nets",
+                                      reduced_dir=tmp_path)
+    assert failures == {}
+    assert [(net.item, net.driver) for net in nets] == [("line_5000/line_5000", "line_5000.t0")]
+    # C1 and C5000 tie the two ends to the datum
+    assert sorted(element.name for element in nets[0].port_capacitors) == ["C1", "C5000"]
+    assert nets[0].model_path == tmp_path / "line_5000" / "line_5000.npz"
