@@ -36,7 +36,7 @@ def test_series_rc_by_hand(tmp_path):
     path, network = series(tmp_path)
     omegas, reference = acref.ngspice_admittance("series", network,
                                                  acref.original_cards(path, network), RUNS)
-    assert omegas == pytest.approx([0.0, 0.02, 0.2, 2.0], rel=1e-9)
+    assert omegas == pytest.approx([0.0, 0.02, 0.2, 2.0], rel=1e-9, abs=0)
     s = 1j * omegas
     hand = s * 3.0 / (1.0 + s * 2.0 * 3.0)
     assert reference[:, 0, 0] == pytest.approx(hand, rel=1e-9, abs=1e-15)

@@ -63,7 +63,7 @@ def test_tables_hold_slews_in_rows():
 def test_limits_are_read():
     share, floor, margin, side, predict = flow.limits()
     assert predict == pytest.approx(0.5)
-    assert share == pytest.approx(0.05) and floor == pytest.approx(2e-12)
+    assert share == pytest.approx(0.05, rel=1e-6, abs=0) and floor == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert margin == pytest.approx(0.8) and side == pytest.approx(0.02)
 
 

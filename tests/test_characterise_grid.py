@@ -133,7 +133,7 @@ def linear(offset, slope, calls):
 def test_search_finds_the_load_of_the_target():
     calls = []
     load = grid.search_load(linear(0.2e-9, 1e4, calls), 50e-15, 200e-15, 1.5e-9, steps=12)
-    assert load == pytest.approx(130e-15, rel=5e-3)
+    assert load == pytest.approx(130e-15, rel=5e-3, abs=0)
     assert load <= 130e-15
     assert calls[:2] == [50e-15, 200e-15] and len(calls) == 14
 

@@ -93,8 +93,8 @@ def test_pin_capacitance_of_a_plain_capacitor(tmp_path, header):
     cell, netlist = made_up(tmp_path, "cap_1", "C1 A VGND 2f\nR1 Y VGND 1k")
     job = measure.CapacitanceJob(cell, "A", netlist, "tt", header, tmp_path / "cap")
     rise, fall = measure.run_capacitance(job)
-    assert rise == pytest.approx(2e-15, rel=0.005)
-    assert fall == pytest.approx(2e-15, rel=0.005)
+    assert rise == pytest.approx(2e-15, rel=0.005, abs=0)
+    assert fall == pytest.approx(2e-15, rel=0.005, abs=0)
 
 
 def test_leakage_of_resistors_across_the_supplies(tmp_path, header):
@@ -159,10 +159,10 @@ def test_unknown_corner_fails(tmp_path):
 
 def test_window_of_a_point(header):
     window = decks.timing(6e-12, 1e-15, 100e-12, header)
-    assert window.rise == pytest.approx(10e-12) and window.fall == pytest.approx(10e-12)
+    assert window.rise == pytest.approx(10e-12, rel=1e-6, abs=0) and window.fall == pytest.approx(10e-12, rel=1e-6, abs=0)
     assert window.turn == pytest.approx(decks.LEAD + window.rise + window.settle)
     assert window.stop == pytest.approx(window.turn + window.fall + window.settle)
-    assert window.settle == pytest.approx(decks.QUIET + decks.SETTLE * 100e-12)
+    assert window.settle == pytest.approx(decks.QUIET + decks.SETTLE * 100e-12, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -235,7 +235,7 @@ def scout_of(tmp_path, monkeypatch, slews):
 def test_scout_offset_and_slope_by_hand(tmp_path, monkeypatch):
     # 100 ps at 2 fF and 280 ps at 20 fF: 10 ps/fF above an offset of 80 ps
     drive = scout_of(tmp_path, monkeypatch, [100e-12, 280e-12])
-    assert drive.slope == pytest.approx(10e-12 / 1e-15, rel=1e-9)
+    assert drive.slope == pytest.approx(10e-12 / 1e-15, rel=1e-9, abs=0)
     assert drive.offset == pytest.approx(80e-12, rel=1e-9, abs=0.0)
     assert drive.slew(11e-15) == pytest.approx(190e-12, rel=1e-9, abs=0.0)
 

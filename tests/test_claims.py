@@ -92,14 +92,14 @@ def test_every_row_passes_on_an_exact_model(limits):
 def test_admittance_of_series_rc_by_hand():
     G, C, B = single_rc().mna()
     Y = claims.mna_admittance(G, C, B, np.array([1j / 6.0]))
-    assert Y[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12)
+    assert Y[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12, abs=0)
 
 
 def test_pole_error_by_hand():
     G, C = single_rc().node_matrices()
     assert claims.pole_errors([6.0], C[1:, 1:], G[1:, 1:]) == pytest.approx([0.0], abs=1e-15)
     error = claims.pole_errors([6.0 * 1.001], C[1:, 1:], G[1:, 1:])
-    assert error == pytest.approx([abs(1 / 6.006 - 1 / 6.0) * 6.0], rel=1e-9)
+    assert error == pytest.approx([abs(1 / 6.006 - 1 / 6.0) * 6.0], rel=1e-9, abs=0)
 
 
 def test_arpack_poles_agree_with_dense(limits):
@@ -140,7 +140,7 @@ def test_eigenvalue_survival_at_the_bound(limits):
     for margin, verdict in ((1.1, False), (0.9, True)):
         moved = dataclasses.replace(reduced, kept_lambda=reduced.kept_lambda * (1 + margin * 1e-9))
         rows = rows_of(network, moved, strict)
-        assert rows["eigenvalue-survival"]["figure"] == pytest.approx(margin * 1e-9, rel=1e-3)
+        assert rows["eigenvalue-survival"]["figure"] == pytest.approx(margin * 1e-9, rel=1e-3, abs=0)
         assert rows["eigenvalue-survival"]["pass"] is verdict
 
 
@@ -150,7 +150,7 @@ def test_stable_poles_either_side_of_zero(limits):
     for sign, verdict in ((-1.0, False), (1.0, True)):
         moved = dataclasses.replace(reduced, C_ii=sign * 1e6 * reduced.G_ii)
         row = rows_of(network, moved, limits)["stable-poles"]
-        assert row["figure"] == pytest.approx(-sign * 1e-6, rel=1e-9)
+        assert row["figure"] == pytest.approx(-sign * 1e-6, rel=1e-9, abs=0)
         assert row["pass"] is verdict
 
 
@@ -166,7 +166,7 @@ def test_nonnegative_at_the_bound(limits, margin, verdict):
     bad = np.diag([1.0, -margin * 1e-12])
     for G, C, where in ((good, bad, "C"), (bad, good, "G")):
         figure, detail = claims.nonnegative(G, C)
-        assert figure == pytest.approx(-margin * 1e-12)
+        assert figure == pytest.approx(-margin * 1e-12, rel=1e-6, abs=0)
         assert detail == f"least in {where}"
         assert claims.passes("nonnegative-definite", figure, limits) is verdict
 
@@ -175,7 +175,7 @@ def test_nonnegative_at_the_bound(limits, margin, verdict):
 def test_asymmetry_at_the_bound(limits, margin, verdict):
     C = np.array([[1.0, margin * 1e-12], [0.0, 1.0]])
     figure = claims.asymmetry(C)
-    assert figure == pytest.approx(margin * 1e-12, rel=1e-3)
+    assert figure == pytest.approx(margin * 1e-12, rel=1e-3, abs=0)
     assert claims.passes("c-symmetric", figure, limits) is verdict
 
 
@@ -185,7 +185,7 @@ def test_positive_real_at_the_bound_in_either_order(limits, margin, verdict):
     good = np.diag([1.0, 1.0]).astype(complex)
     for values, omegas in (([bad, good], [0.5, 1.5]), ([good, bad], [1.5, 0.5])):
         figure, omega = claims.positive_real(np.array(values), np.array(omegas))
-        assert figure == pytest.approx(-margin * 1e-10, rel=1e-6)
+        assert figure == pytest.approx(-margin * 1e-10, rel=1e-6, abs=0)
         assert omega == 0.5
         assert claims.passes("positive-real", figure, limits) is verdict
 
@@ -231,7 +231,7 @@ def test_correct_ranking_keeps_one_pole(limits):
     strict = exact_level_one(limits)
     reduced = reducer.reduce(network, strict)
     assert reduced.q1 == 2 and reduced.m == 1
-    assert reduced.poles == pytest.approx([-0.5], rel=1e-9)
+    assert reduced.poles == pytest.approx([-0.5], rel=1e-9, abs=0)
     rows = rows_of(network, reduced, strict)
     assert all(row["pass"] for row in rows.values()), rows
 
@@ -285,7 +285,7 @@ def test_survival_reports_the_worst_kept_pole_in_either_order():
     C_ii, G_ii = np.diag([1.0, 2.0]), np.eye(2)
     for kept in ([1.0 + 2e-9, 2.0 + 2e-9], [2.0 + 2e-9, 1.0 + 2e-9]):
         figure, detail = claims.survival(np.array(kept), C_ii, G_ii)
-        assert figure == pytest.approx(2e-9, rel=1e-6)
+        assert figure == pytest.approx(2e-9, rel=1e-6, abs=0)
         assert detail == "lambda 1 ps"
 
 
@@ -379,13 +379,13 @@ def test_failed_reduction_is_a_miss(limits, tmp_path):
     (0.99e-8 * 50.0, 50.0),             # just below: the port conductance
 ])
 def test_reference_scale_either_side_of_dc_zero(norm, scale):
-    assert claims.reference_scale(norm, 50.0, 1e-8) == pytest.approx(scale)
+    assert claims.reference_scale(norm, 50.0, 1e-8) == pytest.approx(scale, rel=1e-6, abs=0)
 
 
 def test_error_against_a_zero_reference_uses_the_conductance():
     model = [np.array([[5.7e-14]])]
     exact = [np.array([[0.0]])]
-    assert claims.relative_errors(model, exact, 40.0, 1e-8)[0] == pytest.approx(5.7e-14 / 40.0)
+    assert claims.relative_errors(model, exact, 40.0, 1e-8)[0] == pytest.approx(5.7e-14 / 40.0, rel=1e-6, abs=0)
     assert claims.relative_errors(model, exact, 0.0, 0.0)[0] == np.inf
 
 

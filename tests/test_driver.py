@@ -85,7 +85,7 @@ def test_net_model_keeps_every_capacitor():
     # port capacitors are left out of the network by the partition
     assert net.loads
     held = net.model.C.sum() + sum(load.capacitance for load in net.loads)
-    assert held == pytest.approx(net.capacitance, rel=1e-12)
+    assert held == pytest.approx(net.capacitance, rel=1e-12, abs=0)
 
 
 def test_garbled_raw_file_fails(monkeypatch):

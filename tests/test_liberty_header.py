@@ -53,12 +53,12 @@ def write(tmp_path, text):
 
 def test_made_up_header_is_read(tmp_path):
     header = read_header(write(tmp_path, MADE_UP))
-    assert header.units["time_unit"] == "1ps" and header.scale["time_unit"] == pytest.approx(1e-12)
+    assert header.units["time_unit"] == "1ps" and header.scale["time_unit"] == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert header.scale["voltage_unit"] == pytest.approx(1e-3)
     assert header.scale["current_unit"] == pytest.approx(1e-6)
-    assert header.scale["leakage_power_unit"] == pytest.approx(1e-12)
+    assert header.scale["leakage_power_unit"] == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert header.scale["pulling_resistance_unit"] == pytest.approx(1.0)
-    assert header.capacitive_load_unit == (1.0, "ff") and header.capacitance_scale == pytest.approx(1e-15)
+    assert header.capacitive_load_unit == (1.0, "ff") and header.capacitance_scale == pytest.approx(1e-15, rel=1e-6, abs=0)
     assert header.thresholds["input_threshold_pct_rise"] == 55.0
     assert header.thresholds["input_threshold_pct_fall"] == 45.0
     assert header.thresholds["output_threshold_pct_rise"] == 60.0
@@ -76,15 +76,15 @@ def test_made_up_header_is_read(tmp_path):
 
 def test_made_up_header_converts_to_its_units(tmp_path):
     header = read_header(write(tmp_path, MADE_UP))
-    assert header.time(25e-12) == pytest.approx(25.0)
-    assert header.capacitance(2e-15) == pytest.approx(2.0)
-    assert header.power(3e-12) == pytest.approx(3.0)
+    assert header.time(25e-12) == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert header.capacitance(2e-15) == pytest.approx(2.0, rel=1e-6, abs=0)
+    assert header.power(3e-12) == pytest.approx(3.0, rel=1e-6, abs=0)
 
 
 def test_kit_header_at_tt():
     header = read_header(kit.liberty_file("tt"))
-    assert header.scale["time_unit"] == pytest.approx(1e-9)
-    assert header.capacitance_scale == pytest.approx(1e-12)
+    assert header.scale["time_unit"] == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert header.capacitance_scale == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert header.fraction("input_threshold_pct_rise") == 0.5
     assert header.fraction("slew_lower_threshold_pct_fall") == 0.2
     assert header.fraction("slew_upper_threshold_pct_rise") == 0.8

@@ -94,7 +94,7 @@ def test_coupled_internal_nodes_give_one_network(tmp_path):
 def test_negative_capacitor_is_kept_as_written(tmp_path):
     part = partition_of(tmp_path, INVERTER + "C4 A.t1 VNB -0.01f\nC5 Y.n0 VNB -0.02f\n")
     reasons = {element.name: element for element in part.kept}
-    assert reasons["C4"].value == pytest.approx(-0.01e-15)
+    assert reasons["C4"].value == pytest.approx(-0.01e-15, rel=1e-6, abs=0)
     assert reasons["C4"].reason == mna.BETWEEN
     y = network(part, "Y")
     _, C = y.node_matrices()

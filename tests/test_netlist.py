@@ -18,7 +18,7 @@ CASES = "tests/cases/netlists"
     ("2meg", 2e6), ("3.3e-15", 3.3e-15), ("1.5p", 1.5e-12), ("-0.01582f", -0.01582e-15),
 ])
 def test_values(text, expected):
-    assert netlist.value(text) == pytest.approx(expected, rel=1e-12)
+    assert netlist.value(text) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_garbled_value_names_place():

@@ -139,8 +139,8 @@ def test_admittance_of_series_rc_by_hand():
 def test_macromodel_admittance_matches_numpy():
     model = hand_model(states=3)
     error, omega = ac_error(model, model.name, "ac_hand")
-    assert omega[0] == pytest.approx(1e-6, rel=1e-9)
-    assert omega[-1] == pytest.approx(2.0, rel=1e-9)
+    assert omega[0] == pytest.approx(1e-6, rel=1e-9, abs=0)
+    assert omega[-1] == pytest.approx(2.0, rel=1e-9, abs=0)
     assert error <= AC_RELATIVE, error
 
 
@@ -161,7 +161,7 @@ def test_negative_branches_are_written():
     text = playback.write_macromodel(model, "negative")
     cards = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line[:1] in "RC"}
     assert cards["Rp1_p2"][:2] == ["p1", "p2"] and float(cards["Rp1_p2"][2]) == pytest.approx(-20000)
-    assert cards["Cp1_p3"][:2] == ["p1", "p3"] and float(cards["Cp1_p3"][2]) == pytest.approx(-2e-16)
+    assert cards["Cp1_p3"][:2] == ["p1", "p3"] and float(cards["Cp1_p3"][2]) == pytest.approx(-2e-16, rel=1e-6, abs=0)
     error, _ = ac_error(model, "negative", "ac_negative")
     assert error <= AC_RELATIVE, error
 

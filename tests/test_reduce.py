@@ -36,7 +36,7 @@ def final_poles(reduced):
 def test_single_rc_pole(limits):
     reduced = reducer.reduce(single_rc(), limits)
     assert reduced.q2 == 1
-    assert final_poles(reduced) == pytest.approx([-1.0 / 6.0], rel=1e-12)
+    assert final_poles(reduced) == pytest.approx([-1.0 / 6.0], rel=1e-12, abs=0)
 
 
 def test_single_rc_moments(limits):
@@ -61,10 +61,10 @@ def test_series_rc_admittance_at_the_corner(limits):
     network = single_rc()
     s = np.array([1j / 6.0])
     G, C = network.node_matrices()
-    assert reducer.node_admittance(G, C, 1, s)[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12)
+    assert reducer.node_admittance(G, C, 1, s)[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12, abs=0)
     reduced = reducer.reduce(network, limits)
     G_final, C_final = reduced.node_matrices()
-    assert arnoldi.modal_admittance(G_final, C_final, 1, s)[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12)
+    assert arnoldi.modal_admittance(G_final, C_final, 1, s)[0, 0, 0] == pytest.approx(0.25 + 0.25j, rel=1e-12, abs=0)
 
 
 def test_two_port_network_keeps_dc_charge_and_pole(limits):
@@ -76,11 +76,11 @@ def test_two_port_network_keeps_dc_charge_and_pole(limits):
     dc = series * np.array([[1.0, -1.0], [-1.0, 1.0]])
     charge = np.array([[0.3 + 0.5 * a * a, 0.5 * a * b], [0.5 * a * b, 0.2 + 0.5 * b * b]])
     M = claims.mna_moments(*claims.nodal_mna(G_final, C_final, 2), 2)
-    assert M[0] == pytest.approx(dc, rel=1e-12)
-    assert -M[1] == pytest.approx(charge, rel=1e-12)
+    assert M[0] == pytest.approx(dc, rel=1e-12, abs=0)
+    assert -M[1] == pytest.approx(charge, rel=1e-12, abs=0)
     assert charge[0, 0] == pytest.approx(0.489349, abs=1e-6)
     poles = final_poles(reduced)
-    assert poles == pytest.approx([-65.0], rel=1e-12)
+    assert poles == pytest.approx([-65.0], rel=1e-12, abs=0)
     assert np.allclose(reduced.C_pp, [[0.3, 0.0], [0.0, 0.2]])
 
 
@@ -134,7 +134,7 @@ def test_dominance_of_a_single_pole_by_hand():
     lam = np.array([2.0])
     U = np.array([[1.0]])
     d = dominant.dominance(lam, U, np.array([[-1.0]]), np.array([[0.0]]))
-    assert d == pytest.approx([0.5 * 2.0 / (0.5 * abs(2j + 0.5))], rel=1e-12)
+    assert d == pytest.approx([0.5 * 2.0 / (0.5 * abs(2j + 0.5))], rel=1e-12, abs=0)
 
 
 def test_level_two_drops_redundant_poles(limits):

@@ -28,9 +28,9 @@ def test_records_and_measures_are_read():
     text = log("sorrel 0 point", "delay_first          =  1.431917e-11 targ=  1.18e-10 trig=  1.04e-10",
                "sorrel 0 delay_first 1.43192E-11", "sorrel 1 point", "sorrel 1 delay_first -6.6E-12")
     result = runner.parse(text, "inv_1 A to Y", points=POINTS, expect=("delay_first",))
-    assert result.records["0"]["delay_first"] == pytest.approx(1.43192e-11)
-    assert result.records["1"]["delay_first"] == pytest.approx(-6.6e-12)
-    assert result.measures["delay_first"] == pytest.approx(1.431917e-11)
+    assert result.records["0"]["delay_first"] == pytest.approx(1.43192e-11, rel=1e-6, abs=0)
+    assert result.records["1"]["delay_first"] == pytest.approx(-6.6e-12, rel=1e-6, abs=0)
+    assert result.measures["delay_first"] == pytest.approx(1.431917e-11, rel=1e-6, abs=0)
 
 
 def test_missing_output_fails():
@@ -162,7 +162,7 @@ def test_failed_gmin_stepping_that_another_homotopy_mends_passes():
     text = log("sorrel 0 point", "Note: Starting dynamic gmin stepping",
                "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
                "Note: True gmin stepping completed", "sorrel 0 current_vgnd 4.0E-12")
-    assert runner.parse(text, "fa_1 leakage").records["0"]["current_vgnd"] == pytest.approx(4e-12)
+    assert runner.parse(text, "fa_1 leakage").records["0"]["current_vgnd"] == pytest.approx(4e-12, rel=1e-6, abs=0)
 
 
 def test_stepping_that_ends_in_an_abort_fails():
