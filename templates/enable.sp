@@ -1,7 +1,12 @@
 * sorrel three-state enable {{CELL}} {{CONTROL}} to {{OUTPUT}}
 * Two instances share the control, one enabled to drive its output up and
-* one down. The .ic holds each output at the other rail through the
-* operating point only, so the output floats until its driver turns on.
+* one down. Each run goes through the history of a bus that changes hands.
+* The instance drives its output to the other rail and is disabled, its
+* data inputs move to the arc's side state, and the output is held at the
+* other rail through {{HOLD}} ohm until the control enables the driver.
+* The enable delay depends on that history, because the charge that the
+* output stack's inner nodes keep from the earlier drive only bleeds away
+* slowly through the stack.
 * Gear integration as in arc.sp, but trtol stays at its default. At 0.5
 * the fastest control edge at the smallest load stops with a timestep too
 * small in ebufn_2, so the step limit of each point is tightened instead.
@@ -11,45 +16,61 @@
 .include {{NETLIST}}
 
 {{SOURCES}}
-vin {{CONTROL}} 0 pulse({{BEFORE}} {{AFTER}} 10p 10p 10p 1n 4n)
+vin {{CONTROL}} 0 pulse({{AFTER}} {{BEFORE}} 10p 10p 10p 1n 4n)
 xrise {{PORTS_RISE}} {{SUBCKT}}
 xfall {{PORTS_FALL}} {{SUBCKT}}
 cload_rise {{OUTPUT_RISE}} 0 1f
 cload_fall {{OUTPUT_FALL}} 0 1f
-.ic v({{OUTPUT_RISE}})=0 v({{OUTPUT_FALL}})={{VDD}}
+
+* Hold at the other rail, released as the enable edge begins
+vgrip grip 0 pwl(0 1 1n 1 2n 0)
+bhold_rise {{OUTPUT_RISE}} 0 i=v(grip)*v({{OUTPUT_RISE}})/{{HOLD}}
+bhold_fall {{OUTPUT_FALL}} 0 i=v(grip)*(v({{OUTPUT_FALL}})-{{VDD}})/{{HOLD}}
 
 .control
 * Each vector carries one spare value at its end, because ngspice cannot
 * index a vector of one value.
 let count = {{COUNT}}
-compose loads   values {{LOADS}}
-compose starts  values {{STARTS}}
-compose ramps   values {{RAMPS}}
-compose stops   values {{STOPS}}
-compose steps   values {{STEPS}}
-compose limits  values {{LIMITS}}
+compose loads    values {{LOADS}}
+compose disables values {{DISABLES}}
+compose datas    values {{DATAS}}
+compose releases values {{RELEASES}}
+compose starts   values {{STARTS}}
+compose ramps    values {{RAMPS}}
+compose stops    values {{STOPS}}
+compose steps    values {{STEPS}}
+compose limits   values {{LIMITS}}
 let k = 0
 while k < count
   echo "sorrel $&k point"
-  let load   = loads[k]
-  let start  = starts[k]
-  let ramp   = ramps[k]
-  let stop   = stops[k]
-  let step   = steps[k]
-  let limit  = limits[k]
-  let period = 3 * stop
-  let finish = stop + step
-  alter @vin[pulse] = [ {{BEFORE}} {{AFTER}} $&start $&ramp $&ramp $&stop $&period ]
+  let load    = loads[k]
+  let disable = disables[k]
+  let data    = datas[k]
+  let release = releases[k]
+  let start   = starts[k]
+  let ramp    = ramps[k]
+  let stop    = stops[k]
+  let step    = steps[k]
+  let limit   = limits[k]
+  let width   = start - disable - ramp
+  let period  = 3 * stop
+  let finish  = stop + step
+
+  * History
+  alter @vin[pulse] = [ {{AFTER}} {{BEFORE}} $&disable $&ramp $&ramp $&width $&period ]
+{{DATA_ALTERS}}
+  alter @vgrip[pwl] = [ 0 1 $&release 1 $&start 0 ]
   alter cload_rise = $&load
   alter cload_fall = $&load
   tran $&step $&finish 0 $&limit
 
-  meas tran delay_rise trig v({{CONTROL}}) val={{CONTROL_MIDDLE}} {{CONTROL_EDGE}}=1 targ v({{OUTPUT_RISE}}) val={{RISE_MIDDLE}} rise=1
-  meas tran slew_rise  trig v({{OUTPUT_RISE}}) val={{RISE_FROM}} rise=1 targ v({{OUTPUT_RISE}}) val={{RISE_TO}} rise=1
+  * Enable edge
+  meas tran delay_rise trig v({{CONTROL}}) val={{CONTROL_MIDDLE}} td=$&start {{CONTROL_EDGE}}=1 targ v({{OUTPUT_RISE}}) val={{RISE_MIDDLE}} td=$&start rise=1
+  meas tran slew_rise  trig v({{OUTPUT_RISE}}) val={{RISE_FROM}} td=$&start rise=1 targ v({{OUTPUT_RISE}}) val={{RISE_TO}} td=$&start rise=1
   meas tran begin_rise find v({{OUTPUT_RISE}}) at=$&start
   meas tran rest_rise  find v({{OUTPUT_RISE}}) at=$&stop
-  meas tran delay_fall trig v({{CONTROL}}) val={{CONTROL_MIDDLE}} {{CONTROL_EDGE}}=1 targ v({{OUTPUT_FALL}}) val={{FALL_MIDDLE}} fall=1
-  meas tran slew_fall  trig v({{OUTPUT_FALL}}) val={{FALL_FROM}} fall=1 targ v({{OUTPUT_FALL}}) val={{FALL_TO}} fall=1
+  meas tran delay_fall trig v({{CONTROL}}) val={{CONTROL_MIDDLE}} td=$&start {{CONTROL_EDGE}}=1 targ v({{OUTPUT_FALL}}) val={{FALL_MIDDLE}} td=$&start fall=1
+  meas tran slew_fall  trig v({{OUTPUT_FALL}}) val={{FALL_FROM}} td=$&start fall=1 targ v({{OUTPUT_FALL}}) val={{FALL_TO}} td=$&start fall=1
   meas tran begin_fall find v({{OUTPUT_FALL}}) at=$&start
   meas tran rest_fall  find v({{OUTPUT_FALL}}) at=$&stop
 

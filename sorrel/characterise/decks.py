@@ -212,24 +212,55 @@ def _loads(loads):
 # Three-state enable and disable
 # ----------------------------------------------------------------------
 
+# Enable history, in settling times of the point after each edge. The
+# output is held at the other rail for HELD of them after the data inputs
+# move, because the charge that the output stack's inner nodes keep from
+# the earlier drive bleeds away only slowly and so sets part of the delay.
+HELD = 2.0
+
+
+@dataclass
+class History(Timing):
+    """Timing of an enable point whose control first disables the driver
+    at DISABLE, whose data inputs then move at DATA, and whose hold on
+    the output is released from RELEASE until the enable edge at START."""
+    disable: float = 0.0
+    data: float = 0.0
+    release: float = 0.0
+
+
 def three_state_deck(kind, cell, output, control, before, states, netlist, corner_name, header,
                      windows, pull=None, move=None):
     """Deck of the enable or disable of OUTPUT by CONTROL over the WINDOWS
-    (Timing) list. Two instances share the control: one whose output
-    rises, with its other inputs at STATES["rise"], and one whose output
-    falls. BEFORE is the control level ahead of the edge. A disable deck
-    pulls each output toward the other rail through PULL ohms and times
-    a movement of MOVE volts."""
+    list. Two instances share the control: one whose output rises, with
+    its other inputs at STATES["rise"], and one whose output falls. BEFORE
+    is the control level ahead of the edge. An enable deck takes History
+    windows, starts each instance with its other inputs at the other
+    edge's state and holds its output at the other rail through PULL ohms
+    until the edge. A disable deck takes Timing windows, pulls each output
+    toward the other rail through PULL ohms and times a movement of MOVE
+    volts."""
     if kind not in ("enable", "disable"):
         raise DeckError(f"{cell.full}: no three-state deck of kind '{kind}'")
     values = common(cell, netlist, corner_name, header)
     del values["PORTS"]
     vdd = header.voltage
     control_edge = "rise" if before == 0 else "fall"
-    sources = [values["SOURCES"]]
+    other = {"rise": "fall", "fall": "rise"}
+
+    # Side states
+    sources, alters = [values["SOURCES"]], []
     for edge in ("rise", "fall"):
         for pin, level in states[edge].items():
-            sources.append(f"vhold_{pin.lower()}_{edge} {pin}_{edge} 0 {number(level * vdd)}")
+            first = states[other[edge]][pin] if kind == "enable" else level
+            if first == level:
+                sources.append(f"vhold_{pin.lower()}_{edge} {pin}_{edge} 0 {number(level * vdd)}")
+                continue
+            name = f"vdata_{pin.lower()}_{edge}"
+            sources.append(f"{name} {pin}_{edge} 0 pulse({number(first * vdd)} {number(level * vdd)} "
+                           f"10p 10p 10p 1n 4n)")
+            alters.append(f"  alter @{name}[pulse] = [ {number(first * vdd)} {number(level * vdd)} "
+                          f"$&data $&ramp $&ramp $&stop $&period ]")
 
     def ports(edge):
         return " ".join(port if port in cell.supplies or port == control else f"{port}_{edge}"
@@ -254,22 +285,6 @@ def three_state_deck(kind, cell, output, control, before, states, netlist, corne
         "CONTROL_EDGE":   control_edge,
         "CONTROL_MIDDLE": number(header.fraction(f"input_threshold_pct_{control_edge}") * vdd),
     })
-    if kind == "enable":
-        rise_from, rise_to = slew_levels("rise")
-        fall_from, fall_to = slew_levels("fall")
-        values.update({
-            "RISE_MIDDLE": number(header.fraction("output_threshold_pct_rise") * vdd),
-            "FALL_MIDDLE": number(header.fraction("output_threshold_pct_fall") * vdd),
-            "RISE_FROM":   number(rise_from),
-            "RISE_TO":     number(rise_to),
-            "FALL_FROM":   number(fall_from),
-            "FALL_TO":     number(fall_to),
-        })
-    else:
-        if not (pull and pull > 0.0 and move and 0.0 < move < vdd):
-            raise DeckError(f"{cell.full}: disable pull {pull} ohm or movement {move} V is not usable")
-        values.update({"PULL": number(pull), "MOVE": number(move)})
-
     ramps = [window.rise if control_edge == "rise" else window.fall for window in windows]
     columns = {
         "LOADS":  [window.load for window in windows],
@@ -279,22 +294,75 @@ def three_state_deck(kind, cell, output, control, before, states, netlist, corne
         "STEPS":  [window.step for window in windows],
         "LIMITS": [window.limit for window in windows],
     }
+    if kind == "enable":
+        if not (pull and pull > 0.0):
+            raise DeckError(f"{cell.full}: enable hold {pull} ohm is not usable")
+        if not alters:
+            raise DeckError(f"{cell.full} {output}: no input moves between the driven states")
+        if not all(isinstance(window, History) and window.disable + window.rise < window.data
+                   and window.data + window.rise < window.release < window.start
+                   for window in windows):
+            raise DeckError(f"{cell.full}: enable windows hold no history in order")
+        rise_from, rise_to = slew_levels("rise")
+        fall_from, fall_to = slew_levels("fall")
+        values.update({
+            "HOLD":        number(pull),
+            "DATA_ALTERS": "\n".join(alters),
+            "RISE_MIDDLE": number(header.fraction("output_threshold_pct_rise") * vdd),
+            "FALL_MIDDLE": number(header.fraction("output_threshold_pct_fall") * vdd),
+            "RISE_FROM":   number(rise_from),
+            "RISE_TO":     number(rise_to),
+            "FALL_FROM":   number(fall_from),
+            "FALL_TO":     number(fall_to),
+        })
+        columns.update({
+            "DISABLES": [window.disable for window in windows],
+            "DATAS":    [window.data for window in windows],
+            "RELEASES": [window.release for window in windows],
+        })
+    else:
+        if not (pull and pull > 0.0 and move and 0.0 < move < vdd):
+            raise DeckError(f"{cell.full}: disable pull {pull} ohm or movement {move} V is not usable")
+        values.update({"PULL": number(pull), "MOVE": number(move)})
+
     for field, column in columns.items():
         values[field] = " ".join(number(value) for value in column + column[-1:])
     values["COUNT"] = str(len(windows))
     return render(f"{kind}.sp", values)
 
 
-def three_state_window(slew, load, output_slew, header, edge):
-    """Window of one point of a three-state run, whose control moves once
-    (EDGE) at START and whose output then has the settling time of
-    OUTPUT_SLEW. RISE and FALL both hold that ramp."""
+def _settle_window(slew, output_slew, header, edge):
+    """(ramp, settling time, step limit) of one three-state point."""
     span = (header.fraction(f"slew_upper_threshold_pct_{edge}")
             - header.fraction(f"slew_lower_threshold_pct_{edge}"))
     ramp = slew / span
     settle = QUIET + SETTLE * output_slew
-    stop = LEAD + ramp + settle
     # These decks keep ngspice's default trtol (see the templates), so
     # their step limit is a tenth of that of timing().
     limit = max(ramp, settle / 10.0) / 50.0
+    return ramp, settle, limit
+
+
+def three_state_window(slew, load, output_slew, header, edge):
+    """Window of one disable point, whose control moves once (EDGE) at
+    START and whose output then has the settling time of OUTPUT_SLEW.
+    RISE and FALL both hold that ramp."""
+    ramp, settle, limit = _settle_window(slew, output_slew, header, edge)
+    stop = LEAD + ramp + settle
     return Timing(slew, load, settle, LEAD, ramp, ramp, stop, stop, stop, stop / STEPS, limit)
+
+
+def enable_window(slew, load, output_slew, header, edge):
+    """History of one enable point whose enable edge (EDGE) begins at
+    START. The driver is disabled with the same ramp and is given one
+    settling time, the data inputs move with it and the hold lasts HELD
+    settling times, and the hold is released within one step limit
+    before START."""
+    ramp, settle, limit = _settle_window(slew, output_slew, header, edge)
+    disable = LEAD
+    data = disable + ramp + settle
+    release = data + ramp + HELD * settle
+    start = release + limit
+    stop = start + ramp + settle
+    return History(slew, load, settle, start, ramp, ramp, stop, stop, stop, stop / STEPS, limit,
+                   disable, data, release)

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import runner
-from . import decks, grid, writer
+from . import decks, grid
 from .cells import evaluate, variables, when
 from .measure import SETTLED, CapacitanceJob, MeasureError, pin_capacitance, settled_edge
 
@@ -20,6 +20,12 @@ from .measure import SETTLED, CapacitanceJob, MeasureError, pin_capacitance, set
 # driven low, so the pull is 100 kOhm (1.702 V and 0.036 V).
 PULL  = 100e3
 SHARE = 0.10
+
+# Enable hold. Until the enable edge the output is held at the other rail
+# through HOLD times the driver's slew slope (ohms), several times
+# stronger than the driver, so that the inner charge which the output
+# stack lets through while the data inputs move leaves it at the rail.
+HOLD = 0.1
 
 KINDS = ("three_state_enable", "three_state_disable")
 EDGES = ("rise", "fall")
@@ -39,7 +45,7 @@ class TristateJob:
     points: list        # (input slew, load, output slew estimate)
     folder: Path
     label: str
-    pull: float = None  # ohms, disable runs only
+    pull: float = None  # ohms, the hold of an enable or the pull of a disable
 
 
 # ----------------------------------------------------------------------
@@ -100,9 +106,13 @@ def _jobs(kind, cell, netlist, corner_name, header, points, drives, run_root, ta
             raise MeasureError(f"{cell.full} {pin.name}: no drive estimate")
         drive = drives[pin.name]
         if kind == "three_state_enable":
+            if not drive.slope > 0.0:
+                raise MeasureError(f"{cell.full} {pin.name}: drive slope {drive.slope:g} ohm "
+                                   f"gives no hold")
             before = disabling
             states = {"rise": driven[1], "fall": driven[0]}
             estimates = [(slew, load, drive.slew(load)) for slew, load in points]
+            pull = HOLD * drive.slope
         else:
             before = 1 - disabling
             states = {"rise": driven[0], "fall": driven[1]}
@@ -122,7 +132,8 @@ def _jobs(kind, cell, netlist, corner_name, header, points, drives, run_root, ta
 
 def enable_jobs(cell, netlist, corner_name, header, points, drives, run_root, tag):
     """One enable job for each three-state output of CELL over POINTS
-    [(input slew, load)]. DRIVES maps each output to its measure.Drive."""
+    [(input slew, load)]. DRIVES maps each output to its measure.Drive,
+    whose slope sets the hold."""
     return _jobs("three_state_enable", cell, netlist, corner_name, header, points, drives,
                  run_root, tag, None)
 
@@ -142,12 +153,15 @@ def _run(job, kind, expect):
     if job.kind != kind:
         raise MeasureError(f"{job.label}: not a {kind} job")
     edge = "rise" if job.before == 0 else "fall"
-    windows = [decks.three_state_window(slew, load, estimate, job.header, edge)
-               for slew, load, estimate in job.points]
     if kind == "three_state_enable":
+        windows = [decks.enable_window(slew, load, estimate, job.header, edge)
+                   for slew, load, estimate in job.points]
         deck = decks.three_state_deck("enable", job.cell, job.output, job.control, job.before,
-                                      job.states, job.netlist, job.corner_name, job.header, windows)
+                                      job.states, job.netlist, job.corner_name, job.header, windows,
+                                      job.pull)
     else:
+        windows = [decks.three_state_window(slew, load, estimate, job.header, edge)
+                   for slew, load, estimate in job.points]
         deck = decks.three_state_deck("disable", job.cell, job.output, job.control, job.before,
                                       job.states, job.netlist, job.corner_name, job.header, windows,
                                       job.pull, SHARE * job.header.voltage)
@@ -168,7 +182,9 @@ def _walk(job, kind, expect, figures):
 
 def run_enable(job):
     """{point number: {"rise": (delay, slew), "fall": (delay, slew)}} in
-    seconds, output edges. Each output starts at the other rail."""
+    seconds, output edges. Each output must be at the other rail when
+    the enable edge begins, after its driver has held it there, been
+    disabled and been released by the hold."""
     vdd = job.header.voltage
 
     def figures(record, edge, where):
@@ -227,31 +243,6 @@ def run_z_capacitance(job):
 # ----------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------
-
-def timing(cell, output, kind, slews, loads, measured):
-    """writer.Timing of one three-state arc from MEASURED {(slew, load):
-    {"rise": (delay, slew), "fall": ...}} on the index SLEWS by LOADS."""
-    if kind not in KINDS:
-        raise MeasureError(f"{cell.full} {output}: no three-state arc of kind '{kind}'")
-    control, disabling = control_of(cell, output)
-    quantities = {"cell_rise": ("rise", 0), "cell_fall": ("fall", 0)}
-    if kind == "three_state_enable":
-        quantities.update({"rise_transition": ("rise", 1), "fall_transition": ("fall", 1)})
-    tables = {}
-    for name, (edge, position) in quantities.items():
-        rows = []
-        for slew in slews:
-            row = []
-            for load in loads:
-                if (slew, load) not in measured:
-                    raise MeasureError(f"{cell.full} {control} to {output} {kind}: no result at "
-                                       f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-                row.append(measured[(slew, load)][edge][position])
-            rows.append(row)
-        tables[name] = rows
-    return writer.Timing(control, output, sense_of(kind, disabling), list(slews), list(loads),
-                         tables, kind)
-
 
 def note(pull=PULL):
     """Liberty comment that states the disable convention."""
