@@ -290,17 +290,25 @@ simulator keeps some room.
 
 ebufn_2 has an A to Z arc with TE_B low, and three_state_enable and
 three_state_disable arcs from TE_B on the same kind of index. An enable
-run holds Z at the other rail through the operating point with ``.ic``, so
-that Z floats until the driver turns on, and the run fails unless Z starts
-within 0.1% of VDD of that rail. A disable run pulls Z toward the other
-rail through 100 kOhm, and the delay runs from TE_B at 50% until Z has
-moved 10% of VDD from the level it held before the edge. That level must
-lie within 10% of VDD of its rail. Against the plan's 10 kOhm, ebufn_2
-holds only 0.895 V driven high and 0.333 V driven low, so the pull was
-raised (design review, row P5). Disable arcs carry no transition of their
-own, and their transitions are written as zero. The convention is written
-in the cell's comment in the Liberty. Z's capacitance is measured with
-TE_B high.
+run follows a bus that changes hands. The cell drives Z to the other rail,
+TE_B disables it, and A then moves to the level of the arc while Z is held
+at the other rail through a tenth of the driver's slew slope (in ohms).
+Each step is timed in settling times of the point, 50 ps plus ten of the
+output slews that the drive estimate gives. The disable is followed by
+one, and the move of A by two. The hold time matters, because the charge
+that the earlier drive left on the inner nodes of the output stack speeds
+up the enable and bleeds away only slowly. The hold is released within one
+step limit (a fiftieth of the longer of the ramp and a tenth of the
+settling time) before TE_B enables the driver, and the run fails unless Z
+is then within 0.1% of VDD of the other rail. A disable run pulls Z toward
+the other rail through 100 kOhm, and the delay runs from TE_B at 50% until
+Z has moved 10% of VDD from the level it held before the edge. That level
+must lie within 10% of VDD of its rail. Against the plan's 10 kOhm,
+ebufn_2 holds only 0.895 V driven high and 0.333 V driven low, so the pull
+was raised (design review, row P5). Disable arcs carry no transition of
+their own, and their transitions are written as zero. The convention is
+written in the cell's comment in the Liberty. Z's capacitance is measured
+with TE_B high.
 
 dfxtp_1 and sdfxtp_1 carry an ff group (``IQ``, ``IQ_N``, clocked on CLK)
 in ``sorrel/cells.toml``, and a test compares clocked_on and next_state
@@ -501,8 +509,8 @@ to it. Against direct ngspice runs of the full extracted netlists the
 tables hold. In an earlier run of signoff's arcs check with seven cells in
 the Liberty, 265 of 266 items passed. The miss was an enable delay of
 ebufn_2 at a small load, because signoff's bench leaves charge on the
-driver's inner nodes that the project's bench does not (row
-``part:enable_start``).
+driver's inner nodes that the project's bench then did not. The enable
+bench now follows the same history of drive, disable and hold.
 
 The constraints of the flip-flops are compared with the kit's tables at
 the points of their index that lie inside the kit's (86.6 and 1500 ps of

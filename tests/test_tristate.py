@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
+from scipy.integrate import solve_ivp
 
 from sorrel import kit, playback, runner
-from sorrel.characterise import cells, grid, measure, tristate, writer
+from sorrel.characterise import cells, decks, grid, measure, tristate, writer
 from sorrel.characterise.cells import Cell, Pin
 from sorrel.characterise.header import read_header
 from sorrel.characterise.measure import MeasureError
@@ -87,6 +88,107 @@ def test_cell_without_three_state_output_fails(header, tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Enable history
+# ----------------------------------------------------------------------
+
+def test_enable_window_scales_with_the_point(header):
+    small = decks.enable_window(5e-12, 0.5e-15, 20e-12, header, "fall")
+    large = decks.enable_window(1.5e-9, 100e-15, 1e-9, header, "fall")
+    for window, ramp, settle in ((small, 5e-12 / 0.6, 250e-12), (large, 1.5e-9 / 0.6, 10.05e-9)):
+        limit = max(ramp, settle / 10) / 50
+        assert window.rise == pytest.approx(ramp)
+        assert window.settle == pytest.approx(settle)
+        assert window.disable == pytest.approx(decks.LEAD)
+        assert window.data - window.disable == pytest.approx(ramp + settle)
+        assert window.release - window.data == pytest.approx(ramp + decks.HELD * settle)
+        assert window.start - window.release == pytest.approx(limit)
+        assert window.stop - window.start == pytest.approx(ramp + settle)
+        assert window.limit == pytest.approx(limit)
+        assert window.step == pytest.approx(window.stop / decks.STEPS)
+
+
+def enable_deck(header, windows, hold=1e3):
+    cell = cells.cell("ebufn_2")
+    return decks.three_state_deck("enable", cell, "Z", "TE_B", 1, {"rise": {"A": 1}, "fall": {"A": 0}},
+                                  EBUFN, "tt", header, windows, hold)
+
+
+def test_enable_deck_holds_the_history(header):
+    windows = [decks.enable_window(slew, load, 50e-12, header, "fall")
+               for slew, load in ((5e-12, 0.5e-15), (1.5e-9, 100e-15))]
+    text = enable_deck(header, windows)
+    lines = text.splitlines()
+
+    # Driven to the other rail, then the data input moves to the side state
+    assert "vin TE_B 0 pulse(0 1.8 10p 10p 10p 1n 4n)" in lines
+    assert "vdata_a_rise A_rise 0 pulse(0 1.8 10p 10p 10p 1n 4n)" in lines
+    assert "vdata_a_fall A_fall 0 pulse(1.8 0 10p 10p 10p 1n 4n)" in lines
+    assert "  alter @vin[pulse] = [ 0 1.8 $&disable $&ramp $&ramp $&width $&period ]" in lines
+    assert "  let width   = start - disable - ramp" in lines
+    assert "  alter @vdata_a_rise[pulse] = [ 0 1.8 $&data $&ramp $&ramp $&stop $&period ]" in lines
+    assert "  alter @vdata_a_fall[pulse] = [ 1.8 0 $&data $&ramp $&ramp $&stop $&period ]" in lines
+    assert not any(line.startswith("vhold_a") for line in lines)
+
+    # Held at the other rail until the enable edge
+    assert "bhold_rise Z_rise 0 i=v(grip)*v(Z_rise)/1000" in lines
+    assert "bhold_fall Z_fall 0 i=v(grip)*(v(Z_fall)-1.8)/1000" in lines
+    assert "  alter @vgrip[pwl] = [ 0 1 $&release 1 $&start 0 ]" in lines
+
+    # Times of each point in order, with the spare value
+    columns = {}
+    for line in lines:
+        if line.startswith("compose "):
+            _, name, _, *numbers = line.split()
+            columns[name] = [float(number) for number in numbers]
+    for k, window in enumerate(windows + windows[-1:]):
+        assert [columns[name][k] for name in ("disables", "datas", "releases", "starts", "stops")] \
+            == pytest.approx([window.disable, window.data, window.release, window.start, window.stop])
+        assert columns["disables"][k] < columns["datas"][k] < columns["releases"][k] \
+            < columns["starts"][k] < columns["stops"][k]
+
+    # The enable edge is timed from its own start
+    assert text.count("td=$&start") == 8
+    assert sum(line.startswith("  tran ") for line in lines) == 1
+
+
+def test_enable_deck_without_a_history_fails(header):
+    windows = [decks.three_state_window(5e-12, 0.5e-15, 50e-12, header, "fall")]
+    with pytest.raises(decks.DeckError, match="enable windows hold no history in order"):
+        enable_deck(header, windows)
+    window = decks.enable_window(5e-12, 0.5e-15, 50e-12, header, "fall")
+    window.release = window.start
+    with pytest.raises(decks.DeckError, match="enable windows hold no history in order"):
+        enable_deck(header, [window])
+
+
+def test_enable_deck_without_a_hold_fails(header):
+    windows = [decks.enable_window(5e-12, 0.5e-15, 50e-12, header, "fall")]
+    for hold in (None, 0.0, -1e3):
+        with pytest.raises(decks.DeckError, match="enable hold .* ohm is not usable"):
+            enable_deck(header, windows, hold)
+
+
+def test_enable_deck_whose_states_drive_alike_fails(header):
+    windows = [decks.enable_window(5e-12, 0.5e-15, 50e-12, header, "fall")]
+    cell = cells.cell("ebufn_2")
+    with pytest.raises(decks.DeckError, match="no input moves between the driven states"):
+        decks.three_state_deck("enable", cell, "Z", "TE_B", 1, {"rise": {"A": 1}, "fall": {"A": 1}},
+                               EBUFN, "tt", header, windows, 1e3)
+
+
+def test_enable_hold_follows_the_drive(header, tmp_path):
+    cell = cells.cell("ebufn_2")
+    job = tristate.enable_jobs(cell, EBUFN, "tt", header, [(5e-12, 1e-15)],
+                               {"Z": measure.Drive(1e-11, 2e4)}, tmp_path, "t")[0]
+    assert job.pull == pytest.approx(tristate.HOLD * 2e4)
+    for slope in (0.0, -1e4):
+        with pytest.raises(MeasureError, match=f"sky130_fd_sc_hd__ebufn_2 Z: drive slope {slope:g} "
+                                               f"ohm gives no hold"):
+            tristate.enable_jobs(cell, EBUFN, "tt", header, [(5e-12, 1e-15)],
+                                 {"Z": measure.Drive(1e-11, slope)}, tmp_path, "t")
+
+
+# ----------------------------------------------------------------------
 # Hand figures
 # ----------------------------------------------------------------------
 
@@ -133,6 +235,47 @@ def test_off_state_capacitance_of_a_plain_capacitor(tmp_path, header):
 # ----------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------
+
+def leaky_enable(tmp_path, header, name, leak):
+    """Enable job of a switched 10 kOhm driver whose Z leaks to A through
+    LEAK ohms, at 5 ps and 20 fF, and the hand figure of Z's distance from
+    the other rail when the enable edge begins."""
+    body = SWITCH.format(far="middle") + f"\nR1 middle Z 10k\nR2 A Z {leak:g}"
+    cell, netlist = made_up(tmp_path, name, body)
+    drive = measure.Drive(0.0, 1e4)
+    job = tristate.enable_jobs(cell, netlist, "tt", header, [(5e-12, 20e-15)], {"Z": drive},
+                               tmp_path, name)[0]
+
+    # Held through 1 kOhm against the leak, then drifting while the hold's
+    # conductance falls to zero over one step limit.
+    hold, load, vdd = job.pull, 20e-15, header.voltage
+    window = decks.enable_window(5e-12, load, drive.slew(load), header, "fall")
+    release = window.start - window.release
+
+    def slope(t, v):
+        return [((vdd - v[0]) / leak - v[0] * (1.0 - t / release) / hold) / load]
+
+    held = vdd * hold / (hold + leak)
+    return job, solve_ivp(slope, (0.0, release), [held], rtol=1e-10, atol=1e-12).y[0, -1]
+
+
+def test_output_just_off_the_other_rail_at_the_enable_fails(tmp_path, header):
+    job, hand = leaky_enable(tmp_path, header, "leaky_1", 1.08e6)
+    assert measure.SETTLED * header.voltage < hand < 1.02 * measure.SETTLED * header.voltage
+    with pytest.raises(MeasureError, match=r"sky130_fd_sc_hd__leaky_1 TE_B to Z three_state_enable at "
+                                           r"input slew 5 ps, load 20 fF: output rise did not start "
+                                           r"at the other rail \(0\.00\d+ V\)") as error:
+        tristate.run_enable(job)
+    found = float(str(error.value).rsplit("(", 1)[1].split()[0])
+    assert found == pytest.approx(hand, rel=0.005)
+
+
+def test_output_just_on_the_other_rail_at_the_enable_passes(tmp_path, header):
+    job, hand = leaky_enable(tmp_path, header, "tight_1", 1.12e6)
+    assert 0.98 * measure.SETTLED * header.voltage < hand < measure.SETTLED * header.voltage
+    found = tristate.run_enable(job)[0]
+    assert all(found[edge][0] > 0.0 for edge in ("rise", "fall"))
+
 
 def test_driver_that_sags_against_the_pull_fails(tmp_path, header):
     cell, netlist = made_up(tmp_path, "weak_1", SWITCH.format(far="middle") + "\nR1 middle Z 100k")
@@ -182,68 +325,99 @@ def test_missing_netlist_names_the_cell(tmp_path, header):
 # ebufn_2 against a second simulation
 # ----------------------------------------------------------------------
 
-def second_run(tmp_path, kind, edge, slew, load, pull=None):
-    """One instance of ebufn_2 per run, written by hand: a PWL control
-    ramp, Gear integration, the whole Z waveform in a raw file and the
-    crossings found here. Returns (delay, slew) of the output EDGE."""
+def second_run(tmp_path, edge, slew, load, pull):
+    """One instance of ebufn_2 disabled while driving Z, written by hand:
+    a PWL control ramp, Gear integration, the whole Z waveform in a raw
+    file and the crossings found here. Returns the disable delay of the
+    output EDGE with Z pulled through PULL ohms."""
     vdd = 1.8
     ramp = slew / 0.6
     start = 100e-12
-    enable = kind == "three_state_enable"
-    # The enable drives Z to A, the disable lets it leave A's level.
-    level = (edge == "rise") == enable
+    level = edge == "fall"
     lines = ["* second run of ebufn_2", ".option method=gear reltol=1e-4 chgtol=1e-17", ".temp 25"]
     lines += kit.model_includes("tt")
     lines += [f".include {EBUFN}", "vp VPWR 0 1.8", "vpb VPB 0 1.8", "vg VGND 0 0", "vnb VNB 0 0",
               f"va A 0 {vdd * level}", "x1 A TE_B VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2",
-              f"c1 Z 0 {load}"]
-    if enable:
-        lines += [f"vt TE_B 0 pwl(0 {vdd} {start} {vdd} {start + ramp} 0)",
-                  f".ic v(Z)={vdd * (1 - level)}"]
-    else:
-        lines += [f"vt TE_B 0 pwl(0 0 {start} 0 {start + ramp} {vdd})",
-                  "vtop top 0 1.8", f"r1 Z {'top' if edge == 'rise' else '0'} {pull}"]
+              f"c1 Z 0 {load}", f"vt TE_B 0 pwl(0 0 {start} 0 {start + ramp} {vdd})",
+              "vtop top 0 1.8", f"r1 Z {'top' if edge == 'rise' else '0'} {pull}"]
     stop = start + ramp + 2e-9
     lines += [".control", f"tran 0.1p {stop} 0 0.5p", "write out.raw v(te_b) v(z)", ".endc", ".end"]
-    vectors = playback.simulate("\n".join(lines) + "\n", tmp_path, f"second_{kind}_{edge}",
-                                f"second run of ebufn_2 {kind} {edge}", ["time", "v(z)", "v(te_b)"])
+    vectors = playback.simulate("\n".join(lines) + "\n", tmp_path, f"second_disable_{edge}",
+                                f"second run of ebufn_2 disable {edge}", ["time", "v(z)", "v(te_b)"])
     time, z, control = vectors["time"], vectors["v(z)"], vectors["v(te_b)"]
     rising = edge == "rise"
-    middle = playback.crossing(time, control, 0.9, not enable, after=start)
-    if enable:
-        low, high = (0.36, 1.44) if rising else (1.44, 0.36)
-        delay = playback.crossing(time, z, 0.9, rising, after=start) - middle
-        return delay, (playback.crossing(time, z, high, rising, after=start)
-                       - playback.crossing(time, z, low, rising, after=start))
+    middle = playback.crossing(time, control, 0.9, True, after=start)
     held = float(np.interp(start, time, z))
     target = held + 0.18 if rising else held - 0.18
-    return playback.crossing(time, z, target, rising, after=start) - middle, None
+    return playback.crossing(time, z, target, rising, after=start) - middle
+
+
+def history_run(tmp_path, edge, window, hold):
+    """One instance of ebufn_2 through the enable history of WINDOW,
+    written by hand with PWL sources and the hold as a switched resistor.
+    Returns (delay, slew, Z at the enable edge) of the output EDGE."""
+    vdd = 1.8
+    side = vdd if edge == "rise" else 0.0
+    other = vdd - side
+    ramp = window.fall
+    disable, data, release, start = window.disable, window.data, window.release, window.start
+    lines = ["* ebufn_2 enable history by hand", ".option method=gear reltol=1e-4 chgtol=1e-17",
+             ".temp 25"]
+    lines += kit.model_includes("tt")
+    lines += [f".include {EBUFN}", "vp VPWR 0 1.8", "vpb VPB 0 1.8", "vg VGND 0 0", "vnb VNB 0 0",
+              "x1 A TE_B VGND VNB VPB VPWR Z sky130_fd_sc_hd__ebufn_2", f"c1 Z 0 {window.load}",
+              f"vt TE_B 0 pwl(0 0 {disable} 0 {disable + ramp} {vdd} {start} {vdd} {start + ramp} 0)",
+              f"va A 0 pwl(0 {other} {data} {other} {data + ramp} {side})",
+              f"vrail rail 0 {other}",
+              f"vgrip grip 0 pwl(0 1 {release} 1 {start} 0)",
+              "s1 Z rail grip 0 grip",
+              f".model grip sw vt=0.5 vh=0 ron={hold} roff=1e15"]
+    lines += [".control", f"tran 0.1p {window.stop} 0 0.5p", "write out.raw v(te_b) v(z)", ".endc",
+              ".end"]
+    vectors = playback.simulate("\n".join(lines) + "\n", tmp_path, f"history_{edge}",
+                                f"ebufn_2 enable history {edge}", ["time", "v(z)", "v(te_b)"])
+    time, z, control = vectors["time"], vectors["v(z)"], vectors["v(te_b)"]
+    rising = edge == "rise"
+    middle = playback.crossing(time, control, 0.9, False, after=start)
+    low, high = (0.36, 1.44) if rising else (1.44, 0.36)
+    delay = playback.crossing(time, z, 0.9, rising, after=start) - middle
+    slew = (playback.crossing(time, z, high, rising, after=start)
+            - playback.crossing(time, z, low, rising, after=start))
+    return delay, slew, float(np.interp(start, time, z))
 
 
 def close(own, other):
     return abs(own - other) <= max(0.002 * abs(other), 0.5e-12)
 
 
-@pytest.mark.parametrize("kind", tristate.KINDS)
-def test_ebufn_arcs_against_a_second_simulation(tmp_path, header, ebufn, kind):
+def test_ebufn_disable_against_a_second_simulation(tmp_path, header, ebufn):
     cell, drives = ebufn
     slew, load = grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH)[2], 2e-15
-    if kind == "three_state_enable":
-        job = tristate.enable_jobs(cell, EBUFN, "tt", header, [(slew, load)], drives, tmp_path, "one")[0]
-        found = tristate.run_enable(job)[0]
-    else:
-        job = tristate.disable_jobs(cell, EBUFN, "tt", header, [(slew, load)], drives, tmp_path,
-                                    "one")[0]
-        found = tristate.run_disable(job)[0]
-    other = {edge: second_run(tmp_path, kind, edge, slew, load, tristate.PULL)
-             for edge in ("rise", "fall")}
+    job = tristate.disable_jobs(cell, EBUFN, "tt", header, [(slew, load)], drives, tmp_path, "one")[0]
+    found = tristate.run_disable(job)[0]
+    other = {edge: second_run(tmp_path, edge, slew, load, tristate.PULL) for edge in ("rise", "fall")}
+    # The edges differ by far more than the tolerance, so a swapped edge
+    # or a doubled figure cannot pass.
+    assert abs(other["rise"] - other["fall"]) > 0.05 * other["fall"]
+    for edge in ("rise", "fall"):
+        assert close(found[edge][0], other[edge]), (edge, found[edge], other[edge])
+
+
+def test_ebufn_enable_against_its_history_by_hand(tmp_path, header, ebufn):
+    cell, drives = ebufn
+    slew, load = 60e-12, 0.87e-15
+    job = tristate.enable_jobs(cell, EBUFN, "tt", header, [(slew, load)], drives, tmp_path, "one")[0]
+    found = tristate.run_enable(job)[0]
+    window = decks.enable_window(slew, load, drives["Z"].slew(load), header, "fall")
+    other = {edge: history_run(tmp_path, edge, window, job.pull) for edge in ("rise", "fall")}
+    assert abs(other["rise"][2]) < measure.SETTLED * 1.8
+    assert abs(other["fall"][2] - 1.8) < measure.SETTLED * 1.8
     # The edges differ by far more than the tolerance, so a swapped edge
     # or a doubled figure cannot pass.
     assert abs(other["rise"][0] - other["fall"][0]) > 0.05 * other["fall"][0]
     for edge in ("rise", "fall"):
         assert close(found[edge][0], other[edge][0]), (edge, found[edge], other[edge])
-        if kind == "three_state_enable":
-            assert close(found[edge][1], other[edge][1]), (edge, found[edge], other[edge])
+        assert close(found[edge][1], other[edge][1]), (edge, found[edge], other[edge])
 
 
 def test_ebufn_cannot_hold_its_output_against_the_plans_pull(tmp_path, header, ebufn):
@@ -276,6 +450,10 @@ SLEWS = [5e-12, 50e-12, 1.5e-9]
 LOADS = [0.5e-15, 10e-15]
 
 
+def table(measured, edge, position):
+    return [[measured[(slew, load)][edge][position] for load in LOADS] for slew in SLEWS]
+
+
 def three_state_model():
     cell = cells.cell("ebufn_2")
     enable = {(slew, load): {"rise": (100e-12 + slew + load * 1e4, 30e-12 + load * 1e4),
@@ -287,9 +465,15 @@ def three_state_model():
     model = writer.CellModel(cell, 11.2608, [({"A": 0, "TE_B": 0}, 4e-12)],
                              {"A": (2.1e-15, 2.2e-15), "TE_B": (4.3e-15, 4.4e-15), "Z": (4.7e-15, 4.8e-15)},
                              {"Z": 125e-15}, note=tristate.note())
+    enabling = {"cell_rise": table(enable, "rise", 0), "cell_fall": table(enable, "fall", 0),
+                "rise_transition": table(enable, "rise", 1),
+                "fall_transition": table(enable, "fall", 1)}
+    disabling = {"cell_rise": table(disable, "rise", 0), "cell_fall": table(disable, "fall", 0)}
     model.timings += [writer.Timing("A", "Z", "positive_unate", SLEWS, LOADS, tables),
-                      tristate.timing(cell, "Z", "three_state_enable", SLEWS, LOADS, enable),
-                      tristate.timing(cell, "Z", "three_state_disable", SLEWS, LOADS, disable)]
+                      writer.Timing("TE_B", "Z", "negative_unate", SLEWS, LOADS, enabling,
+                                    "three_state_enable"),
+                      writer.Timing("TE_B", "Z", "positive_unate", SLEWS, LOADS, disabling,
+                                    "three_state_disable")]
     return model
 
 
@@ -336,11 +520,3 @@ def test_unknown_timing_type_fails(header):
     model.timings[1].timing_type = "three_state_nokit"
     with pytest.raises(writer.WriterError, match="timing type 'three_state_nokit' is not written"):
         writer.library_text("sorrel_tt", header, [model])
-
-
-def test_table_with_a_missing_point_fails():
-    cell = cells.cell("ebufn_2")
-    measured = {(SLEWS[0], LOADS[0]): {"rise": (1e-12, None), "fall": (1e-12, None)}}
-    with pytest.raises(MeasureError, match=r"TE_B to Z three_state_disable: no result at input "
-                                           r"slew 5 ps, load 10 fF"):
-        tristate.timing(cell, "Z", "three_state_disable", SLEWS[:1], LOADS, measured)
