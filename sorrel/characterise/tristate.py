@@ -23,8 +23,9 @@ SHARE = 0.10
 
 # Enable hold. Until the enable edge the output is held at the other rail
 # through HOLD times the driver's slew slope (ohms), several times
-# stronger than the driver, so that the inner charge which the output
-# stack lets through while the data inputs move leaves it at the rail.
+# stronger than the driver, so that the charge which the output stack's
+# inner nodes pass on while the data inputs move does not lift it off
+# the rail.
 HOLD = 0.1
 
 KINDS = ("three_state_enable", "three_state_disable")
