@@ -1039,8 +1039,9 @@ by both methods, backward Euler at 0.05 ps and the trapezoidal rule at
 at 0.05 ps. Each of the four runs is interpolated linearly onto the ngspice
 time points, and the worst difference at any port must be at most 0.5% of
 VDD (9 mV at 1.8 V, ``[transient]`` in ``spec/limits.toml``). A miss is
-named ``transient:SOURCE/NETWORK:MODEL-METHOD``, and a network whose model,
-ngspice run or own run fails is a miss as well. The list of unmet figures
+named ``transient:SOURCE/NETWORK:MODEL-METHOD``. A network whose model,
+ngspice run, own run or comparison fails could not run, and fails the
+check whatever the list says. The list of unmet figures
 is applied as in the claims check.
 
 Table 9.1 gives the worst difference of each run over the networks,
@@ -1236,7 +1237,12 @@ projection, where the model is formed and checked as it is.
 an enable and a scan chain, with each Liberty written (``dfflibmap``,
 ``abc -liberty``, ``opt_clean`` and ``stat -liberty``). ``sorrel check
 map`` fails on any cell of the mapped netlist that the Liberty lacks and
-on any warning in Yosys's log. ABC's note that the network is
+on any warning in Yosys's log. Only ABC's refusal of too few cell
+classes, a Liberty without a flip-flop and cells outside the Liberty are
+measured misses that ``signoff/pending`` can list; a missing Liberty or
+Yosys, a parse error, a warning, a crash or a time-out (after which
+Yosys's whole process group is ended) fails whatever the list says.
+ABC's note that the network is
 combinational is the one warning let through, because ABC prints it on
 every run once ``dfflibmap`` has taken the flip-flops. ABC needs three
 combinational cell classes or more. With the hand-written test Liberty

@@ -509,12 +509,21 @@ def _check_one(cell, network, limits, out_dir, kind="cell"):
 # Whole run
 # ----------------------------------------------------------------------
 
+def errors_of(record):
+    """item -> reason of a network whose reduction or check could not
+    run (an exception); empty for a network that was checked."""
+    if not record.get("reason"):
+        return {}
+    key = "reduce" if record["reason"].startswith("reduction") else "check"
+    return {f"{record['cell']}/{record['network']}:{key}": record["reason"]}
+
+
 def misses_of(record):
-    """item -> measured error text for every row a record misses."""
+    """item -> measured error text for every row a record misses. A
+    network that could not be checked has none (see errors_of)."""
     item = f"{record['cell']}/{record['network']}"
     if record.get("reason"):
-        key = "reduce" if record["reason"].startswith("reduction") else "check"
-        return {f"{item}:{key}": record["reason"]}
+        return {}
     found = {}
     for key, _, _, _ in ROWS:
         result = record["rows"][key]
@@ -613,20 +622,23 @@ def run_claims(cells=(), extracted_dir="build/extracted", out_dir="build",
     generated cases; write the models and reports; judge the misses
     against the list of unmet figures. ONLY, a list of NAME/NETWORK,
     runs those networks alone, and then only their rows can be stale.
-    Returns True when nothing unlisted misses and no row is stale."""
+    Returns True when every network was checked, nothing unlisted
+    misses and no row is stale. A netlist that can't be read or
+    partitioned, an unknown network of ONLY and a reduction or check that
+    raises could not run, and fail whatever the list says."""
     started = time.perf_counter()
     limits = load_limits(limits_path)
     listed = pending.load(pending_path)
     out_dir = Path(out_dir)
 
     # partition
-    cell_records, tasks, misses = [], [], {}
+    cell_records, tasks, misses, errors = [], [], {}, {}
     for name, path, datum, kind in sources(cells, cases, extracted_dir, cases_dir):
         try:
             subckt = netlist.read(path)
             part = mna.partition(subckt, datum)
         except (netlist.NetlistError, mna.PartitionError) as error:
-            misses[f"{name}:netlist"] = str(error)
+            errors[f"{name}:netlist"] = str(error)
             cell_records.append({"cell": name, "kind": kind, "error": str(error)})
             continue
         cell_records.append({"cell": name, "kind": kind, "counts": part.counts})
@@ -635,7 +647,7 @@ def run_claims(cells=(), extracted_dir="build/extracted", out_dir="build",
     if only is not None:
         missing = sorted(set(only) - {f"{name}/{network.name}" for name, network, _ in tasks})
         for item in missing:
-            misses[f"{item}:select"] = "no such network"
+            errors[f"{item}:select"] = "no such network"
 
     # reduce and check
     workers = jobs or len(os.sched_getaffinity(0))
@@ -645,11 +657,13 @@ def run_claims(cells=(), extracted_dir="build/extracted", out_dir="build",
         records = _map_networks(tasks, limits, out_dir, workers)
     for record in records:
         misses.update(misses_of(record))
+        errors.update(errors_of(record))
 
     # reports
     elapsed = time.perf_counter() - started
     report = {"limits": limits, "seconds": elapsed, "workers": workers,
-              "cells": _cell_summaries(cell_records, records), "networks": records}
+              "cells": _cell_summaries(cell_records, records), "networks": records,
+              "errors": errors}
     files.write_json(out_dir / "reports" / "claims.json", report, default=_json_value)
     text = (summary_table(records) + "\n" + cell_table(report["cells"])
             + f"\n{len(records)} networks in {elapsed:.1f} s on {workers} workers\n")
@@ -657,7 +671,7 @@ def run_claims(cells=(), extracted_dir="build/extracted", out_dir="build",
     print(text, end="")
 
     scope = None if only is None else sorted(set(only) | {record["cell"] for record in cell_records})
-    return pending.report("claims", misses, listed, scope)
+    return pending.report("claims", misses, listed, scope, errors)
 
 
 def _map_networks(tasks, limits, out_dir, workers):
@@ -688,7 +702,8 @@ def _cell_summaries(cell_records, records):
         summary = dict(cell)
         summary["reduced"] = len(checked)
         summary["order dropped"] = sum(1 for record in checked if record["q2"] < record["n_internal"])
-        summary["missed"] = {record["network"]: sorted(misses_of(record)) for record in mine if misses_of(record)}
+        failed = {record["network"]: sorted({**misses_of(record), **errors_of(record)}) for record in mine}
+        summary["missed"] = {network: items for network, items in failed.items() if items}
         summary["worst"] = worst_by_row(mine)
         beyond_one = [error for record in checked for error in record["level_one_moments"][record["k"]:]]
         beyond_final = [error for record in checked for error in record["final_moments"][2:]]

@@ -36,12 +36,24 @@ def _matches(pattern, key):
     return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), key) is not None
 
 
-def judge(kind, misses, rows, scope=None):
+def _held(row, kind, errors):
+    """Whether a row lies on an item whose check could not run: its item
+    is the item of an error, or lies under it (CELL/NETWORK under CELL)."""
+    pattern = row[len(kind) + 1:].split(":")[0]
+    for key in errors:
+        item = key.split(":")[0]
+        if _matches(pattern, item) or pattern.startswith(item + "/"):
+            return True
+    return False
+
+
+def judge(kind, misses, rows, scope=None, errors=()):
     """Compare the misses of one check (item -> measured error) with the
     rows under KIND:. Returns (unlisted, stale): misses with no row, and
     rows that no longer cover a miss. Both fail the check. A run of part
     of the check gives SCOPE, the items it ran, and only rows whose item
-    is one of them can be stale."""
+    is one of them can be stale. ERRORS name the items whose check could
+    not run; nothing was measured there, so their rows are not stale."""
     keys = {f"{kind}:{item}": error for item, error in misses.items()}
     own = [key for key in rows if key.startswith(kind + ":")]
     if scope is not None:
@@ -49,18 +61,32 @@ def judge(kind, misses, rows, scope=None):
                if any(_matches(key[len(kind) + 1:].split(":")[0], item) for item in scope)]
     unlisted = {key: error for key, error in keys.items()
                 if not any(_matches(row, key) for row in own)}
-    stale = [row for row in own if not any(_matches(row, key) for key in keys)]
+    stale = [row for row in own if not any(_matches(row, key) for key in keys)
+             and not _held(row, kind, errors)]
     return unlisted, stale
 
 
-def report(kind, misses, rows, scope=None):
-    """Print the verdict of one check; return True when it passes."""
-    unlisted, stale = judge(kind, misses, rows, scope)
+def report(kind, misses, rows, scope=None, errors=None):
+    """Print the verdict of one check; return True when it passes.
+    MISSES (item -> measured error) are judged against the rows. ERRORS
+    (item -> reason) are checks that could not run: a missing file or
+    tool, a parse error, a crash or a time-out. Each fails the check
+    whatever the list says, because only a measured miss can stand on it."""
+    errors = dict(errors or {})
+    both = sorted(set(misses) & set(errors))
+    if both:
+        raise ValueError(f"{kind}: {', '.join(both)} both measured and not run")
+    unlisted, stale = judge(kind, misses, rows, scope, errors)
     for key, error in sorted(misses.items()):
         listed = f"{kind}:{key}" not in unlisted
         print(f"  {'listed miss' if listed else 'MISS'}  {kind}:{key}  {error}")
     for key, error in sorted(unlisted.items()):
         print(f"FAIL {key}: {error} (not in {PENDING})")
+    for key, error in sorted(errors.items()):
+        covering = [row for row in rows if row.startswith(kind + ":") and _matches(row, f"{kind}:{key}")]
+        note = (f"; the row {covering[0]} of {PENDING} covers a measured miss only"
+                if covering else "")
+        print(f"FAIL {kind}:{key}: could not run: {error}{note}")
     for row in stale:
         print(f"FAIL {row}: listed in {PENDING} but nothing misses under it; remove the row")
-    return not unlisted and not stale
+    return not unlisted and not stale and not errors

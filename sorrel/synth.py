@@ -6,7 +6,9 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -16,13 +18,33 @@ SCRIPT  = Path(__file__).resolve().parent.parent / "synth" / "map.ys"
 DESIGN  = Path("tests/cases/paths/small.v")
 TIMEOUT = 600
 
+# Yosys types "source TMPDIR/yosys-abc-XXXXXX/abc.script" into ABC's
+# readline. Where the terminal type has no cursor motion (TERM dumb or
+# unset) and prompt and line reach the 80th column (a TMPDIR of 36
+# characters or more), readline echoes the line scrolled sideways
+# ("\r<..."), and Yosys 0.69 then never takes ABC's end mark and waits
+# for ever on an ABC that waits for its next command. The child gets a
+# fixed terminal type and no readline settings, so that the caller's do
+# not matter, a line 4096 columns wide and a short private TMPDIR;
+# either of the last two alone keeps the line in one piece.
+TEMP_ROOT = "/tmp"
+CHILD_ENV = {"YOSYS_MAX_THREADS": "1", "TERM": "dumb", "COLUMNS": "4096", "INPUTRC": "/dev/null"}
+
 # ABC's scorr prints this on every run, because dfflibmap has taken the
 # flip-flops out before ABC sees the logic. It says nothing of the Liberty.
 ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
 
 
 class MapError(RuntimeError):
-    pass
+    """The mapping could not be judged: a file or tool missing, a parse
+    error, a crash, a warning, a time-out, output missing or garbled. It
+    fails the check whatever the list of unmet figures says."""
+
+
+class MapMiss(MapError):
+    """A measured outcome of the Liberty: ABC refuses it for too few
+    cell classes, dfflibmap finds no flip-flop in it, or the mapped
+    netlist holds cells outside it. Only these can stand on the list."""
 
 
 # ----------------------------------------------------------------------
@@ -48,7 +70,9 @@ def warnings(log_text):
 
 def failure(log_text, liberty):
     """The error lines of a failed run, with a plain reading of the
-    failures seen with a short Liberty."""
+    failures seen with a short Liberty. Returns the text and whether the
+    failure is a measured outcome of the Liberty (too few cell classes
+    for ABC, no flip-flop for dfflibmap)."""
     errors, lines = [], log_text.splitlines()
     for number, line in enumerate(lines):
         if line.strip().startswith(("ERROR:", "ABC: Error:")):
@@ -56,17 +80,17 @@ def failure(log_text, liberty):
             detail = lines[number + 1] if number + 1 < len(lines) else ""
             errors.append(line.strip() + (" " + detail.strip() if detail.startswith("  ") else ""))
     text = "; ".join(dict.fromkeys(errors)) or "no ERROR line in the log"
+    if "Syntax error in liberty file" in log_text:
+        return f"Yosys cannot parse {liberty}: {text}", False
     classes = re.search(r"Library with only (\d+) cell classes cannot be used", log_text)
     if classes:
         return (f"ABC cannot map with {liberty}: it holds only {classes.group(1)} combinational "
                 f"cell classes and ABC needs three or more, such as an inverter, a buffer and "
-                f"a two-input gate (nand2); ABC said: {classes.group(0)}")
+                f"a two-input gate (nand2); ABC said: {classes.group(0)}"), True
     if "D flip-flops are not supported" in log_text:
         return (f"dfflibmap found no D flip-flop (ff group with clocked_on and next_state) "
-                f"in {liberty}; Yosys said: {text}")
-    if "Syntax error in liberty file" in log_text:
-        return f"Yosys cannot parse {liberty}: {text}"
-    return text
+                f"in {liberty}; Yosys said: {text}"), True
+    return text, False
 
 
 def read_stat(text, top):
@@ -121,10 +145,41 @@ def outside(instances, known):
 # Mapping
 # ----------------------------------------------------------------------
 
+def run_alone(command, folder, env, timeout):
+    """Run COMMAND in FOLDER in a session of its own, with no input and
+    its output to files. Once it exits, or at TIMEOUT seconds, the whole
+    process group is ended, so that no yosys-abc is left behind. Returns
+    the exit code, or None on a time-out."""
+    folder = Path(folder)
+    with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                   stdout=out, stderr=err, start_new_session=True)
+    deadline, pause, ended = time.monotonic() + timeout, 0.002, False
+    try:
+        # Wait without reaping, so that the group keeps its id until it
+        # has been ended.
+        while True:
+            if os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is not None:
+                ended = True
+                break
+            if time.monotonic() >= deadline:
+                break
+            time.sleep(pause)
+            pause = min(2 * pause, 0.05)
+    finally:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        code = process.wait()
+    return code if ended else None
+
+
 def map_design(liberty, design, run_folder):
     """Map DESIGN, whose top module is named after the file, onto LIBERTY
     with Yosys on one thread. Returns the cell counts of stat and the log
-    path; raises MapError naming both files on any failure."""
+    path. Raises MapMiss for a measured outcome of the Liberty and
+    MapError when the mapping could not be judged, naming both files."""
     liberty, design, run_folder = Path(liberty), Path(design), Path(run_folder)
     label = f"mapping {design} with {liberty}"
     for kind, path in (("Liberty", liberty), ("design", design)):
@@ -137,26 +192,31 @@ def map_design(liberty, design, run_folder):
 
     if run_folder.exists():
         shutil.rmtree(run_folder)
-    (run_folder / "tmp").mkdir(parents=True)
+    run_folder.mkdir(parents=True)
     top = design.stem
     script = SCRIPT.read_text().replace("{LIBERTY}", str(liberty.resolve()))
     script = script.replace("{DESIGN}", str(design.resolve())).replace("{TOP}", top)
     (run_folder / "map.ys").write_text(script)
 
-    # ABC's Liberty cache goes under TMPDIR, kept in the run folder so
-    # that parallel runs never share it.
+    # ABC's files and its Liberty cache go under a short TMPDIR of this
+    # run alone, so that parallel runs never share the cache.
     log = run_folder / "yosys.log"
-    env = dict(os.environ, YOSYS_MAX_THREADS="1", TMPDIR=str((run_folder / "tmp").resolve()))
+    temp = tempfile.mkdtemp(prefix="sorrel-map-", dir=TEMP_ROOT)
     try:
-        result = subprocess.run(["yosys", "-q", "-l", log.name, "-s", "map.ys"], cwd=run_folder,
-                                env=env, stdin=subprocess.DEVNULL, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MapError(f"{label}: yosys ran past {TIMEOUT} s, see {log}") from None
-    log_text = (log.read_text(errors="replace") if log.is_file() else "") + result.stdout + result.stderr
-    if result.returncode != 0:
-        raise MapError(f"{label}: yosys exit {result.returncode}: "
-                       f"{failure(log_text, liberty)} (see {log})")
+        code = run_alone(["yosys", "-q", "-l", log.name, "-s", "map.ys"], run_folder,
+                         dict(os.environ, TMPDIR=temp, **CHILD_ENV), TIMEOUT)
+    finally:
+        shutil.rmtree(temp, ignore_errors=True)
+    if code is None:
+        raise MapError(f"{label}: yosys ran past {TIMEOUT} s and was ended with its "
+                       f"process group, see {log}")
+    log_text = "".join(path.read_text(errors="replace")
+                       for path in (log, run_folder / "stdout.txt", run_folder / "stderr.txt")
+                       if path.is_file())
+    if code != 0:
+        text, measured = failure(log_text, liberty)
+        error = MapMiss if measured else MapError
+        raise error(f"{label}: yosys exit {code}: {text} (see {log})")
 
     found = warnings(log_text)
     if found:
@@ -177,7 +237,7 @@ def map_design(liberty, design, run_folder):
         raise MapError(f"{label}: mapped netlist unreadable: {error}") from None
     foreign = outside(instances, liberty_cells(liberty))
     if foreign:
-        raise MapError(f"{label}: cells not in the Liberty: {', '.join(foreign)}")
+        raise MapMiss(f"{label}: cells not in the Liberty: {', '.join(foreign)}")
     tally = {}
     for kind in instances.values():
         tally[kind] = tally.get(kind, 0) + 1
@@ -204,18 +264,24 @@ def item(liberty):
 def run(liberties, design=DESIGN, out_dir="build/reports", pending_path=pending.PENDING):
     """Map the design with every Liberty, each in its own folder under
     OUT_DIR/runs/map, and write OUT_DIR/map.json. Returns True when
-    nothing unlisted misses and no row of these Liberties is stale."""
+    every mapping ran, nothing unlisted misses and no row of these
+    Liberties is stale. A mapping that could not run fails whatever the
+    list says."""
     started = time.perf_counter()
     run_root = Path(out_dir) / "runs" / "map"
     listed = pending.load(pending_path)
-    misses, records = {}, {}
+    misses, errors, records = {}, {}, {}
     for liberty in liberties:
         name = item(liberty)
         try:
             counts, log = map_design(liberty, design, Path(run_root) / name.replace("/", "_"))
-        except MapError as error:
-            misses[name] = str(error)
-            records[name] = {"liberty": str(liberty), "error": str(error)}
+        except MapMiss as miss:
+            misses[name] = str(miss)
+            records[name] = {"liberty": str(liberty), "error": str(miss), "measured": True}
+            continue
+        except (MapError, OSError) as error:
+            errors[name] = str(error)
+            records[name] = {"liberty": str(liberty), "error": str(error), "measured": False}
             continue
         records[name] = {"liberty": str(liberty), "cells": counts, "log": str(log)}
         print(f"mapped {design} with {liberty}: "
@@ -224,5 +290,5 @@ def run(liberties, design=DESIGN, out_dir="build/reports", pending_path=pending.
     elapsed = time.perf_counter() - started
     files.write_json(Path(out_dir) / "map.json",
                      {"design": str(design), "seconds": elapsed, "liberties": records,
-                      "misses": misses})
-    return pending.report("map", misses, listed, scope=list(records))
+                      "misses": misses, "errors": errors})
+    return pending.report("map", misses, listed, scope=list(records), errors=errors)

@@ -4,7 +4,6 @@
 
 import json
 import math
-import sys
 import time
 import zlib
 from pathlib import Path
@@ -222,6 +221,15 @@ def wholesale(rows):
     return [key for key in rows if key.startswith("playback:") and "*" in key]
 
 
+def compared(report):
+    """Items CELL/ARC/EDGE/POINT that a report compared: the scope of the
+    playback rows, so that a row of a cell or point not run here is not
+    judged stale."""
+    return sorted({f"{kit.short_name(cell)}/{arc}/{row['edge']}/{row['point']}"
+                   for cell, entry in report["cells"].items()
+                   for arc, rows in entry["arcs"].items() for row in rows})
+
+
 def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.PENDING,
         grids=None, name="sorrel", out=REPORT):
     grids = grids or f"build/trial/{name}/{corner_name}/sorrel_{corner_name}.json"
@@ -232,20 +240,20 @@ def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.
     for key in broad:
         print(f"FAIL {key}: an accuracy gate cannot stand on {pending_path}; "
               f"list each miss by cell, arc, edge and point")
-    report, misses, ok = {"corner": corner_name, "limits": limits, "cells": {}}, {}, True
+    report, misses, errors = {"corner": corner_name, "limits": limits, "cells": {}}, {}, {}
     for cell in cells:
         try:
             entry, found = check_cell(kit.full_name(cell), corner_name, limits, jobs, run_root, grids)
         except Exception as error:  # a check that can't run fails, naming the cell
-            print(f"FAIL playback {cell}: {error}", file=sys.stderr)
-            ok = False
+            errors[kit.short_name(cell)] = f"{type(error).__name__}: {error}"
             continue
         report["cells"][kit.full_name(cell)] = entry
         misses.update(found)
+    report["errors"] = errors
     files.write_json(out, report, indent=1)
     text = table(report)
     files.write(out.with_suffix(".txt"), text)
     print(text, end="")
 
     # `sorrel check median` leaves a cell that misses out of the Liberty
-    return pending.report("playback", misses, rows) and ok and not broad
+    return pending.report("playback", misses, rows, scope=compared(report), errors=errors) and not broad

@@ -258,13 +258,16 @@ def run(cells=(), cases=(), corner_name="tt", jobs=2, out_dir="build", run_root=
         pending_path=pending.PENDING, limits_path=LIMITS, extracted_dir="build/extracted",
         cases_dir=claims.CASES_DIR, reduced_dir=REDUCED):
     """The transient check on every network of the cells and cases.
-    Returns True when nothing unlisted misses and no row is stale."""
+    Returns True when every network was compared, nothing unlisted misses
+    and no row is stale. A netlist, model, ngspice, own or compare
+    failure could not run, and fails whatever the list says."""
     started = time.perf_counter()
     limits = load_limits(limits_path)
     vdd = kit.corner(corner_name).vdd
     bound = bound_volts(limits, vdd)
     listed = pending.load(pending_path)
-    nets, misses = nets_of(cells, cases, extracted_dir, cases_dir, reduced_dir)
+    nets, errors = nets_of(cells, cases, extracted_dir, cases_dir, reduced_dir)
+    misses = {}
 
     # windows, from the reduced models
     stops, usable = {}, []
@@ -273,7 +276,7 @@ def run(cells=(), cases=(), corner_name="tt", jobs=2, out_dir="build", run_root=
             stops[net.item], _ = window(net, vdd)
             usable.append(net)
         except (reducer.ReductionError, transient.TransientError, WaveformError) as error:
-            misses[f"{net.item}:model"] = str(error)
+            errors[f"{net.item}:model"] = str(error)
 
     # ngspice, one deck a cell or case, and the own runs, one task a net
     groups = {}
@@ -296,13 +299,13 @@ def run(cells=(), cases=(), corner_name="tt", jobs=2, out_dir="build", run_root=
         result = results[k]
         if isinstance(result, Exception):
             for net in groups[task[0]]:
-                misses[f"{net.item}:ngspice"] = str(result)
+                errors[f"{net.item}:ngspice"] = str(result)
         else:
             reference_of[task[0]] = result
     for k, task in enumerate(owns, len(references)):
         result = results[k]
         if isinstance(result, Exception):
-            misses[f"{task[0].item}:own"] = f"{type(result).__name__}: {result}"
+            errors[f"{task[0].item}:own"] = f"{type(result).__name__}: {result}"
         else:
             own_of[task[0].item] = result
 
@@ -316,7 +319,7 @@ def run(cells=(), cases=(), corner_name="tt", jobs=2, out_dir="build", run_root=
         try:
             figures = compare(net, reference_time, reference, own_of[net.item], bound)
         except (playback.PlaybackError, WaveformError) as error:
-            misses[f"{net.item}:compare"] = str(error)
+            errors[f"{net.item}:compare"] = str(error)
             continue
         for run_name, figure in figures.items():
             if not figure["pass"]:
@@ -332,12 +335,12 @@ def run(cells=(), cases=(), corner_name="tt", jobs=2, out_dir="build", run_root=
     report = {"corner": corner_name, "vdd": vdd, "limits": limits, "bound_volts": bound,
               "ramp_ps": RAMP, "steps_ps": STEPS, "reltol": RELTOL, "max_step_ps": MAX_STEP,
               "seconds": elapsed, "jobs": jobs, "networks": records,
-              "misses": dict(sorted(misses.items()))}
+              "misses": dict(sorted(misses.items())), "errors": dict(sorted(errors.items()))}
     files.write_json(Path(out_dir) / "reports" / "transient.json", report)
     text = table(records, bound) + f"\n{len(records)} networks in {elapsed:.1f} s on {jobs} workers\n"
     files.write(Path(out_dir) / "reports" / "transient.txt", text)
     print(text, end="")
-    return pending.report("transient", misses, listed)
+    return pending.report("transient", misses, listed, errors=errors)
 
 
 def _call(task):

@@ -325,7 +325,7 @@ def test_run_writes_models_and_reports(tmp_path, capsys):
     assert ok
     report = json.loads((tmp_path / "build" / "reports" / "claims.json").read_text())
     assert [record["network"] for record in report["networks"]] == ["A", "Y"]
-    assert all(not claims.misses_of(record) for record in report["networks"])
+    assert all(not claims.misses_of(record) and not claims.errors_of(record) for record in report["networks"])
     assert (tmp_path / "build" / "reduced" / "madeup_1" / "A.npz").is_file()
     assert reducer.load(tmp_path / "build" / "reduced" / "madeup_1" / "Y.npz").ports == ["Y", "Y.t0", "Y.t1"]
     text = (tmp_path / "build" / "reports" / "claims.txt").read_text()
@@ -333,25 +333,44 @@ def test_run_writes_models_and_reports(tmp_path, capsys):
     assert "madeup_1" in capsys.readouterr().out
 
 
-def test_garbled_cell_is_an_unlisted_miss(tmp_path, capsys):
+def test_garbled_cell_cannot_run(tmp_path, capsys):
     folder = cell_dir(tmp_path, value="thirty")
     ok = claims.run_claims(["madeup_1"], folder, tmp_path / "build", pending_list(tmp_path), jobs=1)
     assert not ok
     assert "sky130_fd_sc_hd__madeup_1.spice:9" in capsys.readouterr().out
 
 
-def test_missing_cell_is_an_unlisted_miss(tmp_path, capsys):
+def test_missing_cell_cannot_run(tmp_path, capsys):
     folder = cell_dir(tmp_path)
     ok = claims.run_claims(["madeup_2"], folder, tmp_path / "build", pending_list(tmp_path), jobs=1)
     assert not ok
     assert "sky130_fd_sc_hd__madeup_2.spice" in capsys.readouterr().out
 
 
+def test_netlist_that_cannot_run_fails_though_listed(tmp_path, capsys):
+    folder = cell_dir(tmp_path)
+    listed = pending_list(tmp_path, "claims:madeup_2:netlist netlist not extracted yet\n"
+                                    "claims:madeup_2/*   rows of a cell not extracted yet\n")
+    assert not claims.run_claims(["madeup_2"], folder, tmp_path / "build", listed, jobs=1)
+    printed = capsys.readouterr().out
+    assert "FAIL claims:madeup_2:netlist: could not run" in printed
+    # the rows of a cell that could not run are not called stale
+    assert "claims:madeup_2/*: listed" not in printed
+
+
 def test_listed_miss_passes_and_stale_row_fails(tmp_path):
     folder = cell_dir(tmp_path)
-    listed = pending_list(tmp_path, "claims:madeup_2:netlist netlist not extracted yet\n")
-    assert claims.run_claims(["madeup_1", "madeup_2"], folder, tmp_path / "build", listed, jobs=1)
-    assert not claims.run_claims(["madeup_1"], folder, tmp_path / "build", listed, jobs=1)
+    # an asymmetry bound below zero, which every network misses
+    text = Path(claims.LIMITS).read_text()
+    limits_path = tmp_path / "limits.toml"
+    limits_path.write_text(text.replace("asymmetry            = 1e-12", "asymmetry            = -1.0"))
+    assert "= -1.0" in limits_path.read_text()
+    rows = "".join(f"claims:madeup_1/{network}:c-symmetric   a made-up bound below zero\n"
+                   for network in ("A", "Y"))
+    assert claims.run_claims(["madeup_1"], folder, tmp_path / "build", pending_list(tmp_path, rows),
+                             jobs=1, limits_path=limits_path)
+    assert not claims.run_claims(["madeup_1"], folder, tmp_path / "build", pending_list(tmp_path, rows),
+                                 jobs=1)
 
 
 def test_missing_pending_list_fails(tmp_path):
@@ -360,14 +379,15 @@ def test_missing_pending_list_fails(tmp_path):
         claims.run_claims(["madeup_1"], folder, tmp_path / "build", tmp_path / "absent", jobs=1)
 
 
-def test_failed_reduction_is_a_miss(limits, tmp_path):
+def test_failed_reduction_cannot_run(limits, tmp_path):
     island = Network("island", ["P"], ["N", "M"], "0",
                      [Element("R1", ("P", "N"), 100.0, 1)],
                      [Element("C1", ("N", "M"), 1e-15, 2), Element("C2", ("M", "0"), 1e-15, 3)])
     record = claims._check_one("madeup_1", island, limits, tmp_path)
-    misses = claims.misses_of(record)
-    assert list(misses) == ["madeup_1/island:reduce"]
-    assert "singular" in misses["madeup_1/island:reduce"]
+    assert claims.misses_of(record) == {}
+    errors = claims.errors_of(record)
+    assert list(errors) == ["madeup_1/island:reduce"]
+    assert "singular" in errors["madeup_1/island:reduce"]
 
 
 # ----------------------------------------------------------------------
@@ -427,7 +447,10 @@ def test_only_with_an_unknown_network_fails(tmp_path, capsys):
     folder = cell_dir(tmp_path)
     assert not claims.run_claims(["madeup_1"], folder, tmp_path / "build", pending_list(tmp_path),
                                  jobs=1, only=["madeup_1/nokit_net"])
-    assert "madeup_1/nokit_net:select" in capsys.readouterr().out
+    assert "FAIL claims:madeup_1/nokit_net:select: could not run" in capsys.readouterr().out
+    listed = pending_list(tmp_path, "claims:madeup_1/nokit_net:select   a network not in the cell\n")
+    assert not claims.run_claims(["madeup_1"], folder, tmp_path / "build", listed,
+                                 jobs=1, only=["madeup_1/nokit_net"])
 
 
 def test_prima_order_of_one_section_by_hand(limits):

@@ -57,3 +57,27 @@ def test_scope_limits_stale_rows_to_the_items_run():
     assert stale == ["claims:fa_1/*", "claims:fa_1:netlist"]
     unlisted, stale = pending.judge("claims", {}, rows, scope=[])
     assert stale == []
+
+
+def test_check_that_could_not_run_fails_though_a_row_matches(capsys):
+    rows = {"map:lib/short": "r r r", "map:lib/other": "r r r"}
+    errors = {"lib/short": "Syntax error in liberty file"}
+    assert not pending.report("map", {}, rows, scope=["lib/short"], errors=errors)
+    printed = capsys.readouterr().out
+    assert "FAIL map:lib/short: could not run: Syntax error in liberty file" in printed
+    assert "listed miss" not in printed and "remove the row" not in printed
+    # the same row covers a measured miss
+    assert pending.report("map", {"lib/short": "only 1 cell classes"}, rows, scope=["lib/short"])
+
+
+def test_rows_under_an_item_that_could_not_run_are_not_stale():
+    rows = {"claims:fa_1/S:moments": "r r r", "claims:fa_1/*": "r r r", "claims:buf_8/X:pr": "r r r",
+            "claims:inv_1/Y:pr": "r r r"}
+    errors = {"fa_1:netlist": "x", "inv_1/Y:reduce": "y"}
+    unlisted, stale = pending.judge("claims", {}, rows, errors=errors)
+    assert unlisted == {} and stale == ["claims:buf_8/X:pr"]
+
+
+def test_item_both_measured_and_not_run_is_refused():
+    with pytest.raises(ValueError, match="both measured and not run"):
+        pending.report("map", {"lib/a": "x"}, {}, errors={"lib/a": "y"})

@@ -301,10 +301,13 @@ def test_check_passes_flags_a_bad_model_and_judges_the_list(tmp_path, capsys):
     assert not waveform.run(pending_path=pending_list(tmp_path, stale), **common)
 
 
-def test_missing_reduced_model_is_a_miss(tmp_path, capsys):
+def test_missing_reduced_model_cannot_run_though_listed(tmp_path, capsys):
     folder = cell_dir(tmp_path)
-    ok = waveform.run(cells=["madeup_1"], jobs=1, out_dir=tmp_path / "build",
-                      run_root=tmp_path / "runs", extracted_dir=folder,
-                      reduced_dir=tmp_path / "none", pending_path=pending_list(tmp_path))
-    assert not ok
-    assert "FAIL transient:madeup_1/A:model: reduced model not found" in capsys.readouterr().out
+    common = dict(cells=["madeup_1"], jobs=1, out_dir=tmp_path / "build", run_root=tmp_path / "runs",
+                  extracted_dir=folder, reduced_dir=tmp_path / "none")
+    assert not waveform.run(pending_path=pending_list(tmp_path), **common)
+    assert "FAIL transient:madeup_1/A:model: could not run: reduced model not found" in capsys.readouterr().out
+    rows = "".join(f"transient:madeup_1/{network}:model   reduced model not made yet\n" for network in "AY")
+    assert not waveform.run(pending_path=pending_list(tmp_path, rows), **common)
+    report = json.loads((tmp_path / "build" / "reports" / "transient.json").read_text())
+    assert set(report["errors"]) == {"madeup_1/A:model", "madeup_1/Y:model"} and report["misses"] == {}

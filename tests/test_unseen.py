@@ -2,9 +2,11 @@
 # test_unseen.py  Unseen-point comparison of full and reduced netlists
 # ----------------------------------------------------------------------
 
+import json
+
 import pytest
 
-from sorrel import unseen
+from sorrel import kit, unseen
 
 LIMITS = {"delay_pct": 5.0, "delay_ps": 2.0, "slew_pct": 5.0, "slew_ps": 2.0}
 SLEWS  = [5e-12, 1.3e-11, 3.3e-11, 8.7e-11, 2.2e-10, 5.8e-10, 1.5e-9]
@@ -87,3 +89,56 @@ def test_disable_arc_is_compared_on_its_delay_alone():
     assert rows[0]["pass"] and rows[0]["error_ps"] == pytest.approx(4.0)
     with pytest.raises(unseen.UnseenError, match="slew measured in one netlist only"):
         unseen.compare((100e-12, None), (104e-12, 30e-12), LIMITS)
+
+
+# ----------------------------------------------------------------------
+# Verdict against the list of unmet figures, ngspice runs stubbed
+# ----------------------------------------------------------------------
+
+def stub_check(bad=()):
+    """check_cell with made-up delays: one arc, point mid1, both edges;
+    (cell, edge) in BAD misses by 10%; a cell named broken can't run."""
+    def check_cell(cell, corner_name, limits, jobs, run_root, grid_report):
+        short = kit.short_name(cell)
+        if short == "broken":
+            raise unseen.UnseenError(f"{cell}: arc A->X was not measured")
+        rows, misses = [], {}
+        for edge in ("rise", "fall"):
+            reduced = 110e-12 if (short, edge) in bad else 100e-12
+            for row in unseen.compare((100e-12, 50e-12), (reduced, 50e-12), limits):
+                row.update(point="mid1", slew_ps=20.0, load_ff=2.0, edge=edge)
+                rows.append(row)
+                if not row["pass"]:
+                    misses[f"{short}/A->X/{edge}/mid1:{row['figure']}"] = "made-up miss"
+        return {"seconds": {"full": 0.0, "reduced": 0.0}, "arcs": {"A->X": rows},
+                "missed": list(misses)}, misses
+    return check_cell
+
+
+def playback(tmp_path, monkeypatch, cells, rows, bad=()):
+    monkeypatch.setattr(unseen, "check_cell", stub_check(bad))
+    listed = tmp_path / "pending"
+    listed.write_text("# unmet figures\n" + rows)
+    return unseen.run(cells, "tt", pending_path=listed, out=tmp_path / "playback.json")
+
+
+def test_rows_of_cells_and_points_not_compared_are_not_stale(tmp_path, monkeypatch):
+    outside = "playback:inv_1/A->Y/rise/mid1:delay   a true miss of a cell outside the sample\n"
+    assert playback(tmp_path, monkeypatch, ["buf_8"], outside)
+    assert unseen.compared(json.loads((tmp_path / "playback.json").read_text())) == [
+        "buf_8/A->X/fall/mid1", "buf_8/A->X/rise/mid1"]
+    other_point = "playback:buf_8/A->X/rise/last:delay   a miss at a point not drawn here\n"
+    assert playback(tmp_path, monkeypatch, ["buf_8"], other_point)
+    # a row of a point compared, under which nothing misses, is stale
+    mine = "playback:buf_8/A->X/rise/mid1:delay   made-up miss of the reduced netlist\n"
+    assert not playback(tmp_path, monkeypatch, ["buf_8"], mine)
+    assert playback(tmp_path, monkeypatch, ["buf_8"], mine, bad=[("buf_8", "rise")])
+    assert not playback(tmp_path, monkeypatch, ["buf_8"], "", bad=[("buf_8", "rise")])
+
+
+def test_cell_that_cannot_run_fails_though_listed(tmp_path, monkeypatch, capsys):
+    row = "playback:broken/A->X/rise/mid1:delay   made-up miss of a cell that does not run\n"
+    assert not playback(tmp_path, monkeypatch, ["buf_8", "broken"], row)
+    printed = capsys.readouterr().out
+    assert "FAIL playback:broken: could not run: UnseenError" in printed
+    assert "remove the row" not in printed

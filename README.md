@@ -48,7 +48,7 @@ Table 3.1 gives the stages and their outputs.
 | mapping | `sorrel check map` | `tests/cases/paths/small.v` mapped by Yosys with the Liberty, `build/reports/SET/map.json` |
 
 
-Each stage leaves a stamp in `build/stamps/` and reruns only when what it reads has changed, so `make check` after `make` reuses the flow. The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, and on a listed row under which nothing misses any more.
+Each stage leaves a stamp in `build/stamps/` and reruns only when what it reads has changed, so `make check` after `make` reuses the flow. The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, on a listed row under which nothing misses any more, and on any item it could not run (a missing file or tool, a parse error, a crash or a time-out), whatever the list says.
 
 The transient check integrates the full and reduced model of every reducible network and generated case with the project's own solver, by backward Euler and the trapezoidal rule, and compares each with ngspice on the original elements. The worst difference at any port must be at most 0.5% of VDD.
 
