@@ -136,22 +136,23 @@ def passes(error, bound):
 def run(cells=(), cases=(), extracted_dir="build/extracted", out_dir="build", run_root=RUNS,
         pending_path=pending.PENDING, limits_path=LIMITS, cases_dir=claims.CASES_DIR):
     """The largest network of every cell and case against ngspice.
-    Returns True when nothing unlisted misses and no row is stale."""
+    Returns True when every network ran, nothing unlisted misses and no
+    row is stale."""
     started = time.perf_counter()
     bound = load_limits(limits_path)["ngspice_relative"]
     listed = pending.load(pending_path)
-    misses, records = {}, []
+    misses, errors, records = {}, {}, []
     for name, path, datum, _ in claims.sources(cells, cases, extracted_dir, cases_dir):
         try:
             network = largest(mna.partition(netlist.read(path), datum).networks)
         except (netlist.NetlistError, mna.PartitionError, ReferenceError) as error:
-            misses[f"{name}:netlist"] = str(error)
+            errors[f"{name}:netlist"] = str(error)
             continue
         item = f"{name}/{network.name}"
         try:
             error, omega = check_network(item, path, network, run_root)
-        except Exception as failure:  # a reference that can't run is a miss, named
-            misses[f"{item}:run"] = f"{type(failure).__name__}: {failure}"
+        except Exception as failure:  # a reference that can't run fails, named
+            errors[f"{item}:run"] = f"{type(failure).__name__}: {failure}"
             continue
         passed = passes(error, bound)
         if not passed:
@@ -164,7 +165,7 @@ def run(cells=(), cases=(), extracted_dir="build/extracted", out_dir="build", ru
     elapsed = time.perf_counter() - started
     files.write_json(Path(out_dir) / "reports" / "acref.json",
                      {"bound": bound, "omegas": [0.0, *OMEGAS], "seconds": elapsed,
-                      "networks": records, "misses": misses})
+                      "networks": records, "misses": misses, "errors": errors})
     lines = [[record["cell"], record["network"], str(record["p"]), str(record["n_internal"]),
               f"{record['error']:.2e}", f"{record['omega']:.3g}",
               "pass" if record["pass"] else "MISS"] for record in records]
@@ -174,4 +175,4 @@ def run(cells=(), cases=(), extracted_dir="build/extracted", out_dir="build", ru
             + f"{len(records)} networks in {elapsed:.1f} s\n")
     files.write(Path(out_dir) / "reports" / "acref.txt", text)
     print(text, end="")
-    return pending.report("acref", misses, listed)
+    return pending.report("acref", misses, listed, errors=errors)

@@ -96,6 +96,17 @@ def test_run_on_a_made_up_cell(tmp_path, capsys):
                          run_root=tmp_path / "runs", pending_path=stale)
 
 
+def test_a_reference_that_cannot_run_fails_though_listed(tmp_path, monkeypatch, capsys):
+    def crash(title, path, network, run_root):
+        raise RuntimeError("ngspice exited 1")
+
+    monkeypatch.setattr(acref, "check_network", crash)
+    listed = pending_list(tmp_path, "acref:madeup_1/A:run   ngspice run not made yet\n")
+    assert not acref.run(["madeup_1"], extracted_dir=cell_dir(tmp_path), out_dir=tmp_path / "build",
+                         run_root=tmp_path / "runs", pending_path=listed)
+    assert "FAIL acref:madeup_1/A:run: could not run: RuntimeError: ngspice exited 1" in capsys.readouterr().out
+
+
 # ----------------------------------------------------------------------
 # Report of the sweep
 # ----------------------------------------------------------------------
