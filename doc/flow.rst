@@ -365,18 +365,19 @@ supply currents do not sum to zero within 1% is refused. Pin capacitance
 is the charge drawn by the pin over its swing.
 
 ``sorrel characterise`` writes a trial Liberty of every characterised
-cell, and ``sorrel check playback`` compares it at unseen points.
-``sorrel check median`` runs ``signoff run --only liberty,reference`` on
-the trial Liberty and reads each entry's error against the kit's tables
-from signoff's reference table. A cell that misses at unseen points is
-left out first, with its entries. The other cells leave until the
-library's median holds (section 6). The stage prints the rows
+cell, and ``sorrel check playback`` compares it at unseen points. ``sorrel
+check median`` runs ``signoff run --only liberty,reference`` on the trial
+Liberty and reads each entry's error against the kit's tables from
+signoff's reference table. A cell that misses at unseen points is left out
+first, with its entries. The other cells leave until the library's median
+holds (section 6). The stage prints the rows
 ``NAME:liberty:CELL/CORNER/present`` that this run gives, each with its
 reason and the figures of the run, and writes them to ``median.txt``
 beside the trial Liberty. It fails, and writes no Liberty, when a row of
-``signoff/pending`` differs from them in key or reason. NAME is ``sorrel`` for the CI sample and
-``library`` for the whole library. The report of unseen points is a
-required input of the stage, so no cell that missed there can stay.
+``signoff/pending`` differs from them in key or reason. NAME is ``sorrel``
+for the CI sample and ``library`` for the whole library. The report of
+unseen points is a required input of the stage, so no cell that missed
+there can stay.
 
 6. Measured figures
 ===================
@@ -516,13 +517,14 @@ bench now follows the same history of drive, disable and hold.
 
 The constraints of the flip-flops are compared with the kit's tables at
 the points of their index that lie inside the kit's (86.6 and 1500 ps of
-clock and data slew). Table 6.2 gives the difference, own less kit, by
-pin and kind, from ``build/trial/library/tt/constraints.txt`` of the same
-run. Over all 72 points the median of the absolute difference is
-31.6 ps. The report counts, for each cell, the points left out because
-they lie outside the kit's index, and a cell with constraints of which no
-point lies inside fails the characterisation stage. The kit's widths at 500 and 1500 ps of clock slew (0.833 and
-2.5 ns) are slew/0.6, a full ramp, as the project's floor is.
+clock and data slew). Table 6.2 gives the difference, own less kit, by pin
+and kind, from ``build/trial/library/tt/constraints.txt`` of the same run.
+Over all 72 points the median of the absolute difference is 31.6 ps. The
+report counts, for each cell, the points left out because they lie outside
+the kit's index, and a cell with constraints of which no point lies inside
+fails the characterisation stage. The kit's widths at 500 and 1500 ps of
+clock slew (0.833 and 2.5 ns) are slew/0.6, a full ramp, as the project's
+floor is.
 
 .. list-table:: Table 6.2  Constraints against the kit's tables at tt
    :header-rows: 1
@@ -1053,8 +1055,8 @@ time points, and the worst difference at any port must be at most 0.5% of
 VDD (9 mV at 1.8 V, ``[transient]`` in ``spec/limits.toml``). A miss is
 named ``transient:SOURCE/NETWORK:MODEL-METHOD``. A network whose model,
 ngspice run, own run or comparison fails could not run, and fails the
-check whatever the list says. The list of unmet figures
-is applied as in the claims check.
+check whatever the list says. The list of unmet figures is applied as in
+the claims check.
 
 Table 9.1 gives the worst difference of each run over the networks,
 from ``sorrel check transient`` on every cell and case, held to 2 cores on
@@ -1249,18 +1251,17 @@ projection, where the model is formed and checked as it is.
 an enable and a scan chain, with each Liberty written (``dfflibmap``,
 ``abc -liberty``, ``opt_clean`` and ``stat -liberty``). ``sorrel check
 map`` fails on any cell of the mapped netlist that the Liberty lacks and
-on any warning in Yosys's log. Only ABC's refusal of too few cell
-classes, a Liberty without a flip-flop and cells outside the Liberty are
-measured misses that ``signoff/pending`` can list; a missing Liberty or
-Yosys, a parse error, a warning, a crash or a time-out (after which
-Yosys's whole process group is ended) fails whatever the list says.
-ABC's note that the network is
-combinational is the one warning let through, because ABC prints it on
-every run once ``dfflibmap`` has taken the flip-flops. ABC needs three
-combinational cell classes or more. With the hand-written test Liberty
-``tests/cases/liberty/mapping.lib`` the design maps to 4 flip-flops, 13
-inverters and 24 two-input NAND gates. A Liberty that holds fa_1 fails,
-because ABC warns that it ignores multi-output cells.
+on any warning in Yosys's log. Only ABC's refusal of too few cell classes,
+a Liberty without a flip-flop and cells outside the Liberty are measured
+misses that ``signoff/pending`` can list. A missing Liberty or Yosys, a
+parse error, a warning, a crash or a time-out (after which Yosys's whole
+process group is ended) fails whatever the list says. ABC's note that the
+network is combinational is the one warning let through, because ABC
+prints it on every run once ``dfflibmap`` has taken the flip-flops. ABC
+needs three combinational cell classes or more. With the hand-written test
+Liberty ``tests/cases/liberty/mapping.lib`` the design maps to 4
+flip-flops, 13 inverters and 24 two-input NAND gates. A Liberty that holds
+fa_1 fails, because ABC warns that it ignores multi-output cells.
 
 The CI sample's Liberty keeps buf_8 and dfxtp_1 after the kit-median
 leave-outs. ``dfflibmap`` maps the four flip-flops to dfxtp_1, but ABC
