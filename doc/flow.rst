@@ -1251,17 +1251,18 @@ projection, where the model is formed and checked as it is.
 an enable and a scan chain, with each Liberty written (``dfflibmap``,
 ``abc -liberty``, ``opt_clean`` and ``stat -liberty``). ``sorrel check
 map`` fails on any cell of the mapped netlist that the Liberty lacks and
-on any warning in Yosys's log. Only ABC's refusal of too few cell classes,
-a Liberty without a flip-flop and cells outside the Liberty are measured
-misses that ``signoff/pending`` can list. A missing Liberty or Yosys, a
-parse error, a warning, a crash or a time-out (after which Yosys's whole
-process group is ended) fails whatever the list says. ABC's note that the
-network is combinational is the one warning let through, because ABC
-prints it on every run once ``dfflibmap`` has taken the flip-flops. ABC
-needs three combinational cell classes or more. With the hand-written test
-Liberty ``tests/cases/liberty/mapping.lib`` the design maps to 4
-flip-flops, 13 inverters and 24 two-input NAND gates. A Liberty that holds
-fa_1 fails, because ABC warns that it ignores multi-output cells.
+on any warning in Yosys's log. ABC's refusal of too few cell classes, a
+Liberty without a flip-flop, a warning and cells outside the Liberty are
+measured misses of a mapping that ran, and only these can stand in
+``signoff/pending``. A missing Liberty or Yosys, a parse error, a crash or
+a time-out (after which Yosys's whole process group is ended) fails
+whatever the list says. ABC's note that the network is combinational is
+the one warning let through, because ABC prints it on every run once
+``dfflibmap`` has taken the flip-flops. ABC needs three combinational cell
+classes or more. With the hand-written test Liberty
+``tests/cases/liberty/mapping.lib`` the design maps to 4 flip-flops, 13
+inverters and 24 two-input NAND gates. A Liberty that holds fa_1 fails,
+because ABC warns that it ignores multi-output cells.
 
 The CI sample's Liberty keeps buf_8 and dfxtp_1 after the kit-median
 leave-outs. ``dfflibmap`` maps the four flip-flops to dfxtp_1, but ABC

@@ -37,13 +37,14 @@ ABC_COMBINATIONAL = 'ABC: Warning: The network is combinational (run "fraig" or 
 
 class MapError(RuntimeError):
     """The mapping could not be judged: a file or tool missing, a parse
-    error, a crash, a warning, a time-out, output missing or garbled. It
-    fails the check whatever the list of unmet figures says."""
+    error, a crash, a time-out, output missing or garbled. It fails the
+    check whatever the list of unmet figures says."""
 
 
 class MapMiss(MapError):
-    """A measured outcome of the Liberty: ABC refuses it for too few
-    cell classes, dfflibmap finds no flip-flop in it, or the mapped
+    """A measured outcome of a mapping that ran: ABC refuses the Liberty
+    for too few cell classes, dfflibmap finds no flip-flop in it, Yosys
+    warns of it (a multi-output cell that ABC skips), or the mapped
     netlist holds cells outside it. Only these can stand on the list."""
 
 
@@ -220,7 +221,7 @@ def map_design(liberty, design, run_folder):
 
     found = warnings(log_text)
     if found:
-        raise MapError(f"{label}: Yosys warns:\n  " + "\n  ".join(found) + f"\n(see {log})")
+        raise MapMiss(f"{label}: Yosys warns:\n  " + "\n  ".join(found) + f"\n(see {log})")
 
     stat = run_folder / "stat.txt"
     if not stat.is_file():

@@ -198,9 +198,9 @@ def test_leftover_child_is_ended_after_yosys_exits(tmp_path, monkeypatch):
 # Log and statistics
 # ----------------------------------------------------------------------
 
-def test_liberty_warning_fails(tmp_path):
+def test_liberty_warning_is_a_measured_miss(tmp_path):
     wide = liberty(tmp_path, add=HALF_ADDER)
-    with pytest.raises(synth.MapError, match=r'warns:\n  ABC: Warning: .*multi-output.*"test_half"'):
+    with pytest.raises(synth.MapMiss, match=r'warns:\n  ABC: Warning: .*multi-output.*"test_half"'):
         synth.map_design(wide, SMALL, tmp_path / "run")
 
 
