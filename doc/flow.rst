@@ -508,12 +508,17 @@ The kit's plain SPICE netlist of inv_1, with no parasitics, is already
 20.4% slower than the kit's cell_rise table, and at 130 fF it rises in
 975 ps against the table's 753 ps. The gap therefore lies between the
 kit's tables and the current device models, with the extraction adding
-to it. Against direct ngspice runs of the full extracted netlists the
-tables hold. In an earlier run of signoff's arcs check with seven cells in
-the Liberty, 265 of 266 items passed. The miss was an enable delay of
-ebufn_2 at a small load, because signoff's bench leaves charge on the
-driver's inner nodes that the project's bench then did not. The enable
-bench now follows the same history of drive, disable and hold.
+to it. Against direct ngspice runs of the full extracted netlists,
+``signoff run --only arcs`` was run on the trial Liberty of all nine cells
+from ``make`` at commit 52ba8f5, under a configuration made from the trial
+one. All 327 of its items passed: the delay and slew tables of every arc
+at one grid point, one point between grid points and any sharp bend (248
+items), the pin capacitances, leakage states, and the setup, hold and
+pulse width of both flip-flops at one grid point. The enable delay of
+ebufn_2 at 60 ps and 0.87 fF, which missed by 6.2% while the bench held Z
+with ``.ic``, is 86.66 ps in the table against 86.99 ps in signoff's run.
+signoff does not simulate disable arcs, and compares capacitance, leakage
+and the constraints only within a factor of 1.35.
 
 The constraints of the flip-flops are compared with the kit's tables at
 the points of their index that lie inside the kit's (86.6 and 1500 ps of

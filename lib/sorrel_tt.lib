@@ -74,14 +74,14 @@ library (sorrel_tt) {
   cell ("sky130_fd_sc_hd__buf_8") {
     area : 15.0144;
     leakage_power () {
-      value : 0.0222675426;
+      value : 0.022267494;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0097546392;
+      value : 0.0097545888;
       when : "A";
     }
-    cell_leakage_power : 0.0160110909;
+    cell_leakage_power : 0.0160110414;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -100,9 +100,9 @@ library (sorrel_tt) {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.007184;
+      capacitance : 0.0071838;
       rise_capacitance : 0.0071843;
-      fall_capacitance : 0.0071837;
+      fall_capacitance : 0.0071833;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -119,50 +119,50 @@ library (sorrel_tt) {
         cell_rise (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0627004, 0.0647897, 0.0714775, 0.0914681, 0.152685, 0.3594, 1.08258", \
-                  "0.0655048, 0.0675943, 0.0742808, 0.0942742, 0.155523, 0.362261, 1.08541", \
-                  "0.0730099, 0.0750974, 0.0817688, 0.101704, 0.162973, 0.369772, 1.09294", \
-                  "0.0926082, 0.0946643, 0.101243, 0.12099, 0.18226, 0.389337, 1.11246", \
-                  "0.127345, 0.129536, 0.136452, 0.156722, 0.218387, 0.425612, 1.14902", \
-                  "0.169824, 0.172541, 0.180761, 0.202885, 0.26527, 0.472954, 1.19641", \
-                  "0.187546, 0.190725, 0.20032, 0.224954, 0.288689, 0.495984, 1.21945", \
+          values ("0.0627002, 0.0647897, 0.0714773, 0.0914672, 0.152685, 0.359401, 1.08212", \
+                  "0.0655048, 0.067593, 0.0742805, 0.0942759, 0.155523, 0.362251, 1.08542", \
+                  "0.0730096, 0.0750969, 0.0817693, 0.101704, 0.162974, 0.369786, 1.09295", \
+                  "0.0926086, 0.0946643, 0.101242, 0.12099, 0.182266, 0.389327, 1.11248", \
+                  "0.127345, 0.129537, 0.136453, 0.156722, 0.218387, 0.425631, 1.14921", \
+                  "0.16982, 0.172538, 0.180761, 0.202884, 0.26527, 0.472954, 1.19641", \
+                  "0.187536, 0.190725, 0.20032, 0.224954, 0.288689, 0.495984, 1.21938", \
                   "0.194909, 0.198638, 0.209944, 0.23866, 0.305718, 0.51271, 1.23601");
         }
         rise_transition (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0219118, 0.0238657, 0.0306647, 0.0543116, 0.139003, 0.440276, 1.49919", \
-                  "0.0219132, 0.0238703, 0.0306642, 0.0543143, 0.138998, 0.440286, 1.49919", \
-                  "0.0219062, 0.0238661, 0.0306517, 0.0543125, 0.138994, 0.440286, 1.49916", \
-                  "0.0219991, 0.0239708, 0.0307686, 0.0543941, 0.138984, 0.440154, 1.49928", \
-                  "0.0254739, 0.0272962, 0.0336855, 0.0564355, 0.13974, 0.440276, 1.49926", \
-                  "0.034847, 0.0364701, 0.0420761, 0.0622989, 0.141964, 0.441085, 1.49931", \
-                  "0.0424676, 0.0442656, 0.0500188, 0.0688989, 0.144559, 0.44178, 1.49947", \
-                  "0.0521549, 0.0542159, 0.0607453, 0.0796453, 0.149823, 0.442327, 1.49937");
+          values ("0.0219191, 0.0238655, 0.0306631, 0.0543126, 0.139004, 0.440278, 1.49933", \
+                  "0.0219187, 0.023878, 0.0306612, 0.05431, 0.138998, 0.440291, 1.49918", \
+                  "0.0219055, 0.0238634, 0.0306532, 0.0543105, 0.138995, 0.44029, 1.49914", \
+                  "0.0220067, 0.0239675, 0.030764, 0.0543945, 0.13901, 0.440251, 1.49927", \
+                  "0.0254838, 0.0272976, 0.033686, 0.0564375, 0.139738, 0.440293, 1.49932", \
+                  "0.0348423, 0.0364652, 0.0420754, 0.0622955, 0.141964, 0.441085, 1.49931", \
+                  "0.0424865, 0.0442656, 0.0500188, 0.0688989, 0.144559, 0.441779, 1.49949", \
+                  "0.0521557, 0.0542159, 0.0607453, 0.0796453, 0.149823, 0.442327, 1.49937");
         }
         cell_fall (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0930507, 0.0948112, 0.100218, 0.114566, 0.149735, 0.247645, 0.574813", \
-                  "0.0960709, 0.0978293, 0.103241, 0.117611, 0.152801, 0.250717, 0.577881", \
-                  "0.104694, 0.10645, 0.111841, 0.126187, 0.161392, 0.259321, 0.586448", \
-                  "0.12847, 0.13022, 0.135586, 0.149873, 0.185072, 0.28304, 0.610193", \
-                  "0.191062, 0.192835, 0.198244, 0.212578, 0.247927, 0.346074, 0.673331", \
-                  "0.311869, 0.314174, 0.321214, 0.339223, 0.379082, 0.480121, 0.807348", \
-                  "0.401835, 0.404492, 0.412628, 0.433603, 0.47834, 0.582367, 0.910474", \
-                  "0.520954, 0.523999, 0.533387, 0.557832, 0.609606, 0.719213, 1.04772");
+          values ("0.0930516, 0.0948107, 0.100222, 0.114567, 0.149736, 0.247645, 0.574805", \
+                  "0.0960708, 0.0978285, 0.103242, 0.117611, 0.1528, 0.250717, 0.577879", \
+                  "0.104697, 0.106448, 0.111844, 0.126188, 0.161391, 0.259324, 0.586484", \
+                  "0.12847, 0.130217, 0.135588, 0.149874, 0.185071, 0.283041, 0.610223", \
+                  "0.191062, 0.192835, 0.198245, 0.212582, 0.247928, 0.346074, 0.673307", \
+                  "0.311867, 0.314185, 0.321226, 0.339225, 0.379082, 0.480121, 0.807383", \
+                  "0.401833, 0.404486, 0.41263, 0.4336, 0.478339, 0.582366, 0.910481", \
+                  "0.520947, 0.523999, 0.533387, 0.557832, 0.609607, 0.719213, 1.04772");
         }
         fall_transition (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0221958, 0.0232259, 0.0265845, 0.0373017, 0.0727702, 0.198661, 0.656486", \
-                  "0.0221975, 0.0232275, 0.0265854, 0.0373005, 0.0727642, 0.198664, 0.656556", \
-                  "0.0221996, 0.023225, 0.0265856, 0.0373033, 0.0727546, 0.198661, 0.656568", \
-                  "0.0221745, 0.0232032, 0.0265743, 0.0373203, 0.0727666, 0.198631, 0.656573", \
-                  "0.0236657, 0.024625, 0.0278065, 0.038114, 0.0731103, 0.198741, 0.656384", \
-                  "0.0353769, 0.0364877, 0.0399998, 0.0498952, 0.0815638, 0.202271, 0.656659", \
-                  "0.0441051, 0.0453818, 0.0493708, 0.060185, 0.0905326, 0.206548, 0.657974", \
-                  "0.0550732, 0.0565293, 0.0611178, 0.073455, 0.104167, 0.213675, 0.659638");
+          values ("0.0221962, 0.023225, 0.0265817, 0.0373016, 0.072768, 0.198663, 0.656554", \
+                  "0.0221979, 0.0232276, 0.0265834, 0.0372998, 0.0727675, 0.198664, 0.656378", \
+                  "0.022195, 0.0232256, 0.0265818, 0.037304, 0.0727734, 0.198648, 0.656426", \
+                  "0.0221734, 0.0232006, 0.0265758, 0.0373216, 0.0727666, 0.198645, 0.656474", \
+                  "0.0236654, 0.0246267, 0.0278019, 0.0381169, 0.0731006, 0.198731, 0.656491", \
+                  "0.0353747, 0.0364982, 0.0400034, 0.0498916, 0.0815639, 0.202318, 0.656607", \
+                  "0.0440988, 0.0453736, 0.049379, 0.0601821, 0.0905323, 0.206539, 0.657844", \
+                  "0.0550588, 0.0565293, 0.0611176, 0.073455, 0.104169, 0.213675, 0.659638");
         }
       }
     }
@@ -175,38 +175,38 @@ library (sorrel_tt) {
       next_state : "D";
     }
     leakage_power () {
-      value : 0.016472511;
+      value : 0.01647252;
       when : "!CLK & !D & !Q";
     }
     leakage_power () {
-      value : 0.0123971886;
+      value : 0.0123972084;
       when : "!CLK & !D & Q";
     }
     leakage_power () {
-      value : 0.0181232064;
+      value : 0.0181231902;
       when : "!CLK & D & !Q";
     }
     leakage_power () {
-      value : 0.0138931848;
+      value : 0.0138931956;
       when : "!CLK & D & Q";
     }
     leakage_power () {
-      value : 0.0123159456;
+      value : 0.0123159024;
       when : "CLK & !D & !Q";
     }
     leakage_power () {
-      value : 0.010082745;
+      value : 0.0100827252;
       when : "CLK & !D & Q";
     }
     leakage_power () {
-      value : 0.0204377436;
+      value : 0.0204377256;
       when : "CLK & D & !Q";
     }
     leakage_power () {
-      value : 0.0180498078;
+      value : 0.0180498258;
       when : "CLK & D & Q";
     }
-    cell_leakage_power : 0.0152215416;
+    cell_leakage_power : 0.0152215366;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -228,7 +228,7 @@ library (sorrel_tt) {
       clock : true;
       capacitance : 0.0019324;
       rise_capacitance : 0.0019325;
-      fall_capacitance : 0.0019324;
+      fall_capacitance : 0.0019323;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -291,7 +291,7 @@ library (sorrel_tt) {
     pin ("Q") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.1284986;
+      max_capacitance : 0.1284752;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -300,47 +300,47 @@ library (sorrel_tt) {
         timing_type : rising_edge;
         cell_rise (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031789, 0.0080156, 0.0202111, 0.0509617, 0.1284986");
-          values ("0.276477, 0.28372, 0.300488, 0.34037, 0.438875, 0.68556, 1.30789", \
-                  "0.27937, 0.286615, 0.303382, 0.343266, 0.441768, 0.688455, 1.31065", \
-                  "0.286882, 0.294126, 0.310891, 0.350773, 0.449278, 0.695989, 1.31819", \
-                  "0.306317, 0.313561, 0.330329, 0.370215, 0.468711, 0.715433, 1.33748", \
-                  "0.349774, 0.357018, 0.373785, 0.413667, 0.512164, 0.7589, 1.38105", \
-                  "0.413825, 0.421071, 0.437837, 0.477714, 0.576214, 0.822945, 1.44519", \
-                  "0.486081, 0.493326, 0.510093, 0.549973, 0.648473, 0.895219, 1.51718");
+          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
+          values ("0.276477, 0.28372, 0.300487, 0.340366, 0.438854, 0.685537, 1.30759", \
+                  "0.279371, 0.286614, 0.303379, 0.343258, 0.441749, 0.688406, 1.31048", \
+                  "0.286882, 0.294125, 0.31089, 0.350769, 0.449261, 0.695918, 1.31793", \
+                  "0.306317, 0.313561, 0.330327, 0.370209, 0.468696, 0.715378, 1.33724", \
+                  "0.349774, 0.357018, 0.373783, 0.413665, 0.512144, 0.758838, 1.38069", \
+                  "0.413825, 0.421072, 0.437836, 0.477717, 0.57619, 0.822899, 1.44503", \
+                  "0.486082, 0.493329, 0.510092, 0.549964, 0.648453, 0.895139, 1.51705");
         }
         rise_transition (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031789, 0.0080156, 0.0202111, 0.0509617, 0.1284986");
-          values ("0.0297902, 0.0379149, 0.0588454, 0.113338, 0.253184, 0.606786, 1.50007", \
-                  "0.0297852, 0.0379201, 0.0588378, 0.113318, 0.253165, 0.606777, 1.50002", \
-                  "0.0297874, 0.0379186, 0.0588442, 0.113334, 0.253166, 0.606954, 1.5", \
-                  "0.0297843, 0.0379121, 0.0588423, 0.113334, 0.253207, 0.606944, 1.49993", \
-                  "0.0297912, 0.0379181, 0.0588443, 0.113342, 0.253208, 0.606845, 1.50006", \
-                  "0.0297977, 0.0379215, 0.0588353, 0.113326, 0.253182, 0.606941, 1.49999", \
-                  "0.0298119, 0.0379269, 0.0588524, 0.113346, 0.253131, 0.606878, 1.49977");
+          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
+          values ("0.0297841, 0.0379183, 0.0588432, 0.113312, 0.25315, 0.606752, 1.49973", \
+                  "0.0297941, 0.0379182, 0.0588361, 0.11333, 0.253157, 0.606823, 1.49974", \
+                  "0.0297897, 0.0379169, 0.0588429, 0.113338, 0.253152, 0.606829, 1.49974", \
+                  "0.0297881, 0.0379165, 0.0588405, 0.113321, 0.253175, 0.606766, 1.49962", \
+                  "0.0297913, 0.037914, 0.0588391, 0.113304, 0.25318, 0.60677, 1.49961", \
+                  "0.0297965, 0.037919, 0.0588408, 0.113304, 0.253172, 0.606811, 1.49971", \
+                  "0.0298057, 0.0379294, 0.0588506, 0.113314, 0.253102, 0.606703, 1.49949");
         }
         cell_fall (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031789, 0.0080156, 0.0202111, 0.0509617, 0.1284986");
-          values ("0.272639, 0.2778, 0.288479, 0.310033, 0.356215, 0.465904, 0.740835", \
-                  "0.275532, 0.280694, 0.291372, 0.312927, 0.359109, 0.468793, 0.743753", \
-                  "0.283097, 0.288259, 0.298937, 0.320493, 0.366674, 0.476359, 0.751267", \
-                  "0.303018, 0.308181, 0.318859, 0.340414, 0.386596, 0.496285, 0.771226", \
-                  "0.346589, 0.351752, 0.362433, 0.383986, 0.430168, 0.539856, 0.814805", \
-                  "0.409202, 0.414364, 0.425044, 0.4466, 0.492783, 0.602474, 0.877407", \
-                  "0.47764, 0.482809, 0.493494, 0.515051, 0.561234, 0.670929, 0.945874");
+          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
+          values ("0.27264, 0.2778, 0.288476, 0.31003, 0.356204, 0.465871, 0.740758", \
+                  "0.275533, 0.280693, 0.291371, 0.312924, 0.359099, 0.468769, 0.743652", \
+                  "0.283098, 0.28826, 0.298936, 0.320489, 0.366665, 0.476337, 0.751212", \
+                  "0.303019, 0.308179, 0.31886, 0.340411, 0.386588, 0.496257, 0.771175", \
+                  "0.346588, 0.351751, 0.362429, 0.383985, 0.430159, 0.539829, 0.81471", \
+                  "0.409201, 0.414365, 0.425044, 0.4466, 0.492772, 0.602445, 0.877337", \
+                  "0.477642, 0.482809, 0.493493, 0.515048, 0.561228, 0.670901, 0.945785");
         }
         fall_transition (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031789, 0.0080156, 0.0202111, 0.0509617, 0.1284986");
-          values ("0.0215208, 0.0252048, 0.0339043, 0.0551383, 0.109313, 0.251806, 0.617912", \
-                  "0.0215213, 0.025205, 0.0339042, 0.0551387, 0.109313, 0.251745, 0.617922", \
-                  "0.021521, 0.0252065, 0.0339049, 0.0551332, 0.109312, 0.251748, 0.617923", \
-                  "0.0215231, 0.0252085, 0.03391, 0.0551389, 0.109323, 0.251806, 0.617911", \
-                  "0.0215262, 0.0252115, 0.0339086, 0.055141, 0.109318, 0.251805, 0.617909", \
-                  "0.0215315, 0.0252169, 0.0339139, 0.0551463, 0.109315, 0.251808, 0.617917", \
-                  "0.0215434, 0.0252279, 0.0339215, 0.0551541, 0.10933, 0.251809, 0.61772");
+          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
+          values ("0.0215208, 0.0252039, 0.0339063, 0.0551351, 0.109307, 0.251735, 0.617801", \
+                  "0.0215207, 0.0252039, 0.0339039, 0.0551354, 0.109314, 0.251765, 0.617801", \
+                  "0.0215214, 0.0252063, 0.033905, 0.0551366, 0.109308, 0.251768, 0.617801", \
+                  "0.0215241, 0.0252065, 0.0339073, 0.0551264, 0.109303, 0.251766, 0.617815", \
+                  "0.0215268, 0.0252102, 0.0339093, 0.0551362, 0.10931, 0.25177, 0.617802", \
+                  "0.021531, 0.0252169, 0.0339161, 0.0551415, 0.109305, 0.251746, 0.617828", \
+                  "0.0215426, 0.0252256, 0.033925, 0.0551413, 0.109327, 0.251773, 0.617638");
         }
       }
     }
