@@ -19,14 +19,11 @@ DESIGN  = Path("tests/cases/paths/small.v")
 TIMEOUT = 600
 
 # Yosys types "source TMPDIR/yosys-abc-XXXXXX/abc.script" into ABC's
-# readline. Where the terminal type has no cursor motion (TERM dumb or
-# unset) and prompt and line reach the 80th column (a TMPDIR of 36
-# characters or more), readline echoes the line scrolled sideways
-# ("\r<..."), and Yosys 0.69 then never takes ABC's end mark and waits
-# for ever on an ABC that waits for its next command. The child gets a
-# fixed terminal type and no readline settings, so that the caller's do
-# not matter, a line 4096 columns wide and a short private TMPDIR;
-# either of the last two alone keeps the line in one piece.
+# readline and waits for ABC's end mark. With TERM dumb or unset and a
+# line past column 79 (a TMPDIR of 36 characters or more), readline echoes
+# the line scrolled sideways, Yosys 0.69 never takes the mark, and both
+# wait for ever. The child therefore gets a fixed terminal type, no
+# readline settings, a line 4096 columns wide and a short private TMPDIR.
 TEMP_ROOT = "/tmp"
 CHILD_ENV = {"YOSYS_MAX_THREADS": "1", "TERM": "dumb", "COLUMNS": "4096", "INPUTRC": "/dev/null"}
 
