@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 from . import kit
+from .netlist import NetlistError, value
 
 TEMPLATE = Path(__file__).resolve().parent.parent / "templates" / "extract.tcl"
 
@@ -57,7 +58,7 @@ def extract(cell, out_dir, run_root, library=kit.LIBRARY):
             f"{cell}: Magic extraction failed (exit {result.returncode}), "
             f"see {run_dir / 'magic.log'}")
 
-    text = reorder_ports(netlist.read_text(), name, ports, netlist)
+    text = canonical(reorder_ports(netlist.read_text(), name, ports, netlist), netlist)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / f"{name}.spice"
@@ -81,3 +82,41 @@ def reorder_ports(text, name, ports, source):
             f"{' '.join(ports)}")
     header = f"* Extracted by sorrel extract with Magic (RC, extresist)\n"
     return header + pattern.sub(f".subckt {name} {' '.join(ports)}", text, count=1)
+
+
+def canonical(text, source):
+    """TEXT with its resistor and capacitor cards in one order. Magic
+    writes the same cards in an order that changes from run to run, and
+    the node order of a card with it, which moves every later figure by
+    numerical noise. Each card's two nodes are sorted, the cards are
+    sorted by nodes and value and numbered afresh, and they stand where
+    the first of them stood. Devices keep Magic's order."""
+    lines = text.splitlines()
+    cards, places = {"R": [], "C": []}, []
+    for number, line in enumerate(lines):
+        kind = line[:1].upper()
+        if kind not in cards:
+            if line.startswith("+") and places and places[-1] == number - 1:
+                raise ExtractError(f"{source}:{number + 1}: a continued {lines[number - 1][:1]} card")
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise ExtractError(f"{source}:{number + 1}: expected NAME NODE NODE VALUE, not '{line}'")
+        try:
+            amount = value(fields[3], f"{source}:{number + 1}")
+        except NetlistError as error:
+            raise ExtractError(str(error)) from None
+        first, second = sorted(fields[1:3])
+        cards[kind].append((first, second, amount, fields[3]))
+        places.append(number)
+    if not places:
+        return text
+
+    ordered = []
+    for kind in ("R", "C"):
+        for count, (first, second, _, written) in enumerate(sorted(cards[kind])):
+            ordered.append(f"{kind}{count} {first} {second} {written}")
+    taken = set(places)
+    kept = [line for number, line in enumerate(lines) if number not in taken]
+    at = places[0]
+    return "\n".join(kept[:at] + ordered + kept[at:]) + "\n"

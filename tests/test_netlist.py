@@ -135,3 +135,55 @@ def test_magic_that_finds_no_tech_file_fails(tmp_path, monkeypatch):
     with pytest.raises(extract.ExtractError, match="inv_1: Magic could not find /nowhere/sky130A.tech"):
         extract.extract("inv_1", tmp_path / "out", tmp_path / "runs")
     assert not (tmp_path / "out").exists()
+
+
+# ----------------------------------------------------------------------
+# Card order
+# ----------------------------------------------------------------------
+
+SHUFFLED = """* made up
+.subckt made_up A Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C0 Y A 0.2f
+R0 Y.n0 Y 12.5
+C1 A VGND 0.1f
+R1 A A.n0 30
+R2 Y Y.n0 7.5
+.ends
+"""
+
+ORDERED = """* made up
+.subckt made_up A Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+R0 A A.n0 30
+R1 Y Y.n0 7.5
+R2 Y Y.n0 12.5
+C0 A VGND 0.1f
+C1 A Y 0.2f
+.ends
+"""
+
+
+def test_cards_in_one_order_whatever_order_magic_wrote():
+    assert extract.canonical(SHUFFLED, "made_up.spice") == ORDERED
+    lines = SHUFFLED.splitlines()
+    reversed_cards = "\n".join(lines[:3] + lines[3:8][::-1] + lines[8:]) + "\n"
+    assert extract.canonical(reversed_cards, "made_up.spice") == ORDERED
+    assert extract.canonical(ORDERED, "made_up.spice") == ORDERED
+
+
+@pytest.mark.parametrize("card, message", [
+    ("R3 Y Y.n0\n", "expected NAME NODE NODE VALUE"),
+    ("C2 A Y many\n", "cannot read the value 'many'"),
+    ("C2 A Y 1f\n+ m=2\n", "a continued C card"),
+])
+def test_garbled_card_fails_naming_the_line(card, message):
+    text = SHUFFLED.replace(".ends\n", card + ".ends\n")
+    with pytest.raises(extract.ExtractError, match=f"made_up.spice:(9|10): .*{message}"):
+        extract.canonical(text, "made_up.spice")
+
+
+def test_two_extractions_of_a_cell_are_the_same_text(tmp_path):
+    first = extract.extract("nand2_1", tmp_path / "first", tmp_path / "runs_a")
+    second = extract.extract("nand2_1", tmp_path / "second", tmp_path / "other_runs")
+    assert first.read_text() == second.read_text()
