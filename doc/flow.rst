@@ -78,21 +78,22 @@ NAME ``sorrel``) and ``library`` for the whole library
 (``signoff/library.toml``, NAME ``library``). The stages before
 characterisation serve both.
 
-Magic extracts each cell from the kit's GDS with ``extract do resistance``,
-``extresist`` and ``ext2spice extresist on`` (``templates/extract.tcl``),
-and the ``.subckt`` line is rewritten to the port order of the kit's SPICE
-netlist. Zero-valued capacitors that Magic writes under ``cthresh 0`` are
-dropped. A negative coupling capacitor (ebufn_2 has one of -0.016 fF) is
-kept as written. Magic writes the same resistor and capacitor cards in an
-order, and with a node order, that change from run to run. That order
-reaches the reduced models as numerical noise, which moved two of
-mux4_2's 1400 kit-median entries across the 10% bound between two clones.
-``sorrel extract`` therefore sorts the two nodes of each card, sorts the
-cards by nodes and value and numbers them afresh, so that every later
-figure repeats. Magic is run with the kit's PDK root in its environment,
-because the kit's magicrc looks under HOME when PDK_ROOT is unset, and a
-file that Magic could not find fails the extraction although Magic
-exits 0.
+Magic extracts each cell from the kit's GDS with ``extract do
+resistance``, ``extresist`` and ``ext2spice extresist on``
+(``templates/extract.tcl``), and the ``.subckt`` line is rewritten to the
+port order of the kit's SPICE netlist. Zero-valued capacitors that Magic
+writes under ``cthresh 0`` are dropped. A negative coupling capacitor
+(ebufn_2 has one of -0.016 fF) is kept as written. Magic writes the same
+resistor and capacitor cards in an order, and with a node order, that
+change from run to run. That order reaches the reduced models as numerical
+noise. Between ``make check`` in ``.ci/run`` at commit d238b26 and
+``make`` at 7179b33, it moved the sample's tables by up to 3e-4 and two of
+mux4_2's 1400 kit-median entries across the 10% bound. ``sorrel extract``
+therefore sorts the two nodes of each card, sorts the cards by nodes and
+value and numbers them afresh, so that every later figure repeats. Magic
+is run with the kit's PDK root in its environment, because the kit's
+magicrc looks under HOME when PDK_ROOT is unset, and a file that Magic
+could not find fails the extraction although Magic exits 0.
 
 2. Partition
 ============
