@@ -87,13 +87,14 @@ writes under ``cthresh 0`` are dropped. A negative coupling capacitor
 resistor and capacitor cards in an order, and with a node order, that
 change from run to run. That order reaches the reduced models as numerical
 noise. Between ``make check`` in ``.ci/run`` at commit d238b26 and
-``make`` at 7179b33, it moved the sample's tables by up to 3e-4 and two of
-mux4_2's 1400 kit-median entries across the 10% bound. ``sorrel extract``
-therefore sorts the two nodes of each card, sorts the cards by nodes and
-value and numbers them afresh, so that every later figure repeats. Magic
-is run with the kit's PDK root in its environment, because the kit's
-magicrc looks under HOME when PDK_ROOT is unset, and a file that Magic
-could not find fails the extraction although Magic exits 0.
+``make`` at 7179b33, it moved 535 of the 4031 numbers of the sample's
+trial Liberty, by up to 1.9e-3 of their value, and two of mux4_2's 1400
+kit-median entries across the 10% bound. ``sorrel extract`` therefore
+sorts the two nodes of each card, sorts the cards by nodes and value and
+numbers them afresh, so that every later figure repeats. Magic is run with
+the kit's PDK root in its environment, because the kit's magicrc looks
+under HOME when PDK_ROOT is unset, and a file that Magic could not find
+fails the extraction although Magic exits 0.
 
 2. Partition
 ============
