@@ -74,14 +74,14 @@ library (sorrel_tt) {
   cell ("sky130_fd_sc_hd__buf_8") {
     area : 15.0144;
     leakage_power () {
-      value : 0.022267494;
+      value : 0.022267431;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0097545888;
+      value : 0.0097548102;
       when : "A";
     }
-    cell_leakage_power : 0.0160110414;
+    cell_leakage_power : 0.0160111206;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -102,7 +102,7 @@ library (sorrel_tt) {
       direction : "input";
       capacitance : 0.0071838;
       rise_capacitance : 0.0071843;
-      fall_capacitance : 0.0071833;
+      fall_capacitance : 0.0071832;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -119,50 +119,50 @@ library (sorrel_tt) {
         cell_rise (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0627002, 0.0647897, 0.0714773, 0.0914672, 0.152685, 0.359401, 1.08212", \
-                  "0.0655048, 0.067593, 0.0742805, 0.0942759, 0.155523, 0.362251, 1.08542", \
+          values ("0.0627002, 0.0647892, 0.0714773, 0.0914672, 0.152685, 0.359401, 1.08212", \
+                  "0.0655056, 0.067593, 0.0742805, 0.0942759, 0.155523, 0.362251, 1.08542", \
                   "0.0730096, 0.0750969, 0.0817693, 0.101704, 0.162974, 0.369786, 1.09295", \
-                  "0.0926086, 0.0946643, 0.101242, 0.12099, 0.182266, 0.389327, 1.11248", \
+                  "0.0926084, 0.0946643, 0.101242, 0.12099, 0.182266, 0.389327, 1.11248", \
                   "0.127345, 0.129537, 0.136453, 0.156722, 0.218387, 0.425631, 1.14921", \
                   "0.16982, 0.172538, 0.180761, 0.202884, 0.26527, 0.472954, 1.19641", \
                   "0.187536, 0.190725, 0.20032, 0.224954, 0.288689, 0.495984, 1.21938", \
-                  "0.194909, 0.198638, 0.209944, 0.23866, 0.305718, 0.51271, 1.23601");
+                  "0.194912, 0.198638, 0.209944, 0.23866, 0.305718, 0.51271, 1.23601");
         }
         rise_transition (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0219191, 0.0238655, 0.0306631, 0.0543126, 0.139004, 0.440278, 1.49933", \
-                  "0.0219187, 0.023878, 0.0306612, 0.05431, 0.138998, 0.440291, 1.49918", \
-                  "0.0219055, 0.0238634, 0.0306532, 0.0543105, 0.138995, 0.44029, 1.49914", \
-                  "0.0220067, 0.0239675, 0.030764, 0.0543945, 0.13901, 0.440251, 1.49927", \
-                  "0.0254838, 0.0272976, 0.033686, 0.0564375, 0.139738, 0.440293, 1.49932", \
-                  "0.0348423, 0.0364652, 0.0420754, 0.0622955, 0.141964, 0.441085, 1.49931", \
-                  "0.0424865, 0.0442656, 0.0500188, 0.0688989, 0.144559, 0.441779, 1.49949", \
-                  "0.0521557, 0.0542159, 0.0607453, 0.0796453, 0.149823, 0.442327, 1.49937");
+          values ("0.0219191, 0.0238737, 0.0306631, 0.0543126, 0.139004, 0.440278, 1.49933", \
+                  "0.0219058, 0.023878, 0.0306612, 0.05431, 0.138998, 0.440291, 1.49918", \
+                  "0.0219055, 0.0238634, 0.0306532, 0.0543104, 0.138995, 0.44029, 1.49914", \
+                  "0.0220009, 0.0239675, 0.030764, 0.0543945, 0.13901, 0.440251, 1.49927", \
+                  "0.0254781, 0.0272977, 0.0336859, 0.0564375, 0.139738, 0.440293, 1.49932", \
+                  "0.0348446, 0.0364652, 0.0420754, 0.0622955, 0.141964, 0.441085, 1.49931", \
+                  "0.0424866, 0.0442656, 0.0500188, 0.0688989, 0.144559, 0.441779, 1.49949", \
+                  "0.0521456, 0.0542159, 0.0607453, 0.0796453, 0.149823, 0.442327, 1.49937");
         }
         cell_fall (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0930516, 0.0948107, 0.100222, 0.114567, 0.149736, 0.247645, 0.574805", \
-                  "0.0960708, 0.0978285, 0.103242, 0.117611, 0.1528, 0.250717, 0.577879", \
-                  "0.104697, 0.106448, 0.111844, 0.126188, 0.161391, 0.259324, 0.586484", \
-                  "0.12847, 0.130217, 0.135588, 0.149874, 0.185071, 0.283041, 0.610223", \
-                  "0.191062, 0.192835, 0.198245, 0.212582, 0.247928, 0.346074, 0.673307", \
-                  "0.311867, 0.314185, 0.321226, 0.339225, 0.379082, 0.480121, 0.807383", \
-                  "0.401833, 0.404486, 0.41263, 0.4336, 0.478339, 0.582366, 0.910481", \
-                  "0.520947, 0.523999, 0.533387, 0.557832, 0.609607, 0.719213, 1.04772");
+          values ("0.0930498, 0.0948093, 0.100217, 0.114565, 0.149735, 0.247645, 0.574805", \
+                  "0.0960667, 0.0978282, 0.103241, 0.11761, 0.152801, 0.250717, 0.577879", \
+                  "0.104697, 0.106448, 0.111843, 0.126188, 0.161392, 0.259324, 0.586483", \
+                  "0.12847, 0.13022, 0.135586, 0.149876, 0.185071, 0.283041, 0.610224", \
+                  "0.191061, 0.192834, 0.198244, 0.21258, 0.247927, 0.346075, 0.673307", \
+                  "0.311868, 0.314185, 0.321226, 0.339222, 0.379082, 0.480121, 0.807383", \
+                  "0.401835, 0.404486, 0.41263, 0.433605, 0.478344, 0.582365, 0.91048", \
+                  "0.520955, 0.523999, 0.533387, 0.557832, 0.609606, 0.719213, 1.04772");
         }
         fall_transition (delay_8_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 0.9325336, 1.5");
           index_2 ("0.0005, 0.0017543, 0.0061552, 0.021596, 0.075772, 0.2658543, 0.9327781");
-          values ("0.0221962, 0.023225, 0.0265817, 0.0373016, 0.072768, 0.198663, 0.656554", \
-                  "0.0221979, 0.0232276, 0.0265834, 0.0372998, 0.0727675, 0.198664, 0.656378", \
-                  "0.022195, 0.0232256, 0.0265818, 0.037304, 0.0727734, 0.198648, 0.656426", \
-                  "0.0221734, 0.0232006, 0.0265758, 0.0373216, 0.0727666, 0.198645, 0.656474", \
-                  "0.0236654, 0.0246267, 0.0278019, 0.0381169, 0.0731006, 0.198731, 0.656491", \
-                  "0.0353747, 0.0364982, 0.0400034, 0.0498916, 0.0815639, 0.202318, 0.656607", \
-                  "0.0440988, 0.0453736, 0.049379, 0.0601821, 0.0905323, 0.206539, 0.657844", \
-                  "0.0550588, 0.0565293, 0.0611176, 0.073455, 0.104169, 0.213675, 0.659638");
+          values ("0.0222005, 0.0232264, 0.026583, 0.0373034, 0.072771, 0.198663, 0.656554", \
+                  "0.0222018, 0.0232282, 0.0265823, 0.0373021, 0.0727664, 0.198663, 0.656378", \
+                  "0.0221968, 0.023223, 0.0265859, 0.0373029, 0.0727616, 0.198644, 0.656439", \
+                  "0.0221712, 0.0232027, 0.0265729, 0.0373194, 0.0727588, 0.198645, 0.656426", \
+                  "0.0236635, 0.0246234, 0.0278068, 0.0381172, 0.0731121, 0.198742, 0.656491", \
+                  "0.0353767, 0.0364982, 0.0400034, 0.0499041, 0.0815636, 0.202318, 0.656597", \
+                  "0.0441042, 0.0453736, 0.049379, 0.060184, 0.0905361, 0.206541, 0.657859", \
+                  "0.0550731, 0.0565293, 0.0611193, 0.073455, 0.104168, 0.213675, 0.659638");
         }
       }
     }
@@ -175,38 +175,38 @@ library (sorrel_tt) {
       next_state : "D";
     }
     leakage_power () {
-      value : 0.01647252;
+      value : 0.016472556;
       when : "!CLK & !D & !Q";
     }
     leakage_power () {
-      value : 0.0123972084;
+      value : 0.0123972552;
       when : "!CLK & !D & Q";
     }
     leakage_power () {
-      value : 0.0181231902;
+      value : 0.018123228;
       when : "!CLK & D & !Q";
     }
     leakage_power () {
-      value : 0.0138931956;
+      value : 0.0138932244;
       when : "!CLK & D & Q";
     }
     leakage_power () {
-      value : 0.0123159024;
+      value : 0.0123159798;
       when : "CLK & !D & !Q";
     }
     leakage_power () {
-      value : 0.0100827252;
+      value : 0.0100827864;
       when : "CLK & !D & Q";
     }
     leakage_power () {
-      value : 0.0204377256;
+      value : 0.0204376968;
       when : "CLK & D & !Q";
     }
     leakage_power () {
-      value : 0.0180498258;
+      value : 0.0180498564;
       when : "CLK & D & Q";
     }
-    cell_leakage_power : 0.0152215366;
+    cell_leakage_power : 0.0152215729;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
       voltage_name : "VGND";
@@ -291,7 +291,7 @@ library (sorrel_tt) {
     pin ("Q") {
       direction : "output";
       function : "IQ";
-      max_capacitance : 0.1284752;
+      max_capacitance : 0.1284782;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -300,47 +300,47 @@ library (sorrel_tt) {
         timing_type : rising_edge;
         cell_rise (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
-          values ("0.276477, 0.28372, 0.300487, 0.340366, 0.438854, 0.685537, 1.30759", \
-                  "0.279371, 0.286614, 0.303379, 0.343258, 0.441749, 0.688406, 1.31048", \
-                  "0.286882, 0.294125, 0.31089, 0.350769, 0.449261, 0.695918, 1.31793", \
-                  "0.306317, 0.313561, 0.330327, 0.370209, 0.468696, 0.715378, 1.33724", \
-                  "0.349774, 0.357018, 0.373783, 0.413665, 0.512144, 0.758838, 1.38069", \
-                  "0.413825, 0.421072, 0.437836, 0.477717, 0.57619, 0.822899, 1.44503", \
-                  "0.486082, 0.493329, 0.510092, 0.549964, 0.648453, 0.895139, 1.51705");
+          index_2 ("0.0005, 0.0012607, 0.0031788, 0.0080149, 0.0202089, 0.0509549, 0.1284782");
+          values ("0.276476, 0.28372, 0.300486, 0.340363, 0.438857, 0.685521, 1.30762", \
+                  "0.27937, 0.286614, 0.303379, 0.343258, 0.441752, 0.688434, 1.31063", \
+                  "0.286882, 0.294125, 0.310892, 0.350773, 0.449263, 0.695926, 1.31803", \
+                  "0.306318, 0.313561, 0.330327, 0.370207, 0.468693, 0.715379, 1.33731", \
+                  "0.349774, 0.357018, 0.373783, 0.413664, 0.512147, 0.758827, 1.38088", \
+                  "0.413826, 0.421069, 0.437837, 0.477718, 0.576199, 0.822889, 1.44506", \
+                  "0.48608, 0.49333, 0.510092, 0.549964, 0.648456, 0.89514, 1.51707");
         }
         rise_transition (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
-          values ("0.0297841, 0.0379183, 0.0588432, 0.113312, 0.25315, 0.606752, 1.49973", \
-                  "0.0297941, 0.0379182, 0.0588361, 0.11333, 0.253157, 0.606823, 1.49974", \
-                  "0.0297897, 0.0379169, 0.0588429, 0.113338, 0.253152, 0.606829, 1.49974", \
-                  "0.0297881, 0.0379165, 0.0588405, 0.113321, 0.253175, 0.606766, 1.49962", \
-                  "0.0297913, 0.037914, 0.0588391, 0.113304, 0.25318, 0.60677, 1.49961", \
-                  "0.0297965, 0.037919, 0.0588408, 0.113304, 0.253172, 0.606811, 1.49971", \
-                  "0.0298057, 0.0379294, 0.0588506, 0.113314, 0.253102, 0.606703, 1.49949");
+          index_2 ("0.0005, 0.0012607, 0.0031788, 0.0080149, 0.0202089, 0.0509549, 0.1284782");
+          values ("0.0297875, 0.0379128, 0.058833, 0.113333, 0.253159, 0.606851, 1.49976", \
+                  "0.0297872, 0.0379137, 0.0588426, 0.113331, 0.253159, 0.606852, 1.49984", \
+                  "0.029788, 0.0379182, 0.0588409, 0.113308, 0.253154, 0.60684, 1.49976", \
+                  "0.0297895, 0.0379156, 0.0588416, 0.113338, 0.253183, 0.606868, 1.49969", \
+                  "0.0297877, 0.0379178, 0.0588407, 0.113328, 0.253184, 0.606869, 1.49974", \
+                  "0.0297955, 0.0379195, 0.058833, 0.113312, 0.253116, 0.60687, 1.49974", \
+                  "0.0298042, 0.037928, 0.0588484, 0.11333, 0.25317, 0.60675, 1.49955");
         }
         cell_fall (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
-          values ("0.27264, 0.2778, 0.288476, 0.31003, 0.356204, 0.465871, 0.740758", \
-                  "0.275533, 0.280693, 0.291371, 0.312924, 0.359099, 0.468769, 0.743652", \
-                  "0.283098, 0.28826, 0.298936, 0.320489, 0.366665, 0.476337, 0.751212", \
-                  "0.303019, 0.308179, 0.31886, 0.340411, 0.386588, 0.496257, 0.771175", \
-                  "0.346588, 0.351751, 0.362429, 0.383985, 0.430159, 0.539829, 0.81471", \
-                  "0.409201, 0.414365, 0.425044, 0.4466, 0.492772, 0.602445, 0.877337", \
-                  "0.477642, 0.482809, 0.493493, 0.515048, 0.561228, 0.670901, 0.945785");
+          index_2 ("0.0005, 0.0012607, 0.0031788, 0.0080149, 0.0202089, 0.0509549, 0.1284782");
+          values ("0.272639, 0.277801, 0.288476, 0.310029, 0.356207, 0.465876, 0.740801", \
+                  "0.275533, 0.280694, 0.291372, 0.312923, 0.359101, 0.468774, 0.743685", \
+                  "0.2831, 0.288258, 0.298937, 0.32049, 0.366667, 0.476339, 0.751257", \
+                  "0.303018, 0.308179, 0.318858, 0.340413, 0.386588, 0.496258, 0.771127", \
+                  "0.346588, 0.351751, 0.362432, 0.383984, 0.430161, 0.539833, 0.814738", \
+                  "0.409201, 0.414363, 0.425045, 0.446601, 0.492774, 0.602449, 0.877313", \
+                  "0.477641, 0.482808, 0.493492, 0.515049, 0.561228, 0.670904, 0.945784");
         }
         fall_transition (delay_7_7) {
           index_1 ("0.005, 0.0129367, 0.0334716, 0.0866025, 0.2240702, 0.5797459, 1.5");
-          index_2 ("0.0005, 0.0012607, 0.0031787, 0.0080148, 0.0202086, 0.0509539, 0.1284752");
-          values ("0.0215208, 0.0252039, 0.0339063, 0.0551351, 0.109307, 0.251735, 0.617801", \
-                  "0.0215207, 0.0252039, 0.0339039, 0.0551354, 0.109314, 0.251765, 0.617801", \
-                  "0.0215214, 0.0252063, 0.033905, 0.0551366, 0.109308, 0.251768, 0.617801", \
-                  "0.0215241, 0.0252065, 0.0339073, 0.0551264, 0.109303, 0.251766, 0.617815", \
-                  "0.0215268, 0.0252102, 0.0339093, 0.0551362, 0.10931, 0.25177, 0.617802", \
-                  "0.021531, 0.0252169, 0.0339161, 0.0551415, 0.109305, 0.251746, 0.617828", \
-                  "0.0215426, 0.0252256, 0.033925, 0.0551413, 0.109327, 0.251773, 0.617638");
+          index_2 ("0.0005, 0.0012607, 0.0031788, 0.0080149, 0.0202089, 0.0509549, 0.1284782");
+          values ("0.0215208, 0.0252046, 0.0339009, 0.0551348, 0.109302, 0.251768, 0.617841", \
+                  "0.0215212, 0.0252051, 0.0339035, 0.0551371, 0.109301, 0.251769, 0.617822", \
+                  "0.0215223, 0.0252063, 0.0339077, 0.0551363, 0.109305, 0.251783, 0.617844", \
+                  "0.0215226, 0.0252058, 0.0339092, 0.0551375, 0.109302, 0.25177, 0.617826", \
+                  "0.0215262, 0.0252104, 0.0339074, 0.0551388, 0.109316, 0.25178, 0.61781", \
+                  "0.0215293, 0.0252128, 0.033915, 0.055142, 0.109306, 0.251775, 0.617827", \
+                  "0.021545, 0.0252262, 0.0339239, 0.0551507, 0.109316, 0.251733, 0.617637");
         }
       }
     }
