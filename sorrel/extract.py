@@ -8,10 +8,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import conserve, kit
 from .netlist import NetlistError, value
 
-TEMPLATE = Path(__file__).resolve().parent.parent / "templates" / "extract.tcl"
+TEMPLATES  = Path(__file__).resolve().parent.parent / "templates"
+TEMPLATE   = TEMPLATES / "extract.tcl"
+C_TEMPLATE = TEMPLATES / "extract_c.tcl"
 
 CELLS = [
     "mux4_2", "fa_1", "a222oi_1", "ebufn_2", "sdfxtp_1", "buf_8",
@@ -23,19 +25,69 @@ class ExtractError(RuntimeError):
     pass
 
 
-def extract(cell, out_dir, run_root, library=kit.LIBRARY):
-    """Extract one cell into out_dir/CELL.spice, ports in the kit's order."""
+def extract(cell, out_dir, run_root, library=kit.LIBRARY, limits_path=conserve.LIMITS):
+    """Extract one cell twice, RC and C-only, and write out_dir/CELL.spice,
+    the RC netlist with the C-only capacitance, ports in the kit's order.
+    The two extractions are kept in out_dir/raw-rc and out_dir/c-only."""
     name = kit.full_name(cell, library)
     ports = kit.kit_ports(cell, library)
     if shutil.which("magic") is None:
         raise ExtractError("magic not found on PATH")
+    relative, absolute = _limits(limits_path)
 
-    run_dir = Path(run_root) / f"extract_{cell}"
+    out_dir = Path(out_dir)
+    raw_rc = _magic(cell, name, ports, TEMPLATE, Path(run_root) / f"extract_{cell}",
+                    "RC, extresist", library)
+    c_only = _magic(cell, name, ports, C_TEMPLATE, Path(run_root) / f"extract_{cell}_c",
+                    "C-only", library)
+    substrate = _conserve(conserve.substrate_of, c_only.with_suffix(".ext"))
+    raw_path = _write(out_dir / "raw-rc" / f"{name}.spice", raw_rc.read_text())
+    c_path = _write(out_dir / "c-only" / f"{name}.spice", c_only.read_text())
+
+    rc, cards = _conserve(conserve.correct, raw_path, c_path, substrate)
+    text = _conserve(conserve.corrected_text, raw_path.read_text(), cards,
+                     f"raw-rc/{name}.spice", f"c-only/{name}.spice", raw_path)
+    text = canonical(text, raw_path)
+    checked = Path(run_root) / f"extract_{cell}" / f"{name}.corrected.spice"
+    checked.write_text(text)
+    found = _conserve(conserve.misses, checked, c_path, substrate, relative, absolute)
+    if found:
+        raise ExtractError(f"{cell}: corrected capacitance differs from the C-only extraction: "
+                           + "; ".join(found))
+    return _write(out_dir / f"{name}.spice", text)
+
+
+def _limits(path):
+    try:
+        return conserve.limits(path)
+    except conserve.ConserveError as error:
+        raise ExtractError(str(error)) from None
+
+
+def _conserve(function, *arguments):
+    try:
+        return function(*arguments)
+    except conserve.ConserveError as error:
+        raise ExtractError(str(error)) from None
+
+
+def _write(target, text):
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_suffix(".spice.part")
+    partial.write_text(text)
+    partial.replace(target)
+    return target
+
+
+def _magic(cell, name, ports, template, run_dir, kind, library):
+    """Run one Magic extraction of the cell in RUN_DIR. Returns the path
+    of its netlist there, ports in the kit's order and cards in one
+    order, with the .ext file beside it."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     shutil.copy(kit.magicrc(), run_dir / ".magicrc")
-    script = TEMPLATE.read_text().replace("{GDS}", str(kit.gds_file(library)))
+    script = template.read_text().replace("{GDS}", str(kit.gds_file(library)))
     script = script.replace("{CELL}", name)
     (run_dir / "extract.tcl").write_text(script)
 
@@ -55,20 +107,14 @@ def extract(cell, out_dir, run_root, library=kit.LIBRARY):
                            f"see {run_dir / 'magic.log'}")
     if result.returncode != 0 or not netlist.is_file():
         raise ExtractError(
-            f"{cell}: Magic extraction failed (exit {result.returncode}), "
+            f"{cell}: Magic {kind} extraction failed (exit {result.returncode}), "
             f"see {run_dir / 'magic.log'}")
-
-    text = canonical(reorder_ports(netlist.read_text(), name, ports, netlist), netlist)
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{name}.spice"
-    partial = target.with_suffix(".spice.part")
-    partial.write_text(text)
-    partial.replace(target)
-    return target
+    text = canonical(reorder_ports(netlist.read_text(), name, ports, netlist, kind), netlist)
+    netlist.write_text(text)
+    return netlist
 
 
-def reorder_ports(text, name, ports, source):
+def reorder_ports(text, name, ports, source, kind="RC, extresist"):
     """Rewrite the .subckt line to the kit's port order."""
     pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$",
                          re.IGNORECASE | re.MULTILINE)
@@ -80,7 +126,7 @@ def reorder_ports(text, name, ports, source):
         raise ExtractError(
             f"{source}: ports {' '.join(found)} differ from the kit's "
             f"{' '.join(ports)}")
-    header = f"* Extracted by sorrel extract with Magic (RC, extresist)\n"
+    header = f"* Extracted by sorrel extract with Magic ({kind})\n"
     return header + pattern.sub(f".subckt {name} {' '.join(ports)}", text, count=1)
 
 

@@ -1,3 +1,11 @@
 # Extracted netlists for the tests
 
-These netlists were written by `sorrel extract --cells inv_1 mux4_2` and `sorrel extract --cells ebufn_2` (Magic RC extraction of the kit's GDS, ports in the kit's order) and are committed so that the tests run before the flow. The ebufn_2 netlist serves the three-state tests. The dfxtp_1 netlist, written by `sorrel extract --cells dfxtp_1`, serves the flip-flop tests. The flow writes its own copies to `build/extracted/`.
+These netlists were written by `sorrel extract --cells inv_1 mux4_2 ebufn_2 dfxtp_1 --out tests/cases/extracted` and are committed so that the tests run before the flow. Each cell is extracted twice from the kit's GDS, ports in the kit's order:
+
+| Folder | Netlist |
+|---|---|
+| `raw-rc/` | Magic's RC extraction (extresist), as Magic wrote it |
+| `c-only/` | Magic's C-only extraction of the same layout |
+| (this folder) | the RC netlist with the capacitance of the C-only one, which the tests read as the cell's full extracted netlist |
+
+The ebufn_2 netlist serves the three-state tests and the dfxtp_1 netlist the flip-flop tests. The flow writes its own copies to `build/extracted/`.
