@@ -33,6 +33,9 @@ BAR      = 50
 # holds six significant digits, which moves the median by about 1e-4.
 AGREEMENT_PCT = 0.01
 
+# Reason of the leave-outs, measured by the kit comparison by variant
+SLOW = "the corrected RC extraction runs slow against the kit (SORREL flow, section 6)"
+
 ORDINALS = ("first", "second", "third", "fourth", "fifth", "sixth", "seventh", "eighth",
             "ninth", "tenth")
 
@@ -422,7 +425,7 @@ def expected_rows(name, corner_name, outcome, counts, bound, missed=None):
         rows[row_key(name, cell, corner_name)] = (
             f"median {count.median:.2f}% against the kit's tables at {corner_name}, "
             f"{count.beyond} of {count.entries} entries beyond {bound:g}% "
-            f"(excess {count.excess}, {ordinal(number)} to leave)")
+            f"(excess {count.excess}, {ordinal(number)} to leave); {SLOW}")
     return rows
 
 

@@ -194,7 +194,7 @@ def test_missing_group_or_unbalanced_braces_fail():
 # ----------------------------------------------------------------------
 
 ROW = ("median 12.00% against the kit's tables at tt, 676 of 1176 entries beyond 10% "
-       "(excess 176, first to leave)")
+       f"(excess 176, first to leave); {median.SLOW}")
 
 PENDING = f"""sorrel:liberty:{MUX}/tt/present      {ROW}
 sorrel:liberty:{BUF}/ss/present      another corner here
@@ -341,7 +341,7 @@ def stage(tmp_path, monkeypatch):
 
 
 MUX_ROW = (f"sorrel:liberty:{MUX}/tt/present   median 15.00% against the kit's tables at tt, "
-           f"676 of 1176 entries beyond 10% (excess 176, first to leave)\n")
+           f"676 of 1176 entries beyond 10% (excess 176, first to leave); {median.SLOW}\n")
 
 
 def test_stage_writes_the_liberty_when_the_rows_agree(stage, capsys):
