@@ -25,7 +25,7 @@ Table 1.1 lists the stages.
    * - extract
      - ``sorrel extract``
      - kit GDS
-     - ``build/extracted/CELL.spice``
+     - ``build/extracted/CELL.spice``, ``raw-rc/`` and ``c-only/``
    * - generate (committed)
      - ``sorrel generate``
      - kit Magic tech file
@@ -78,23 +78,99 @@ NAME ``sorrel``) and ``library`` for the whole library
 (``signoff/library.toml``, NAME ``library``). The stages before
 characterisation serve both.
 
-Magic extracts each cell from the kit's GDS with ``extract do
+Magic extracts each cell from the kit's GDS twice, once with ``extract do
 resistance``, ``extresist`` and ``ext2spice extresist on``
-(``templates/extract.tcl``), and the ``.subckt`` line is rewritten to the
-port order of the kit's SPICE netlist. Zero-valued capacitors that Magic
-writes under ``cthresh 0`` are dropped. A negative coupling capacitor
-(ebufn_2 has one of -0.016 fF) is kept as written. Magic writes the same
-resistor and capacitor cards in an order, and with a node order, that
-change from run to run. That order reaches the reduced models as numerical
-noise. Between ``make check`` in ``.ci/run`` at commit d238b26 and
-``make`` at 7179b33, it moved 535 of the 4031 numbers of the sample's
-trial Liberty, by up to 1.9e-3 of their value, and two of mux4_2's 1400
-kit-median entries across the 10% bound. ``sorrel extract`` therefore
-sorts the two nodes of each card, sorts the cards by nodes and value and
-numbers them afresh, so that every later figure repeats. Magic is run with
-the kit's PDK root in its environment, because the kit's magicrc looks
-under HOME when PDK_ROOT is unset, and a file that Magic could not find
-fails the extraction although Magic exits 0.
+(``templates/extract.tcl``) and once for capacitance alone
+(``templates/extract_c.tcl``), each in its own run folder. In both the
+``.subckt`` line is rewritten to the port order of the kit's SPICE
+netlist. The RC netlist does not conserve capacitance. Magic's
+``extresist`` adds every coupling capacitor to the substrate capacitance
+of both of its nodes, and a net whose name survives keeps its couplings as
+well, so every coupling between such nets is counted twice. On an
+internal net that ``extresist`` replaces, the couplings become capacitors
+to the substrate and the net's own substrate capacitance is lost. Magic's
+tracker holds an open report of it ("``extresist`` converts coupling
+capacitance to substrate capacitance and can double-count preserved
+coupling caps"). On inv_1, net A carries 0.320 fF to VNB in the RC
+netlist against 0.133 fF in the C-only one, whose 0.186 fF of coupling
+the RC netlist keeps besides.
+
+``build/extracted/CELL.spice`` is therefore the RC netlist with the
+capacitance of the C-only one, and every later stage and ``signoff run``
+read it. The two extractions are kept in ``build/extracted/raw-rc/`` and
+``build/extracted/c-only/``. Nodes are reduced to their net (``Y.t0``,
+``Y.n1`` and ``Y`` are net Y, and the C-only ``a_27_47#`` is net
+a_27_47), and the substrate net is the one that Magic's ``.ext`` file
+names (VNB). Transistors and resistors are kept as Magic wrote them. The
+coupling of each pair of nets is set to its C-only value. Where the RC
+netlist holds the pair, its capacitors are scaled where they stand, and
+where Magic moved it to the substrate it is put back between the two
+nets' nodes of most substrate capacitance. Each net's substrate
+capacitance is set to its C-only value and spread over the net's nodes in
+proportion to Magic's own node capacitances, a negative capacitor (ebufn_2
+has one of -0.016 fF) weighing zero. ``sorrel extract`` then compares the
+corrected netlist with the C-only one per net (substrate and total
+coupling) and per pair of nets, and stops the cell, naming the net, where
+they differ by more than 0.1% or 0.5 aF, whichever is larger
+(``[extract]`` of ``spec/limits.toml``). Table 1.2 gives the total
+capacitance of each cell from ``sorrel extract`` at commit 6cc1759.
+
+.. list-table:: Table 1.2  Total capacitance of the extracted netlists
+   :header-rows: 1
+
+   * - Cell
+     - Raw RC (fF)
+     - C-only (fF)
+     - Corrected (fF)
+   * - buf_8
+     - 12.075
+     - 7.010
+     - 7.010
+   * - inv_1
+     - 2.657
+     - 1.563
+     - 1.563
+   * - nand2_1
+     - 3.734
+     - 1.974
+     - 1.974
+   * - mux4_2
+     - 24.552
+     - 13.690
+     - 13.690
+   * - fa_1
+     - 24.085
+     - 12.443
+     - 12.443
+   * - a222oi_1
+     - 8.791
+     - 4.709
+     - 4.709
+   * - ebufn_2
+     - 9.948
+     - 6.123
+     - 6.123
+   * - dfxtp_1
+     - 18.369
+     - 11.539
+     - 11.539
+   * - sdfxtp_1
+     - 24.475
+     - 15.075
+     - 15.075
+
+Zero-valued capacitors that Magic writes under ``cthresh 0`` are dropped.
+Magic writes the same resistor and capacitor cards in an order, and with
+a node order, that change from run to run. That order reaches the reduced
+models as numerical noise. Between ``make check`` in ``.ci/run`` at commit
+d238b26 and ``make`` at 7179b33, it moved 535 of the 4031 numbers of the
+sample's trial Liberty, by up to 1.9e-3 of their value, and two of
+mux4_2's 1400 kit-median entries across the 10% bound. ``sorrel extract``
+therefore sorts the two nodes of each card, sorts the cards by nodes and
+value and numbers them afresh, so that every later figure repeats. Magic
+is run with the kit's PDK root in its environment, because the kit's
+magicrc looks under HOME when PDK_ROOT is unset, and a file that Magic
+could not find fails the extraction although Magic exits 0.
 
 2. Partition
 ============

@@ -16,6 +16,7 @@ from scipy.optimize import linear_sum_assignment
 from . import files, kit, mna, netlist, pending
 from . import limits as limits_file
 from . import reduce as reducer
+from .reduce.dominant import INFINITE
 
 LIMITS = limits_file.LIMITS
 CASES_DIR = Path("tests/cases/nets")
@@ -216,9 +217,13 @@ def survival(kept_lambda, C_ii, G_ii):
 
 
 def largest_real_pole(lam):
-    """Largest Re p of p = -1/lam over the finite poles; None without poles."""
+    """Largest Re p of p = -1/lam over the finite poles; None without
+    poles. An eigenvalue within INFINITE of the largest is a pole at
+    infinity."""
     lam = np.asarray(lam, dtype=complex)
-    finite = lam[(lam != 0) & np.isfinite(lam)]
+    bounded = np.abs(lam[np.isfinite(lam)])
+    cut = INFINITE * (np.max(bounded) if bounded.size else 0.0)
+    finite = lam[(np.abs(lam) > cut) & np.isfinite(lam)]
     infinite = lam[~np.isfinite(lam)]
     poles = list(-1.0 / finite) + [0.0] * infinite.size
     if not poles:

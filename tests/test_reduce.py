@@ -229,3 +229,36 @@ def test_stored_final_error_is_the_claims_admittance_figure(limits):
     figure = claims.check(network, reduced, limits)["rows"]["admittance"]["figure"]
     assert figure > 1e-8
     assert reduced.final_error == pytest.approx(figure, rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Nodes with no capacitance
+# ----------------------------------------------------------------------
+
+def junction():
+    """Two ports through internal nodes N1 and N2; N2 is a junction of
+    three resistors with no capacitance, as the capacitance correction
+    leaves on a net whose C-only capacitance is all coupling."""
+    return Network("junction", ["P1", "P2"], ["N1", "N2", "N3"], "0",
+                   [Element("R1", ("P1", "N1"), 200.0, 1), Element("R2", ("N1", "N2"), 300.0, 2),
+                    Element("R3", ("N2", "P2"), 100.0, 3), Element("R4", ("N2", "N3"), 150.0, 4)],
+                   [Element("C1", ("N1", "0"), 0.4e-15, 5), Element("C2", ("N3", "0"), 0.1e-15, 6),
+                    Element("C3", ("P1", "0"), 0.2e-15, 7)])
+
+
+def test_node_without_capacitance_gives_no_unstable_pole(limits):
+    reduced = reducer.reduce(junction(), limits)
+    assert reduced.faults == []
+    rows = claims.check(junction(), reduced, limits)["rows"]
+    assert rows["stable-poles"]["figure"] < 0.0
+    assert rows["admittance"]["figure"] <= limits["admittance"]
+
+
+@pytest.mark.parametrize("lam, pole", [
+    ([1.0, -0.99e-12], -1.0),          # within the cut: a pole at infinity
+    ([-0.99e-12, 1.0], -1.0),
+    ([1.0, -1.01e-12], 1.0 / 1.01e-12),  # just past it: an unstable pole
+    ([-1.01e-12, 1.0], 1.0 / 1.01e-12),
+])
+def test_pole_at_infinity_either_side_of_the_cut(lam, pole):
+    assert claims.largest_real_pole(lam) == pytest.approx(pole, rel=1e-9)

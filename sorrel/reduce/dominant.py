@@ -11,6 +11,11 @@ from .arnoldi import ReductionError, congruence, modal_admittance, orth_columns,
 
 OMEGA_MAX = 2.0         # rad/ps
 
+# An eigenvalue lam = -1/p within this share of the largest |lam| is a
+# pole at infinity, which a node with no capacitance gives, and its sign
+# is rounding noise.
+INFINITE  = 1e-12
+
 
 @dataclass
 class LevelTwo:
@@ -62,9 +67,10 @@ def level_two(G, C, p, s_values, full, conductance, limits, where=""):
     except LinAlgError as error:
         raise ReductionError(f"{where}: eigh of the level-one pencil failed: {error}")
 
+    cut = INFINITE * (np.max(np.abs(lam)) if lam.size else 0.0)
     faults = [f"level-one pole at {-1.0 / value:.6g} rad/ps is unstable"
-              for value in lam if value < 0.0]
-    stable = np.flatnonzero(lam > 0.0)
+              for value in lam if value < -cut]
+    stable = np.flatnonzero(lam > cut)
     strength = dominance(lam[stable], U[:, stable], G[:p, p:], C[:p, p:])
     order = rank(strength)
     ranked = stable[order]

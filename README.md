@@ -18,7 +18,7 @@ The flow needs these programs on PATH and the sky130A PDK under `$PDK_ROOT` (def
 
 | Tool | Use |
 |---|---|
-| Magic 8.3 | RC extraction of the kit's cells |
+| Magic 8.3 | RC and C-only extraction of the kit's cells |
 | ngspice 45 | reference simulator for every figure |
 | OpenSTA (`sta`) | reads every Liberty file written |
 | Yosys | maps designs with the written Liberty |
@@ -34,7 +34,7 @@ Table 3.1 gives the stages and their outputs.
 
 | Stage | Command | Output |
 |---|---|---|
-| extract | `sorrel extract` | `build/extracted/CELL.spice`, ports in the kit's order |
+| extract | `sorrel extract` | `build/extracted/CELL.spice`, the RC extraction with the capacitance of a C-only extraction of the same layout, ports in the kit's order, and both extractions in `raw-rc/` and `c-only/` |
 | generate (committed) | `sorrel generate` | `tests/cases/nets/CASE.sp`, `.spef` and `.toml` from the kit's Magic tech file |
 | reduce and check | `sorrel check claims` | `build/reduced/CELL/NETWORK.npz`, `build/reports/claims.json` and `claims.txt` |
 | report | `sorrel report` | `build/reports/reduction.md`, error histograms, pole maps and admittance plots |
