@@ -60,11 +60,19 @@ JUDGED := spec/limits.toml signoff/pending
 
 SET_STAMPS := $(STAMPS)/$(SET)
 
-flow: $(SET_STAMPS)/median $(SET_STAMPS)/map $(SET_STAMPS)/driver $(STAMPS)/transient $(STAMPS)/acref
+flow: $(SET_STAMPS)/median $(SET_STAMPS)/map $(SET_STAMPS)/driver $(STAMPS)/transient $(STAMPS)/acref \
+      $(STAMPS)/shorted
 
 $(STAMPS)/extract: $(VENV)/.done $(CODE)
 	$(SORREL) extract --cells $(ALL) --jobs $(JOBS)
 	@mkdir -p $(@D) && touch $@
+
+# Resistors shorted against the C-only extraction
+SHORTED  := inv_1 mux4_2
+
+$(STAMPS)/shorted: $(STAMPS)/extract $(JUDGED)
+	$(SORREL) check shorted --cells $(SHORTED) --jobs $(JOBS)
+	@touch $@
 
 $(STAMPS)/claims: $(STAMPS)/extract $(NETS) $(JUDGED)
 	$(SORREL) check claims --cells $(ALL) --cases $(CASES) --jobs $(JOBS)

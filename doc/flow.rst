@@ -96,6 +96,20 @@ the kit's PDK root in its environment, because the kit's magicrc looks
 under HOME when PDK_ROOT is unset, and a file that Magic could not find
 fails the extraction although Magic exits 0.
 
+The corrected netlist is checked against the C-only extraction by
+``sorrel check shorted``, which the flow runs on inv_1 and mux4_2. A copy
+of the corrected netlist with every resistor at 1 mOhm is written to the
+run folder, and both netlists are simulated at one grid point, a 86.6 ps
+input slew (the geometric middle of the slew index) and an 8 fF load.
+Every combinational arc is run in each of its side states, with both
+output edges. The 50% delay and the 20-80% slew of the shorted netlist
+must lie within 1% of the C-only figures (``shorted_pct``). Both netlists
+are run with the drive scouted on the C-only one, so that their windows
+and step limits are the same. A miss fails unless ``signoff/pending``
+lists it as ``shorted:CELL/ARC/STATE/EDGE:FIGURE``. A missing netlist or a
+failed run fails the check whatever the list says. The results are written
+to ``build/reports/shorted.json`` and ``shorted.txt``.
+
 2. Partition
 ============
 

@@ -108,6 +108,17 @@ def do_unseen(arguments):
     return 0 if ok else 1
 
 
+def do_shorted(arguments):
+    from . import pending, shorted
+    try:
+        ok = shorted.run(arguments.cells, arguments.corner, jobs=arguments.jobs,
+                         netlists=arguments.netlists, out=Path(arguments.out) / "shorted.json")
+    except pending.PendingError as error:
+        print(f"FAIL shorted: {error}", file=sys.stderr)
+        return 1
+    return 0 if ok else 1
+
+
 def do_characterise(arguments):
     from . import flow
     out = arguments.out or f"build/lib/{arguments.corner}/sorrel_{arguments.corner}.lib"
@@ -189,6 +200,11 @@ def main(argv=None):
     sub = _stage(checks, "playback", do_unseen, "full against reduced at unseen points", corner=True)
     sub.add_argument("--config", default="signoff/sorrel.toml", help="sign-off configuration of the set")
     sub.add_argument("--grids", default=None, help="characterisation report with the grids")
+    sub.add_argument("--out", default="build/reports", help="folder of the report")
+    sub = _stage(checks, "shorted", do_shorted, "corrected netlist, resistors shorted, against C-only",
+                 corner=True)
+    sub.add_argument("--netlists", default="build/extracted",
+                     help="folder of CELL.spice and c-only/CELL.spice")
     sub.add_argument("--out", default="build/reports", help="folder of the report")
     sub = checks.add_parser("median", help="kit median of the trial Liberty and its leave-outs")
     sub.add_argument("--config", default="signoff/sorrel.toml")

@@ -35,6 +35,7 @@ Table 3.1 gives the stages and their outputs.
 | Stage | Command | Output |
 |---|---|---|
 | extract | `sorrel extract` | `build/extracted/CELL.spice`, ports in the kit's order |
+| shorted resistors | `sorrel check shorted` | `build/reports/shorted.json` and `shorted.txt`, the corrected netlist with 1 mOhm resistors against the C-only one |
 | generate (committed) | `sorrel generate` | `tests/cases/nets/CASE.sp`, `.spef` and `.toml` from the kit's Magic tech file |
 | reduce and check | `sorrel check claims` | `build/reduced/CELL/NETWORK.npz`, `build/reports/claims.json` and `claims.txt` |
 | report | `sorrel report` | `build/reports/reduction.md`, error histograms, pole maps and admittance plots |
