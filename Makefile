@@ -137,7 +137,7 @@ nets: $(VENV)/.done
 # copy of the project runs its own sources and not the installed ones.
 FAULT_CELLS := buf_8 fa_1
 FAULT_CASES := tree_300 tree_1000 bus_2400
-FAULT_NETS  := buf_8/a_27_47 fa_1/A tree_300/tree_300 tree_1000/tree_1000 \
+FAULT_NETS  := buf_8/X+1 fa_1/A+6 tree_300/tree_300 tree_1000/tree_1000 \
                bus_2400/bus_2400_a+2
 
 faults:
