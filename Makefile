@@ -32,7 +32,7 @@ NAME     := $(basename $(notdir $(CONFIG)))
 TRIAL    := build/trial/$(NAME)/$(CORNER)/sorrel_$(CORNER).lib
 REPORTS  := build/reports/$(SET)
 
-.PHONY: all check library-check test flow sample nets faults clean
+.PHONY: all check library-check test flow sample nets faults variants clean
 
 all: flow
 
@@ -119,6 +119,23 @@ sample:
 # The generated nets are committed; this remakes them from the kit.
 nets: $(VENV)/.done
 	$(SORREL) generate --out tests/cases/nets
+
+# ----------------------------------------------------------------------
+# Variants
+# ----------------------------------------------------------------------
+
+# The kit median of the library from the corrected RC, the C-only and the
+# kit's plain netlists. It characterises the library three times, so it
+# is kept out of flow and check, and extracts only when a netlist is missing.
+VARIANT_NETS := $(foreach cell,$(LIBRARY),build/extracted/sky130_fd_sc_hd__$(cell).spice \
+                  build/extracted/c-only/sky130_fd_sc_hd__$(cell).spice)
+
+$(VARIANT_NETS):
+	$(MAKE) $(STAMPS)/extract
+
+variants: $(VENV)/.done $(VARIANT_NETS)
+	$(SORREL) variants --cells $(LIBRARY) --corner $(CORNER) --jobs $(JOBS) \
+	    --config signoff/library.toml
 
 # ----------------------------------------------------------------------
 # Faults

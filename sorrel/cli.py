@@ -116,6 +116,18 @@ def do_characterise(arguments):
     return 0 if ok else 1
 
 
+def do_variants(arguments):
+    from . import median, variants
+    try:
+        ok = variants.run(arguments.cells, arguments.corner, arguments.jobs,
+                          config=arguments.config, out_dir=Path(arguments.out),
+                          reports=Path(arguments.reports))
+    except (variants.VariantError, median.MedianError, kit.KitError) as error:
+        print(f"FAIL variants: {error}", file=sys.stderr)
+        return 1
+    return 0 if ok else 1
+
+
 def do_median(arguments):
     from . import median, pending
     try:
@@ -167,6 +179,14 @@ def main(argv=None):
     sub = _stage(stages, "characterise", do_characterise, "Liberty from reduced netlists", corner=True)
     sub.add_argument("--out", default=None)
     sub.add_argument("--netlists", default=None, help="folder of CELL.spice in place of build/reduced")
+
+    sub = _stage(stages, "variants", do_variants, "kit median of the corrected RC, C-only and "
+                 "plain netlists", corner=True)
+    sub.add_argument("--config", default="signoff/library.toml", help="sign-off configuration "
+                                                                      "the trials are made from")
+    sub.add_argument("--out", default="build/variants", help="folder of the plain netlists, "
+                                                             "Liberty files and trials")
+    sub.add_argument("--reports", default="build/reports", help="folder of variants.txt and .json")
 
     checks = stages.add_parser("check", help="judge the project's own figures").add_subparsers(
         dest="check", required=True)
