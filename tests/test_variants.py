@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------
+# test_variants.py  Plain netlists and the table of netlist variants
+# ----------------------------------------------------------------------
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from sorrel import median, variants
+
+CASES   = Path(__file__).resolve().parent / "cases" / "variants"
+KIT     = CASES / "kit.spice"
+GARBLED = CASES / "garbled.spice"
+INV     = "sky130_fd_sc_hd__inv_1"
+NAND    = "sky130_fd_sc_hd__nand2_1"
+LABEL   = {"commit": "abc1234", "dirty": False, "text": "abc1234 (clean tree)"}
+
+
+# ----------------------------------------------------------------------
+# Plain netlist
+# ----------------------------------------------------------------------
+
+def test_plain_netlist_by_hand(tmp_path):
+    path = variants.write_plain("nand2_1", tmp_path, KIT)
+    assert path == tmp_path / f"{NAND}.spice"
+    lines = path.read_text().splitlines()
+    assert lines[0] == f"* Plain netlist of {NAND}, no parasitics"
+    assert str(KIT) in lines[1]
+    body = lines[lines.index(f".subckt {NAND} A B VGND VNB VPB VPWR Y"):]
+    assert body == [
+        f".subckt {NAND} A B VGND VNB VPB VPWR Y",
+        "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+        "X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+        "X2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        "X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        ".ends",
+    ]
+
+
+def test_plain_netlist_takes_only_its_cell(tmp_path):
+    text = variants.write_plain("inv_1", tmp_path, KIT).read_text()
+    assert NAND not in text
+    assert "X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
+    assert text.count("\nX") == 2
+
+
+def test_missing_cell_names_file_and_cell(tmp_path):
+    with pytest.raises(variants.VariantError) as error:
+        variants.write_plain("buf_8", tmp_path, KIT)
+    assert str(KIT) in str(error.value) and "sky130_fd_sc_hd__buf_8" in str(error.value)
+    assert not (tmp_path / "sky130_fd_sc_hd__buf_8.spice").exists()
+
+
+def test_missing_kit_file_names_file_and_cell(tmp_path):
+    with pytest.raises(variants.VariantError) as error:
+        variants.write_plain("inv_1", tmp_path, CASES / "nokit.spice")
+    assert "nokit.spice" in str(error.value) and INV in str(error.value)
+
+
+@pytest.mark.parametrize("cell, says", [
+    ("inv_1", "l='abc' is not a number"),
+    ("buf_1", "parameter 'ad=0.1'"),
+    ("nand2_1", "never ends"),
+])
+def test_garbled_subckt_names_file_and_cell(tmp_path, cell, says):
+    with pytest.raises(variants.VariantError) as error:
+        variants.write_plain(cell, tmp_path, GARBLED)
+    message = str(error.value)
+    assert str(GARBLED) in message and f"sky130_fd_sc_hd__{cell}" in message and says in message
+    assert not list(tmp_path.iterdir())
+
+
+# ----------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------
+
+def count(value, entries):
+    return median.Count(entries, entries, 0, -entries, value)
+
+
+def results():
+    rc = variants.Result("rc", "corrected RC", counts={INV: count(13.8, 40), NAND: count(15.25, 80)},
+                         library=14.9, entries=120)
+    c_only = variants.Result("c-only", "C-only", counts={INV: count(9.7, 40)},
+                             failed={NAND: "characterisation: ngspice time-out"},
+                             library=9.7, entries=40)
+    plain = variants.Result("plain", "plain", counts={INV: count(3.25, 40), NAND: count(4.5, 80)},
+                            library=4.0, entries=120)
+    return [rc, c_only, plain]
+
+
+def row(text, name):
+    return next(line for line in text.splitlines() if line.split()[:1] == [name])
+
+
+def test_table_gives_each_cell_median_per_column():
+    text = variants.table_text(results(), ["inv_1", "nand2_1"], LABEL, "tt")
+    assert "abc1234 (clean tree)" in text.splitlines()[0]
+    assert row(text, "inv_1").split() == ["inv_1", "13.80%", "40", "9.70%", "40", "3.25%", "40"]
+    assert row(text, "nand2_1").split() == ["nand2_1", "15.25%", "80", "FAILED", "4.50%", "80"]
+
+
+def test_failed_cell_is_a_failure_in_table_and_library():
+    text = variants.table_text(results(), ["inv_1", "nand2_1"], LABEL, "tt")
+    assert row(text, "library").split() == ["library", "14.90%", "120", "FAILED", "4.00%", "120"]
+    assert "C-only, nand2_1: FAILED, characterisation: ngspice time-out" in text
+    assert "C-only: library median of the 1 cells with entries 9.70% over 40 entries" in text
+
+
+def test_json_names_the_run_and_the_failure():
+    data = variants.table_json(results(), ["inv_1", "nand2_1"], LABEL, "tt")
+    assert data["run"] == {"commit": "abc1234", "dirty": False}
+    assert data["variants"]["c-only"]["cells"][NAND] == {"failed": "characterisation: ngspice time-out"}
+    assert "failed" in data["variants"]["c-only"]["library"]
+    assert data["variants"]["plain"]["library"] == {"median_pct": 4.0, "entries": 120}
+    assert data["variants"]["rc"]["cells"][INV]["median_pct"] == 13.8
+
+
+def test_result_with_a_failed_cell_is_not_ok():
+    rc, c_only, plain = results()
+    assert rc.ok and plain.ok and not c_only.ok
+
+
+# ----------------------------------------------------------------------
+# Same points
+# ----------------------------------------------------------------------
+
+def test_reference_keys_leave_constraints_out():
+    keys = variants.read_keys(CASES / "reference.csv")
+    assert keys[INV] == Counter({("A-Y", "combinational", "cell_rise", "0 0"): 1,
+                                 ("A-Y", "combinational", "cell_fall", "0 0"): 1,
+                                 ("A-Y", "combinational", "rise_transition", "0 1"): 1})
+    assert sum(keys["sky130_fd_sc_hd__dfxtp_1"].values()) == 1
+
+
+def test_same_keys_give_no_note():
+    made = results()
+    keys = variants.read_keys(CASES / "reference.csv")
+    for result in made:
+        result.keys = {INV: Counter(keys[INV])}
+    assert variants.same_points(made, [INV]) == []
+    text = variants.table_text(made, ["inv_1"], LABEL, "tt", [])
+    assert "same (arc, timing type, table, index) keys in every variant" in text
+
+
+def test_differing_keys_are_a_note():
+    made = results()
+    keys = variants.read_keys(CASES / "reference.csv")[INV]
+    for result in made:
+        result.keys = {INV: Counter(keys)}
+    made[2].keys[INV][("A-Y", "combinational", "cell_rise", "1 1")] += 1
+    notes = variants.same_points(made, [INV])
+    assert notes == ["inv_1: reference keys differ between variants "
+                     "(rc 3, c-only 3, plain 4 entries, 3 at keys all share)"]
+    text = variants.table_text(made, ["inv_1"], LABEL, "tt", notes)
+    assert notes[0] in text
+    assert "same (arc, timing type, table, index) keys" not in text
