@@ -321,7 +321,12 @@ def _characterise(variant, cells, corner_name, liberty, jobs, result):
         for cell in ready:
             result.failed[cell] = f"characterisation stopped: {type(error).__name__}: {error}"
         return []
-    report = files.read_json(report_path, VariantError, "characterisation report")
+    try:
+        report = files.read_json(report_path, VariantError, "characterisation report")
+    except VariantError as error:
+        for cell in ready:
+            result.failed[cell] = str(error)
+        return []
     for cell, reason in report.get("failed", {}).items():
         result.failed[cell] = f"characterisation: {reason}"
     written = report.get("written", [])

@@ -2,6 +2,9 @@
 # test_variants.py  Plain netlists and the table of netlist variants
 # ----------------------------------------------------------------------
 
+import json
+import statistics
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -156,3 +159,85 @@ def test_differing_keys_are_a_note():
     text = variants.table_text(made, ["inv_1"], LABEL, "tt", notes)
     assert notes[0] in text
     assert "same (arc, timing type, table, index) keys" not in text
+
+
+# ----------------------------------------------------------------------
+# Stage with stand-ins for characterisation and sign-off
+# ----------------------------------------------------------------------
+
+ERRORS = {"rc": [12.0, 14.0, 16.0], "c-only": [8.0, 9.0, 10.0], "plain": [2.0, 3.0, 4.0]}
+
+
+def fake_characterise(broken):
+    def characterise(cells, corner_name, liberty, jobs, netlists):
+        variant = Path(liberty).parent.parent.name
+        failed = {cell: "ngspice time-out" for cell in cells if (variant, cell) in broken}
+        written = [cell for cell in cells if cell not in failed]
+        groups = "".join(f"  cell ({cell}) {{\n  }}\n" for cell in written)
+        Path(liberty).parent.mkdir(parents=True, exist_ok=True)
+        Path(liberty).write_text(f"/* stand-in */\nlibrary (sorrel) {{\n{groups}}}\n")
+        Path(liberty).with_suffix(".json").write_text(
+            json.dumps({"written": written, "failed": failed}))
+        return not failed
+    return characterise
+
+
+def fake_trial(config, name, corner_name, command):
+    table = tomllib.loads(Path(config).read_text())
+    errors = ERRORS[name.removeprefix("variants-")]
+    lines = [",".join(median.COLUMNS)]
+    for cell in table["library"]["cells"]:
+        lines += [f"{cell},A-Y,combinational,cell_rise,0 {number},{100 + error},100"
+                  for number, error in enumerate(errors)]
+    folder = Path(config).parent
+    csv_path = folder / "reference.csv"
+    csv_path.write_text("\n".join(lines) + "\n")
+    report = folder / "report.json"
+    report.write_text(json.dumps({"name": name, "checks": {"reference": {"status": "fail"}},
+                                  "figures": {f"kit_median_error_{corner_name}_extracted_pct":
+                                              statistics.median(errors)}}))
+    return csv_path, report
+
+
+@pytest.fixture
+def staged(tmp_path, monkeypatch):
+    from sorrel import flow
+    extracted = tmp_path / "extracted"
+    for folder in (extracted, extracted / "c-only"):
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell in (INV, NAND):
+            (folder / f"{cell}.spice").write_text("* stand-in\n")
+    monkeypatch.setattr(median, "run_trial", fake_trial)
+    monkeypatch.setattr(variants, "run_label", lambda: LABEL)
+
+    def run(broken=(), source=KIT):
+        monkeypatch.setattr(flow, "characterise", fake_characterise(set(broken)))
+        ok = variants.run(["inv_1", "nand2_1"], "tt", 1, out_dir=tmp_path / "variants",
+                          reports=tmp_path / "reports", extracted=extracted, source=source)
+        return ok, (tmp_path / "reports" / "variants.txt").read_text()
+    return run
+
+
+def test_stage_reports_every_variant(staged):
+    ok, text = staged()
+    assert ok
+    assert row(text, "nand2_1").split() == ["nand2_1", "14.00%", "3", "9.00%", "3", "3.00%", "3"]
+    assert row(text, "library").split() == ["library", "14.00%", "6", "9.00%", "6", "3.00%", "6"]
+
+
+def test_stage_fails_on_a_failed_cell_and_reports_the_rest(staged):
+    ok, text = staged(broken=[("c-only", NAND)])
+    assert not ok
+    assert row(text, "nand2_1").split() == ["nand2_1", "14.00%", "3", "FAILED", "3.00%", "3"]
+    assert row(text, "inv_1").split() == ["inv_1", "14.00%", "3", "9.00%", "3", "3.00%", "3"]
+    assert row(text, "library").split()[3] == "FAILED"
+    assert "C-only, nand2_1: FAILED, characterisation: ngspice time-out" in text
+
+
+def test_stage_fails_on_a_garbled_kit_file(staged):
+    ok, text = staged(source=GARBLED)
+    assert not ok
+    assert row(text, "inv_1").split() == ["inv_1", "14.00%", "3", "9.00%", "3", "FAILED"]
+    assert row(text, "library").split() == ["library", "14.00%", "6", "9.00%", "6", "FAILED"]
+    assert f"plain, inv_1: FAILED, {GARBLED}:4: {INV}" in text
+    assert "plain: FAILED, no cell was characterised" in text
