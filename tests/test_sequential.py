@@ -514,9 +514,12 @@ def test_dfxtp_setup_and_hold_against_a_sweep(tmp_path, header):
 # Leakage
 # ----------------------------------------------------------------------
 
-def test_dfxtp_leakage_of_every_stored_state(tmp_path, header):
+# The C-only netlist names its inner nets as Magic does, with a trailing #.
+@pytest.mark.parametrize("netlist", [DFXTP, DFXTP.parent / "c-only" / DFXTP.name],
+                         ids=["rc", "c-only"])
+def test_dfxtp_leakage_of_every_stored_state(tmp_path, header, netlist):
     cell = cells.cell("dfxtp_1")
-    found = sequential.run_leakage(sequential.LeakageJob(cell, DFXTP, "tt", header, tmp_path / "leak"))
+    found = sequential.run_leakage(sequential.LeakageJob(cell, netlist, "tt", header, tmp_path / "leak"))
     states = [state for state, _ in found]
     assert len(found) == 8
     assert sorted((state["CLK"], state["D"], state["Q"]) for state in states) == [

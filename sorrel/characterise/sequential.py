@@ -630,10 +630,13 @@ def stored_nodes(path, where):
         raw = RawRead(str(path), verbose=False)
     except Exception as error:
         raise SequentialError(f"{where}: raw file {path} does not read: {error}") from None
+    # Magic ends the names of the nets it makes up with #, as in the C-only
+    # and the kit's netlists, and these are kept. A # inside a name marks a
+    # node of a device model, which is left out.
     nodes = {}
     for name in raw.get_trace_names():
         lower = name.lower()
-        if lower.startswith("v(xdut.") and "#" not in lower:
+        if lower.startswith("v(xdut.") and "#" not in lower[:-1].rstrip("#"):
             nodes[name[2:-1]] = float(raw.get_trace(name).get_wave()[-1])
     if not nodes:
         raise SequentialError(f"{where}: raw file {path} holds no node of the cell")
