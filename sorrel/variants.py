@@ -4,6 +4,7 @@
 
 import csv
 import re
+import statistics
 import subprocess
 import sys
 from collections import Counter
@@ -160,8 +161,8 @@ def run_label(folder="."):
 
 
 def read_keys(path):
-    """{cell: Counter of (arc, timing_type, table, index)} of the delay and
-    slew entries of signoff's reference CSV."""
+    """{cell: {(arc, timing_type, table, index): [error, %]}} of the delay
+    and slew entries of signoff's reference CSV."""
     path = Path(path)
     if not path.is_file():
         raise VariantError(f"reference entries missing: {path}")
@@ -176,24 +177,41 @@ def read_keys(path):
             if len(row) != len(median.COLUMNS):
                 raise VariantError(f"{path}:{number}: {len(row)} fields, expected "
                                    f"{len(median.COLUMNS)}")
-            if row[3] in median.TABLES:
-                keys.setdefault(row[0], Counter())[(row[1], row[2], row[3], row[4])] += 1
+            if row[3] not in median.TABLES:
+                continue
+            try:
+                error = median.error_pct(float(row[5]), float(row[6]))
+            except (ValueError, ZeroDivisionError):
+                raise VariantError(f"{path}:{number}: own_ps '{row[5]}' or kit_ps '{row[6]}' "
+                                   f"is not a number") from None
+            key = (row[1], row[2], row[3], row[4])
+            keys.setdefault(row[0], {}).setdefault(key, []).append(error)
     return keys
 
 
 def same_points(results, cells):
-    """Notes on the cells whose reference keys differ between variants."""
+    """Notes on the cells whose reference keys differ between variants,
+    with each variant's median at the keys that every variant holds."""
     notes = []
     for cell in cells:
-        held = [(result, result.keys[cell]) for result in results if cell in result.keys]
+        held = [(result, Counter({key: len(values) for key, values in result.keys[cell].items()}))
+                for result in results if cell in result.keys]
         if len(held) < 2 or all(keys == held[0][1] for _, keys in held[1:]):
             continue
         common = held[0][1]
         for _, keys in held[1:]:
             common = common & keys
         counts = ", ".join(f"{result.name} {sum(keys.values())}" for result, keys in held)
-        notes.append(f"{kit.short_name(cell)}: reference keys differ between variants "
-                     f"({counts} entries, {sum(common.values())} at keys all share)")
+        note = (f"{kit.short_name(cell)}: reference keys differ between variants "
+                f"({counts} entries, {sum(common.values())} at keys all share)")
+        if common:
+            shared = []
+            for result, _ in held:
+                values = [value for key, count in common.items()
+                          for value in result.keys[cell][key][:count]]
+                shared.append(f"{result.name} {statistics.median(values):.2f}%")
+            note += f", medians there: {', '.join(shared)}"
+        notes.append(note)
     return notes
 
 
@@ -207,7 +225,7 @@ class Result:
     title: str
     counts: dict = field(default_factory=dict)      # full cell name: median.Count
     failed: dict = field(default_factory=dict)      # full cell name: reason
-    keys: dict = field(default_factory=dict)        # full cell name: Counter
+    keys: dict = field(default_factory=dict)        # full cell name: {key: errors}
     library: float = None                           # median over every cell's entries
     entries: int = 0
     notes: list = field(default_factory=list)       # failures of the variant as a whole

@@ -131,31 +131,32 @@ def test_result_with_a_failed_cell_is_not_ok():
 
 def test_reference_keys_leave_constraints_out():
     keys = variants.read_keys(CASES / "reference.csv")
-    assert keys[INV] == Counter({("A-Y", "combinational", "cell_rise", "0 0"): 1,
-                                 ("A-Y", "combinational", "cell_fall", "0 0"): 1,
-                                 ("A-Y", "combinational", "rise_transition", "0 1"): 1})
-    assert sum(keys["sky130_fd_sc_hd__dfxtp_1"].values()) == 1
+    assert keys[INV] == {("A-Y", "combinational", "cell_rise", "0 0"): [pytest.approx(10.0)],
+                         ("A-Y", "combinational", "cell_fall", "0 0"): [pytest.approx(5.0)],
+                         ("A-Y", "combinational", "rise_transition", "0 1"): [pytest.approx(20.0)]}
+    assert list(keys["sky130_fd_sc_hd__dfxtp_1"]) == [("CLK-Q", "rising_edge", "cell_rise", "0 0")]
 
 
 def test_same_keys_give_no_note():
     made = results()
     keys = variants.read_keys(CASES / "reference.csv")
     for result in made:
-        result.keys = {INV: Counter(keys[INV])}
+        result.keys = {INV: dict(keys[INV])}
     assert variants.same_points(made, [INV]) == []
     text = variants.table_text(made, ["inv_1"], LABEL, "tt", [])
     assert "same (arc, timing type, table, index) keys in every variant" in text
 
 
-def test_differing_keys_are_a_note():
+def test_differing_keys_are_a_note_with_medians_at_shared_keys():
     made = results()
     keys = variants.read_keys(CASES / "reference.csv")[INV]
     for result in made:
-        result.keys = {INV: Counter(keys)}
-    made[2].keys[INV][("A-Y", "combinational", "cell_rise", "1 1")] += 1
+        result.keys = {INV: dict(keys)}
+    made[2].keys[INV] = {**keys, ("A-Y", "combinational", "cell_rise", "1 1"): [90.0]}
     notes = variants.same_points(made, [INV])
     assert notes == ["inv_1: reference keys differ between variants "
-                     "(rc 3, c-only 3, plain 4 entries, 3 at keys all share)"]
+                     "(rc 3, c-only 3, plain 4 entries, 3 at keys all share), "
+                     "medians there: rc 10.00%, c-only 10.00%, plain 10.00%"]
     text = variants.table_text(made, ["inv_1"], LABEL, "tt", notes)
     assert notes[0] in text
     assert "same (arc, timing type, table, index) keys" not in text
