@@ -215,6 +215,41 @@ def same_points(results, cells):
     return notes
 
 
+def grids(report):
+    """{cell: {arc: (slews, loads)}} of a characterisation report."""
+    found = {}
+    for cell, entry in report.get("cells", {}).items():
+        for arc, item in entry.get("arcs", {}).items():
+            found.setdefault(cell, {})[arc] = (tuple(item.get("slews_ps", ())),
+                                               tuple(item.get("loads_ff", ())))
+    return found
+
+
+def _top_load(arcs):
+    return max((max(loads, default=0.0) for _, loads in arcs.values()), default=0.0)
+
+
+def grid_notes(results, cells):
+    """Notes on the cells whose table grids differ between variants. The
+    index of signoff's reference entries counts points of each Liberty's
+    own tables, so under different grids one index is not one point."""
+    notes = []
+    for cell in cells:
+        held = [result for result in results if cell in result.grids]
+        if len(held) < 2:
+            continue
+        arcs = sorted(set().union(*(result.grids[cell] for result in held)))
+        differ = [arc for arc in arcs
+                  if len({result.grids[cell].get(arc) for result in held}) > 1]
+        if differ:
+            tops = ", ".join(f"{result.name} {_top_load(result.grids[cell]):g} fF"
+                             for result in held)
+            notes.append(f"{kit.short_name(cell)}: slew or load grids differ between variants in "
+                         f"{len(differ)} of {len(arcs)} arcs, so an index is not the same point "
+                         f"in each (largest load {tops})")
+    return notes
+
+
 # ----------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------
@@ -226,6 +261,7 @@ class Result:
     counts: dict = field(default_factory=dict)      # full cell name: median.Count
     failed: dict = field(default_factory=dict)      # full cell name: reason
     keys: dict = field(default_factory=dict)        # full cell name: {key: errors}
+    grids: dict = field(default_factory=dict)       # full cell name: {arc: (slews, loads)}
     library: float = None                           # median over every cell's entries
     entries: int = 0
     notes: list = field(default_factory=list)       # failures of the variant as a whole
@@ -281,7 +317,7 @@ def table_text(results, cells, label, corner_name, point_notes=()):
     notes += list(point_notes)
     if not point_notes:
         notes.append("Every cell's entries are compared at the same (arc, timing type, table, "
-                     "index) keys in every variant that holds it.")
+                     "index) keys and table grids in every variant that holds it.")
     lines += ["", "Notes"] + [f"  {note}" for note in notes]
     return "\n".join(lines) + "\n"
 
@@ -348,6 +384,7 @@ def _characterise(variant, cells, corner_name, liberty, jobs, result):
     for cell, reason in report.get("failed", {}).items():
         result.failed[cell] = f"characterisation: {reason}"
     written = report.get("written", [])
+    result.grids = grids(report)
     for cell in ready:
         if cell not in written and cell not in result.failed:
             result.failed[cell] = f"not written to {liberty}"
@@ -423,7 +460,7 @@ def run(cells, corner_name, jobs, config=CONFIG, out_dir=OUT, reports=REPORTS,
                 result.failed.setdefault(cell, "trial sign-off failed")
 
     # Reports
-    notes = same_points(results, full)
+    notes = same_points(results, full) + grid_notes(results, full)
     text = table_text(results, full, label, corner_name, notes)
     files.write(Path(reports) / "variants.txt", text)
     files.write_json(Path(reports) / "variants.json",

@@ -129,6 +129,22 @@ def test_result_with_a_failed_cell_is_not_ok():
 # Same points
 # ----------------------------------------------------------------------
 
+def test_differing_grids_are_a_note():
+    made = results()
+    made[0].grids = {INV: {"A->Y": ((5.0, 50.0), (0.5, 20.0))}}
+    made[1].grids = {INV: {"A->Y": ((5.0, 50.0), (0.5, 20.0))}}
+    assert variants.grid_notes(made, [INV]) == []
+    made[2].grids = {INV: {"A->Y": ((5.0, 50.0), (0.5, 30.0))}}
+    assert variants.grid_notes(made, [INV]) == [
+        "inv_1: slew or load grids differ between variants in 1 of 1 arcs, so an index is not "
+        "the same point in each (largest load rc 20 fF, c-only 20 fF, plain 30 fF)"]
+
+
+def test_grids_of_a_characterisation_report():
+    report = {"cells": {INV: {"arcs": {"A->Y": {"slews_ps": [5.0, 50.0], "loads_ff": [0.5, 9.0]}}}}}
+    assert variants.grids(report) == {INV: {"A->Y": ((5.0, 50.0), (0.5, 9.0))}}
+
+
 def test_reference_keys_leave_constraints_out():
     keys = variants.read_keys(CASES / "reference.csv")
     assert keys[INV] == {("A-Y", "combinational", "cell_rise", "0 0"): [pytest.approx(10.0)],
@@ -144,7 +160,7 @@ def test_same_keys_give_no_note():
         result.keys = {INV: dict(keys[INV])}
     assert variants.same_points(made, [INV]) == []
     text = variants.table_text(made, ["inv_1"], LABEL, "tt", [])
-    assert "same (arc, timing type, table, index) keys in every variant" in text
+    assert "same (arc, timing type, table, index) keys and table grids in every variant" in text
 
 
 def test_differing_keys_are_a_note_with_medians_at_shared_keys():
