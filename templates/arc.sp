@@ -5,7 +5,7 @@
 * Gear integration is used because the trapezoidal rule rings on a
 * macromodel whose couplings of opposite sign cancel to a small state
 * capacitance, until the step falls below its floor.
-.option noinit reltol=1e-4 chgtol=1e-17 trtol=0.5 method=gear
+.option klu noinit reltol=1e-4 chgtol=1e-17 trtol=0.5 method=gear
 .temp {{TEMP}}
 {{MODELS}}
 .include {{NETLIST}}

@@ -1,6 +1,6 @@
 * sorrel pin capacitance {{CELL}} {{PIN}}
 * Charge into the pin over each input edge, until the cell has settled.
-.option noinit reltol=1e-4 chgtol=1e-17 trtol=0.5 method=gear
+.option klu noinit reltol=1e-4 chgtol=1e-17 trtol=0.5 method=gear
 .temp {{TEMP}}
 {{MODELS}}
 .include {{NETLIST}}

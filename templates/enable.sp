@@ -10,7 +10,7 @@
 * Gear integration as in arc.sp, but trtol stays at its default. At 0.5
 * the fastest control edge at the smallest load stops with a timestep too
 * small in ebufn_2, so the step limit of each point is tightened instead.
-.option noinit reltol=1e-4 chgtol=1e-17 method=gear
+.option klu noinit reltol=1e-4 chgtol=1e-17 method=gear
 .temp {{TEMP}}
 {{MODELS}}
 .include {{NETLIST}}

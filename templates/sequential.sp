@@ -1,7 +1,7 @@
 * sorrel {{WHAT}} {{CELL}}
 * Each probe drives the clock and data inputs with its own piecewise-linear
 * waves, set by alter, so one run holds every point of a step.
-.option noinit reltol={{RELTOL}} chgtol=1e-17 trtol=0.5 method=gear
+.option klu noinit reltol={{RELTOL}} chgtol=1e-17 trtol=0.5 method=gear
 .temp {{TEMP}}
 {{MODELS}}
 .include {{NETLIST}}
