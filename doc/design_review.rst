@@ -11,8 +11,9 @@ SORREL design review
 
 The plan was reviewed against the specification before design work, by
 reviewers who had no part in it and worked concrete cases through it. A
-second review of the plan added the cases R2.1 to R2.3. Rows P1 to P7 are
-faults of the plan found while its parts were built. Every finding
+second review of the plan added the cases R2.1 to R2.3, and a review of the
+corrected extraction the case 22. Rows P1 to P8 are faults of the plan
+found while its parts were built. Every finding
 that held is listed in table 1.1 with its severity, its fix and the test
 or run that covers it. A row whose part is not built yet names that part,
 and the part stands in ``signoff/pending`` until it exists.
@@ -285,3 +286,21 @@ Table 1.1 lists the findings.
        is written (219.8 ps for the low pulse).
      - The arcs check of ``signoff run`` in CI, 31 of 31 items on the CI
        sample and 73 of 73 on the whole library.
+   * - P8
+     - inv_1, net A to VNB. Magic's RC netlist gives 0.320 fF against
+       0.133 fF in a C-only extraction of the same layout, and keeps A's
+       0.186 fF of coupling besides, so the coupling is counted twice.
+       On internal nets that ``extresist`` replaces, the couplings became
+       capacitors to the substrate. The nine cells carried 1.59 (dfxtp_1)
+       to 1.94 (fa_1) times their C-only capacitance.
+     - critical, covered
+     - Each cell is also extracted C-only, and the RC netlist's
+       capacitance is set to it net by net and pair by pair, transistors
+       and resistors unchanged. ``sorrel extract`` stops a cell whose
+       corrected capacitance differs from the C-only one by more than
+       0.1% or 0.5 aF on any net or pair. With its resistors at 1 mOhm
+       the corrected netlist must time like the C-only one within 1%.
+     - ``tests/test_conserve.py`` (inv_1's A to VNB before and after, a
+       made-up pair by hand, each bound), the conservation check of
+       ``sorrel extract`` on the nine cells in every flow, and ``sorrel
+       check shorted`` on inv_1 and mux4_2 (*SORREL flow*, section 1).

@@ -457,7 +457,12 @@ Timing and capacitance runs use ``reltol=1e-4 chgtol=1e-17 trtol=0.5`` and
 Gear integration. With the default chgtol, inv_1 at a 1.5 ns input slew
 and 0.5 fF gave a slew four times too large. Under the trapezoidal rule
 the reduced network a_27_47 of ebufn_2 rang until ngspice stopped with
-"timestep too small" (row P6). Leakage runs use ``gmin=1e-18`` and
+"timestep too small" (row P6). These runs solve with KLU
+(``.option klu``). The reduced models of the corrected netlists are dense
+among their ports (dfxtp_1's network Q+7 has 54 ports and a model of 4007
+elements against the network's 146), and a hold run of the reduced
+dfxtp_1 took 66.7 s of CPU with ngspice's default solver and 33.7 s with
+KLU, its measured delay moving by 4e-6 of its value. Leakage runs use ``gmin=1e-18`` and
 ``itl1=1000``, because the default 1e-12 S across every junction draws
 more than the leakage of inv_1 itself, and at 1e-18 the default 100
 iterations left some states of mux4_2 to ngspice's transient operating
