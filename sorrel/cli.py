@@ -121,9 +121,14 @@ def do_shorted(arguments):
 
 def do_characterise(arguments):
     from . import flow
+    from .characterise.flow import CharacteriseError
     out = arguments.out or f"build/lib/{arguments.corner}/sorrel_{arguments.corner}.lib"
-    ok = flow.characterise(arguments.cells, arguments.corner, out, arguments.jobs,
-                           arguments.netlists)
+    try:
+        ok = flow.characterise(arguments.cells, arguments.corner, out, arguments.jobs,
+                               arguments.netlists, arguments.grids)
+    except CharacteriseError as error:
+        print(f"FAIL characterise {arguments.corner}: {error}", file=sys.stderr)
+        return 1
     return 0 if ok else 1
 
 
@@ -190,6 +195,8 @@ def main(argv=None):
     sub = _stage(stages, "characterise", do_characterise, "Liberty from reduced netlists", corner=True)
     sub.add_argument("--out", default=None)
     sub.add_argument("--netlists", default=None, help="folder of CELL.spice in place of build/reduced")
+    sub.add_argument("--grids", default=None, metavar="REPORT", help="JSON report of another "
+                     "characterisation, whose slews and loads every table takes")
 
     sub = _stage(stages, "variants", do_variants, "kit median of the corrected RC, C-only and "
                  "plain netlists", corner=True)

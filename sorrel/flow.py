@@ -56,10 +56,11 @@ def playback(cells):
 # Characterisation
 # ----------------------------------------------------------------------
 
-def characterise(cells, corner_name, out_path, jobs, netlists=None):
+def characterise(cells, corner_name, out_path, jobs, netlists=None, grids=None):
     """Trial Liberty of the corner from the reduced netlists (or those in
     the folder NETLISTS), with every cell that was characterised. The kit
-    median stage writes the Liberty from it."""
+    median stage writes the Liberty from it. GRIDS is the report of
+    another characterisation whose slews and loads every table takes."""
     from .characterise import flow as characterisation, kitconstraints as constraints
     started = time.time()
     chosen = [kit.short_name(cell) for cell in cells]
@@ -72,8 +73,11 @@ def characterise(cells, corner_name, out_path, jobs, netlists=None):
                f"from the netlists in {source}.\n"
                f"Every table comes from ngspice runs of those netlists with the kit's "
                f"{kit.corner(corner_name).process} device models.")
+    if grids:
+        comment += (f"\nEvery table index is that of the same table in {grids}, and "
+                    f"max_capacitance is this netlist's own.")
     report = characterisation.characterise(chosen, netlist_for, corner_name, out_path, jobs,
-                                           comment=comment)
+                                           comment=comment, grids=grids)
     try:
         constraints.run(Path(out_path).with_suffix(".json"), corner_name,
                         Path(out_path).with_name("constraints.txt"))

@@ -350,8 +350,9 @@ def table_json(results, cells, label, corner_name, point_notes=()):
 # Stage
 # ----------------------------------------------------------------------
 
-def _characterise(variant, cells, corner_name, liberty, jobs, result):
-    """Characterise the cells whose netlists exist. Returns the full names
+def _characterise(variant, cells, corner_name, liberty, jobs, result, grid_report=None):
+    """Characterise the cells whose netlists exist, on the grids of the
+    characterisation report GRID_REPORT when given. Returns the full names
     of the cells that the Liberty holds."""
     from . import flow
     ready = []
@@ -370,7 +371,7 @@ def _characterise(variant, cells, corner_name, liberty, jobs, result):
     report_path.unlink(missing_ok=True)
     Path(liberty).unlink(missing_ok=True)
     try:
-        ok = flow.characterise(ready, corner_name, liberty, jobs, variant.netlists)
+        ok = flow.characterise(ready, corner_name, liberty, jobs, variant.netlists, grid_report)
     except Exception as error:
         for cell in ready:
             result.failed[cell] = f"characterisation stopped: {type(error).__name__}: {error}"
@@ -431,6 +432,7 @@ def run(cells, corner_name, jobs, config=CONFIG, out_dir=OUT, reports=REPORTS,
     bound = median.load_bound()
     full = [kit.full_name(cell) for cell in cells]
     results = []
+    grid_report, gridded = None, set()
 
     for variant in variants(extracted, out_dir):
         result = Result(variant.name, variant.title, paths={"netlists": variant.netlists})
@@ -446,9 +448,19 @@ def run(cells, corner_name, jobs, config=CONFIG, out_dir=OUT, reports=REPORTS,
                     result.failed[cell] = str(error)
                     print(f"FAIL variants plain {kit.short_name(cell)}: {error}", file=sys.stderr)
 
+        # Grids of the corrected RC netlists
+        if grid_report is not None:
+            result.paths["grids"] = grid_report
+            for cell in full:
+                if cell not in gridded:
+                    result.failed.setdefault(cell, f"no grid, because the corrected RC "
+                                                   f"characterisation did not write the cell")
+
         liberty = Path(out_dir) / variant.name / corner_name / f"sorrel_{corner_name}.lib"
         result.paths["liberty"] = liberty
-        written = _characterise(variant, full, corner_name, liberty, jobs, result)
+        written = _characterise(variant, full, corner_name, liberty, jobs, result, grid_report)
+        if variant.name == "rc":
+            grid_report, gridded = liberty.with_suffix(".json"), set(written)
         if not written:
             result.notes.append("no cell was characterised")
             continue

@@ -185,9 +185,10 @@ def test_differing_keys_are_a_note_with_medians_at_shared_keys():
 ERRORS = {"rc": [12.0, 14.0, 16.0], "c-only": [8.0, 9.0, 10.0], "plain": [2.0, 3.0, 4.0]}
 
 
-def fake_characterise(broken):
-    def characterise(cells, corner_name, liberty, jobs, netlists):
+def fake_characterise(broken, calls):
+    def characterise(cells, corner_name, liberty, jobs, netlists, grids=None):
         variant = Path(liberty).parent.parent.name
+        calls.append((variant, list(cells), grids))
         failed = {cell: "ngspice time-out" for cell in cells if (variant, cell) in broken}
         written = [cell for cell in cells if cell not in failed]
         groups = "".join(f"  cell ({cell}) {{\n  }}\n" for cell in written)
@@ -227,8 +228,9 @@ def staged(tmp_path, monkeypatch):
     monkeypatch.setattr(median, "run_trial", fake_trial)
     monkeypatch.setattr(variants, "run_label", lambda: LABEL)
 
-    def run(broken=(), source=KIT):
-        monkeypatch.setattr(flow, "characterise", fake_characterise(set(broken)))
+    def run(broken=(), source=KIT, calls=None):
+        calls = [] if calls is None else calls
+        monkeypatch.setattr(flow, "characterise", fake_characterise(set(broken), calls))
         ok = variants.run(["inv_1", "nand2_1"], "tt", 1, out_dir=tmp_path / "variants",
                           reports=tmp_path / "reports", extracted=extracted, source=source)
         return ok, (tmp_path / "reports" / "variants.txt").read_text()
@@ -258,3 +260,24 @@ def test_stage_fails_on_a_garbled_kit_file(staged):
     assert row(text, "library").split() == ["library", "14.00%", "6", "9.00%", "6", "FAILED"]
     assert f"plain, inv_1: FAILED, {GARBLED}:4: {INV}" in text
     assert "plain: FAILED, no cell was characterised" in text
+
+
+def test_stage_takes_the_corrected_rc_grids_for_the_other_variants(staged, tmp_path):
+    calls = []
+    ok, _ = staged(calls=calls)
+    assert ok
+    grids = tmp_path / "variants" / "rc" / "tt" / "sorrel_tt.json"
+    assert calls == [("rc", [INV, NAND], None), ("c-only", [INV, NAND], grids),
+                     ("plain", [INV, NAND], grids)]
+
+
+def test_cell_without_a_corrected_rc_grid_fails_in_every_variant(staged, tmp_path):
+    calls = []
+    ok, text = staged(broken=[("rc", NAND)], calls=calls)
+    assert not ok
+    assert [cells for _, cells, _ in calls] == [[INV, NAND], [INV], [INV]]
+    assert row(text, "nand2_1").split() == ["nand2_1", "FAILED", "FAILED", "FAILED"]
+    assert row(text, "inv_1").split() == ["inv_1", "14.00%", "3", "9.00%", "3", "3.00%", "3"]
+    for title in ("C-only", "plain"):
+        assert (f"{title}, nand2_1: FAILED, no grid, because the corrected RC characterisation "
+                f"did not write the cell") in text

@@ -2,6 +2,7 @@
 # flow.py  Characterisation of cells into one Liberty
 # ----------------------------------------------------------------------
 
+import json
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -131,19 +132,26 @@ def _point_job(work, state, chunk, corner_name, header, run_root, tag):
     raise CharacteriseError(f"{work.cell.full}: no {work.kind} job for {work.arc.output}")
 
 
+def three_state_arcs(cell):
+    """(arc, kind) of the enable and disable arcs of each three-state output."""
+    arcs = []
+    for pin in tristate.three_state_outputs(cell):
+        control, disabling = tristate.control_of(cell, pin.name)
+        for kind in tristate.KINDS:
+            arcs.append((cells_module.Arc(control, pin.name, tristate.sense_of(kind, disabling),
+                                          [{}], f" {kind}"), kind))
+    return arcs
+
+
 def three_state_works(cell, netlist, drives, models):
     """Enable and disable work items of each three-state output, on the
     output's own index."""
     works = []
-    for pin in tristate.three_state_outputs(cell):
-        control, disabling = tristate.control_of(cell, pin.name)
-        for kind in tristate.KINDS:
-            arc = cells_module.Arc(control, pin.name, tristate.sense_of(kind, disabling), [{}],
-                                   f" {kind}")
-            works.append(ArcWork(cell, arc, netlist, drives[(cell.full, pin.name)],
-                                 grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH),
-                                 grid.geometric(grid.LOAD_LOW, models[cell.full].max_capacitance[pin.name]),
-                                 kind=kind))
+    for arc, kind in three_state_arcs(cell):
+        works.append(ArcWork(cell, arc, netlist, drives[(cell.full, arc.output)],
+                             grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH),
+                             grid.geometric(grid.LOAD_LOW, models[cell.full].max_capacitance[arc.output]),
+                             kind=kind))
     return works
 
 
@@ -296,14 +304,85 @@ def grid_wanted(work):
 
 
 # ----------------------------------------------------------------------
+# Fixed grids
+# ----------------------------------------------------------------------
+
+def _index(values, scale, where):
+    if (not isinstance(values, list) or len(values) < 2
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                       for value in values)):
+        raise CharacteriseError(f"{where} is not a list of two or more numbers: {values!r}")
+    if values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:])):
+        raise CharacteriseError(f"{where} is not positive and increasing: {values}")
+    return [value * scale for value in values]
+
+
+def read_grids(path, cells):
+    """Slews and loads of every arc, and the constraint indices, of CELLS
+    (Cell) in the characterisation report at PATH:
+    {cell: {"arcs": {arc name: (slews, loads)},
+            "constraints": {(pin, timing type): (clock slews, data slews or None)}}}
+    in seconds and farads. A cell, arc or constraint table that the
+    report lacks fails, named."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"grid report missing: {path}")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"{path}: not a characterisation report: {error}") from None
+    held = report.get("cells") if isinstance(report, dict) else None
+    if not isinstance(held, dict):
+        raise CharacteriseError(f"{path}: no \"cells\" table of a characterisation report")
+
+    found = {}
+    for cell in cells:
+        entry = held.get(cell.full)
+        if not isinstance(entry, dict) or not isinstance(entry.get("arcs"), dict):
+            raise CharacteriseError(f"{path}: no grid for {cell.full}")
+        arcs = {}
+        for arc in list(cell.arcs) + [arc for arc, _ in three_state_arcs(cell)]:
+            item = entry["arcs"].get(arc.name)
+            where = f"{path}: {cell.full} {arc.name}"
+            if not isinstance(item, dict):
+                raise CharacteriseError(f"{path}: no grid for {cell.full} arc {arc.name}")
+            arcs[arc.name] = (_index(item.get("slews_ps"), 1e-12, f"{where} slews_ps"),
+                              _index(item.get("loads_ff"), 1e-15, f"{where} loads_ff"))
+        constraints = {}
+        if cell.ff:
+            items = entry.get("constraints")
+            if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+                raise CharacteriseError(f"{path}: {cell.full} has no list of constraint tables")
+            given = {(item.get("pin"), item.get("timing_type")): item for item in items}
+            for pin, timing_type in sequential.constraint_keys(cell):
+                item = given.get((pin, timing_type))
+                where = f"{path}: {cell.full} {timing_type} of {pin}"
+                if item is None:
+                    raise CharacteriseError(f"{path}: no grid for {cell.full} {timing_type} of {pin}")
+                datas = item.get("data_slews_ps")
+                if timing_type == sequential.KINDS["width"]:
+                    if datas is not None:
+                        raise CharacteriseError(f"{where} has data slews, a pulse width has none")
+                else:
+                    datas = _index(datas, 1e-12, f"{where} data_slews_ps")
+                constraints[(pin, timing_type)] = (
+                    _index(item.get("clock_slews_ps"), 1e-12, f"{where} clock_slews_ps"), datas)
+        found[cell.full] = {"arcs": arcs, "constraints": constraints}
+    return found
+
+
+# ----------------------------------------------------------------------
 # Characterisation
 # ----------------------------------------------------------------------
 
-def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_ROOT, comment=""):
+def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_ROOT, comment="",
+                 grids=None):
     """Characterise CELLS (names, or Cell) from the netlists that
     NETLIST_FOR(name) gives, and write the Liberty of the corner to
     OUT_PATH, with a JSON report beside it. A cell that fails is left out
-    and named in the returned report under "failed"."""
+    and named in the returned report under "failed". With GRIDS, the path
+    of another characterisation's report, every table takes the slews and
+    loads of the same table there and no between point is run."""
     started = time.time()
     corner = kit.corner(corner_name)
     header = read_header(kit.liberty_file(corner_name))
@@ -317,6 +396,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     for cell in described:
         if not netlists[cell.full].is_file():
             raise CharacteriseError(f"{cell.full}: netlist not found: {netlists[cell.full]}")
+    fixed = None if grids is None else read_grids(grids, described)
     failed = {}
 
     # Loads, capacitance and leakage
@@ -374,6 +454,13 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
                                  grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH),
                                  grid.geometric(grid.LOAD_LOW, top), kind=arc.timing_type))
         works += three_state_works(cell, netlists[cell.full], drives, models)
+
+    # The tables take the report's indices, while max_capacitance stays this
+    # netlist's own scouted value, so a table may end above or below it.
+    if fixed is not None:
+        for work in works:
+            work.slews, work.loads = (list(axis) for axis in
+                                      fixed[work.cell.full]["arcs"][work.arc.name])
     print(f"characterise {corner.name}: side states of "
           f"{sum(len(work.arc.states) > 1 for work in works)} arcs at the grid corners")
     stage_started = time.time()
@@ -395,6 +482,10 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         stages["grids"]["seconds"] = round(stages["grids"].get("seconds", 0.0)
                                            + time.time() - stage_started, 1)
         live = [work for work in live if work.cell.full not in failed]
+        if fixed is not None:
+            for work in live:
+                work.done = True
+            break
         wanted = [between_wanted(work, share, floor, predict) for work in live]
         print(f"characterise {corner.name}: round {rounds}, {sum(map(len, wanted))} between points "
               f"predicted to miss")
@@ -431,8 +522,9 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
 
     # Constraints
     streams = [job for cell in described if cell.ff and cell.full not in failed
-               for job in sequential.constraint_jobs(cell, netlists[cell.full], corner_name, header,
-                                                     run_root)]
+               for job in sequential.constraint_jobs(
+                   cell, netlists[cell.full], corner_name, header, run_root,
+                   grids=None if fixed is None else fixed[cell.full]["constraints"])]
     if streams:
         print(f"characterise {corner.name}: {len(streams)} constraint searches")
     stage_started = time.time()
@@ -473,6 +565,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         "failed": failed,
         "cells": {model.cell.full: _summary(model, works) for model in measured},
     }
+    if grids is not None:
+        report["grids"] = str(grids)
     if written:
         writer.write(out_path, library_name(corner_name), header, written, comment)
     report["seconds"] = round(time.time() - started, 1)

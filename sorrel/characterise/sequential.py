@@ -266,13 +266,31 @@ class ConstraintJob:
     stored: int = 1         # level a pulse-width probe clocks in
 
 
-def constraint_jobs(cell, netlist, corner_name, header, run_root, tag=""):
+def constraint_keys(cell):
+    """(pin, timing type) of every constraint table of a flip-flop."""
+    keys = [(pin.name, KINDS[kind]) for pin in cell.data_inputs for kind in ("setup", "hold")]
+    return keys + [(cell.clock, KINDS["width"])]
+
+
+def constraint_jobs(cell, netlist, corner_name, header, run_root, tag="", grids=None):
     """Every stream of a flip-flop: setup and hold of each data input on
     both edges, one side state of each sense, and the clock's high and
-    low pulse widths."""
+    low pulse widths. GRIDS {(pin, timing type): (clock slews, data
+    slews)} replaces the index of each table."""
     if not cell.ff:
         raise SequentialError(f"{cell.full} has no ff group")
-    index = slews()
+
+    def points(pin, kind):
+        if grids is None:
+            clocks = datas = slews()
+        elif (pin, KINDS[kind]) in grids:
+            clocks, datas = grids[(pin, KINDS[kind])]
+        else:
+            raise SequentialError(f"{cell.full}: no grid for {KINDS[kind]} of {pin}")
+        if kind == "width":
+            return [(a, None) for a in clocks]
+        return [(a, b) for a in clocks for b in datas]
+
     jobs = []
     for pin in cell.data_inputs:
         for kind in ("setup", "hold"):
@@ -283,14 +301,14 @@ def constraint_jobs(cell, netlist, corner_name, header, run_root, tag=""):
                     if state:
                         label += f" when {when(state)}"
                     jobs.append(ConstraintJob(cell, pin.name, kind, state, edge,
-                                              [(a, b) for a in index for b in index], Path(netlist),
+                                              points(pin.name, kind), Path(netlist),
                                               corner_name, header, Path(run_root) / name, label))
     # A pulse can be wide enough to store one level and not the other.
     state = clock_arc(cell).states[0]
     for edge, what in (("rise", "high"), ("fall", "low")):
         for stored in (1, 0):
             jobs.append(ConstraintJob(cell, cell.clock, "width", state, edge,
-                                      [(a, None) for a in index], Path(netlist), corner_name,
+                                      points(cell.clock, "width"), Path(netlist), corner_name,
                                       header, Path(run_root) / f"{cell.name}_width_{what}{stored}{tag}",
                                       f"{cell.full} {cell.clock} {what} pulse width storing {stored}",
                                       stored))
