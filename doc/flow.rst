@@ -389,6 +389,14 @@ axes. An interval is split where a simulated midpoint misses by more than
 0.8 of the bound (5% or 2 ps, ``refine_margin``), so that a second
 simulator keeps some room.
 
+With ``--grids REPORT`` every table, including the three-state, clock
+and constraint tables, is run at the slews and loads of the same table
+in the JSON report of another characterisation, and no between point is
+run. A cell, arc or constraint table that the report lacks stops the run
+before any simulation. max_capacitance is still scouted on the netlist's
+own runs, so the largest load of a table can lie above or below it. Side
+states are screened at the corners of the report's grid.
+
 ebufn_2 has an A to Z arc with TE_B low, and three_state_enable and
 three_state_disable arcs from TE_B on the same kind of index. An enable
 run follows a bus that changes hands. The cell drives Z to the other rail,

@@ -269,3 +269,15 @@ def test_constraint_jobs_keep_their_own_index_by_default():
             assert job.points == [(a, None) for a in index]
         else:
             assert job.points == [(a, b) for a in index for b in index]
+
+
+def test_command_with_a_garbled_report_fails(tmp_path, stand_in, capsys):
+    from sorrel import cli
+    (tmp_path / f"{INV}.spice").write_text("* stand-in\n")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cells": {')
+    code = cli.main(["characterise", "--cells", "inv_1", "--jobs", "1", "--netlists", str(tmp_path),
+                     "--grids", str(garbled), "--out", str(tmp_path / "out" / "sorrel_tt.lib")])
+    assert code == 1
+    assert f"FAIL characterise tt: {garbled}: not a characterisation report" in capsys.readouterr().err
+    assert stand_in["points"] == {} and not (tmp_path / "out").exists()

@@ -50,7 +50,7 @@ Table 3.1 gives the stages and their outputs.
 | netlist variants (`make variants`) | `sorrel variants` | kit median of each cell from three netlists, `build/reports/variants.txt` and `.json` |
 
 
-`make variants` is not part of `make` or `make check`, because it characterises the library three times. It compares the kit median of each cell of `LIBRARY` from three netlists of the same layout: the corrected RC netlist `build/extracted/CELL.spice`, the C-only netlist `build/extracted/c-only/CELL.spice` and the kit's own netlist without parasitics. The last is copied from the cell's `.subckt` in the kit's SPICE file to `build/variants/plain/CELL.spice`, with w and l written in micrometres as in the extracted netlists. Each variant is characterised into `build/variants/NAME/tt/sorrel_tt.lib` and judged by a trial sign-off of its own (`variants-rc`, `variants-c-only`, `variants-plain`). The table names the commit of the run and whether the tree was dirty. A cell that could not be characterised or judged is shown as FAILED and the command exits with an error. Signoff indexes its reference entries by the points of each Liberty's own tables, and a cell's grids differ between variants because its loads reach its own max_capacitance. Cells whose indices or grids differ are noted below the table, with each variant's median at the indices that all of them share.
+`make variants` is not part of `make` or `make check`, because it characterises the library three times. It compares the kit median of each cell of `LIBRARY` from three netlists of the same layout: the corrected RC netlist `build/extracted/CELL.spice`, the C-only netlist `build/extracted/c-only/CELL.spice` and the kit's own netlist without parasitics. The last is copied from the cell's `.subckt` in the kit's SPICE file to `build/variants/plain/CELL.spice`, with w and l written in micrometres as in the extracted netlists. Each variant is characterised into `build/variants/NAME/tt/sorrel_tt.lib` and judged by a trial sign-off of its own (`variants-rc`, `variants-c-only`, `variants-plain`). The table names the commit of the run and whether the tree was dirty. A cell that could not be characterised or judged is shown as FAILED and the command exits with an error. Signoff indexes its reference entries by the points of each Liberty's own tables, so the corrected RC netlists are characterised first and the C-only and plain netlists are run with `sorrel characterise --grids` on the tables of the corrected RC report (`build/variants/rc/tt/sorrel_tt.json`). An index is then the same slew and load in every variant, while max_capacitance stays each netlist's own. A cell that the corrected RC run did not write has no grid and fails in the other two. Cells whose indices or grids still differ are noted below the table, with each variant's median at the indices that all of them share.
 
 Each stage leaves a stamp in `build/stamps/` and reruns only when what it reads has changed, so `make check` after `make` reuses the flow. The bounds of `sorrel check` are kept in `spec/limits.toml`. A check fails on a miss that `signoff/pending` does not list, on a listed row under which nothing misses any more, and on any item it could not run (a missing file or tool, a parse error, a crash or a time-out), whatever the list says.
 
