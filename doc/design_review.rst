@@ -209,6 +209,23 @@ Table 1.1 lists the findings.
        is back at its leakage value.
      - Not built yet (hidden power); the rule is in the plan of the power
        part and the case is listed.
+   * - 22
+     - inv_1's delay error against the kit was +18.5% on the raw RC
+       netlist, +14.0% with its supply and well resistors at 1 mOhm,
+       +16.0% with its signal resistors at 1 mOhm and +7.9% on the C-only
+       netlist. The resistors carry several of those points, and the
+       corrected netlist keeps them, so nothing showed which cells would
+       come within 10%.
+     - medium, covered
+     - Each cell's kit median is measured for the corrected RC, the
+       C-only and the kit's plain netlist at the same slews and loads.
+       The C-only netlists lie within 10% for all nine cells (5.99% over
+       the library) and the corrected RC netlists for buf_8 alone
+       (14.19%), so the cells that leave the library leave for the
+       extracted resistance.
+     - ``make variants`` (``sorrel variants``, ``tests/test_variants.py``
+       and ``tests/test_characterise_grids.py``) and table 6.6 of
+       *SORREL flow*, from the run at commit 51e58f1.
    * - P1
      - Reduced buf_8 with macromodels whose ports and states were coupled
        by G sources. At DC the state currents into the datum cancelled

@@ -618,11 +618,7 @@ follows, in bins of 5%.
     45 - 50 %      22
        > 50 %      42
 
-The kit's plain SPICE netlist of inv_1, with no parasitics, is already
-20.4% slower than the kit's cell_rise table, and at 130 fF it rises in
-975 ps against the table's 753 ps. The gap therefore lies between the
-kit's tables and the current device models, with the extraction adding
-to it. Against direct ngspice runs of the full extracted netlists,
+Against direct ngspice runs of the full extracted netlists,
 ``signoff run --only arcs`` was run on the trial Liberty of all nine cells
 from ``make`` at commit 52ba8f5, under a configuration made from the trial
 one. All 327 of its items passed: the delay and slew tables of every arc
@@ -901,6 +897,72 @@ playback`` in the run of table 6.1. Every figure is within its bound.
      - mid2 (139.3 ps, 12.77 fF)
      - -0.009
      - 3.80
+
+Table 6.6 gives each cell's median error against the kit's tables for
+three netlists of the same layout, from ``make variants`` at commit
+51e58f1 (``reports/variants.txt``): the corrected RC netlist, the C-only
+netlist and the kit's plain netlist, which holds the transistors alone and
+gives them no diffusion areas or perimeters. The C-only and plain netlists
+are characterised on the grids of the corrected RC netlist (``sorrel
+characterise --grids``), so that every entry lies at the same slew and
+load in each, 5716 entries in all. The full netlists are characterised
+here, not the reduced ones of the flow.
+
+.. list-table:: Table 6.6  Kit median by netlist variant at tt
+   :header-rows: 1
+
+   * - Cell
+     - Corrected RC
+     - C-only
+     - Plain
+   * - buf_8
+     - 7.47%
+     - 7.37%
+     - 16.65%
+   * - inv_1
+     - 12.36%
+     - 9.72%
+     - 11.27%
+   * - nand2_1
+     - 13.43%
+     - 8.99%
+     - 7.18%
+   * - mux4_2
+     - 13.29%
+     - 4.38%
+     - 19.42%
+   * - fa_1
+     - 18.04%
+     - 8.52%
+     - 18.76%
+   * - a222oi_1
+     - 13.34%
+     - 4.89%
+     - 9.69%
+   * - ebufn_2
+     - 18.43%
+     - 5.61%
+     - 5.90%
+   * - dfxtp_1
+     - 14.62%
+     - 5.16%
+     - 25.39%
+   * - sdfxtp_1
+     - 14.07%
+     - 4.59%
+     - 26.40%
+   * - library
+     - 14.19%
+     - 5.99%
+     - 15.60%
+
+The C-only netlists lie within 10% of the kit for every cell, and the
+corrected RC netlists beyond it for all but buf_8. The two carry the same
+capacitance, net by net (section 1), so the difference between them is
+the resistance that Magic extracts. The kit's tables agree with a C-only
+extraction of the same layout, and the cells that the kit median leaves
+out of the library leave for that resistance. The plain netlists miss by
+more than the C-only ones for eight of the nine cells.
 
 7. Budget
 =========
