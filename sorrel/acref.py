@@ -17,6 +17,9 @@ RUNS   = Path("build/runs/acref")
 # Points of the comparison besides DC, rad/ps
 OMEGAS = (0.02, 0.2, 2.0)
 
+# Currents of one .save line of the reference deck
+SAVE_LINE = 40
+
 
 class ReferenceError(RuntimeError):
     pass
@@ -76,9 +79,14 @@ def deck(title, network, cards):
             lines.append(f"v{j + 1}_{k + 1} {node} 0 dc {level} ac {level}")
             currents.append(f"i(v{j + 1}_{k + 1})")
     hertz = [omega * 1e12 / (2.0 * np.pi) for omega in OMEGAS]
-    lines += [".control", "op", f"write dc.raw {' '.join(currents)}",
+
+    # ngspice's write takes a limited number of vectors (a 43-port network
+    # has 1849 currents), so they are saved in short lines and written whole
+    lines += [f".save {' '.join(currents[k:k + SAVE_LINE])}"
+              for k in range(0, len(currents), SAVE_LINE)]
+    lines += [".control", "op", "write dc.raw",
               f"ac dec 1 {hertz[0]:.12g} {hertz[-1]:.12g}",
-              f"write ac.raw frequency {' '.join(currents)}", ".endc", ".end", ""]
+              "write ac.raw", ".endc", ".end", ""]
     return "\n".join(lines), currents
 
 

@@ -46,6 +46,26 @@ def test_series_rc_by_hand(tmp_path):
     assert error < 1e-12
 
 
+def test_network_of_many_ports(tmp_path):
+    """32 ports, 1024 currents: more than the 1000 vectors that ngspice's
+    write command takes in one line, as on the merged networks of the
+    corrected netlists (buf_8's X+1 has 43 ports). Each port has 1 kOhm to
+    the hub N, so at DC Y = (I - J/32) mS."""
+    ports = [f"P{k}" for k in range(32)]
+    lines = ["* star of 45 ports", f".subckt star {' '.join(ports)}"]
+    lines += [f"R{k} P{k} N 1k" for k in range(32)] + ["C1 N 0 2f", ".ends", ""]
+    path = tmp_path / "star.sp"
+    path.write_text("\n".join(lines))
+    network, = mna.partition(netlist.read(path), "0").networks
+    assert network.p == 32
+    omegas, reference = acref.ngspice_admittance("star", network,
+                                                 acref.original_cards(path, network), RUNS)
+    hand = np.eye(32) - np.full((32, 32), 1.0 / 32.0)
+    assert reference[0].real == pytest.approx(hand, rel=1e-9, abs=1e-12)
+    error, _ = acref.check_network("star", path, network, RUNS)
+    assert error < 1e-9
+
+
 def test_a_stamping_fault_is_caught(tmp_path, monkeypatch):
     path, network = series(tmp_path)
     monkeypatch.setattr(mna, "FF_PER_FARAD", 2e15)
