@@ -381,7 +381,7 @@ def read_raw(output, label, expect=(), log=None):
     # spicelib reads a garbled file as one with no vectors, so the
     # vectors are counted here.
     try:
-        data = RawRead(str(output), verbose=False)
+        data = RawRead(str(output), traces_to_read="*", verbose=False)
         vectors = {trace.lower(): np.asarray(data.get_trace(trace).get_wave())
                    for trace in data.get_trace_names()}
     except Exception as error:
