@@ -181,7 +181,9 @@ Every combinational arc is run in each of its side states, with both
 output edges. The 50% delay and the 20-80% slew of the shorted netlist
 must lie within 1% of the C-only figures (``shorted_pct``). Both netlists
 are run with the drive scouted on the C-only one, so that their windows
-and step limits are the same. A miss fails unless ``signoff/pending``
+and step limits are the same, and both with ngspice's default solver,
+because KLU (section 5) moved a delay of the shorted mux4_2 by 0.87% where
+the default solver moved it by 0.03%. A miss fails unless ``signoff/pending``
 lists it as ``shorted:CELL/ARC/STATE/EDGE:FIGURE``. A missing netlist or a
 failed run fails the check whatever the list says. The results are written
 to ``build/reports/shorted.json`` and ``shorted.txt``.

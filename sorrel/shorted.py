@@ -135,6 +135,10 @@ def _jobs(described, netlist_path, corner_name, header, drives, folder, tag):
         for state in arc.states:
             job = measure.arc_jobs(described, arc, netlist_path, corner_name, header, [(SLEW, LOAD)],
                                    drives[arc.output], folder, tag, state)
+
+            # KLU loses accuracy on 1 mOhm resistors, so both netlists
+            # run with the default solver
+            job.klu = False
             found.append((arc, state, job))
     return found
 

@@ -171,3 +171,16 @@ def test_shorted_netlist_times_like_c_only(cell, arcs):
     assert all(row["c_only_ps"] > 0.0 for row in entry["rows"])
     assert abs(entry["worst"]["delay"]["error_pct"]) <= 1.0
     assert abs(entry["worst"]["slew"]["error_pct"]) <= 1.0
+    decks = list((RUNS / f"shorted_{cell}").glob("*/*/deck.sp"))
+    assert len(decks) == 2 * arcs
+    assert not any(" klu " in deck.read_text() for deck in decks)
+
+
+def test_shorted_decks_run_without_klu(tmp_path):
+    """The check's decks drop KLU, and a deck without the option line
+    fails."""
+    from sorrel.characterise import decks
+    text = "* title\n.option klu noinit reltol=1e-4\n.end\n"
+    assert decks.sparse(text) == "* title\n.option noinit reltol=1e-4\n.end\n"
+    with pytest.raises(decks.DeckError, match="no .option line with klu"):
+        decks.sparse("* title\n.option noinit reltol=1e-4\n.end\n")

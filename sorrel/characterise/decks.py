@@ -111,8 +111,9 @@ def timing(slew, load, output_slew, header):
     return Timing(slew, load, settle, LEAD, rise, fall, width, turn, stop, stop / STEPS, limit)
 
 
-def arc_deck(cell, arc, state, sense, netlist, corner_name, header, windows):
-    """Deck of one arc in one side state over the WINDOWS (Timing) list."""
+def arc_deck(cell, arc, state, sense, netlist, corner_name, header, windows, klu=True):
+    """Deck of one arc in one side state over the WINDOWS (Timing) list,
+    solved with KLU or with ngspice's default sparse solver."""
     values = common(cell, netlist, corner_name, header, held=state)
     vdd = header.voltage
     first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
@@ -147,7 +148,22 @@ def arc_deck(cell, arc, state, sense, netlist, corner_name, header, windows):
         values[field] = " ".join(number(getattr(window, attribute)) for window in windows)
         values[field] += " " + number(spare[0])
     values["COUNT"] = str(len(windows))
-    return render("arc.sp", values), first, second
+    text = render("arc.sp", values)
+    if not klu:
+        text = sparse(text)
+    return text, first, second
+
+
+def sparse(text):
+    """TEXT with KLU taken out of its .option line. KLU loses accuracy on
+    a netlist of 1 mOhm resistors (0.87% on a delay of mux4_2, against
+    0.03% with the default solver)."""
+    lines = text.splitlines(keepends=True)
+    for number, line in enumerate(lines):
+        if line.startswith(".option") and " klu " in line:
+            lines[number] = line.replace(" klu ", " ", 1)
+            return "".join(lines)
+    raise DeckError("deck has no .option line with klu")
 
 
 # ----------------------------------------------------------------------

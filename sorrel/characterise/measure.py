@@ -50,6 +50,7 @@ class ArcJob:
     points: list        # (input slew, load, output slew estimate)
     folder: Path
     label: str
+    klu: bool = True
 
 
 def sense_of(cell, arc, state):
@@ -68,7 +69,7 @@ def run_arc(job):
     sense = sense_of(job.cell, job.arc, job.state)
     windows = [decks.timing(slew, load, estimate, job.header) for slew, load, estimate in job.points]
     deck, first, second = decks.arc_deck(job.cell, job.arc, job.state, sense, job.netlist,
-                                         job.corner_name, job.header, windows)
+                                         job.corner_name, job.header, windows, job.klu)
     names = {k: f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
              for k, (slew, load, _) in enumerate(job.points)}
     expect = ("delay_first", "slew_first", "rest_first",
