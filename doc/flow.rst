@@ -273,7 +273,8 @@ routed nets of a small design, run for the first review, dropped order in
 only 10 of 265 networks and grew the element count by 14%. ``sorrel
 report`` lists the ports, internal nodes, q1 and q2 of every cell network.
 
-Table 4.1 gives the netlist sizes of the run ``make flow`` of 2026-12-20.
+Table 4.1 gives the netlist sizes of ``make`` started at commit fde4f9a,
+on the corrected netlists.
 
 .. list-table:: Table 4.1  Full and reduced netlists
    :header-rows: 1
@@ -286,47 +287,47 @@ Table 4.1 gives the netlist sizes of the run ``make flow`` of 2026-12-20.
      - Elements, full
      - Elements, reduced
    * - mux4_2
-     - 8
-     - 7
+     - 5
+     - 5
      - 230
-     - 168
-     - 517
-     - 900
+     - 170
+     - 573
+     - 3874
    * - fa_1
-     - 7
-     - 6
+     - 4
+     - 3
      - 206
      - 169
-     - 452
-     - 1074
+     - 480
+     - 5193
    * - a222oi_1
      - 1
-     - 10
+     - 8
      - 81
      - 77
-     - 189
-     - 207
+     - 203
+     - 221
    * - ebufn_2
      - 2
-     - 7
+     - 4
      - 82
      - 80
-     - 177
-     - 255
+     - 201
+     - 892
    * - sdfxtp_1
-     - 8
-     - 7
+     - 4
+     - 3
      - 256
-     - 187
-     - 559
-     - 1070
+     - 191
+     - 625
+     - 6664
    * - buf_8
-     - 5
+     - 4
      - 0
      - 191
      - 133
-     - 421
-     - 1937
+     - 426
+     - 3331
    * - inv_1
      - 0
      - 2
@@ -342,18 +343,22 @@ Table 4.1 gives the netlist sizes of the run ``make flow`` of 2026-12-20.
      - 66
      - 66
    * - dfxtp_1
-     - 7
-     - 5
+     - 3
+     - 2
      - 189
-     - 141
-     - 405
-     - 834
+     - 145
+     - 452
+     - 4459
 
 Note that the reduced netlists have fewer nodes but more elements. The DC
 conductance and the port capacitance of a network are dense among its
 ports, and the states couple to every port, so a network of p ports and q
-states needs about p^2 + p·q elements. The run times of section 6 show the
-cost.
+states needs about p^2 + p·q elements. On the corrected netlists the
+couplings between internal nets join their networks (buf_8's X+1 has 43
+ports, fa_1's A+6 has 60), so the reduced netlists hold 1.1 (a222oi_1) to
+10.8 (fa_1) times the elements of the full ones, against 1.1 to 4.6 times
+on the raw RC netlists. The run times of section 6 show the cost, and the
+transient decks solve with KLU to bear it (section 5).
 
 5. Characterisation
 ===================
@@ -498,9 +503,13 @@ there can stay.
 6. Measured figures
 ===================
 
-The figures below come from ``make SET=library flow`` at commit cb5aa9d,
-run on 2026-12-20 on 6 cores of an 8-core machine, with its trial
-``signoff run --only liberty,reference`` of every cell.
+Table 6.1, the leave-outs and the histogram below come from ``make``
+started at commit fde4f9a on the corrected netlists, run on 2026-12-21 on
+4 cores of an 8-core machine (56 min), with its trial ``signoff run
+--only liberty,reference`` of every cell. The other figures of this
+section come from ``make SET=library flow`` at commit cb5aa9d on the raw
+RC netlists, before the capacitance correction, unless they name their
+run.
 
 The median error against the kit's tables is the library's at a corner
 (signoff's reference check) over every delay and slew entry. Constraints
@@ -521,104 +530,105 @@ gives each cell's entries and its place in that order.
      - Beyond 10%
      - Excess
      - Leaves
-   * - a222oi_1
-     - 1204
-     - 18.8%
-     - 156
-     - 1048
-     - 892
+   * - fa_1
+     - 1540
+     - 18.1%
+     - 245
+     - 1295
+     - 1050
      - 1
    * - mux4_2
      - 1400
-     - 12.9%
-     - 358
-     - 1042
-     - 684
+     - 13.3%
+     - 346
+     - 1054
+     - 708
      - 2
-   * - fa_1
-     - 1512
-     - 13.8%
-     - 572
-     - 940
-     - 368
+   * - a222oi_1
+     - 1204
+     - 13.3%
+     - 452
+     - 752
+     - 300
      - 3
    * - nand2_1
-     - 448
-     - 19.4%
-     - 48
-     - 400
-     - 352
+     - 476
+     - 13.4%
+     - 115
+     - 361
+     - 246
      - 4
    * - ebufn_2
      - 192
-     - 18.0%
-     - 9
-     - 183
-     - 174
+     - 18.4%
+     - 6
+     - 186
+     - 180
      - 5
-   * - inv_1
-     - 400
-     - 15.3%
-     - 150
-     - 250
-     - 100
-     - stays
    * - dfxtp_1
      - 168
-     - 9.3%
-     - 90
-     - 78
-     - -12
-     - stays
+     - 14.6%
+     - 59
+     - 109
+     - 50
+     - 6
    * - sdfxtp_1
      - 168
-     - 8.6%
-     - 92
-     - 76
-     - -16
+     - 14.1%
+     - 60
+     - 108
+     - 48
+     - 7
+   * - inv_1
+     - 400
+     - 12.4%
+     - 179
+     - 221
+     - 42
      - stays
    * - buf_8
      - 196
-     - 6.0%
-     - 135
-     - 61
-     - -74
+     - 7.5%
+     - 128
+     - 68
+     - -60
      - stays
    * - library
-     - 5688
-     - 14.7%
-     - 1610
-     - 4078
-     - 2468
+     - 5744
+     - 14.2%
+     - 1590
+     - 4154
+     - 2564
      - 
 
 ``signoff run signoff/library.toml`` on the written Liberty of that run
-ends SIGNOFF OPEN, with only the five cells left out open. Its logic check
-passed 4 of 4 items and its arcs check 73 of 73, among them the setup,
-hold and pulse width of both flip-flops, which signoff simulates at one
-grid point and 30% short of the value.
+ends SIGNOFF OPEN, with only the seven cells left out open. Its logic
+check passed 2 of 2 items and its arcs check 24 of 24.
 
-With every cell the library's median is 14.71%. After each leave-out it is
-13.64%, 14.48%, 15.17%, 13.38% and 9.98%, so the written Liberty holds
-buf_8, inv_1, dfxtp_1 and sdfxtp_1. The CI sample (buf_8, inv_1, mux4_2,
-ebufn_2 and dfxtp_1) gives 13.05% with every cell. mux4_2, ebufn_2 and
-inv_1 leave in turn (13.81%, 10.25% and 6.74%), so its Liberty holds buf_8
-and dfxtp_1. The errors of every entry of the whole library fall as
+With every cell the library's median is 14.17%. After each leave-out it is
+13.41%, 13.44%, 13.61%, 13.84%, 11.76%, 10.96% and 9.04%, so the written
+Liberty holds buf_8 and inv_1. The CI sample (buf_8, inv_1, mux4_2,
+ebufn_2 and dfxtp_1) gives 13.45% with every cell. mux4_2, ebufn_2 and
+dfxtp_1 leave in turn (13.82%, 10.99% and 9.04%), so its Liberty holds
+buf_8 and inv_1 too. Every cell runs slow against the kit. The signed
+median of the delay entries lies between +6.3% (buf_8) and +17.4%
+(ebufn_2), and of the slew entries between +10.5% (inv_1) and +24.3%
+(dfxtp_1). The errors of every entry of the whole library fall as
 follows, in bins of 5%.
 
 ::
 
-      0 - 5 %     474
-     5 - 10 %    1136
-    10 - 15 %    1292
-    15 - 20 %    1030
-    20 - 25 %     618
-    25 - 30 %     653
-    30 - 35 %     231
-    35 - 40 %     126
-    40 - 45 %      64
-    45 - 50 %      22
-       > 50 %      42
+      0 - 5 %     379
+     5 - 10 %    1211
+    10 - 15 %    1463
+    15 - 20 %    1050
+    20 - 25 %     716
+    25 - 30 %     637
+    30 - 35 %     156
+    35 - 40 %      70
+    40 - 45 %      26
+    45 - 50 %      10
+       > 50 %      26
 
 Against direct ngspice runs of the full extracted netlists,
 ``signoff run --only arcs`` was run on the trial Liberty of all nine cells
@@ -1399,11 +1409,14 @@ Each fault of the specification is a patch under ``tests/faults`` and a
 [[fault]] entry of ``signoff/sorrel.toml``. Signoff applies the patch to
 a copy of the project, and ``make faults`` reduces and checks a fixed set
 of five networks again: tree_300, tree_1000 and bus_2400, and the cell
-networks buf_8 a_27_47 and fa_1 A. The module is run from the working
+networks buf_8 X+1 and fa_1 A+6 (on the corrected netlists the couplings
+of buf_8's a_27_47 and fa_1's A join them to other nets). The module is
+run from the working
 folder, so that the copy runs its own patched sources.
 
-Table 10.1 gives the rows that fail under each patch, from ``signoff run
---only faults`` on 2026-12-20.
+Table 10.1 gives the rows that fail under each patch, from the faults
+check of ``signoff run signoff/sorrel.toml`` at commit fa77169 on the
+corrected netlists.
 
 .. list-table:: Table 10.1  Faults and the rows that catch them
    :header-rows: 1
@@ -1413,7 +1426,7 @@ Table 10.1 gives the rows that fail under each patch, from ``signoff run
      - Rows that fail
    * - least_dominant
      - sort of level two reversed
-     - dominance on all five networks
+     - dominance on four of the five networks (all but buf_8 X+1)
    * - zeroth_moment
      - Arnoldi started at AR
      - block moments at j = 0, DC and first moment, level-one
@@ -1447,13 +1460,12 @@ classes or more. With the hand-written test Liberty
 inverters and 24 two-input NAND gates. A Liberty that holds fa_1 fails,
 because ABC warns that it ignores multi-output cells.
 
-The CI sample's Liberty keeps buf_8 and dfxtp_1 after the kit-median
-leave-outs. ``dfflibmap`` maps the four flip-flops to dfxtp_1, but ABC
-refuses a library of one combinational cell class, so the miss is listed
-as ``map:build/lib/tt/sorrel_tt``. The whole library keeps buf_8, inv_1,
-dfxtp_1 and sdfxtp_1, two combinational cell classes, and its miss is
-listed as ``map:build/library/tt/sorrel_tt``. The design is not changed to
-need fewer cells.
+The CI sample's Liberty and the whole library's keep buf_8 and inv_1 after
+the kit-median leave-outs on the corrected netlists. Neither holds a
+flip-flop, so ``dfflibmap`` finds none and Yosys stops, and the misses are
+listed as ``map:build/lib/tt/sorrel_tt`` and
+``map:build/library/tt/sorrel_tt``. The design is not changed to need
+fewer cells.
 
 12. Parts not built yet
 =======================
