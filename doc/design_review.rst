@@ -112,11 +112,12 @@ Table 1.1 lists the findings.
        12% median at the points signoff samples, above the 10% bound.
      - critical, open
      - Measured with the first Liberty. buf_8 and inv_1 together gave
-       11.0%, buf_8 alone 5.95% and inv_1 alone 15.3%. The kit's plain
-       netlist of inv_1 is itself 20.4% slower than the kit's cell_rise
-       table, so the gap lies between that table and the current device
-       models. Cells are left out by the rule of row 14 and listed with
-       their medians. No bound was widened.
+       11.0%, buf_8 alone 5.95% and inv_1 alone 15.3%. Row P8 then
+       corrected the capacitance of the RC extraction, and row 22 measured
+       the cause: the C-only netlists lie within 10% for all nine cells
+       and the corrected RC netlists for buf_8 alone, so the gap is the
+       resistance that Magic extracts. Cells are left out by the rule of
+       row 14 and listed with their medians. No bound was widened.
      - The reference check of ``signoff run`` in CI, ``sorrel check
        median`` and the rows ``NAME:liberty:CELL/tt/present``.
    * - 10
