@@ -169,14 +169,13 @@ def read_figure(path, name, corner_name):
     return float(found[0])
 
 
-def read_entries(path, cells):
-    """{cell: [error, %]} of every delay and slew entry in signoff's
-    reference CSV. Every cell of the trial must have entries, and every
-    row must parse."""
+def reference_entries(path):
+    """[(line, row, own, kit)] of every delay and slew entry in signoff's
+    reference CSV, every row parsed and checked."""
     path = Path(path)
     if not path.is_file():
         raise MedianError(f"reference entries missing: {path}")
-    errors = {}
+    entries = []
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
@@ -199,9 +198,18 @@ def read_entries(path, cells):
                                   f"is not a number") from None
             if not (math.isfinite(own) and math.isfinite(kit)) or kit <= 0.0:
                 raise MedianError(f"{path}:{number}: own_ps {own} against kit_ps {kit}")
-            if row[0] not in cells:
-                raise MedianError(f"{path}:{number}: cell {row[0]} is not in the trial Liberty")
-            errors.setdefault(row[0], []).append(error_pct(own, kit))
+            entries.append((number, row, own, kit))
+    return entries
+
+
+def read_entries(path, cells):
+    """{cell: [error, %]} of every delay and slew entry in signoff's
+    reference CSV. Every cell of the trial must have entries."""
+    errors = {}
+    for number, row, own, kit in reference_entries(path):
+        if row[0] not in cells:
+            raise MedianError(f"{path}:{number}: cell {row[0]} is not in the trial Liberty")
+        errors.setdefault(row[0], []).append(error_pct(own, kit))
     missing = [cell for cell in cells if cell not in errors]
     if missing:
         raise MedianError(f"{path}: no entry of {', '.join(missing)}")

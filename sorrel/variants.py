@@ -2,7 +2,6 @@
 # variants.py  Kit median of three netlists of each cell
 # ----------------------------------------------------------------------
 
-import csv
 import re
 import statistics
 import subprocess
@@ -48,18 +47,10 @@ def variants(extracted=Path("build/extracted"), out=OUT):
 
 def _cards(path):
     """(line number, words) of each card, continuation lines joined."""
-    cards = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not cards:
-                raise VariantError(f"{path}:{number}: continuation line with nothing to continue")
-            cards[-1] = (cards[-1][0], cards[-1][1] + line[1:].split())
-            continue
-        cards.append((number, line.split()))
-    return cards
+    try:
+        return [(number, card.split()) for number, card in netlist._cards(path)]
+    except netlist.NetlistError as error:
+        raise VariantError(str(error)) from None
 
 
 def kit_subckt(cell, source):
@@ -163,29 +154,14 @@ def run_label(folder="."):
 def read_keys(path):
     """{cell: {(arc, timing_type, table, index): [error, %]}} of the delay
     and slew entries of signoff's reference CSV."""
-    path = Path(path)
-    if not path.is_file():
-        raise VariantError(f"reference entries missing: {path}")
+    try:
+        entries = median.reference_entries(path)
+    except median.MedianError as error:
+        raise VariantError(str(error)) from None
     keys = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or tuple(header) != median.COLUMNS:
-            raise VariantError(f"{path}:1: columns {header}, expected "
-                               f"{', '.join(median.COLUMNS)}")
-        for number, row in enumerate(reader, 2):
-            if len(row) != len(median.COLUMNS):
-                raise VariantError(f"{path}:{number}: {len(row)} fields, expected "
-                                   f"{len(median.COLUMNS)}")
-            if row[3] not in median.TABLES:
-                continue
-            try:
-                error = median.error_pct(float(row[5]), float(row[6]))
-            except (ValueError, ZeroDivisionError):
-                raise VariantError(f"{path}:{number}: own_ps '{row[5]}' or kit_ps '{row[6]}' "
-                                   f"is not a number") from None
-            key = (row[1], row[2], row[3], row[4])
-            keys.setdefault(row[0], {}).setdefault(key, []).append(error)
+    for _, row, own, kit in entries:
+        key = (row[1], row[2], row[3], row[4])
+        keys.setdefault(row[0], {}).setdefault(key, []).append(median.error_pct(own, kit))
     return keys
 
 
