@@ -980,39 +980,42 @@ more than the C-only ones for eight of the nine cells.
 =========
 
 Table 7.1 gives the time of each step of ``make check`` on 2 cores, from
-the CI run of 2026-12-20 on a fresh clone held to 2 cores with
-``taskset`` (commit cb5aa9d). The steps were read from the stamps of the
-stages and from signoff's log.
+``.ci/run`` on a fresh clone at commit 0c21bc4 held to 2 cores with
+``taskset``, on the corrected netlists. The steps were read from the
+stamps of the stages, and the sign-off is the rest of the whole run.
 
 .. list-table:: Table 7.1  CI budget on 2 cores
    :header-rows: 1
 
    * - Step
      - Seconds
-   * - virtual environment, packages, unit tests (492) and extraction of
-       9 cells
-     - 205
-   * - reduce and check 92 networks, report, playback
-     - 37
+   * - virtual environment, packages, unit tests (645) and extraction of
+       9 cells, RC and C-only
+     - 293
+   * - reduce and check 60 networks, report, playback
+     - 38
    * - characterise the sample of 5 cells
-     - 653
-   * - kit median, trial sign-off
-     - 3
+     - 1176
    * - unseen points of 5 cells, full and reduced netlists
-     - 106
-   * - driver of 22 arcs and edges, mapping
-     - 52
-   * - transient check of 92 networks
-     - 221
+     - 145
+   * - kit median, trial sign-off, mapping
+     - 3
+   * - driver of 22 arcs and edges
+     - 55
+   * - transient check of 60 networks
+     - 295
    * - admittance reference of 15 networks
-     - 16
+     - 10
+   * - shorted resistors against C-only, inv_1 and mux4_2
+     - 47
    * - signoff run with 3 faults
-     - 64
+     - 48
    * - whole CI run
-     - 1357
+     - 2110
 
-Table 7.2 gives the characterisation by stage, from the CI run above (CI
-sample, 2 cores) and from the run of section 6 (whole library, 6 cores).
+Table 7.2 gives the characterisation by stage on the raw RC netlists,
+from the CI run at commit cb5aa9d (CI sample, 2 cores) and from the run
+of section 6 at that commit (whole library, 6 cores).
 Each ngspice run walks up to 25 points, and a constraint search runs 14
 ngspice processes of up to 9 probes.
 
@@ -1055,12 +1058,13 @@ ngspice processes of up to 9 probes.
      - 
      - 888
 
-The whole CI run takes 23 min of the 60 allowed. The steps that each
-corner repeats (characterisation, kit median, unseen points and the arcs
-of signoff) take about 13 min, so two more corners at the same cost bring
-CI to about 49 min, and the energy taken from the timing runs adds little
-to that. The hidden-power runs of the power part and any cell added to the
-sample come out of the remaining 11 min.
+The whole CI run takes 35 min of the 60 allowed, against 23 min on the
+raw RC netlists, because the reduced models of the merged networks are
+dense (section 4). The steps that each corner repeats (characterisation,
+kit median, unseen points and the arcs of signoff) take about 22 min, so
+a second corner at the same cost would bring CI to about 57 min. More
+corners, the hidden-power runs of the power part and any cell added to the
+sample therefore need the characterisation to run faster first.
 
 8. Generated RC nets
 ====================
