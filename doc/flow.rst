@@ -26,6 +26,10 @@ Table 1.1 lists the stages.
      - ``sorrel extract``
      - kit GDS
      - ``build/extracted/CELL.spice``, ``raw-rc/`` and ``c-only/``
+   * - shorted resistors
+     - ``sorrel check shorted``
+     - corrected and C-only netlists of inv_1 and mux4_2
+     - ``build/reports/shorted.json`` and ``shorted.txt``
    * - generate (committed)
      - ``sorrel generate``
      - kit Magic tech file
@@ -72,6 +76,10 @@ Table 1.1 lists the stages.
      - ``sorrel check map``
      - Liberty, ``tests/cases/paths/small.v``
      - ``build/reports/SET/map.json``
+   * - netlist variants (``make variants``, outside the flow)
+     - ``sorrel variants``
+     - corrected RC, C-only and the kit's plain netlists
+     - ``build/reports/variants.txt`` and ``.json``
 
 SET is ``sample`` for the CI sample (configuration ``signoff/sorrel.toml``,
 NAME ``sorrel``) and ``library`` for the whole library
