@@ -5,6 +5,8 @@
 import re
 from pathlib import Path
 
+from . import kit
+
 PENDING = Path("signoff/pending")
 
 
@@ -90,3 +92,20 @@ def report(kind, misses, rows, scope=None, errors=None):
     for row in stale:
         print(f"FAIL {row}: listed in {PENDING} but nothing misses under it; remove the row")
     return not unlisted and not stale and not errors
+
+
+def each_cell(cells, check):
+    """({full name: entry}, misses, errors) of CHECK(full name), which
+    returns (entry, misses), run on each cell. A cell whose check can't
+    run is an error under its short name, so it fails whatever the list
+    says."""
+    entries, misses, errors = {}, {}, {}
+    for cell in cells:
+        try:
+            entry, found = check(kit.full_name(cell))
+        except Exception as error:  # a check that can't run fails, naming the cell
+            errors[kit.short_name(cell)] = f"{type(error).__name__}: {error}"
+            continue
+        entries[kit.full_name(cell)] = entry
+        misses.update(found)
+    return entries, misses, errors

@@ -249,15 +249,9 @@ def run(cells, corner_name="tt", jobs=2, run_root=RUN_ROOT, pending_path=pending
         errors = {kit.short_name(cell): f"limits: {error}" for cell in cells}
     report = {"corner": corner_name, "point": POINT, "slew_ps": SLEW * 1e12, "load_ff": LOAD * 1e15,
               "bound_pct": percent, "cells": {}}
-    for cell in cells if percent is not None else []:
-        try:
-            entry, found = check_cell(kit.full_name(cell), corner_name, percent, jobs, run_root,
-                                      netlists)
-        except Exception as error:  # a check that can't run fails, naming the cell
-            errors[kit.short_name(cell)] = f"{type(error).__name__}: {error}"
-            continue
-        report["cells"][kit.full_name(cell)] = entry
-        misses.update(found)
+    if percent is not None:
+        report["cells"], misses, errors = pending.each_cell(
+            cells, lambda name: check_cell(name, corner_name, percent, jobs, run_root, netlists))
     report["errors"] = errors
     files.write_json(out, report, indent=1)
     if report["cells"]:

@@ -240,15 +240,9 @@ def run(cells, corner_name, jobs=2, run_root="build/runs", pending_path=pending.
     for key in broad:
         print(f"FAIL {key}: an accuracy gate cannot stand on {pending_path}; "
               f"list each miss by cell, arc, edge and point")
-    report, misses, errors = {"corner": corner_name, "limits": limits, "cells": {}}, {}, {}
-    for cell in cells:
-        try:
-            entry, found = check_cell(kit.full_name(cell), corner_name, limits, jobs, run_root, grids)
-        except Exception as error:  # a check that can't run fails, naming the cell
-            errors[kit.short_name(cell)] = f"{type(error).__name__}: {error}"
-            continue
-        report["cells"][kit.full_name(cell)] = entry
-        misses.update(found)
+    report = {"corner": corner_name, "limits": limits, "cells": {}}
+    report["cells"], misses, errors = pending.each_cell(
+        cells, lambda name: check_cell(name, corner_name, limits, jobs, run_root, grids))
     report["errors"] = errors
     files.write_json(out, report, indent=1)
     text = table(report)

@@ -81,3 +81,15 @@ def test_rows_under_an_item_that_could_not_run_are_not_stale():
 def test_item_both_measured_and_not_run_is_refused():
     with pytest.raises(ValueError, match="both measured and not run"):
         pending.report("map", {"lib/a": "x"}, {}, errors={"lib/a": "y"})
+
+
+def test_each_cell_keeps_a_check_that_cannot_run_apart():
+    def check(name):
+        if name.endswith("inv_1"):
+            raise OSError("no netlist")
+        return {"rows": 1}, {f"{name}/A:delay": "6% against 5%"}
+
+    entries, misses, errors = pending.each_cell(["inv_1", "buf_8"], check)
+    assert entries == {"sky130_fd_sc_hd__buf_8": {"rows": 1}}
+    assert misses == {"sky130_fd_sc_hd__buf_8/A:delay": "6% against 5%"}
+    assert errors == {"inv_1": "OSError: no netlist"}
