@@ -2,6 +2,7 @@
 * Both edges of one arc at each (input slew, load) point, in one run.
 * The default chgtol (1e-14 C) lets the step control pass over an output
 * edge that is short against a slow input ramp, so it is tightened here.
+* The load hangs behind a 0 V source, whose current is the load's charge.
 * Gear integration is used because the trapezoidal rule rings on a
 * macromodel whose couplings of opposite sign cancel to a small state
 * capacitance, until the step falls below its floor.
@@ -13,7 +14,8 @@
 {{SOURCES}}
 vin {{INPUT}} 0 pulse(0 {{VDD}} 10p 10p 10p 1n 4n)
 xdut {{PORTS}} {{SUBCKT}}
-cload {{OUTPUT}} 0 1f
+vload {{OUTPUT}} load 0
+cload load 0 1f
 
 .control
 * Each vector carries one spare value at its end, because ngspice cannot
@@ -42,6 +44,12 @@ while k < count
   let limit  = limits[k]
   let period = 2 * stop
   let finish = stop + step
+  let quiet  = start / 2
+  let back   = turn - width / 2
+  let middle = turn - width * 0.3
+  let end    = turn - width / 10
+  let back2  = stop - width * 0.4
+  let middle2 = stop - width * 0.2
   alter @vin[pulse] = [ 0 {{VDD}} $&start $&rise $&fall $&width $&period ]
   alter cload = $&load
   tran $&step $&finish 0 $&limit
@@ -59,6 +67,8 @@ while k < count
   echo "sorrel $&k delay_second $&delay_second"
   echo "sorrel $&k slew_second $&slew_second"
   echo "sorrel $&k rest_second $&rest_second"
+{{ENERGY}}
+{{RESTS}}
   destroy all
   let k = k + 1
 end

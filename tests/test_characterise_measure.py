@@ -45,7 +45,7 @@ def test_delay_and_slew_of_one_rc(tmp_path):
     for k, load in enumerate(loads):
         tau = 10e3 * load
         for edge in ("rise", "fall"):
-            delay, slew = found["A->Y"][edge][k]
+            delay, slew, _ = found["A->Y"][edge][k]
             # A 5 ps slew is a near step: 0.69 RC and 1.39 RC by hand.
             assert delay == pytest.approx(math.log(2) * tau, rel=0.01), (edge, load)
             assert slew == pytest.approx(math.log(4) * tau, rel=0.01), (edge, load)
@@ -59,7 +59,7 @@ def test_inverter_edges_against_a_second_deck(tmp_path):
     # swapped edge or sense cannot pass.
     assert abs(own["rise_delay"] - own["fall_delay"]) > 0.1 * own["fall_delay"]
     for edge in ("rise", "fall"):
-        delay, slew = found["A->Y"][edge][0]
+        delay, slew, _ = found["A->Y"][edge][0]
         assert delay == pytest.approx(own[f"{edge}_delay"], rel=0.01)
         assert slew == pytest.approx(own[f"{edge}_slew"], rel=0.01)
 

@@ -11,9 +11,12 @@ from .. import kit
 TEMPLATES = Path(__file__).resolve().parent.parent.parent / "templates"
 FIELD     = re.compile(r"\{\{([A-Z_]+)\}\}")
 
-# Time before the first input edge, and the least settling time after one
+# Time before the first input edge, and the least settling time after one.
+# Some internal nodes settle long after the output (mux4_2's supply current
+# decays with 0.2 ns from S1 once X has settled at 86.6 ps and 8 fF), and
+# the energy window must hold them.
 LEAD   = 20e-12
-QUIET  = 50e-12
+QUIET  = 1e-9
 
 # Settling time after an edge, in output slews. The output of a single
 # pole has settled to 0.1% of the swing after 5 of its 20-80% slews.
@@ -77,6 +80,81 @@ def common(cell, netlist, corner_name, header, held=None):
 
 
 # ----------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------
+
+@dataclass
+class EnergyWindow:
+    """One event window of a run, by the names of its .control variables:
+    it runs from START to STOP, and its supply currents are sampled at
+    the three equally spaced times TAIL, the last at or before STOP."""
+    name: str
+    start: str
+    stop: str
+    tail: tuple
+
+
+def powered(cell, header):
+    """Supply pins above 0 V, whose charge costs energy."""
+    found = [pin for pin in cell.supplies if header.supply(pin) != 0.0]
+    if not found:
+        raise DeckError(f"{cell.full}: no supply above 0 V")
+    return found
+
+
+def energy_lines(cell, header, windows, loads, quiet):
+    """.control lines that measure and echo, in each of WINDOWS, the charge
+    of every powered supply source and its current at the window's tail
+    samples, and the charge into each load source of LOADS {output:
+    source name}; and each supply's current at the time variable QUIET."""
+    lines = []
+
+    def measure(name, what):
+        lines.append(f"  meas tran {name} {what}")
+        lines.append(f'  echo "sorrel $&k {name} $&{name}"')
+
+    for pin in powered(cell, header):
+        source = f"vsupply_{pin.lower()}"
+        measure(f"i_quiet_{pin.lower()}", f"find i({source}) at=$&{quiet}")
+        for window in windows:
+            measure(f"q_{window.name}_{pin.lower()}",
+                    f"integ i({source}) from=$&{window.start} to=$&{window.stop}")
+            for number, time in enumerate(window.tail):
+                measure(f"i_{window.name}{number}_{pin.lower()}", f"find i({source}) at=$&{time}")
+    for output, source in loads.items():
+        for window in windows:
+            measure(f"q_{window.name}_load_{output.lower()}",
+                    f"integ i({source}) from=$&{window.start} to=$&{window.stop}")
+    return "\n".join(lines)
+
+
+def energy_names(cell, header, windows, outputs):
+    """Record names that energy_lines echoes."""
+    names = []
+    for pin in powered(cell, header):
+        names.append(f"i_quiet_{pin.lower()}")
+        for window in windows:
+            names.append(f"q_{window.name}_{pin.lower()}")
+            names += [f"i_{window.name}{number}_{pin.lower()}" for number in range(len(window.tail))]
+    for output in outputs:
+        names += [f"q_{window.name}_load_{output.lower()}" for window in windows]
+    return names
+
+
+def rest_lines(outputs, windows):
+    """.control lines that echo the level of each of OUTPUTS at the end of
+    each window, so that an output outside the arc can be seen to have
+    settled too."""
+    lines = []
+    for output in outputs:
+        for window in windows:
+            name = f"rest_{window.name}_{output.lower()}"
+            lines.append(f"  meas tran {name} find v({output}) at=$&{window.stop}")
+            lines.append(f'  echo "sorrel $&k {name} $&{name}"')
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
 # Timing arc
 # ----------------------------------------------------------------------
 
@@ -111,9 +189,15 @@ def timing(slew, load, output_slew, header):
     return Timing(slew, load, settle, LEAD, rise, fall, width, turn, stop, stop / STEPS, limit)
 
 
+ARC_ENERGY = [EnergyWindow("first", "start", "turn", ("back", "middle", "end")),
+              EnergyWindow("second", "turn", "stop", ("back2", "middle2", "stop"))]
+
+
 def arc_deck(cell, arc, state, sense, netlist, corner_name, header, windows, klu=True):
     """Deck of one arc in one side state over the WINDOWS (Timing) list,
-    solved with KLU or with ngspice's default sparse solver."""
+    solved with KLU or with ngspice's default sparse solver. The first
+    output edge's energy window runs from the input's rise to its fall,
+    and the second's from there to the end of the run."""
     values = common(cell, netlist, corner_name, header, held=state)
     vdd = header.voltage
     first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
@@ -125,7 +209,10 @@ def arc_deck(cell, arc, state, sense, netlist, corner_name, header, windows, klu
 
     first_from, first_to = slew_levels(first)
     second_from, second_to = slew_levels(second)
+    others = [pin.name for pin in cell.outputs if pin.name != arc.output]
     values.update({
+        "ENERGY":        energy_lines(cell, header, ARC_ENERGY, {arc.output: "vload"}, "quiet"),
+        "RESTS":         rest_lines(others, ARC_ENERGY),
         "ARC":           f"{arc.input} to {arc.output}",
         "INPUT":         arc.input,
         "OUTPUT":        arc.output,

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import runner
+from .. import power, runner
 from . import decks, grid
 from .cells import when
 
@@ -64,30 +64,61 @@ def sense_of(cell, arc, state):
 
 
 def run_arc(job):
-    """{point number: {"rise": (delay, slew), "fall": (delay, slew)}} in
-    seconds, output edges."""
+    """{point number: {"rise": (delay, slew, energy), "fall": ...}} in
+    seconds and joules, output edges."""
     sense = sense_of(job.cell, job.arc, job.state)
     windows = [decks.timing(slew, load, estimate, job.header) for slew, load, estimate in job.points]
     deck, first, second = decks.arc_deck(job.cell, job.arc, job.state, sense, job.netlist,
                                          job.corner_name, job.header, windows, job.klu)
     names = {k: f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
              for k, (slew, load, _) in enumerate(job.points)}
+    others = [pin.name for pin in job.cell.outputs if pin.name != job.arc.output]
     expect = ("delay_first", "slew_first", "rest_first",
-              "delay_second", "slew_second", "rest_second")
+              "delay_second", "slew_second", "rest_second",
+              *decks.energy_names(job.cell, job.header, decks.ARC_ENERGY, [job.arc.output]),
+              *[f"rest_{window.name}_{pin.lower()}" for pin in others for window in decks.ARC_ENERGY])
     folder = runner.folder(job.folder.parent, job.folder.name)
     result = runner.run(deck, folder, job.label, names, expect)
 
     vdd = job.header.voltage
+    returned = power.load_limits()[2]
     measured = {}
-    for k in range(len(job.points)):
+    for k, window in enumerate(windows):
         record = result.records[str(k)]
+        where = f"{job.label} at {names[k]}"
         point = {}
         for order, edge in (("first", first), ("second", second)):
-            point[edge] = settled_edge(f"{job.label} at {names[k]}", edge, vdd,
-                                       record[f"rest_{order}"], record[f"delay_{order}"],
-                                       record[f"slew_{order}"])
+            delay, slew = settled_edge(where, edge, vdd, record[f"rest_{order}"],
+                                       record[f"delay_{order}"], record[f"slew_{order}"])
+            for pin in others:
+                settled_rail(where, pin, vdd, record[f"rest_{order}_{pin.lower()}"])
+            event = energy_window(job.cell, job.header, record, order, window,
+                                  {job.arc.output: edge})
+            energy = power.internal_energy(event, vdd, f"{where}, output {edge}", returned)
+            point[edge] = (delay, slew, energy)
         measured[k] = point
     return measured
+
+
+def energy_window(cell, header, record, order, window, edges):
+    """power.Window of the FIRST or SECOND edge of an arc run. The first
+    ends in the state between the edges, whose leakage is the limit its
+    tail decays to. The second ends in the state before the first edge,
+    sampled ahead of it."""
+    supplies = decks.powered(cell, header)
+    length = window.turn - window.start if order == "first" else window.stop - window.turn
+    # ngspice gives a source's current into its + node, so a cell that
+    # draws from a supply gives a negative value
+    leakage = {} if order == "first" else {pin: -record[f"i_quiet_{pin.lower()}"] for pin in supplies}
+    return power.Window(
+        length=length,
+        volts={pin: header.supply(pin) for pin in supplies},
+        charges={pin: -record[f"q_{order}_{pin.lower()}"] for pin in supplies},
+        tail={pin: tuple(-record[f"i_{order}{number}_{pin.lower()}"] for number in range(3))
+              for pin in supplies},
+        spacing=0.2 * window.width, leakage=leakage,
+        loads={output: record[f"q_{order}_load_{output.lower()}"] for output in edges},
+        edges=edges)
 
 
 def settled_edge(where, edge, vdd, rest, delay, slew):
@@ -100,6 +131,14 @@ def settled_edge(where, edge, vdd, rest, delay, slew):
     if slew <= 0.0:
         raise MeasureError(f"{where}: {edge} slew is {slew:g} s")
     return delay, slew
+
+
+def settled_rail(where, pin, vdd, rest):
+    """An output outside the arc must rest within SETTLED of a rail at the
+    end of each window, whichever rail it holds."""
+    if min(abs(rest), abs(rest - vdd)) > SETTLED * vdd:
+        raise MeasureError(f"{where}: output {pin} had not settled at the end of the window "
+                           f"({rest:.4g} V)")
 
 
 def arc_jobs(cell, arc, netlist, corner_name, header, points, drive, run_root, tag, state=None):
