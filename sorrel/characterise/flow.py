@@ -248,6 +248,24 @@ def tables(work):
     return found
 
 
+def power_tables(work):
+    """writer.Power of each characterised side state of a work item, or an
+    empty list where its runs measure no energy. An arc with one
+    characterised state carries no `when`, as its timing does not."""
+    points = [(slew, load) for slew in work.slews for load in work.loads]
+    found = []
+    for number, state in enumerate(states_of(work)):
+        measured = work.by_state.get(number, {})
+        if any(len(measured[point][edge]) < 3 or measured[point][edge][2] is None
+               for point in points for edge in ("rise", "fall")):
+            return []
+        tables = {f"{edge}_power": [[measured[(slew, load)][edge][2] for load in work.loads]
+                                    for slew in work.slews]
+                  for edge in ("rise", "fall")}
+        found.append(writer.Power(cells_module.when(state) if len(work.states) > 1 else "", tables))
+    return found
+
+
 def check_between(work, share, floor, margin):
     """Intervals of each index to split where interpolation misses a
     direct run by more than MARGIN of the bound. Keeps the worst miss as
@@ -550,7 +568,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         for work in works:
             if work.cell.full == cell.full:
                 model.timings.append(writer.Timing(work.arc.input, work.arc.output, work.arc.sense,
-                                                   work.slews, work.loads, tables(work), work.kind))
+                                                   work.slews, work.loads, tables(work), work.kind,
+                                                   power_tables(work)))
         if tristate.three_state_outputs(cell):
             model.note = tristate.note()
         measured.append(model)

@@ -54,6 +54,11 @@ class Header:
     def power(self, watts):
         return watts / self.scale["leakage_power_unit"]
 
+    def energy(self, joules):
+        """Energy in the unit of internal_power tables, the capacitive load
+        unit times the voltage unit squared."""
+        return joules / (self.capacitance_scale * self.scale["voltage_unit"] ** 2)
+
     def fraction(self, attribute):
         return self.thresholds[attribute] / 100.0
 

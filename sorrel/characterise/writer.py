@@ -36,6 +36,16 @@ class Timing:
     loads: list
     tables: dict        # name in TABLES -> rows over slews, columns over loads
     timing_type: str = "combinational"
+    powers: list = field(default_factory=list)     # [Power], on the same index
+
+
+@dataclass
+class Power:
+    """Internal energy of one arc in one side state, in joules, on the
+    arc's index. WHEN is empty where the arc's table stands for every
+    state."""
+    when: str
+    tables: dict        # rise_power and fall_power -> rows over slews, columns over loads
 
 
 @dataclass
@@ -139,6 +149,15 @@ def library_text(name, header, models, comment=""):
         if datas:
             put(f'    index_2 ("{", ".join(str(k + 1) for k in range(datas))}");')
         put("  }")
+    energies = sorted({(len(timing.slews), len(timing.loads))
+                       for model in models for timing in model.timings if timing.powers})
+    for slews, loads in energies:
+        put(f"  power_lut_template ({energy_template(slews, loads)}) {{")
+        put("    variable_1 : input_transition_time;")
+        put("    variable_2 : total_output_net_capacitance;")
+        put(f'    index_1 ("{", ".join(str(k + 1) for k in range(slews))}");')
+        put(f'    index_2 ("{", ".join(str(k + 1) for k in range(loads))}");')
+        put("  }")
     for slews, loads in shapes:
         put(f"  lu_table_template ({template(slews, loads)}) {{")
         put("    variable_1 : input_net_transition;")
@@ -155,6 +174,10 @@ def library_text(name, header, models, comment=""):
 
 def template(slews, loads):
     return f"delay_{slews}_{loads}"
+
+
+def energy_template(slews, loads):
+    return f"energy_{slews}_{loads}"
 
 
 def constraint_template(clocks, datas):
@@ -270,6 +293,10 @@ def cell_lines(model, header):
         put(f'      related_ground_pin : "{ground}";')
         for timing in model.timings:
             if timing.output == pin.name:
+                for item in timing.powers:
+                    lines += power_lines(timing, item, header, power)
+        for timing in model.timings:
+            if timing.output == pin.name:
                 lines += timing_lines(timing, header)
         put("    }")
     put("  }")
@@ -302,6 +329,32 @@ def timing_lines(timing, header):
     for table in UNDRIVEN.get(timing.timing_type, ()):
         put(f"        {table} (scalar) {{")
         put('          values ("0.0");')
+        put("        }")
+    put("      }")
+    return lines
+
+
+def power_lines(timing, item, header, power_pin):
+    lines = []
+    put = lines.append
+    put("      internal_power () {")
+    put(f'        related_pin : "{timing.input}";')
+    put(f'        related_pg_pin : "{power_pin}";')
+    if item.when:
+        put(f'        when : "{item.when}";')
+    name = energy_template(len(timing.slews), len(timing.loads))
+    for table in ("rise_power", "fall_power"):
+        values = item.tables.get(table)
+        if values is None:
+            raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
+        if len(values) != len(timing.slews) or any(len(line) != len(timing.loads) for line in values):
+            raise WriterError(f"{timing.input} to {timing.output}: {table} does not fit its index")
+        put(f"        {table} ({name}) {{")
+        put(f'          index_1 ("{row(timing.slews, header, header.time)}");')
+        put(f'          index_2 ("{row(timing.loads, header, header.capacitance)}");')
+        body = ", \\\n                  ".join(f'"{row(line, header, header.energy, 9)}"'
+                                           for line in values)
+        put(f"          values ({body});")
         put("        }")
     put("      }")
     return lines
