@@ -108,9 +108,14 @@ $(SET_STAMPS)/unseen: $(SET_STAMPS)/characterise $(JUDGED)
 	    --grids $(basename $(TRIAL)).json --config $(CONFIG) --out $(REPORTS)
 	@mkdir -p $(@D) && touch $@
 
-$(SET_STAMPS)/median: $(SET_STAMPS)/unseen $(JUDGED) $(CONFIG)
+# The unseen-point runs measure the energy at the grid corners too.
+$(SET_STAMPS)/power: $(SET_STAMPS)/unseen $(JUDGED)
+	$(SORREL) check power --cells $(CELLS) --unseen $(REPORTS)/playback.json --out $(REPORTS)
+	@mkdir -p $(@D) && touch $@
+
+$(SET_STAMPS)/median: $(SET_STAMPS)/unseen $(SET_STAMPS)/power $(JUDGED) $(CONFIG)
 	$(SORREL) check median --config $(CONFIG) --corner $(CORNER) --trial $(TRIAL) --out $(LIBERTY) \
-	    --unseen $(REPORTS)/playback.json
+	    --unseen $(REPORTS)/playback.json --energy $(REPORTS)/power.json
 	@touch $@
 
 $(SET_STAMPS)/map: $(SET_STAMPS)/median $(JUDGED) synth/map.ys tests/cases/paths/small.v

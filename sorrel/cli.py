@@ -108,6 +108,17 @@ def do_unseen(arguments):
     return 0 if ok else 1
 
 
+def do_power(arguments):
+    from . import pending, powercheck
+    try:
+        ok = powercheck.run(arguments.cells, unseen=Path(arguments.unseen),
+                            out=Path(arguments.out) / "power.json")
+    except pending.PendingError as error:
+        print(f"FAIL power: {error}", file=sys.stderr)
+        return 1
+    return 0 if ok else 1
+
+
 def do_shorted(arguments):
     from . import pending, shorted
     try:
@@ -151,7 +162,7 @@ def do_median(arguments):
         trial = arguments.trial or f"build/trial/{name}/{arguments.corner}/{name}_{arguments.corner}.lib"
         out = arguments.out or f"build/lib/{arguments.corner}/{name}_{arguments.corner}.lib"
         ok = median.run(arguments.config, arguments.corner, trial, out, arguments.unseen,
-                        reports=Path(trial).parent)
+                        reports=Path(trial).parent, energy=arguments.energy)
     except (median.MedianError, pending.PendingError) as error:
         print(f"FAIL median: {error}", file=sys.stderr)
         return 1
@@ -233,6 +244,12 @@ def main(argv=None):
     sub.add_argument("--netlists", default="build/extracted",
                      help="folder of CELL.spice and c-only/CELL.spice")
     sub.add_argument("--out", default="build/reports", help="folder of the report")
+    sub = checks.add_parser("power", help="energy of reduced netlists against the full ones")
+    sub.add_argument("--cells", nargs="*", default=CELLS)
+    sub.add_argument("--unseen", default="build/reports/playback.json",
+                     help="report of `sorrel check playback`, which holds the energies")
+    sub.add_argument("--out", default="build/reports", help="folder of the report")
+    sub.set_defaults(function=do_power)
     sub = checks.add_parser("median", help="kit median of the trial Liberty and its leave-outs")
     sub.add_argument("--config", default="signoff/sorrel.toml")
     sub.add_argument("--corner", default="tt")
@@ -240,6 +257,8 @@ def main(argv=None):
     sub.add_argument("--out", default=None, help="default build/lib/CORNER/NAME_CORNER.lib")
     sub.add_argument("--unseen", required=True, help="report of `sorrel check playback`; its "
                                                      "cells that miss are left out first")
+    sub.add_argument("--energy", default=None, help="report of `sorrel check power`; the internal "
+                                                    "power of its missed arcs is left out")
     sub.set_defaults(function=do_median)
 
     arguments = parser.parse_args(argv)

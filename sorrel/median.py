@@ -501,11 +501,13 @@ def cell_table(counts, outcome):
 # ----------------------------------------------------------------------
 
 def run(config, corner_name, trial_lib, out_path, unseen, pending_path=pending.PENDING,
-        limits_path=LIMITS, reports=REPORTS, command=("signoff",)):
+        limits_path=LIMITS, reports=REPORTS, command=("signoff",), energy=None):
     """Judge the trial Liberty's kit median at the corner, leave cells out
     until it holds, and compare the leave-outs with the list of unmet
     figures. The final Liberty is written only when the stage passes, so
-    that a stale list can't stand behind an up-to-date target."""
+    that a stale list can't stand behind an up-to-date target. ENERGY,
+    the report of `sorrel check power`, names the arcs whose internal
+    power leaves the cells that stay."""
     if Path(out_path).resolve() == Path(trial_lib).resolve():
         raise MedianError(f"{out_path}: the final Liberty would overwrite the trial")
     bound = load_bound(limits_path)
@@ -594,6 +596,14 @@ def run(config, corner_name, trial_lib, out_path, unseen, pending_path=pending.P
         print(f"FAIL median {corner_name}: every cell of {trial_lib} is left out")
         return False
     text = without_cells(Path(trial_lib).read_text(), left, note, trial_lib)
+    if energy is not None:
+        from .powercheck import missed_arcs, without_power
+        arcs = {cell: pins for cell, pins in missed_arcs(energy).items() if cell not in left}
+        text = without_power(text, arcs, trial_lib)
+        for cell, pins in sorted(arcs.items()):
+            print(f"median {corner_name}: internal power of {cell} "
+                  + ", ".join(f"{related} to {output}" for output, related in sorted(pins))
+                  + f" left out for energy misses ({energy})")
     files.write(out_path, text)
     print(f"median {corner_name}: {out_path} written with {len(cells) - len(left)} "
           f"of {len(cells)} cells")

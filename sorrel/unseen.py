@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import files, kit, pending
+from . import files, kit, pending, power
 from . import limits as limits_file
 from .flow import extracted_netlist, reduced_netlist
 
@@ -70,6 +70,12 @@ def choose(slews, loads, seed):
     raise UnseenError(f"no seeded point off the grid in {DRAWS} draws")
 
 
+def grid_corners(slews, loads):
+    """The four corners of a grid, where the energy is compared too."""
+    return {"fast_light": (slews[0], loads[0]), "fast_heavy": (slews[0], loads[-1]),
+            "slow_light": (slews[-1], loads[0]), "slow_heavy": (slews[-1], loads[-1])}
+
+
 def seed_of(cell, arc):
     return SEED ^ zlib.crc32(f"{cell} {arc}".encode())
 
@@ -96,6 +102,17 @@ def compare(full, reduced, limits):
         rows.append({"figure": figure, "full_ps": reference, "reduced_ps": value,
                      "error_ps": error, "bound_ps": allowed, "pass": abs(error) <= allowed})
     return rows
+
+
+def compare_energy(full, reduced, percent, floor):
+    """Row of one arc, edge and point: internal energy in fJ, full against
+    reduced, and whether it passes."""
+    for value, which in ((full, "full"), (reduced, "reduced")):
+        if len(value) < 3 or value[2] is None:
+            raise UnseenError(f"no energy measured on the {which} netlist")
+    error, allowed, passed = power.compare(full[2], reduced[2], percent, floor)
+    return {"full_fj": full[2] * 1e15, "reduced_fj": reduced[2] * 1e15, "error_fj": error * 1e15,
+            "bound_fj": allowed * 1e15, "pass": passed}
 
 
 def grids(path, cell):
@@ -152,12 +169,18 @@ def _run_task(task):
 
 
 def check_cell(cell, corner_name, limits, jobs, run_root, grid_report):
+    """Delay and slew at the unseen points, and energy there and at the
+    grid corners, of every arc of CELL, full against reduced. Returns the
+    report entry, the delay and slew misses and the energy misses."""
     from .characterise.flow import measure_points
     arcs = grids(grid_report, cell)
     chosen = {arc: choose(slews, loads, seed_of(cell, arc)) for arc, (slews, loads, _) in arcs.items()}
+    corners = {arc: grid_corners(slews, loads) for arc, (slews, loads, _) in arcs.items()}
     states = {arc: entry[2] for arc, entry in arcs.items() if entry[2] is not None}
     three_state = [arc for arc, entry in arcs.items() if entry[2] is None]
-    union = sorted({point for points in chosen.values() for point in points.values()})
+    union = sorted({point for table in (chosen, corners) for points in table.values()
+                    for point in points.values()})
+    percent, floor, _ = power.load_limits()
 
     timings, measured = {}, {}
     for which, path in (("full", extracted_netlist(cell)), ("reduced", reduced_netlist(cell))):
@@ -170,26 +193,42 @@ def check_cell(cell, corner_name, limits, jobs, run_root, grid_report):
                                                       corner_name, folder, jobs))
         timings[which] = round(time.time() - started, 2)
 
-    entry = {"seconds": timings, "arcs": {}, "missed": []}
-    misses = {}
+    entry = {"seconds": timings, "arcs": {}, "missed": [], "energy": {}, "energy_missed": []}
+    misses, energy_misses = {}, {}
     for arc, points in chosen.items():
         if arc not in measured["full"] or arc not in measured["reduced"]:
             raise UnseenError(f"{cell}: arc {arc} was not measured")
-        rows = []
-        for label, point in points.items():
+        rows, energies = [], []
+        for label, point in list(points.items()) + list(corners[arc].items()):
             position = union.index(point)
             for edge in ("rise", "fall"):
                 full = measured["full"][arc][edge][position]
                 reduced = measured["reduced"][arc][edge][position]
+                where = f"{kit.short_name(cell)}/{arc}/{edge}/{label}"
+                try:
+                    energy = compare_energy(full, reduced, percent, floor)
+                except (UnseenError, power.PowerError) as error:
+                    raise UnseenError(f"{where}: {error}") from None
+                energy.update(point=label, slew_ps=point[0] * 1e12, load_ff=point[1] * 1e15, edge=edge)
+                energies.append(energy)
+                if not energy["pass"]:
+                    energy_misses[f"{where}:energy"] = (
+                        f"{energy['error_fj']:+.3f} fJ against a bound of {energy['bound_fj']:.3f} fJ "
+                        f"({energy['full_fj']:.3f} fJ full)")
+                    entry["energy_missed"].append(f"{where}:energy")
+                if label not in points:
+                    continue
                 for row in compare(full, reduced, limits):
                     row.update(point=label, slew_ps=point[0] * 1e12, load_ff=point[1] * 1e15, edge=edge)
                     rows.append(row)
                     if not row["pass"]:
-                        item = f"{kit.short_name(cell)}/{arc}/{edge}/{label}:{row['figure']}"
+                        item = f"{where}:{row['figure']}"
                         misses[item] = (f"{row['error_ps']:+.2f} ps against a bound of "
                                         f"{row['bound_ps']:.2f} ps ({row['full_ps']:.2f} ps full)")
                         entry["missed"].append(item)
         entry["arcs"][arc] = rows
+        entry["energy"][arc] = energies
+    entry["energy_misses"] = energy_misses
     return entry, misses
 
 

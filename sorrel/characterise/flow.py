@@ -248,10 +248,21 @@ def tables(work):
     return found
 
 
+def power_when(work, state):
+    """`when` of the power group of one characterised side state. Several
+    characterised states each get their own. One state stands for the
+    whole arc, which needs no `when` unless the input has an arc of the
+    other sense to the same output, and then it gets the arc's states."""
+    if len(work.states) > 1:
+        return cells_module.when(state)
+    if not work.arc.suffix:
+        return ""
+    return " | ".join(f"({cells_module.when(other)})" for other in work.arc.states)
+
+
 def power_tables(work):
     """writer.Power of each characterised side state of a work item, or an
-    empty list where its runs measure no energy. An arc with one
-    characterised state carries no `when`, as its timing does not."""
+    empty list where its runs measure no energy."""
     points = [(slew, load) for slew in work.slews for load in work.loads]
     found = []
     for number, state in enumerate(states_of(work)):
@@ -262,7 +273,7 @@ def power_tables(work):
         tables = {f"{edge}_power": [[measured[(slew, load)][edge][2] for load in work.loads]
                                     for slew in work.slews]
                   for edge in ("rise", "fall")}
-        found.append(writer.Power(cells_module.when(state) if len(work.states) > 1 else "", tables))
+        found.append(writer.Power(power_when(work, state), tables))
     return found
 
 
