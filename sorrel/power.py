@@ -64,8 +64,11 @@ def left_after(tail, spacing, leakage=None, still=0.0):
     its end current is its leakage where none is known. A tail that
     decays geometrically toward its leakage leaves its excess at the end
     times the decay time, and where LEAKAGE is not known it is the limit
-    of that decay. Any other tail leaves its largest step for as long
-    again, and its end current, less a known leakage, for as long again."""
+    of that decay. Any other tail has turned about its final level, and
+    leaves its last step for as long again, and its end current, less a
+    known leakage, for as long again. Its earlier step is the event
+    coming to an end (mux4_2 from 74 nA to an overshoot of 0.2 nA) and
+    costs nothing more."""
     back, middle, end = tail
     first, second = back - middle, middle - end
     if max(abs(first), abs(second)) <= still:
@@ -77,7 +80,7 @@ def left_after(tail, spacing, leakage=None, still=0.0):
         floor = end - second * ratio / (1.0 - ratio) if leakage is None else leakage
         return abs(end - floor) * decay, floor
     floor = end if leakage is None else leakage
-    return max(abs(first), abs(second), abs(end - floor)) * spacing, floor
+    return (abs(second) + abs(end - floor)) * spacing, floor
 
 
 def internal_energy(window, vdd, where, returned_floor):
