@@ -158,6 +158,17 @@ def do_median(arguments):
     return 0 if ok else 1
 
 
+def do_energy_kit(arguments):
+    from . import energykit
+    try:
+        energykit.run(arguments.liberty, arguments.out, arguments.label, arguments.corner,
+                      arguments.cells)
+    except (energykit.EnergyKitError, kit.KitError) as error:
+        print(f"FAIL energy-kit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 # ----------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------
@@ -241,6 +252,17 @@ def main(argv=None):
     sub.add_argument("--unseen", required=True, help="report of `sorrel check playback`; its "
                                                      "cells that miss are left out first")
     sub.set_defaults(function=do_median)
+    sub = checks.add_parser("energy-kit", help="internal energy, rise plus fall, against the "
+                                               "kit's tables (reported, not judged)")
+    sub.add_argument("--liberty", required=True)
+    sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    sub.add_argument("--cells", nargs="*", default=None,
+                     help="cell names as in the Liberty, default every cell of it")
+    sub.add_argument("--label", required=True, help="the run named in the reports, e.g. the "
+                                                    "Liberty and the commit")
+    sub.add_argument("--out", default="build/reports", help="folder of energy_kit.json, .txt "
+                                                            "and .png")
+    sub.set_defaults(function=do_energy_kit)
 
     arguments = parser.parse_args(argv)
     return arguments.function(arguments)
