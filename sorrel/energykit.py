@@ -12,7 +12,7 @@ from . import files, kit
 from . import limits as limits_file
 from .characterise import grid
 from .characterise.header import HeaderError, _text, cell_group, read_header
-from .median import MedianError, cell_groups, histogram, histogram_text, BIN_PCT, BINS
+from .median import BIN_PCT, BINS, MedianError, cell_groups, histogram, histogram_text
 
 FEMTO  = 1e-15
 REPORT = "energy_kit"
@@ -93,11 +93,20 @@ def _inside(index, value):
 
 
 def _numbers(table, name, where):
-    try:
-        array = table.get_array(name)
-    except Exception as error:
-        raise EnergyKitError(f"{where}: {name} does not parse: {error}") from None
-    rows = [[float(value) for value in row] for row in array]
+    """Rows of numbers of a table attribute, one row per quoted string.
+    Parsed here rather than by the reader's arrays, so that rows of
+    unequal length reach the shape check with their counts."""
+    items = table.get(name)
+    items = items if isinstance(items, list) else [items]
+    rows = []
+    for item in items:
+        row = []
+        for word in _text(item).split(","):
+            try:
+                row.append(float(word))
+            except ValueError:
+                raise EnergyKitError(f"{where}: {name} does not parse at '{word.strip()}'") from None
+        rows.append(row)
     if not all(math.isfinite(value) for row in rows for value in row):
         raise EnergyKitError(f"{where}: {name} holds a value that is not a finite number")
     return rows
