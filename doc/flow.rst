@@ -72,6 +72,10 @@ Table 1.1 lists the stages.
      - trial Liberty, signoff's reference table of a trial run, unseen points
      - ``build/lib/tt/sorrel_tt.lib`` (sample) or
        ``build/library/tt/sorrel_tt.lib``, ``median.txt``
+   * - energy against the kit
+     - ``sorrel check energy-kit``
+     - Liberty, kit Liberty of the corner
+     - ``build/reports/energy_kit.json``, ``.txt`` and ``.png``
    * - mapping
      - ``sorrel check map``
      - Liberty, ``tests/cases/paths/small.v``
@@ -507,6 +511,27 @@ beside the trial Liberty. It fails, and writes no Liberty, when a row of
 for the CI sample and ``library`` for the whole library. The report of
 unseen points is a required input of the stage, so no cell that missed
 there can stay.
+
+``sorrel check energy-kit`` compares the internal_power groups of a
+Liberty with the kit's, as rise_power plus fall_power at each index point
+of the kit's table. The kit sets ``switching_power_split_model``, so its
+rise and fall tables carry plus and minus half of C_L VDD^2 and only their
+sum is free of that convention. Our tables are interpolated bilinearly at
+the kit's point, and a kit point beyond our index is left out and counted.
+Input-pin groups (hidden power) are compared on their one index. A group
+of ours stands for a kit group of the same pin and related pin, with the
+same ``when`` where both carry one. Where only one side carries a
+``when``, every such pair is compared, so each characterised side state
+of ours meets the kit's single group. Groups of two-output events
+(``equal_or_opposite_output``) have no counterpart in the kit and are
+counted apart. The error of an entry is taken over the kit's sum or over
+1 fJ (``kit_floor_fj``), whichever is larger, because the kit's sum comes
+close to zero at some points. The report gives the median of the absolute
+and of the signed error per cell and for the library, the worst entry and
+a histogram, titled with the label of the run. It is a reported figure
+with no bound, and the command fails only when the comparison can't be
+made (a missing file or cell, a cell with no internal_power group on
+either side or no point to compare, a garbled table).
 
 6. Measured figures
 ===================
