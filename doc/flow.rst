@@ -516,13 +516,14 @@ there can stay.
 Liberty with the kit's, as rise_power plus fall_power at each index point
 of the kit's table. The kit sets ``switching_power_split_model``, so its
 rise and fall tables carry plus and minus half of C_L VDD^2 and only their
-sum is free of that convention. Our tables are interpolated bilinearly at
-the kit's point, and a kit point beyond our index is left out and counted.
+sum is free of that convention. The Liberty's tables are interpolated
+bilinearly at the kit's point, and a kit point beyond their index is left
+out and counted.
 Input-pin groups (hidden power) are compared on their one index. A group
-of ours stands for a kit group of the same pin and related pin, with the
+of the Liberty stands for a kit group of the same pin and related pin, with the
 same ``when`` where both carry one. Where only one side carries a
 ``when``, every such pair is compared, so each characterised side state
-of ours meets the kit's single group. Groups of two-output events
+meets the kit's single group. Groups of two-output events
 (``equal_or_opposite_output``) have no counterpart in the kit and are
 counted apart. The error of an entry is taken over the kit's sum or over
 1 fJ (``kit_floor_fj``), whichever is larger, because the kit's sum comes
