@@ -158,6 +158,17 @@ def do_median(arguments):
     return 0 if ok else 1
 
 
+def do_fault_energy(arguments):
+    from . import faultenergy
+    try:
+        faultenergy.run(arguments.corner, arguments.jobs, report=arguments.report,
+                        data=Path(arguments.out) / "fault_energy.json")
+    except faultenergy.FaultEnergyError as error:
+        print(f"FAIL fault-energy: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 # ----------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------
@@ -205,6 +216,14 @@ def main(argv=None):
     sub.add_argument("--out", default="build/variants", help="folder of the plain netlists, "
                                                              "Liberty files and trials")
     sub.add_argument("--reports", default="build/reports", help="folder of variants.txt and .json")
+
+    sub = stages.add_parser("fault-energy", help="energy of buf_8 A to X with the zeroth-moment "
+                                                 "fault in the reduction")
+    sub.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    sub.add_argument("--jobs", type=int, default=2)
+    sub.add_argument("--report", default="reports/fault_energy.txt")
+    sub.add_argument("--out", default="build/reports", help="folder of fault_energy.json")
+    sub.set_defaults(function=do_fault_energy)
 
     checks = stages.add_parser("check", help="judge the project's own figures").add_subparsers(
         dest="check", required=True)
