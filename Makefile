@@ -32,7 +32,7 @@ NAME     := $(basename $(notdir $(CONFIG)))
 TRIAL    := build/trial/$(NAME)/$(CORNER)/sorrel_$(CORNER).lib
 REPORTS  := build/reports/$(SET)
 
-.PHONY: all check library-check test flow sample nets faults variants clean
+.PHONY: all check library-check test flow sample nets faults fault-energy variants clean
 
 all: flow
 
@@ -161,6 +161,12 @@ faults:
 	test -x $(VENV)/bin/python || $(MAKE) $(VENV)/.done
 	$(VENV)/bin/python -m sorrel.cli check claims --cells $(FAULT_CELLS) \
 	    --cases $(FAULT_CASES) --only $(FAULT_NETS) --out build/faults --jobs $(JOBS)
+
+# Energy of buf_8 A to X with the zeroth-moment fault, a reported figure.
+# It rebuilds the reduction of buf_8 in a patched copy and runs ngspice on
+# three netlists, about 15 s on 2 cores, so it is kept out of check.
+fault-energy: $(STAMPS)/playback
+	$(SORREL) fault-energy --jobs 2
 
 # ----------------------------------------------------------------------
 # Checks
