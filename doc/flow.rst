@@ -80,6 +80,10 @@ Table 1.1 lists the stages.
      - ``sorrel variants``
      - corrected RC, C-only and the kit's plain netlists
      - ``build/reports/variants.txt`` and ``.json``
+   * - fault energy (``make fault-energy``, outside the flow)
+     - ``sorrel fault-energy``
+     - extracted and reduced netlists of buf_8, ``tests/faults/zeroth_moment.patch``
+     - ``reports/fault_energy.txt``, ``build/reports/fault_energy.json``
 
 SET is ``sample`` for the CI sample (configuration ``signoff/sorrel.toml``,
 NAME ``sorrel``) and ``library`` for the whole library
@@ -1451,6 +1455,52 @@ A left basis that differs from the right in level one makes the
 internal pencil indefinite, so the reduction stops with an error before
 any row is judged. The patch is therefore placed in the final
 projection, where the model is formed and checked as it is.
+
+The energy that the zeroth-moment fault costs is measured by ``sorrel
+fault-energy``. It applies the patch to a copy of the sources, rebuilds
+the reduction and the reduced netlist of buf_8 in the copy's own
+``build/``, and runs A to X at an input slew of 86.6 ps and a load of
+100 fF on the full, the project's reduced and the faulted netlist. The
+run takes about 10 s on 2 cores. It is a reported figure, not a gate,
+and fails only when a step cannot run, so it is kept out of ``make
+check``.
+
+Table 10.2 gives the internal energy of each output edge from the run at
+commit 4913ceb (``reports/fault_energy.txt``). The bound is that of the
+unseen points, 3% or 1 fJ, whichever is larger.
+
+.. list-table:: Table 10.2  Internal energy of buf_8 A to X with the zeroth-moment fault
+   :header-rows: 1
+
+   * - Edge
+     - Full (fJ)
+     - Reduced (fJ)
+     - Faulted (fJ)
+     - Faulted shift (fJ)
+     - Bound (fJ)
+   * - rise
+     - 46.2802
+     - 46.2803
+     - 46.2805
+     - +0.0002
+     - 1.388
+   * - fall
+     - 70.3462
+     - 70.3464
+     - 70.3461
+     - -0.0001
+     - 2.110
+
+The fault moves the energy no more than the clean reduction does,
+because level one adds Krylov blocks until its admittance lies within
+1e-4 of the full network, with or without the zeroth moment. On buf_8
+the claims catch the fault only on the supply networks. VPWR misses the
+block moment at j = 0, the DC admittance and the first moment (6.15e-6
+against 1e-6 and 1e-9), and VGND the DC admittance (1.90e-7). X+1 has 43
+ports and 40 internal nodes, and under the patch its level-one basis
+spans every internal node (q1 = 40), so its model stays exact and its
+rows pass. The [[fault]] entry therefore catches this fault on the
+generated cases, and an energy comparison would not catch it on buf_8.
 
 11. Mapping
 ===========
