@@ -1491,9 +1491,10 @@ unseen points, 3% or 1 fJ, whichever is larger.
      - -0.0001
      - 2.110
 
-The fault moves the energy no more than the clean reduction does,
-because level one adds Krylov blocks until its admittance lies within
-1e-4 of the full network, with or without the zeroth moment. On buf_8
+The fault moves the energy no more than the clean reduction does. On
+buf_8's small networks level one still reaches its admittance bound of
+1e-4 within the cap of 20 blocks without the zeroth moment, so the DC
+admittance can be off by no more than that. On buf_8
 the claims catch the fault only on the supply networks. VPWR misses the
 block moment at j = 0, the DC admittance and the first moment (6.15e-6
 against 1e-6 and 1e-9), and VGND the DC admittance (1.90e-7). X+1 has 43
