@@ -1494,14 +1494,14 @@ unseen points, 3% or 1 fJ, whichever is larger.
 The fault moves the energy no more than the clean reduction does. On
 buf_8's small networks level one still reaches its admittance bound of
 1e-4 within the cap of 20 blocks without the zeroth moment, so the DC
-admittance can be off by no more than that. On buf_8
-the claims catch the fault only on the supply networks. VPWR misses the
-block moment at j = 0, the DC admittance and the first moment (6.15e-6
-against 1e-6 and 1e-9), and VGND the DC admittance (1.90e-7). X+1 has 43
-ports and 40 internal nodes, and under the patch its level-one basis
-spans every internal node (q1 = 40), so its model stays exact and its
-rows pass. The [[fault]] entry therefore catches this fault on the
-generated cases, and an energy comparison would not catch it on buf_8.
+admittance is off by about that much at most. The claims catch the fault
+on buf_8's supply networks only. VPWR misses the block moment at j = 0
+and the DC admittance (6.15e-6) and the first moment (3.71e-9), and VGND
+misses the DC admittance (1.90e-7). X+1 has 43 ports and 40 internal
+nodes, and under the patch its level-one basis spans every internal node
+(q1 = 40), so its model stays exact and its rows pass. The [[fault]]
+entry therefore catches this fault on the generated cases, and an energy
+comparison would not catch it on buf_8.
 
 11. Mapping
 ===========
