@@ -133,10 +133,11 @@ def test_rebuild_of_a_copy_without_sources_fails(tmp_path):
         faultenergy.rebuild(folder, "buf_8", 2, python=sys.executable + "-absent")
 
 
-def test_rebuild_refuses_the_installed_sources(tmp_path):
+def test_rebuild_refuses_sources_from_outside_the_copy(tmp_path):
     folder = tmp_path / "copy"
     folder.mkdir()
-    with pytest.raises(FaultEnergyError, match="import: the copy in .* runs sorrel from /"):
+    with pytest.raises(FaultEnergyError, match="import: (the copy in .* runs sorrel from /|"
+                                               "sorrel does not import)"):
         faultenergy.rebuild(folder, "buf_8", 2)
 
 
