@@ -60,7 +60,7 @@ JUDGED := spec/limits.toml signoff/pending
 
 SET_STAMPS := $(STAMPS)/$(SET)
 
-flow: $(SET_STAMPS)/median $(SET_STAMPS)/map $(SET_STAMPS)/driver $(STAMPS)/transient $(STAMPS)/acref \
+flow: $(SET_STAMPS)/median $(SET_STAMPS)/energykit $(SET_STAMPS)/map $(SET_STAMPS)/driver $(STAMPS)/transient $(STAMPS)/acref \
       $(STAMPS)/shorted
 
 $(STAMPS)/extract: $(VENV)/.done $(CODE)
@@ -106,6 +106,14 @@ $(SET_STAMPS)/characterise: $(STAMPS)/playback
 $(SET_STAMPS)/unseen: $(SET_STAMPS)/characterise $(JUDGED)
 	$(SORREL) check playback --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS) \
 	    --grids $(basename $(TRIAL)).json --config $(CONFIG) --out $(REPORTS)
+	@mkdir -p $(@D) && touch $@
+
+# Energy against the kit's tables, a reported figure
+COMMIT   := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+$(SET_STAMPS)/energykit: $(SET_STAMPS)/characterise $(JUDGED)
+	$(SORREL) check energy-kit --liberty $(TRIAL) --out $(REPORTS) \
+	    --label "trial Liberty of make SET=$(SET) at $(COMMIT)"
 	@mkdir -p $(@D) && touch $@
 
 # The unseen-point runs measure the energy at the grid corners too.
