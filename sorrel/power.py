@@ -60,23 +60,26 @@ def _finite(value, what, where):
 
 def left_after(tail, spacing, leakage=None, still=0.0):
     """(charge still to flow after the window's end, current taken as
-    leakage). A tail whose steps are at most STILL amperes is flat, and
-    its end current is its leakage where none is known. A tail that
-    decays geometrically toward its leakage leaves its excess at the end
-    times the decay time, and where LEAKAGE is not known it is the limit
-    of that decay. Any other tail leaves its largest step for as long
-    again, and its end current, less a known leakage, for as long again."""
+    leakage). A tail that decays geometrically toward its leakage leaves
+    its excess at the end times the decay time, and where LEAKAGE is not
+    known it is the limit of that decay. Any other tail whose steps are
+    at most STILL amperes is flat, and its end current is its leakage
+    where none is known. A tail that moves on at an even or growing pace
+    beyond that has not returned, and leaves no bound. Any other tail
+    leaves its largest step for as long again, and its end current, less
+    a known leakage, for as long again."""
     back, middle, end = tail
     first, second = back - middle, middle - end
-    if max(abs(first), abs(second)) <= still:
-        floor = end if leakage is None else leakage
-        return abs(end - floor) * spacing, floor
     if second * first > 0.0 and abs(second) < abs(first):
         ratio = second / first
         decay = spacing / math.log(1.0 / ratio)
         floor = end - second * ratio / (1.0 - ratio) if leakage is None else leakage
         return abs(end - floor) * decay, floor
     floor = end if leakage is None else leakage
+    if max(abs(first), abs(second)) <= still:
+        return abs(end - floor) * spacing, floor
+    if second * first > 0.0:
+        return math.inf, floor
     return max(abs(first), abs(second), abs(end - floor)) * spacing, floor
 
 
@@ -112,10 +115,12 @@ def internal_energy(window, vdd, where, returned_floor):
         still = returned_floor / (abs(volts) * length)
         left, leakage = left_after(tail, spacing, known, still)
         if abs(volts) * left > returned_floor:
+            remaining = ("its tail moves on at an even or growing pace" if math.isinf(left) else
+                         f"{abs(volts) * left * 1e15:.3g} fJ still to flow against "
+                         f"{returned_floor * 1e15:.3g} fJ")
             raise PowerError(f"{where}: the current of {pin} had not returned to its leakage at the "
                              f"end of the window ({tail[-1]:.3g} A against {leakage:.3g} A, "
-                             f"{abs(volts) * left * 1e15:.3g} fJ still to flow against "
-                             f"{returned_floor * 1e15:.3g} fJ)")
+                             f"{remaining})")
         energy += volts * (charge - leakage * length)
     for output, edge in window.edges.items():
         if edge not in ("rise", "fall", None):
@@ -145,9 +150,16 @@ def compare(full, reduced, percent, floor):
 
 def worst(rows):
     """Row with the largest error over its bound; the first of equal ones."""
-    chosen = None
+    if not rows:
+        raise PowerError("no energy rows to compare")
+    chosen, largest = None, None
     for row in rows:
-        share = abs(row["error_fj"]) / row["bound_fj"]
-        if chosen is None or share > abs(chosen["error_fj"]) / chosen["bound_fj"]:
-            chosen = row
+        error, allowed = row.get("error_fj"), row.get("bound_fj")
+        numbers = all(isinstance(value, (int, float)) and math.isfinite(value)
+                      for value in (error, allowed))
+        if not numbers or allowed <= 0.0:
+            raise PowerError(f"energy row {row}: error of {error} fJ against a bound of {allowed} fJ")
+        share = abs(error) / allowed
+        if chosen is None or share > largest:
+            chosen, largest = row, share
     return chosen
