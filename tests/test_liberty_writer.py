@@ -2,13 +2,18 @@
 # test_liberty_writer.py  Liberty writer, read back by liberty-parser
 # ----------------------------------------------------------------------
 
+import re
+import shutil
+import subprocess
+
+import numpy
 import pytest
 from liberty.parser import parse_liberty
 
 from sorrel import kit
 from sorrel.characterise import cells, writer
 from sorrel.characterise.header import read_header
-from sorrel.characterise.writer import CellModel, Timing, WriterError
+from sorrel.characterise.writer import CellModel, Power, Timing, WriterError
 
 PICO = """library ("made_up") {
     time_unit : "1ps";
@@ -164,3 +169,111 @@ def test_fixed_point_numbers():
     assert writer.fixed(-0.0066) == "-0.0066"
     assert writer.fixed(1.5) == "1.5"
     assert writer.fixed(-1e-12) == "0.0"
+
+
+# ----------------------------------------------------------------------
+# Internal power
+# ----------------------------------------------------------------------
+
+# Energies in joules, every corner its own value
+RISE_A = [[1.0e-15, 2.5e-15], [3.0e-15, 4.5e-15], [6.0e-15, 8.0e-15]]
+FALL_A = [[-0.4e-15, 0.7e-15], [1.1e-15, 1.9e-15], [2.6e-15, 3.3e-15]]
+RISE_B = [[1.2e-15, 2.2e-15], [3.2e-15, 4.2e-15], [5.2e-15, 7.2e-15]]
+FALL_B = [[0.3e-15, 0.8e-15], [1.3e-15, 1.8e-15], [2.3e-15, 3.8e-15]]
+
+
+def nand_model():
+    """nand2_1 with both arcs' internal power, A's in its side state B."""
+    cell = cells.cell("nand2_1")
+    leakage = [(state, (number + 1) * 1e-12) for number, state in enumerate(cell.states())]
+    result = CellModel(cell, 3.75, leakage, {"A": (2.3e-15, 2.4e-15), "B": (2.2e-15, 2.5e-15)},
+                       {"Y": 100e-15})
+    for pin, rise, fall, condition in (("A", RISE_A, FALL_A, "B"), ("B", RISE_B, FALL_B, "")):
+        tables = {name: [[(20 + 10 * slew + load) * 1e-12 for load in range(len(LOADS))]
+                         for slew in range(len(SLEWS))] for name in writer.TABLES}
+        powers = [Power(condition, {"rise_power": rise, "fall_power": fall})]
+        result.timings.append(Timing(pin, "Y", "negative_unate", SLEWS, LOADS, tables,
+                                     powers=powers))
+    return result
+
+
+def internal_powers(library):
+    pins = {str(pin.args[0]).strip('"'): pin for pin in library.get_groups("cell")[0].get_groups("pin")}
+    return {attribute(group, "related_pin"): group for group in pins["Y"].get_groups("internal_power")}
+
+
+def test_internal_power_in_kit_units(tmp_path):
+    """Energies of 1 fJ are written as 0.001 in the kit's pF V^2 (pJ), on
+    the arc's slew and load index, with a `when` only where one is given."""
+    header = read_header(kit.liberty_file("tt"))
+    text = writer.library_text("sorrel_tt", header, [nand_model()])
+    library = parse_liberty(text)
+
+    templates = library.get_groups("power_lut_template")
+    assert [str(group.args[0]) for group in templates] == ["energy_3_2"]
+    assert attribute(templates[0], "variable_1") == "input_transition_time"
+    assert attribute(templates[0], "variable_2") == "total_output_net_capacitance"
+
+    groups = internal_powers(library)
+    assert sorted(groups) == ["A", "B"]
+    for pin, rise, fall in (("A", RISE_A, FALL_A), ("B", RISE_B, FALL_B)):
+        group = groups[pin]
+        assert attribute(group, "related_pg_pin") == "VPWR"
+        for name, hand in (("rise_power", rise), ("fall_power", fall)):
+            table = group.get_groups(name)[0]
+            assert str(table.args[0]) == "energy_3_2"
+            assert table.get_array("index_1").tolist() == [[0.005, 0.05, 1.5]]
+            assert table.get_array("index_2").tolist() == [[0.0005, 0.01]]
+            assert table.get_array("values") == pytest.approx(numpy.array(hand) * 1e12,
+                                                              rel=1e-9, abs=0)
+    assert attribute(groups["A"], "when") == "B"
+    assert groups["B"].get("when") is None
+    assert groups["A"].get_groups("rise_power")[0].get_array("values")[0][0] == 0.001
+
+
+def test_internal_power_in_made_up_units(tmp_path):
+    """The same energies in fF V^2 (fJ) and ps."""
+    path = tmp_path / "made_up.lib"
+    path.write_text(PICO)
+    library = parse_liberty(writer.library_text("made_up", read_header(path), [nand_model()]))
+    table = internal_powers(library)["A"].get_groups("fall_power")[0]
+    assert table.get_array("index_1").tolist() == [[5.0, 50.0, 1500.0]]
+    assert table.get_array("values") == pytest.approx(numpy.array(FALL_A) * 1e15, rel=1e-9, abs=0)
+
+
+def test_power_table_that_does_not_fit_its_index_fails():
+    header = read_header(kit.liberty_file("tt"))
+    broken = nand_model()
+    broken.timings[1].powers[0].tables["rise_power"] = [line[:1] for line in RISE_B]
+    with pytest.raises(WriterError, match="B to Y: rise_power does not fit its index"):
+        writer.library_text("sorrel_tt", header, [broken])
+
+
+def test_missing_power_table_fails():
+    header = read_header(kit.liberty_file("tt"))
+    broken = nand_model()
+    del broken.timings[0].powers[0].tables["fall_power"]
+    with pytest.raises(WriterError, match="A to Y: no fall_power table"):
+        writer.library_text("sorrel_tt", header, [broken])
+
+
+def test_power_that_is_not_a_number_fails():
+    header = read_header(kit.liberty_file("tt"))
+    broken = nand_model()
+    broken.timings[0].powers[0].tables["rise_power"] = [[float("nan"), 1e-15]] + RISE_A[1:]
+    with pytest.raises(WriterError, match="cannot be written"):
+        writer.library_text("sorrel_tt", header, [broken])
+
+
+def test_opensta_reads_internal_power_without_a_warning(tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) not found on PATH"
+    header = read_header(kit.liberty_file("tt"))
+    path = writer.write(tmp_path / "sorrel_tt.lib", "sorrel_tt", header, [nand_model(), model()])
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"read done\"\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, cwd=tmp_path)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and "read done" in output, output
+    complaints = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
+    assert not complaints, complaints
