@@ -2,6 +2,7 @@
 # test_power.py  Internal energy of output edges
 # ----------------------------------------------------------------------
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -157,6 +158,28 @@ def test_inverter_against_a_replay_of_its_output(tmp_path, header, monkeypatch):
     for edge in ("rise", "fall"):
         allowed = max(0.01 * abs(replayed[edge]), 0.05 * FEMTO)
         assert abs(found[edge][2] - replayed[edge]) <= allowed, (edge, found[edge][2], replayed[edge])
+
+
+# ----------------------------------------------------------------------
+# Energy lines of a deck
+# ----------------------------------------------------------------------
+
+def test_energy_lines_echo_exactly_the_expected_names(header):
+    """Every record that energy_lines echoes is one that run_arc expects,
+    and the other way round, for both supplies above 0 V."""
+    cell = cells.cell("inv_1")
+    text = decks.energy_lines(cell, header, decks.ARC_ENERGY, {"Y": "vload"}, "quiet")
+    echoed = [line.split()[3] for line in text.splitlines() if line.strip().startswith("echo")]
+    expected = decks.energy_names(cell, header, decks.ARC_ENERGY, ["Y"])
+    assert sorted(echoed) == sorted(expected)
+    assert len(set(echoed)) == len(echoed) == 2 * (1 + 2 * 4) + 2
+    assert "  meas tran q_second_load_y integ i(vload) from=$&turn to=$&stop" in text.splitlines()
+
+
+def test_cell_with_no_supply_above_zero_fails(header):
+    grounded = dataclasses.replace(header, voltage_map={pin: 0.0 for pin in header.voltage_map})
+    with pytest.raises(decks.DeckError, match="sky130_fd_sc_hd__inv_1: no supply above 0 V"):
+        decks.powered(cells.cell("inv_1"), grounded)
 
 
 # ----------------------------------------------------------------------
