@@ -60,24 +60,25 @@ def _finite(value, what, where):
 
 def left_after(tail, spacing, leakage=None, still=0.0):
     """(charge still to flow after the window's end, current taken as
-    leakage). A tail that decays geometrically toward its leakage leaves
-    its excess at the end times the decay time, and where LEAKAGE is not
-    known it is the limit of that decay. Any other tail whose steps are
-    at most STILL amperes is flat, and its end current is its leakage
-    where none is known. A tail that moves on at an even or growing pace
-    beyond that has not returned, and leaves no bound. Any other tail
-    leaves its largest step for as long again, and its end current, less
-    a known leakage, for as long again."""
+    leakage). A tail whose steps are at most STILL amperes is flat, and
+    its end current is its leakage where none is known. A tail that
+    decays geometrically toward its leakage leaves its excess at the end
+    times the decay time, and where LEAKAGE is not known it is the limit
+    of that decay. A tail that moves on at an even or growing pace has
+    not returned, and leaves no bound. Any other tail leaves its largest
+    step for as long again, and its end current, less a known leakage,
+    for as long again."""
     back, middle, end = tail
     first, second = back - middle, middle - end
+    if max(abs(first), abs(second)) <= still:
+        floor = end if leakage is None else leakage
+        return abs(end - floor) * spacing, floor
     if second * first > 0.0 and abs(second) < abs(first):
         ratio = second / first
         decay = spacing / math.log(1.0 / ratio)
         floor = end - second * ratio / (1.0 - ratio) if leakage is None else leakage
         return abs(end - floor) * decay, floor
     floor = end if leakage is None else leakage
-    if max(abs(first), abs(second)) <= still:
-        return abs(end - floor) * spacing, floor
     if second * first > 0.0:
         return math.inf, floor
     return max(abs(first), abs(second), abs(end - floor)) * spacing, floor
