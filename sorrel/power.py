@@ -10,6 +10,12 @@ from . import limits as limits_file
 LIMITS = limits_file.LIMITS
 
 
+# A step of a tail within the solver's own tolerance on a branch current
+# (the decks' reltol, ngspice's abstol) is noise, and the tail is flat.
+STEP_RELTOL = 1e-4
+STEP_ABSTOL = 1e-12
+
+
 class PowerError(RuntimeError):
     pass
 
@@ -64,11 +70,12 @@ def left_after(tail, spacing, leakage=None, still=0.0):
     its end current is its leakage where none is known. A tail that
     decays geometrically toward its leakage leaves its excess at the end
     times the decay time, and where LEAKAGE is not known it is the limit
-    of that decay. Any other tail has turned about its final level, and
-    leaves its last step for as long again, and its end current, less a
-    known leakage, for as long again. Its earlier step is the event
-    coming to an end (mux4_2 from 74 nA to an overshoot of 0.2 nA) and
-    costs nothing more."""
+    of that decay. A tail that moves on at an even or growing pace has
+    not returned, and leaves no bound. Any other tail has turned about
+    its final level, and leaves its last step for as long again, and its
+    end current, less a known leakage, for as long again. Its earlier
+    step is the event coming to an end (mux4_2 from 74 nA to an
+    overshoot of 0.2 nA) and costs nothing more."""
     back, middle, end = tail
     first, second = back - middle, middle - end
     if max(abs(first), abs(second)) <= still:
@@ -80,6 +87,8 @@ def left_after(tail, spacing, leakage=None, still=0.0):
         floor = end - second * ratio / (1.0 - ratio) if leakage is None else leakage
         return abs(end - floor) * decay, floor
     floor = end if leakage is None else leakage
+    if second * first > 0.0:
+        return math.inf, floor
     return (abs(second) + abs(end - floor)) * spacing, floor
 
 
@@ -110,15 +119,15 @@ def internal_energy(window, vdd, where, returned_floor):
         known = window.leakage.get(pin)
         if known is not None:
             known = _finite(known, f"leakage current of {pin}", where)
-        # A step of the tail that, held over the whole window, would cost
-        # less than the floor is noise of the solver.
-        still = returned_floor / (abs(volts) * length)
+        still = STEP_RELTOL * max(abs(value) for value in tail) + STEP_ABSTOL
         left, leakage = left_after(tail, spacing, known, still)
         if abs(volts) * left > returned_floor:
+            remaining = ("its tail moves on at an even or growing pace" if math.isinf(left) else
+                         f"{abs(volts) * left * 1e15:.3g} fJ still to flow against "
+                         f"{returned_floor * 1e15:.3g} fJ")
             raise PowerError(f"{where}: the current of {pin} had not returned to its leakage at the "
                              f"end of the window ({tail[-1]:.3g} A against {leakage:.3g} A, "
-                             f"{abs(volts) * left * 1e15:.3g} fJ still to flow against "
-                             f"{returned_floor * 1e15:.3g} fJ)")
+                             f"{remaining})")
         energy += volts * (charge - leakage * length)
     for output, edge in window.edges.items():
         if edge not in ("rise", "fall", None):
@@ -148,9 +157,16 @@ def compare(full, reduced, percent, floor):
 
 def worst(rows):
     """Row with the largest error over its bound; the first of equal ones."""
-    chosen = None
+    if not rows:
+        raise PowerError("no energy rows to compare")
+    chosen, largest = None, None
     for row in rows:
-        share = abs(row["error_fj"]) / row["bound_fj"]
-        if chosen is None or share > abs(chosen["error_fj"]) / chosen["bound_fj"]:
-            chosen = row
+        error, allowed = row.get("error_fj"), row.get("bound_fj")
+        numbers = all(isinstance(value, (int, float)) and math.isfinite(value)
+                      for value in (error, allowed))
+        if not numbers or allowed <= 0.0:
+            raise PowerError(f"energy row {row}: error of {error} fJ against a bound of {allowed} fJ")
+        share = abs(error) / allowed
+        if chosen is None or share > largest:
+            chosen, largest = row, share
     return chosen
