@@ -279,12 +279,12 @@ def test_tail_quantised_by_the_log_passes(known):
     power.internal_energy(event, VDD, "inv_1 A to Y", 0.1 * FEMTO)
 
 
-@pytest.mark.xfail(strict=True, reason="passes as flat with the end current (905 nA) taken as "
-                                       "leakage, though 3.26 fJ is still to flow against 0.1 fJ")
 def test_slow_decay_that_looks_flat_fails():
-    """A current of 1 uA decaying with 2 ns moves by under the 55.6 nA
-    noise step between samples 0.1 ns apart, but still leaves 905 nA
-    times 2 ns, 3.26 fJ at 1.8 V, to flow after the window."""
+    """A current of 1 uA decaying with 2 ns moves by 49 nA between samples
+    0.1 ns apart, far above the solver's tolerance on it, and still
+    leaves 905 nA times 2 ns, 3.26 fJ at 1.8 V, to flow after the window.
+    Judged against the floor over the window, the step was taken for
+    noise and the tail passed as flat."""
     ratio = math.exp(-0.1e-9 / 2e-9)
     tail = (1e-6, 1e-6 * ratio, 1e-6 * ratio ** 2)
     event = window(tail={"VPWR": tail, "VPB": (0.0, 0.0, 0.0)}, leakage={})
