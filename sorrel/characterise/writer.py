@@ -62,6 +62,7 @@ class CellModel:
     timings: list = field(default_factory=list)
     note: str = ""                                  # comment lines at the top of the cell
     constraints: list = field(default_factory=list)
+    hidden: list = field(default_factory=list)      # HiddenPower of input pins
 
 
 # ----------------------------------------------------------------------
@@ -146,6 +147,7 @@ def library_text(name, header, models, comment=""):
         put(f'    index_1 ("{", ".join(str(k + 1) for k in range(slews))}");')
         put(f'    index_2 ("{", ".join(str(k + 1) for k in range(loads))}");')
         put("  }")
+    lines += power_templates(models)
 
     for model in models:
         lines += cell_lines(model, header)
@@ -250,6 +252,7 @@ def cell_lines(model, header):
         for item in model.constraints:
             if item.pin == pin.name:
                 lines += constraint_lines(item, header)
+        lines += hidden_lines(model, pin.name, header)
         put("    }")
 
     for pin in cell.outputs:
@@ -319,6 +322,76 @@ def _role(cell, pg_type):
         if role == pg_type:
             return pin
     raise WriterError(f"{cell.full}: no {pg_type} pin")
+
+
+# ----------------------------------------------------------------------
+# Hidden power
+# ----------------------------------------------------------------------
+
+@dataclass
+class HiddenPower:
+    """Internal energy in joules of toggles of an input pin that leave
+    every output unchanged, over the input slews (s). RISE holds the
+    energy of the input's rising edge."""
+    pin: str
+    when: str           # empty where every state holds
+    slews: list
+    rise: list
+    fall: list
+
+
+def power_template(slews):
+    return f"hidden_{slews}"
+
+
+def energy_scale(header):
+    """Joules of one Liberty energy unit, capacitive_load_unit times
+    voltage_unit squared."""
+    return header.capacitance_scale * header.scale["voltage_unit"] ** 2
+
+
+def power_templates(models):
+    """One power_lut_template of input transition for each length of
+    hidden power table."""
+    lengths = set()
+    for model in models:
+        inputs = {pin.name for pin in model.cell.inputs}
+        for item in model.hidden:
+            if item.pin not in inputs:
+                raise WriterError(f"{model.cell.full}: hidden power on {item.pin}, which is not "
+                                  f"an input")
+            lengths.add(len(item.slews))
+    lines = []
+    for length in sorted(lengths):
+        lines.append(f"  power_lut_template ({power_template(length)}) {{")
+        lines.append("    variable_1 : input_transition_time;")
+        lines.append(f'    index_1 ("{", ".join(str(k + 1) for k in range(length))}");')
+        lines.append("  }")
+    return lines
+
+
+def hidden_lines(model, pin, header):
+    """internal_power groups of the input PIN, one for each `when`."""
+    lines = []
+    put = lines.append
+    scale = energy_scale(header)
+    for item in model.hidden:
+        if item.pin != pin:
+            continue
+        where = f"{model.cell.full} {pin} hidden power when {item.when or 'always'}"
+        if not item.slews or any(len(table) != len(item.slews) for table in (item.rise, item.fall)):
+            raise WriterError(f"{where}: tables do not fit their {len(item.slews)} slews")
+        put("      internal_power () {")
+        put(f'        related_pg_pin : "{_role(model.cell, "primary_power")}";')
+        if item.when:
+            put(f'        when : "{item.when}";')
+        for table, values in (("rise_power", item.rise), ("fall_power", item.fall)):
+            put(f"        {table} ({power_template(len(item.slews))}) {{")
+            put(f'          index_1 ("{row(item.slews, header, header.time)}");')
+            put(f'          values ("{row(values, header, lambda joules: joules / scale)}");')
+            put("        }")
+        put("      }")
+    return lines
 
 
 # ----------------------------------------------------------------------
