@@ -121,6 +121,33 @@ def test_pick_takes_the_largest_rise_plus_fall_in_both_orders():
     assert hidden.pick([large, screened(-1e-15, 3.5e-15)]) == 0
 
 
+def test_characterise_runs_the_state_that_stands_for_each_group(monkeypatch, tmp_path, header):
+    cell = cells.cell("mux4_2")
+    weights = {pin.name: 2.0 ** number for number, pin in enumerate(cell.inputs)}
+
+    def fake(job):
+        # Energy grows with the weighted levels, so the state with every
+        # other input high is the largest of every group.
+        return [{slew: {"rise": -1e-15 * sum(weights[pin] * level for pin, level in state.items()),
+                        "fall": 3e-15 * sum(weights[pin] * level for pin, level in state.items()),
+                        "glitch": 0.0}
+                 for slew in job.slews} for state in job.states]
+
+    monkeypatch.setattr(hidden, "run_states", fake)
+    written, report = hidden.characterise(cell, EXTRACTED / f"{cell.full}.spice", "tt", header,
+                                          tmp_path, 1)
+    assert report["runs"] == 12
+    group = report["groups"]["A0 when S0 | S1"]
+    assert (group["states"], group["chosen"]) == (24, "A1 & A2 & A3 & S0 & S1")
+    assert len(group["screened_fj"]) == 24
+    group = report["groups"]["S0 when (!A0&!A1&!S1) | (A0&A1&!S1) | (!A2&!A3&S1) | (A2&A3&S1)"]
+    assert group["chosen"] == "A0 & A1 & A2 & A3 & S1"
+    assert [(item.pin, item.when) for item in written][:2] == [("A0", "S0 | S1"), ("A1", "!S0 | S1")]
+    assert written[0].slews == grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH)
+    assert written[0].rise == [-1e-15 * (2 + 4 + 8 + 16 + 32)] * 7
+    assert written[0].fall == [3e-15 * (2 + 4 + 8 + 16 + 32)] * 7
+
+
 def test_pick_of_a_state_with_nothing_measured_fails():
     with pytest.raises(hidden.HiddenError, match="state 1 has no energy"):
         hidden.pick([screened(1e-15, 1e-15), {}])
@@ -188,6 +215,35 @@ def test_toggle_that_moves_an_output_fails(tmp_path, header):
     with pytest.raises(hidden.HiddenError, match="A0: an output changes in state "
                                                  "!A1 & !A2 & !A3 & !S0 & !S1"):
         hidden.run_states(job)
+
+
+def test_measure_hidden_of_ebufn_2(tmp_path):
+    netlist = EXTRACTED / "sky130_fd_sc_hd__ebufn_2.spice"
+    found = hidden.measure_hidden(netlist, "ebufn_2", [MIDDLE, grid.SLEW_HIGH], "tt", tmp_path, 1,
+                                  {"A when TE_B": "TE_B"})
+    assert list(found) == ["A when TE_B"]
+    rise, fall = found["A when TE_B"]["rise"], found["A when TE_B"]["fall"]
+    assert len(rise) == len(fall) == 2
+    # Z floats, and the fall of A costs about twice its rise (5.6 and 11 fJ
+    # at 86.6 ps).
+    assert 1.5 * rise[0] < fall[0] < 2.5 * rise[0]
+
+
+@pytest.mark.parametrize("states, message", [
+    ({"TE_B when A": "TE_B"}, "no hidden group 'TE_B when A'"),
+    ({"A when TE_B": "!TE_B"}, "A when TE_B: '!TE_B' is not one of its states")])
+def test_measure_hidden_of_an_unknown_event_fails(tmp_path, states, message):
+    netlist = EXTRACTED / "sky130_fd_sc_hd__ebufn_2.spice"
+    with pytest.raises(hidden.HiddenError, match=message):
+        hidden.measure_hidden(netlist, "ebufn_2", [MIDDLE], "tt", tmp_path, 1, states)
+
+
+def test_measure_hidden_without_a_netlist_or_an_event_fails(tmp_path):
+    with pytest.raises(hidden.HiddenError, match="ebufn_2: netlist not found: .*nokit.spice"):
+        hidden.measure_hidden(tmp_path / "nokit.spice", "ebufn_2", [MIDDLE], "tt", tmp_path, 1)
+    netlist = EXTRACTED / "sky130_fd_sc_hd__inv_1.spice"
+    with pytest.raises(hidden.HiddenError, match="inv_1: no hidden event"):
+        hidden.measure_hidden(netlist, "inv_1", [MIDDLE], "tt", tmp_path, 1)
 
 
 # ----------------------------------------------------------------------
