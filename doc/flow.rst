@@ -493,6 +493,72 @@ point, which ended tens of nA from the true one. A leakage point whose
 supply currents do not sum to zero within 1% is refused. Pin capacitance
 is the charge drawn by the pin over its swing.
 
+Hidden power is the energy of input toggles that move no output. The
+events are found from the functions in ``sorrel/cells.toml``. For each
+input they are the states of the other inputs in which its toggle leaves
+every output unchanged, and a three-state output that floats on both sides
+counts as unchanged. The states of one input form a group, written as one
+internal_power group on the input pin with related_pg_pin VPWR and a
+``when`` that is true in exactly those states (mux4_2's A0 carries
+``S0 | S1``). Every state of a group is run at the two end slews of the
+index in one run, and the state with the largest sum of rise and fall
+energy over both slews is run on all 7 slews and stands for the group. The
+JSON report names that state and lists the energies of the others. Where
+some output has no single-input event at all (fa_1's SUM), the opposite
+toggles of two inputs are run instead, one rising while the other falls.
+They are reported and not written, because Liberty has no group for an
+event of two pins. Flip-flops are not covered, because their outputs read
+the stored state.
+
+Table 5.1 gives the events and runs of the cells of the CI sample and of
+fa_1.
+
+.. list-table:: Table 5.1  Hidden power events
+   :header-rows: 1
+
+   * - Cell
+     - Groups written
+     - Groups reported
+     - States
+     - Runs
+   * - buf_8, inv_1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - mux4_2
+     - 6
+     - 0
+     - 128
+     - 12
+   * - ebufn_2
+     - 1
+     - 0
+     - 1
+     - 1
+   * - fa_1
+     - 0
+     - 6
+     - 6
+     - 6
+
+A hidden power run holds the other inputs at the levels of one state for
+each point and toggles the pin up and then down, at each input slew. Every
+output carries 0.5 fF behind a 0 V source. The energy of each input edge
+is the charge of VPWR and VPB over its window, less their leakage over the
+same window, times the supply voltage, as for an output edge but with no
+load charge subtracted. rise_power is the energy of the input's rising
+edge, in capacitive_load_unit times voltage_unit squared (pJ), on a
+power_lut_template of input_transition_time. A driven output must end
+each window within 0.1% of VDD of the rail its function gives. The
+largest excursion over the window is reported as its glitch, and mux4_2's
+X reaches 47 mV at a 5 ps slew before it returns. ebufn_2's Z floats while
+TE_B is high and is held by its load alone. It shares charge with the
+inner nodes of the output stack and moves by up to 0.58 V, so its level is
+reported and not checked. Z starts from the operating point (0.45 V).
+Started at 0 V or 1.8 V instead, the rise energy of A at 86.6 ps is
+5.85 fJ or 4.42 fJ against 5.61 fJ.
+
 ``sorrel characterise`` writes a trial Liberty of every characterised
 cell, and ``sorrel check playback`` compares it at unseen points. ``sorrel
 check median`` runs ``signoff run --only liberty,reference`` on the trial
