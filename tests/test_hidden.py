@@ -57,8 +57,8 @@ def test_events_of_mux4_2():
     assert {label: len(members) for label, members in grouped.items()} == {
         "A0 when S0 | S1": 24, "A1 when !S0 | S1": 24, "A2 when S0 | !S1": 24,
         "A3 when !S0 | !S1": 24,
-        "S0 when (!A0&!A1&!S1) | (A0&A1&!S1) | (!A2&!A3&S1) | (A2&A3&S1)": 16,
-        "S1 when (!A0&!A2&!S0) | (A0&A2&!S0) | (!A1&!A3&S0) | (A1&A3&S0)": 16}
+        "S0 when (!A0 & !A1 & !S1) | (A0 & A1 & !S1) | (!A2 & !A3 & S1) | (A2 & A3 & S1)": 16,
+        "S1 when (!A0 & !A2 & !S0) | (A0 & A2 & !S0) | (!A1 & !A3 & S0) | (A1 & A3 & S0)": 16}
     assert all(event.written for event in found)
 
     # A0 is held while S1 chooses A2, and not while the selects choose A0
@@ -140,9 +140,11 @@ def test_characterise_runs_the_state_that_stands_for_each_group(monkeypatch, tmp
     group = report["groups"]["A0 when S0 | S1"]
     assert (group["states"], group["chosen"]) == (24, "A1 & A2 & A3 & S0 & S1")
     assert len(group["screened_fj"]) == 24
-    group = report["groups"]["S0 when (!A0&!A1&!S1) | (A0&A1&!S1) | (!A2&!A3&S1) | (A2&A3&S1)"]
+    group = report["groups"]["S0 when (!A0 & !A1 & !S1) | (A0 & A1 & !S1) | (!A2 & !A3 & S1) | "
+                             "(A2 & A3 & S1)"]
     assert group["chosen"] == "A0 & A1 & A2 & A3 & S1"
-    assert [(item.pin, item.when) for item in written][:2] == [("A0", "S0 | S1"), ("A1", "!S0 | S1")]
+    pairs = [(item.pin, item.when) for item in written]
+    assert pairs[:2] == [("A0", "S0 | S1"), ("A1", "!S0 | S1")]
     assert written[0].slews == grid.geometric(grid.SLEW_LOW, grid.SLEW_HIGH)
     assert written[0].rise == [-1e-15 * (2 + 4 + 8 + 16 + 32)] * 7
     assert written[0].fall == [3e-15 * (2 + 4 + 8 + 16 + 32)] * 7
@@ -185,8 +187,9 @@ def second_deck(tmp_path, cell, netlist, pins, state, slew):
     folder = runner.folder(tmp_path, "second")
     found = runner.run("\n".join(lines) + "\n", folder, "second deck").measures
     length = second - first
-    rise = sum(vdd * (-found[f"q1{source}"] + found[f"i1{source}"] * length) for source in ("vp", "vpb"))
-    fall = sum(vdd * (-found[f"q2{source}"] + found[f"i2{source}"] * length) for source in ("vp", "vpb"))
+    rise, fall = (sum(vdd * (-found[f"q{edge}{source}"] + found[f"i{edge}{source}"] * length)
+                      for source in ("vp", "vpb"))
+                  for edge in (1, 2))
     return rise, fall
 
 
@@ -382,7 +385,8 @@ def test_hidden_group_read_back(tmp_path, header):
     assert str(group["related_pg_pin"]).strip('"') == "VPWR"
     assert str(group["when"]).strip('"') == "!B"
     rise = group.get_groups("rise_power")[0]
-    assert rise.get_array("index_1")[0].tolist() == pytest.approx([slew * 1e9 for slew in SLEWS], rel=1e-5)
+    assert rise.get_array("index_1")[0].tolist() == pytest.approx([slew * 1e9 for slew in SLEWS],
+                                                                  rel=1e-5)
     # Energy in pJ, capacitive_load_unit (1 pF) times voltage_unit (1 V) squared
     assert rise.get_array("values")[0].tolist() == pytest.approx([value * 1e12 for value in RISE])
     fall = group.get_groups("fall_power")[0]
@@ -405,7 +409,8 @@ def test_hidden_group_read_back(tmp_path, header):
 def test_hidden_group_on_an_output_fails(header):
     model = nand_model()
     model.hidden[0].pin = "Y"
-    with pytest.raises(writer.WriterError, match="nand2_1: hidden power on Y, which is not an input"):
+    with pytest.raises(writer.WriterError,
+                       match="nand2_1: hidden power on Y, which is not an input"):
         writer.library_text("sorrel_tt", header, [model])
 
 

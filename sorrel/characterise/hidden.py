@@ -68,7 +68,7 @@ def holds(cell, before, after, outputs=None):
     """True when no output (of OUTPUTS, all by default) changes from the
     input state BEFORE to AFTER. A floating output that stays floating is
     unchanged, and one that changes between driven and floating is not."""
-    names = outputs or [pin.name for pin in cell.outputs]
+    names = [pin.name for pin in cell.outputs] if outputs is None else outputs
     return all(output_level(cell, name, before) == output_level(cell, name, after)
                for name in names)
 
@@ -179,7 +179,7 @@ def cover(states, names):
 
     texts = []
     for term in sorted(chosen, key=lambda term: [2 if level is None else level for level in term]):
-        text = "&".join(name if level else f"!{name}"
+        text = " & ".join(name if level else f"!{name}"
                         for name, level in zip(names, term) if level is not None)
         texts.append(f"({text})" if len(chosen) > 1 and literals(term) > 1 else text)
     condition = " | ".join(texts)
@@ -252,7 +252,8 @@ def hidden_deck(job, windows, points):
     loads, measures = [], []
     for output in outputs:
         loads.append(f"vload_{output.lower()} {output} load_{output.lower()} 0")
-        loads.append(f"cload_{output.lower()} load_{output.lower()} 0 {decks.number(grid.LOAD_LOW)}")
+        loads.append(f"cload_{output.lower()} load_{output.lower()} 0 "
+                     f"{decks.number(grid.LOAD_LOW)}")
         for window in WINDOWS:
             for name, what in (("high", "max"), ("low", "min")):
                 record = f"{name}_{window.name}_{output.lower()}"
@@ -478,7 +479,7 @@ def characterise(cell, netlist, corner_name, header, run_root, jobs):
             "states": len(members),
             "chosen": when(event.state),
             "screened_fj": None if screened is None else {
-                when(member.state): [[round(point["rise"] * 1e15, 4), round(point["fall"] * 1e15, 4)]
+                when(member.state): [[round(point[edge] * 1e15, 4) for edge in ("rise", "fall")]
                                      for point in result.values()]
                 for member, result in zip(members, screened)},
             "slews_ps": [round(slew * 1e12, 4) for slew in slews],
