@@ -550,7 +550,11 @@ same window, times the supply voltage, as for an output edge but with no
 load charge subtracted. rise_power is the energy of the input's rising
 edge, in capacitive_load_unit times voltage_unit squared (pJ), on a
 power_lut_template of input_transition_time. A driven output must end
-each window within 0.1% of VDD of the rail its function gives. The
+each window within 0.1% of VDD of the rail its function gives. Each edge
+has 2 ns to settle after its ramp. The energy of a rising input still
+grows by about 0.1 fJ for each doubling of that time (ebufn_2's A at
+86.6 ps), because a slow part of the supply current is taken as leakage at
+the window's end. The
 largest excursion over the window is reported as its glitch, and mux4_2's
 X reaches 47 mV at a 5 ps slew before it returns. ebufn_2's Z floats while
 TE_B is high and is held by its load alone. It shares charge with the

@@ -13,10 +13,10 @@ from .cells import CellError, evaluate, when
 from .header import check_corner, read_header
 from .measure import SETTLED, MeasureError, energy_window
 
-# Output slew given to decks.timing for the settling time of each edge.
-# Only internal nodes move, but mux4_2's supply current still decays for
-# a few hundred ps after the ramp, so the window runs 1 ns past the quiet
-# time to let the tail check see a flat current.
+# Output slew given to decks.timing, so that each edge has 2 ns to settle
+# after its ramp. A slow part of the supply current is taken as leakage
+# at the window's end, and it adds about 0.1 fJ for each doubling of the
+# window (ebufn_2's A rising), well under the 1 fJ energy floor.
 INTERNAL_SLEW = 0.1e-9
 
 WINDOWS = decks.ARC_ENERGY
