@@ -157,3 +157,40 @@ def test_between_points_are_run_only_where_a_miss_is_predicted():
     assert all(SLEWS[2] < slew < SLEWS[5] for slew, _ in chosen)
     assert any(SLEWS[3] < slew < SLEWS[4] for slew, _ in chosen)
     assert len(flow.between_wanted(knee, 0.05, 2e-12, None)) == len(grid.between_points(SLEWS, LOADS))
+
+
+# ----------------------------------------------------------------------
+# Internal power tables
+# ----------------------------------------------------------------------
+
+def energy_work(cell_name, arc_name, states):
+    cell = cells.cell(cell_name)
+    arc = next(arc for arc in cell.arcs if arc.name == arc_name)
+    work = ArcWork(cell, arc, None, None, SLEWS[:2], LOADS[:2], [arc.states[k] for k in states])
+    for number in range(len(states)):
+        work.by_state[number] = {(slew, load): {"rise": (1e-11, 2e-11, (number + 1) * slew * 1e-3),
+                                                "fall": (1e-11, 2e-11, -load * 1e-3)}
+                                 for slew in work.slews for load in work.loads}
+    return work
+
+
+def test_power_tables_take_each_state_and_edge():
+    work = energy_work("mux4_2", "A0->X", [0, 1])
+    powers = flow.power_tables(work)
+    assert [item.when for item in powers] == [cells.when(work.states[0]), cells.when(work.states[1])]
+    assert powers[1].tables["rise_power"][1][0] == pytest.approx(2 * SLEWS[1] * 1e-3, abs=0)
+    assert powers[0].tables["fall_power"][0][1] == pytest.approx(-LOADS[1] * 1e-3, abs=0)
+
+
+def test_one_state_needs_no_when_unless_the_input_has_both_senses():
+    assert [item.when for item in flow.power_tables(energy_work("inv_1", "A->Y", [0]))] == [""]
+    split = energy_work("mux4_2", "S0->X.pos", [0])
+    expected = " | ".join(f"({cells.when(state)})" for state in split.arc.states)
+    assert [item.when for item in flow.power_tables(split)] == [expected]
+
+
+def test_a_run_without_energy_gives_no_power_group():
+    work = energy_work("inv_1", "A->Y", [0])
+    point = (SLEWS[1], LOADS[0])
+    work.by_state[0][point] = {"rise": (1e-11, 2e-11), "fall": (1e-11, 2e-11, 1e-15)}
+    assert flow.power_tables(work) == []
