@@ -602,7 +602,8 @@ def run(config, corner_name, trial_lib, out_path, unseen, pending_path=pending.P
         text = without_power(text, arcs, trial_lib)
         for cell, pins in sorted(arcs.items()):
             print(f"median {corner_name}: internal power of {cell} "
-                  + ", ".join(f"{related} to {output}" for output, related in sorted(pins))
+                  + ", ".join(f"{related} to {pin}" if related else f"{pin} when {condition}"
+                              for pin, related, condition in sorted(pins, key=str))
                   + f" left out for energy misses ({energy})")
     files.write(out_path, text)
     print(f"median {corner_name}: {out_path} written with {len(cells) - len(left)} "

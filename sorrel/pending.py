@@ -34,6 +34,12 @@ def load(path=PENDING):
     return rows
 
 
+def spaceless(text):
+    """TEXT with each run of blanks as one underscore, so that an arc name
+    such as "TE_B->Z three_state_enable" can stand in a key."""
+    return "_".join(text.split())
+
+
 def _matches(pattern, key):
     return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), key) is not None
 

@@ -64,18 +64,20 @@ def _finite(value, what, where):
     return float(value)
 
 
-def left_after(tail, spacing, leakage=None, still=0.0):
+def left_after(tail, spacing, length, leakage=None, still=0.0):
     """(charge still to flow after the window's end, current taken as
     leakage). A tail whose steps are at most STILL amperes is flat, and
     its end current is its leakage where none is known. A tail that
     decays geometrically toward its leakage leaves its excess at the end
     times the decay time, and where LEAKAGE is not known it is the limit
-    of that decay. A tail that moves on at an even or growing pace has
-    not returned, and leaves no bound. Any other tail has turned about
-    its final level, and leaves its last step for as long again, and its
-    end current, less a known leakage, for as long again. Its earlier
-    step is the event coming to an end (mux4_2 from 74 nA to an
-    overshoot of 0.2 nA) and costs nothing more."""
+    of that decay. Any other tail is taken to go on for one more window
+    of LENGTH: a tail that moves on at an even or growing pace keeps its
+    last pace, and one that has turned about its final level keeps its
+    last step for one more spacing. Both keep their end current, less a
+    known leakage. The earlier step of a turned tail is the event coming
+    to an end (mux4_2 from 74 nA to an overshoot of 0.2 nA), and the
+    stacked nodes of a cell can leave a drift of a few nA that lasts far
+    longer than any window."""
     back, middle, end = tail
     first, second = back - middle, middle - end
     if max(abs(first), abs(second)) <= still:
@@ -88,8 +90,8 @@ def left_after(tail, spacing, leakage=None, still=0.0):
         return abs(end - floor) * decay, floor
     floor = end if leakage is None else leakage
     if second * first > 0.0:
-        return math.inf, floor
-    return (abs(second) + abs(end - floor)) * spacing, floor
+        return abs(end - floor) * length + abs(second) / spacing * length ** 2 / 2.0, floor
+    return abs(second) * spacing + abs(end - floor) * length, floor
 
 
 def internal_energy(window, vdd, where, returned_floor):
@@ -120,10 +122,9 @@ def internal_energy(window, vdd, where, returned_floor):
         if known is not None:
             known = _finite(known, f"leakage current of {pin}", where)
         still = STEP_RELTOL * max(abs(value) for value in tail) + STEP_ABSTOL
-        left, leakage = left_after(tail, spacing, known, still)
+        left, leakage = left_after(tail, spacing, length, known, still)
         if abs(volts) * left > returned_floor:
-            remaining = ("its tail moves on at an even or growing pace" if math.isinf(left) else
-                         f"{abs(volts) * left * 1e15:.3g} fJ still to flow against "
+            remaining = (f"{abs(volts) * left * 1e15:.3g} fJ still to flow against "
                          f"{returned_floor * 1e15:.3g} fJ")
             raise PowerError(f"{where}: the current of {pin} had not returned to its leakage at the "
                              f"end of the window ({tail[-1]:.3g} A against {leakage:.3g} A, "

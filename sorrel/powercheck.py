@@ -62,7 +62,7 @@ def judge(rows, percent, floor):
 
 
 def item(cell, arc, row):
-    return f"{kit.short_name(cell)}/{arc}/{row['edge']}/{row['point']}:energy"
+    return f"{kit.short_name(cell)}/{pending.spaceless(arc)}/{row['edge']}/{row['point']}:energy"
 
 
 def check(entries, percent, floor):
@@ -81,6 +81,8 @@ def check(entries, percent, floor):
                     misses[key] = (f"{row['error_fj']:+.3f} fJ against a bound of {row['bound_fj']:.3f} fJ "
                                    f"({row['full_fj']:.3f} fJ full)")
                     entry["missed"].append(key)
+        entry["missed_arcs"] = sorted({arc for arc, rows in entry["arcs"].items()
+                                       if any(not row["pass"] for row in rows)})
         entry["worst"] = power.worst(every)
         cells[cell] = entry
     return cells, misses
@@ -91,22 +93,29 @@ def check(entries, percent, floor):
 # ----------------------------------------------------------------------
 
 def missed_arcs(report_path):
-    """{cell: {(output, related pin)}} of the arcs whose energy misses,
-    from the report of this check."""
+    """{cell: {(pin, related pin, when)}} of the groups whose energy
+    misses, from the report of this check: an output's group of a related
+    pin (when None), or an input's hidden-power group of a `when` (related
+    pin None), without blanks."""
     path = Path(report_path)
     if not path.is_file():
         raise PowerCheckError(f"energy report missing: {path}")
     try:
         cells = json.loads(path.read_text())["cells"]
+        named = {cell: entry["missed_arcs"] for cell, entry in cells.items()}
     except (ValueError, KeyError, TypeError):
         raise PowerCheckError(f"{path}: not an energy report") from None
     found = {}
-    for cell, entry in cells.items():
-        for key in entry.get("missed", []):
-            arc = key.split("/")[1]
-            pins = arc.split(" ")[0]
-            related, output = pins.split("->")
-            found.setdefault(cell, set()).add((output.split(".")[0], related))
+    for cell, arcs in named.items():
+        for arc in arcs:
+            if arc.startswith("hidden "):
+                pins, _, condition = arc[len("hidden "):].partition(" when ")
+                if " up " in pins:
+                    continue    # a two-pin event is reported, not written
+                found.setdefault(cell, set()).add((pins, None, "".join(condition.split())))
+                continue
+            related, _, output = arc.split(" ")[0].partition("->")
+            found.setdefault(cell, set()).add((output.split(".")[0], related, None))
     return found
 
 
@@ -120,36 +129,45 @@ def _group_end(masked, opening):
 
 
 def without_power(text, missed, path):
-    """TEXT less the output-pin internal_power groups of the MISSED arcs
-    {cell: {(output, related pin)}}. Both senses of a non-unate input, and
-    the enable and disable of a three-state output, share a related pin
-    and leave together."""
+    """TEXT less the internal_power groups of MISSED {cell: {(pin, related
+    pin, when)}}. On an output, every group of the related pin leaves:
+    both senses of a non-unate input, and the enable and disable of a
+    three-state output, share it and leave together. On an input, the
+    hidden-power group of the `when` leaves."""
     from .median import _masked, cell_groups
     cuts = []
     groups = cell_groups(text, path)
     masked = _masked(text, path)
-    for cell, arcs in missed.items():
+    for cell, items in missed.items():
         if cell not in groups:
             raise PowerCheckError(f"{path}: no cell group of {cell}")
         start, end = groups[cell]
-        for output, related in sorted(arcs):
-            pin = re.compile(r'\bpin\s*\(\s*"?' + re.escape(output) + r'"?\s*\)\s*\{')
-            match = pin.search(masked, start, end)
+        for pin, related, condition in sorted(items, key=str):
+            found = re.compile(r'\bpin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{')
+            match = found.search(masked, start, end)
             if match is None:
-                raise PowerCheckError(f"{path}: {cell} has no pin {output}")
+                raise PowerCheckError(f"{path}: {cell} has no pin {pin}")
             pin_end = _group_end(masked, match.end() - 1)
             taken = 0
             for group in re.finditer(r"\binternal_power\s*\(\s*\)\s*\{", masked[:pin_end]):
                 if group.start() < match.end():
                     continue
                 close = _group_end(masked, group.end() - 1)
-                if re.search(r'related_pin\s*:\s*"' + re.escape(related) + '"', text[group.start():close]):
+                body = text[group.start():close]
+                if related is not None:
+                    chosen = re.search(r'related_pin\s*:\s*"' + re.escape(related) + '"', body)
+                else:
+                    written = re.search(r'when\s*:\s*"([^"]*)"', body)
+                    chosen = (re.search(r"related_pin\s*:", body) is None and written is not None
+                              and "".join(written.group(1).split()) == condition)
+                if chosen:
                     line_start = text.rfind("\n", 0, group.start()) + 1
                     line_end = text.find("\n", close)
                     cuts.append((line_start, line_end + 1 if line_end >= 0 else close))
                     taken += 1
             if not taken:
-                raise PowerCheckError(f"{path}: {cell} pin {output} has no internal_power of {related}")
+                what = f"internal_power of {related}" if related else f"hidden power when {condition}"
+                raise PowerCheckError(f"{path}: {cell} pin {pin} has no {what}")
     for start, end in sorted(cuts, reverse=True):
         text = text[:start] + text[end:]
     return text

@@ -204,7 +204,7 @@ def check_cell(cell, corner_name, limits, jobs, run_root, grid_report):
             for edge in ("rise", "fall"):
                 full = measured["full"][arc][edge][position]
                 reduced = measured["reduced"][arc][edge][position]
-                where = f"{kit.short_name(cell)}/{arc}/{edge}/{label}"
+                where = f"{kit.short_name(cell)}/{pending.spaceless(arc)}/{edge}/{label}"
                 try:
                     energy = compare_energy(full, reduced, percent, floor)
                 except (UnseenError, power.PowerError) as error:
@@ -228,8 +228,71 @@ def check_cell(cell, corner_name, limits, jobs, run_root, grid_report):
                         entry["missed"].append(item)
         entry["arcs"][arc] = rows
         entry["energy"][arc] = energies
+    for arc, rows in hidden_energy(cell, corner_name, jobs, run_root, grid_report,
+                                   percent, floor).items():
+        entry["energy"][arc] = rows
+        for row in rows:
+            if not row["pass"]:
+                where = f"{kit.short_name(cell)}/{pending.spaceless(arc)}/{row['edge']}/{row['point']}:energy"
+                energy_misses[where] = (f"{row['error_fj']:+.3f} fJ against a bound of "
+                                        f"{row['bound_fj']:.3f} fJ ({row['full_fj']:.3f} fJ full)")
+                entry["energy_missed"].append(where)
     entry["energy_misses"] = energy_misses
     return entry, misses
+
+
+def slew_points(slews, seed):
+    """Points of a slew index where a hidden event is compared: its two
+    ends, two interior midpoints, the middle of its last interval and one
+    drawn from SEED, off the index."""
+    if len(slews) < 4:
+        raise UnseenError(f"slew index of {len(slews)} is too small for interior points")
+    points = {"fast": slews[0], "slow": slews[-1],
+              "mid1": _midpoint(slews, len(slews) // 3),
+              "mid2": _midpoint(slews, (2 * len(slews)) // 3 - 1),
+              "last": _midpoint(slews, len(slews) - 2)}
+    generator = np.random.default_rng(seed)
+    for _ in range(DRAWS):
+        slew = math.exp(generator.uniform(math.log(slews[0]), math.log(slews[-1])))
+        if _off_grid(slew, slews):
+            points["seed"] = slew
+            return points
+    raise UnseenError(f"no seeded slew off the index in {DRAWS} draws")
+
+
+def hidden_energy(cell, corner_name, jobs, run_root, grid_report, percent, floor):
+    """{"hidden GROUP": [row]} of the hidden-power groups that the
+    characterisation report holds for CELL, each run in its chosen state
+    on both netlists at the points of slew_points."""
+    from .characterise import grid, hidden
+    report = json.loads(Path(grid_report).read_text())
+    found = (report["cells"][kit.full_name(cell)].get("hidden") or {}).get("groups")
+    if not found:
+        return {}
+    slews = sorted({value * 1e-12 for group in found.values() for value in group["slews_ps"]})
+    labels = {label: slew_points(slews, seed_of(cell, label)) for label in found}
+    union = sorted({slew for points in labels.values() for slew in points.values()})
+    states = {label: group["chosen"] for label, group in found.items()}
+    measured = {}
+    for which, path in (("full", extracted_netlist(cell)), ("reduced", reduced_netlist(cell))):
+        folder = Path(run_root) / f"unseen_{kit.short_name(cell)}_{which}_hidden"
+        measured[which] = hidden.measure_hidden(path, kit.short_name(cell), union, corner_name, folder,
+                                                jobs, states)
+    rows = {}
+    for label, points in labels.items():
+        arc = f"hidden {label}"
+        rows[arc] = []
+        for name, slew in points.items():
+            position = union.index(slew)
+            for edge in ("rise", "fall"):
+                full = measured["full"][label][edge][position]
+                reduced = measured["reduced"][label][edge][position]
+                error, allowed, passed = power.compare(full, reduced, percent, floor)
+                rows[arc].append({"full_fj": full * 1e15, "reduced_fj": reduced * 1e15,
+                                  "error_fj": error * 1e15, "bound_fj": allowed * 1e15, "pass": passed,
+                                  "point": name, "slew_ps": slew * 1e12,
+                                  "load_ff": grid.LOAD_LOW * 1e15, "edge": edge})
+    return rows
 
 
 def table(report):
@@ -264,7 +327,7 @@ def compared(report):
     """Items CELL/ARC/EDGE/POINT that a report compared: the scope of the
     playback rows, so that a row of a cell or point not run here is not
     judged stale."""
-    return sorted({f"{kit.short_name(cell)}/{arc}/{row['edge']}/{row['point']}"
+    return sorted({f"{kit.short_name(cell)}/{pending.spaceless(arc)}/{row['edge']}/{row['point']}"
                    for cell, entry in report["cells"].items()
                    for arc, rows in entry["arcs"].items() for row in rows})
 

@@ -247,10 +247,11 @@ def test_tail_just_past_the_returned_floor_fails(known):
         power.internal_energy(event, VDD, "inv_1 A to Y", 0.1 * FEMTO)
 
 
-def test_flat_tail_within_the_solver_noise_passes():
-    """Steps of 30 and 20 nA, below the 55.6 nA that would cost 0.1 fJ
-    over the whole window, are noise. With no leakage known, the end
-    current is the leakage: 1.8 V times (20 fC - 1 uA 1 ns + 1 fC)."""
+def test_tail_turned_about_its_level_passes():
+    """A tail that turns about its level (steps of 30 and -20 nA) has
+    returned, its last step held for one more spacing costing under
+    0.1 fJ. With no leakage known, the end current is the leakage: 1.8 V
+    times (20 fC - 1 uA 1 ns + 1 fC)."""
     tail = (1.01e-6, 0.98e-6, 1.0e-6)
     event = window(tail={"VPWR": tail, "VPB": (0.0, 0.0, 0.0)}, leakage={}, edges={"Y": "fall"})
     found = power.internal_energy(event, VDD, "inv_1 A to Y", 0.1 * FEMTO)
@@ -260,11 +261,11 @@ def test_flat_tail_within_the_solver_noise_passes():
 @pytest.mark.parametrize("tail", [(1e-6, 1.1e-6, 1.3e-6), (1e-6, 1.2e-6, 1.4e-6),
                                   (-1e-6, -1.1e-6, -1.3e-6)])
 def test_tail_that_grows_fails(tail):
-    """Steps of 100 to 200 nA away from the leakage, each just above the
-    noise and costing under 0.1 fJ over one spacing, still mean the
-    current has not returned."""
+    """Steps of 100 to 200 nA away from the leakage, each costing under
+    0.1 fJ over one spacing, go on at their last pace for one more window
+    and so mean the current has not returned."""
     event = window(tail={"VPWR": tail, "VPB": (0.0, 0.0, 0.0)}, leakage={})
-    with pytest.raises(PowerError, match="inv_1 A to Y: the current of VPWR had not returned .* growing pace"):
+    with pytest.raises(PowerError, match="inv_1 A to Y: the current of VPWR had not returned .* still to flow"):
         power.internal_energy(event, VDD, "inv_1 A to Y", 0.1 * FEMTO)
 
 

@@ -140,6 +140,20 @@ library (made_up) {
   cell ("sky130_fd_sc_hd__mux4_2") {
     pin ("S0") {
       direction : "input";
+      internal_power () {
+        related_pg_pin : "VPWR";
+        when : "!A0 | A1";
+        rise_power (hidden_2) {
+          values ("13, 14");
+        }
+      }
+      internal_power () {
+        related_pg_pin : "VPWR";
+        when : "A0 | !A1";
+        rise_power (hidden_2) {
+          values ("15, 16");
+        }
+      }
     }
     pin ("X") {
       direction : "output";
@@ -173,26 +187,34 @@ library (made_up) {
 
 
 def test_missed_arc_leaves_its_groups_and_nothing_else():
-    text = powercheck.without_power(LIBERTY, {CELL: {("X", "S0")}}, "made_up.lib")
-    assert text.count("internal_power") == 1
+    text = powercheck.without_power(LIBERTY, {CELL: {("X", "S0", None)}}, "made_up.lib")
+    assert text.count("internal_power") == 3
     assert 'related_pin : "A0";' in text and "values (\"1, 2\", \"3, 4\")" in text
     assert 'timing () {\n        related_pin : "S0";' in text
     assert text.count("{") == text.count("}")
 
 
+def test_missed_hidden_group_leaves_alone():
+    text = powercheck.without_power(LIBERTY, {CELL: {("S0", None, "A0|!A1")}}, "made_up.lib")
+    assert '"15, 16"' not in text and '"13, 14"' in text
+    assert text.count("internal_power") == 4 and text.count("{") == text.count("}")
+
+
 def test_missed_arcs_are_read_from_the_report(tmp_path):
     path = tmp_path / "power.json"
-    path.write_text(json.dumps({"cells": {CELL: {"missed": [
-        "mux4_2/S0->X.pos/rise/seed:energy", "mux4_2/S0->X.neg/fall/mid1:energy"]},
-        "sky130_fd_sc_hd__ebufn_2": {"missed": ["ebufn_2/TE_B->Z three_state_disable/rise/mid2:energy"]}}}))
-    assert powercheck.missed_arcs(path) == {CELL: {("X", "S0")},
-                                            "sky130_fd_sc_hd__ebufn_2": {("Z", "TE_B")}}
+    path.write_text(json.dumps({"cells": {
+        CELL: {"missed_arcs": ["S0->X.pos", "S0->X.neg", "hidden A0 when S0 | S1"]},
+        "sky130_fd_sc_hd__ebufn_2": {"missed_arcs": ["TE_B->Z three_state_disable"]},
+        "sky130_fd_sc_hd__fa_1": {"missed_arcs": ["hidden A up B down when !CIN"]}}}))
+    assert powercheck.missed_arcs(path) == {CELL: {("X", "S0", None), ("A0", None, "S0|S1")},
+                                            "sky130_fd_sc_hd__ebufn_2": {("Z", "TE_B", None)}}
 
 
 @pytest.mark.parametrize("missed, message", [
-    ({"sky130_fd_sc_hd__inv_1": {("Y", "A")}}, "no cell group"),
-    ({CELL: {("Y", "S0")}}, "no pin Y"),
-    ({CELL: {("X", "S1")}}, "no internal_power of S1"),
+    ({"sky130_fd_sc_hd__inv_1": {("Y", "A", None)}}, "no cell group"),
+    ({CELL: {("Y", "S0", None)}}, "no pin Y"),
+    ({CELL: {("X", "S1", None)}}, "no internal_power of S1"),
+    ({CELL: {("S0", None, "A0")}}, "no hidden power when A0"),
 ])
 def test_a_group_that_is_not_there_fails(missed, message):
     with pytest.raises(powercheck.PowerCheckError, match=message):

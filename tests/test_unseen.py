@@ -106,7 +106,8 @@ def test_side_state_of_the_grid_report_reaches_both_netlists(tmp_path, monkeypat
     def measure_points(path, cell, points, corner_name, run_root, jobs, states=None):
         asked.append((cell, states))
         late = 1e-12 if "reduced" in str(path) else 0.0
-        return {"A->Y": {edge: [(50e-12 + late, 30e-12 + late)] * len(points) for edge in ("rise", "fall")}}
+        return {"A->Y": {edge: [(50e-12 + late, 30e-12 + late, 5e-15)] * len(points)
+                         for edge in ("rise", "fall")}}
 
     monkeypatch.setattr("sorrel.characterise.flow.measure_points", measure_points)
     entry, misses = unseen.check_cell("nand2_1", "tt", LIMITS, 1, tmp_path / "runs", report)
@@ -115,7 +116,11 @@ def test_side_state_of_the_grid_report_reaches_both_netlists(tmp_path, monkeypat
     rows = entry["arcs"]["A->Y"]
     assert len(rows) == 4 * 2 * 2
     assert all(row["error_ps"] == pytest.approx(1.0) for row in rows)
-
+    energies = entry["energy"]["A->Y"]
+    assert len(energies) == 8 * 2
+    assert {row["point"] for row in energies} == {"mid1", "mid2", "last", "seed", "fast_light",
+                                                  "fast_heavy", "slow_light", "slow_heavy"}
+    assert all(row["pass"] and row["error_fj"] == 0.0 for row in energies)
 
 
 
@@ -170,3 +175,22 @@ def test_cell_that_cannot_run_fails_though_listed(tmp_path, monkeypatch, capsys)
     printed = capsys.readouterr().out
     assert "FAIL playback:broken: could not run: UnseenError" in printed
     assert "remove the row" not in printed
+
+
+# ----------------------------------------------------------------------
+# Hidden-power points
+# ----------------------------------------------------------------------
+
+def test_slew_points_hold_both_ends_and_four_off_the_index():
+    points = unseen.slew_points(SLEWS, 7)
+    assert points["fast"] == SLEWS[0] and points["slow"] == SLEWS[-1]
+    inside = [points[name] for name in ("mid1", "mid2", "last", "seed")]
+    assert all(SLEWS[0] < slew < SLEWS[-1] for slew in inside)
+    assert all(abs(slew - value) > 1e-3 * value for slew in inside for value in SLEWS)
+    assert SLEWS[-2] < points["last"] < SLEWS[-1]
+    assert unseen.slew_points(SLEWS, 7) == points and unseen.slew_points(SLEWS, 8) != points
+
+
+def test_slew_points_of_a_short_index_fail():
+    with pytest.raises(unseen.UnseenError, match="too small"):
+        unseen.slew_points(SLEWS[:3], 7)

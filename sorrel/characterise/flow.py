@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import files, kit, runner
 from .. import limits as limits_file
-from . import cells as cells_module, grid, lef, measure, scout, sequential, tristate, writer
+from . import cells as cells_module, grid, hidden, lef, measure, scout, sequential, tristate, writer
 from .header import check_corner, read_header
 
 LIMITS    = limits_file.LIMITS
@@ -570,6 +570,21 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         if name not in failed:
             models[name].constraints = sequential.tables(pairs)
 
+    # Hidden power
+    hidden_reports = {}
+    stage_started = time.time()
+    for cell in described:
+        if cell.full in failed or cell.ff or not hidden.groups(hidden.events(cell)):
+            continue
+        print(f"characterise {corner.name}: hidden power of {cell.full}")
+        try:
+            models[cell.full].hidden, hidden_reports[cell.full] = hidden.characterise(
+                cell, netlists[cell.full], corner_name, header, run_root / f"{cell.name}_hidden", jobs)
+        except (hidden.HiddenError, measure.MeasureError, runner.RunError) as error:
+            failed.setdefault(cell.full, f"hidden power: {error}")
+    stages["hidden power"] = {"runs": sum(item["runs"] for item in hidden_reports.values()),
+                              "seconds": round(time.time() - stage_started, 1)}
+
     # Library
     measured = []
     for cell in described:
@@ -593,7 +608,9 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         "stages": stages,
         "written": [model.cell.full for model in written],
         "failed": failed,
-        "cells": {model.cell.full: _summary(model, works) for model in measured},
+        "cells": {model.cell.full: {**_summary(model, works),
+                                    "hidden": hidden_reports.get(model.cell.full)}
+                  for model in measured},
     }
     if grids is not None:
         report["grids"] = str(grids)

@@ -496,7 +496,7 @@ def characterise(cell, netlist, corner_name, header, run_root, jobs):
 # ----------------------------------------------------------------------
 
 def measure_hidden(netlist, cell_name, slews, corner_name, run_root, jobs, states=None):
-    """{event label: {"rise": [J per slew], "fall": [...]}} for one event
+    """{group label: {"rise": [J per slew], "fall": [...]}} for one event
     of every group of the cell, over SLEWS. STATES maps a group label to
     the `when` text of the state to run, so that two netlists run the same
     events. A group not in it is screened on this netlist, as in
@@ -531,6 +531,6 @@ def measure_hidden(netlist, cell_name, slews, corner_name, run_root, jobs, state
     chosen.update(fixed)
     measured = _tables(cell, grouped, chosen, slews, netlist, corner_name, header, run_root, jobs,
                        tally)
-    return {chosen[label][0].label: {edge: [measured[label][slew][edge] for slew in slews]
-                                     for edge in ("rise", "fall")}
+    return {label: {edge: [measured[label][slew][edge] for slew in slews]
+                    for edge in ("rise", "fall")}
             for label in grouped}

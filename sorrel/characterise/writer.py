@@ -397,12 +397,6 @@ def power_template(slews):
     return f"hidden_{slews}"
 
 
-def energy_scale(header):
-    """Joules of one Liberty energy unit, capacitive_load_unit times
-    voltage_unit squared."""
-    return header.capacitance_scale * header.scale["voltage_unit"] ** 2
-
-
 def power_templates(models):
     """One power_lut_template of input transition for each length of
     hidden power table."""
@@ -427,7 +421,6 @@ def hidden_lines(model, pin, header):
     """internal_power groups of the input PIN, one for each `when`."""
     lines = []
     put = lines.append
-    scale = energy_scale(header)
     for item in model.hidden:
         if item.pin != pin:
             continue
@@ -441,7 +434,7 @@ def hidden_lines(model, pin, header):
         for table, values in (("rise_power", item.rise), ("fall_power", item.fall)):
             put(f"        {table} ({power_template(len(item.slews))}) {{")
             put(f'          index_1 ("{row(item.slews, header, header.time)}");')
-            put(f'          values ("{row(values, header, lambda joules: joules / scale)}");')
+            put(f'          values ("{row(values, header, header.energy, 9)}");')
             put("        }")
         put("      }")
     return lines
