@@ -425,7 +425,7 @@ three_state_disable arcs from TE_B on the same kind of index. An enable
 run follows a bus that changes hands. The cell drives Z to the other rail,
 TE_B disables it, and A then moves to the level of the arc while Z is held
 at the other rail through a tenth of the driver's slew slope (in ohms).
-Each step is timed in settling times of the point, 50 ps plus ten of the
+Each step is timed in settling times of the point, 1 ns plus ten of the
 output slews that the drive estimate gives. The disable is followed by
 one, and the move of A by two. The hold time matters, because the charge
 that the earlier drive left on the inner nodes of the output stack speeds
@@ -500,6 +500,46 @@ iterations left some states of mux4_2 to ngspice's transient operating
 point, which ended tens of nA from the true one. A leakage point whose
 supply currents do not sum to zero within 1% is refused. Pin capacitance
 is the charge drawn by the pin over its swing.
+
+Internal energy is taken from the timing runs. The load of each run hangs
+behind a 0 V source, whose current gives the charge into it. The first
+output edge's window runs from the input's rise to its fall, and the
+second's from there to the end of the run. The energy of an edge is the
+charge that VPWR and VPB deliver over its window, less their leakage over
+the same window, times the supply voltage, less VDD times the charge into
+the load when the output rises. A falling output's load discharges into
+VGND and costs the supplies nothing, and an output outside the arc carries
+no load and must end each window within 0.1% of VDD of a rail. VPB is
+counted because the n-well is tied to VPWR in every placed row. On inv_1
+at 100 fF it gives 0.47 fC on the falling output and takes it back on the
+rising one, about 0.8 fJ an edge.
+
+Each window ends one settling time after its input edge, 1 ns plus ten of
+the output slews that the drive estimate gives. The 1 ns holds internal
+nodes that settle after the output, because mux4_2's supply current from
+S1 still decays with 0.2 ns after X has settled (86.6 ps, 8 fF). Every
+supply current is sampled three times at the end of the window, 0.2
+settling times apart, and the window fails unless the current has
+returned to its leakage. A tail that decays geometrically is extrapolated,
+and the charge still to flow after the window must cost less than 0.1 fJ
+(``energy_returned_fj``). A step within the solver's tolerance on the
+current (1e-4 of it plus 1 pA) is noise. Any other tail is held for one
+more window at its last pace, because the stacked nodes of a cell can
+drift by a few nA for far longer than any window. The second window's
+leakage is the current before the first edge. The first window ends in
+the state between the edges, and its leakage is the level that its tail
+decays to. The run's integral of Gear's branch currents reads a charge
+that flows within a few steps about 0.55% low (8.95 against 9.00 fC in a
+single RC), and the bias largely cancels between the supply and the load.
+
+The energies are written as internal_power groups of the output with
+related_pin, related_pg_pin VPWR, and rise_power and fall_power for the
+output's edges, in capacitive_load_unit times voltage_unit squared (pJ),
+on the arc's own index. An arc with one characterised side state carries
+no ``when``. Several characterised states each get a group with the
+``when`` of that state and its energies. An input with arcs of both senses
+to one output (mux4_2's S0) gives each arc one group, whose ``when`` is
+the sum of the arc's side states.
 
 Hidden power is the energy of input toggles that move no output. The
 events are found from the functions in ``sorrel/cells.toml``. For each
@@ -585,6 +625,21 @@ beside the trial Liberty. It fails, and writes no Liberty, when a row of
 for the CI sample and ``library`` for the whole library. The report of
 unseen points is a required input of the stage, so no cell that missed
 there can stay.
+
+``sorrel check playback`` also measures the internal energy of every arc
+on both netlists at its unseen points and at the four corners of its grid,
+and runs each hidden-power group in its chosen state on both netlists at
+both ends of the slew index, at two midpoints, in the last interval and at
+one seeded slew. ``sorrel check power`` judges each of these energies
+within 3% or 1 fJ of the full netlist's, whichever is larger
+(``energy_pct`` and ``energy_fj`` of ``[playback]``). A miss is listed as
+``power:CELL/ARC/EDGE/POINT:energy``, with blanks of the arc's name
+written as underscores, and ``sorrel check median`` leaves its group out
+of the written Liberty. On an output every group of the related pin
+leaves, because both senses of a non-unate input and the enable and
+disable of a three-state output share it. On an input the hidden-power
+group of that ``when`` leaves. A two-pin event of fa_1 is reported and
+judged, and has no group to leave.
 
 ``sorrel check energy-kit`` compares the internal_power groups of a
 Liberty with the kit's, as rise_power plus fall_power at each index point
