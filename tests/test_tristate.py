@@ -94,7 +94,8 @@ def test_cell_without_three_state_output_fails(header, tmp_path):
 def test_enable_window_scales_with_the_point(header):
     small = decks.enable_window(5e-12, 0.5e-15, 20e-12, header, "fall")
     large = decks.enable_window(1.5e-9, 100e-15, 1e-9, header, "fall")
-    for window, ramp, settle in ((small, 5e-12 / 0.6, 250e-12), (large, 1.5e-9 / 0.6, 10.05e-9)):
+    for window, ramp, estimate in ((small, 5e-12 / 0.6, 20e-12), (large, 1.5e-9 / 0.6, 1e-9)):
+        settle = decks.QUIET + 10 * estimate
         limit = max(ramp, settle / 10) / 50
         assert window.rise == pytest.approx(ramp)
         assert window.settle == pytest.approx(settle)
@@ -260,7 +261,7 @@ def leaky_enable(tmp_path, header, name, leak):
 
 
 def test_output_just_off_the_other_rail_at_the_enable_fails(tmp_path, header):
-    job, hand = leaky_enable(tmp_path, header, "leaky_1", 1.08e6)
+    job, hand = leaky_enable(tmp_path, header, "leaky_1", 1.13e6)
     assert measure.SETTLED * header.voltage < hand < 1.02 * measure.SETTLED * header.voltage
     with pytest.raises(MeasureError, match=r"sky130_fd_sc_hd__leaky_1 TE_B to Z three_state_enable at "
                                            r"input slew 5 ps, load 20 fF: output rise did not start "
@@ -271,7 +272,7 @@ def test_output_just_off_the_other_rail_at_the_enable_fails(tmp_path, header):
 
 
 def test_output_just_on_the_other_rail_at_the_enable_passes(tmp_path, header):
-    job, hand = leaky_enable(tmp_path, header, "tight_1", 1.12e6)
+    job, hand = leaky_enable(tmp_path, header, "tight_1", 1.16e6)
     assert 0.98 * measure.SETTLED * header.voltage < hand < measure.SETTLED * header.voltage
     found = tristate.run_enable(job)[0]
     assert all(found[edge][0] > 0.0 for edge in ("rise", "fall"))
