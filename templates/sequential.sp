@@ -1,6 +1,7 @@
 * sorrel {{WHAT}} {{CELL}}
 * Each probe drives the clock and data inputs with its own piecewise-linear
 * waves, set by alter, so one run holds every point of a step.
+* The load hangs behind a 0 V source, whose current is the load's charge.
 .option klu noinit reltol={{RELTOL}} chgtol=1e-17 trtol=0.5 method=gear
 .temp {{TEMP}}
 {{MODELS}}
@@ -9,7 +10,8 @@
 {{SOURCES}}
 {{INPUTS}}
 xdut {{PORTS}} {{SUBCKT}}
-cload {{OUTPUT}} 0 1f
+vload {{OUTPUT}} load 0
+cload load 0 1f
 
 .control
 {{PROBES}}

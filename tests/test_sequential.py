@@ -139,7 +139,7 @@ def test_ideal_flip_flop_clock_arc_against_the_hand_figure(tmp_path, header):
     # clock slew and the load do not matter.
     for k in range(len(points)):
         for edge in ("rise", "fall"):
-            delay, slew = found[k][edge]
+            delay, slew, _ = found[k][edge]
             assert delay == pytest.approx(SLAVE_TAU * math.log(2), rel=0.01), (k, edge)
             assert slew == pytest.approx(SLAVE_TAU * math.log(4), rel=0.01), (k, edge)
 

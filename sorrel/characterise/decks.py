@@ -22,6 +22,10 @@ QUIET  = 1e-9
 # pole has settled to 0.1% of the swing after 5 of its 20-80% slews.
 SETTLE = 10.0
 
+# Spacing of the tail samples of an energy window, as a share of its
+# settling time
+TAIL = 0.2
+
 # Steps: each tran prints about STEPS points, and the largest step is a
 # fifth of the longer of the input ramp and a tenth of the settling time.
 STEPS = 500
@@ -102,11 +106,13 @@ def powered(cell, header):
     return found
 
 
-def energy_lines(cell, header, windows, loads, quiet):
+def energy_lines(cell, header, windows, loads, quiet=None, instance=""):
     """.control lines that measure and echo, in each of WINDOWS, the charge
     of every powered supply source and its current at the window's tail
     samples, and the charge into each load source of LOADS {output:
-    source name}; and each supply's current at the time variable QUIET."""
+    source name}; and, where QUIET names a time variable, each supply's
+    current then. INSTANCE ends the name of every supply source and of
+    the quiet records, for a deck whose instances have their own."""
     lines = []
 
     def measure(name, what):
@@ -114,8 +120,9 @@ def energy_lines(cell, header, windows, loads, quiet):
         lines.append(f'  echo "sorrel $&k {name} $&{name}"')
 
     for pin in powered(cell, header):
-        source = f"vsupply_{pin.lower()}"
-        measure(f"i_quiet_{pin.lower()}", f"find i({source}) at=$&{quiet}")
+        source = f"vsupply_{pin.lower()}{instance}"
+        if quiet is not None:
+            measure(f"i_quiet{instance}_{pin.lower()}", f"find i({source}) at=$&{quiet}")
         for window in windows:
             measure(f"q_{window.name}_{pin.lower()}",
                     f"integ i({source}) from=$&{window.start} to=$&{window.stop}")
@@ -128,11 +135,12 @@ def energy_lines(cell, header, windows, loads, quiet):
     return "\n".join(lines)
 
 
-def energy_names(cell, header, windows, outputs):
+def energy_names(cell, header, windows, outputs, quiet=True, instance=""):
     """Record names that energy_lines echoes."""
     names = []
     for pin in powered(cell, header):
-        names.append(f"i_quiet_{pin.lower()}")
+        if quiet:
+            names.append(f"i_quiet{instance}_{pin.lower()}")
         for window in windows:
             names.append(f"q_{window.name}_{pin.lower()}")
             names += [f"i_{window.name}{number}_{pin.lower()}" for number in range(len(window.tail))]

@@ -105,19 +105,29 @@ def energy_window(cell, header, record, order, window, edges):
     ends in the state between the edges, whose leakage is the limit its
     tail decays to. The second ends in the state before the first edge,
     sampled ahead of it."""
-    supplies = decks.powered(cell, header)
     length = window.turn - window.start if order == "first" else window.stop - window.turn
+    return event_window(cell, header, record, order, length, 0.2 * window.width, edges,
+                        None if order == "first" else "i_quiet")
+
+
+def event_window(cell, header, record, name, length, spacing, edges, quiet=None):
+    """power.Window of the energy window NAME of a run (decks.energy_lines),
+    LENGTH seconds long with tail samples SPACING apart. QUIET is the
+    name, less its supply, of the records that hold the leakage of the
+    state the window ends in, where the run sampled one."""
+    supplies = decks.powered(cell, header)
     # ngspice gives a source's current into its + node, so a cell that
     # draws from a supply gives a negative value
-    leakage = {} if order == "first" else {pin: -record[f"i_quiet_{pin.lower()}"] for pin in supplies}
+    leakage = {} if quiet is None else {pin: -record[f"{quiet}_{pin.lower()}"] for pin in supplies}
     return power.Window(
         length=length,
         volts={pin: header.supply(pin) for pin in supplies},
-        charges={pin: -record[f"q_{order}_{pin.lower()}"] for pin in supplies},
-        tail={pin: tuple(-record[f"i_{order}{number}_{pin.lower()}"] for number in range(3))
+        charges={pin: -record[f"q_{name}_{pin.lower()}"] for pin in supplies},
+        tail={pin: tuple(-record[f"i_{name}{number}_{pin.lower()}"] for number in range(3))
               for pin in supplies},
-        spacing=0.2 * window.width, leakage=leakage,
-        loads={output: record[f"q_{order}_load_{output.lower()}"] for output in edges},
+        spacing=spacing, leakage=leakage,
+        loads={output: record[f"q_{name}_load_{output.lower()}"]
+               for output, edge in edges.items() if edge is not None},
         edges=edges)
 
 

@@ -6,9 +6,9 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import runner
+from .. import power, runner
 from . import decks, grid, writer
-from .measure import LeakageJob, balance, settled_edge
+from .measure import LeakageJob, balance, event_window, settled_edge
 from .cells import data_pin, data_states, when
 
 # Constraint search
@@ -89,6 +89,8 @@ class Probe:
     checks: list = field(default_factory=list)  # (condition, meas lines) run only when it holds
     commands: list = field(default_factory=list)
     marks: list = field(default_factory=list)   # start of each clock edge of a clock run
+    times: dict = field(default_factory=dict)   # .control time variable -> s
+    energy: str = ""                            # energy_lines, after the measures
 
 
 def ramps(header, slew):
@@ -119,6 +121,10 @@ def probe_lines(number, probe):
         for line in checks:
             lines += ["  " + text for text in measured(line)]
         lines.append("end")
+    if probe.energy:
+        lines.append(f"let k = {number}")
+        lines += [f"let {name} = {decks.number(time)}" for name, time in probe.times.items()]
+        lines += [line.strip() for line in probe.energy.splitlines()]
     lines += probe.commands
     lines.append("destroy all")
     return lines
@@ -172,9 +178,20 @@ def levels_of(cell, pin, state):
 # Clock arcs
 # ----------------------------------------------------------------------
 
+# Energy windows of a clock run. Each opens as the clock starts to rise
+# and closes before it falls, so the falling clock edge, which moves no
+# output, is no part of the CLK to Q event and is left to the clock pin's
+# own power.
+CLOCK_ENERGY = [decks.EnergyWindow(order, f"{order}_start", f"{order}_stop",
+                                   (f"{order}_back", f"{order}_middle", f"{order}_stop"))
+                for order in ("first", "second")]
+
+
 def clock_probe(cell, arc, state, header, slew, load, estimate):
     """Clock edges at the start (loads 0), at RISE_AT (Q rises) and at
-    FALL_AT (Q falls), with the data pin moved between them."""
+    FALL_AT (Q falls), with the data pin moved between them. The energy
+    window of each Q edge runs from its clock edge to the end of the
+    clock's high time."""
     vdd = header.voltage
     pin = data_pin(cell, state)
     zero, one = levels_of(cell, pin, state)
@@ -182,15 +199,18 @@ def clock_probe(cell, arc, state, header, slew, load, estimate):
     data_rise, data_fall = ramps(header, DATA_SLEW)
     settle = decks.QUIET + decks.SETTLE * estimate
     clock, data = Wave(0.0), Wave(zero * vdd)
-    edges = []
+    edges, ends = [], []
     time = decks.LEAD
     for level in (one, zero, None):
         edges.append(time)
         high_end = clock.ramp(time, vdd, clock_rise) + CLOCK_TO_Q + settle
+        ends.append(high_end)
         if level is None:
             stop = high_end
             break
-        low_start = clock.ramp(high_end, 0.0, clock_fall) + GUARD
+        # The clock falls GUARD after the window, because a tail sample
+        # taken where the ramp starts already sees its current.
+        low_start = clock.ramp(high_end + GUARD, 0.0, clock_fall) + GUARD
         data_end = data.ramp(low_start, level * vdd, data_rise if level else data_fall)
         time = data_end + SETUP_ROOM
     limit = max(clock_rise, clock_fall, settle / 10.0) / 5.0
@@ -199,17 +219,26 @@ def clock_probe(cell, arc, state, header, slew, load, estimate):
         f"meas tran loaded find v({output}) at={decks.number(edges[1])}",
         delay_line("delay_first", arc.input, output, header, "rise", edges[1]),
         slew_line("slew_first", output, header, "rise", edges[1]),
-        f"meas tran rest_first find v({output}) at={decks.number(edges[2])}",
+        f"meas tran rest_first find v({output}) at={decks.number(ends[1])}",
         delay_line("delay_second", arc.input, output, header, "fall", edges[2]),
         slew_line("slew_second", output, header, "fall", edges[2]),
         f"meas tran rest_second find v({output}) at={decks.number(stop)}",
     ]
-    return Probe({arc.input: clock, pin: data}, load, stop, limit, measures, marks=edges)
+    spacing = decks.TAIL * settle
+    times = {}
+    for order, start, end in (("first", edges[1], ends[1]), ("second", edges[2], ends[2])):
+        times.update({f"{order}_start": start, f"{order}_back": end - 2 * spacing,
+                      f"{order}_middle": end - spacing, f"{order}_stop": end})
+    energy = decks.energy_lines(cell, header, CLOCK_ENERGY, {output: "vload"})
+    return Probe({arc.input: clock, pin: data}, load, stop, limit, measures, marks=edges,
+                 times=times, energy=energy)
 
 
 def run_clock(job):
-    """{point number: {"rise": (delay, slew), "fall": (delay, slew)}} of
-    a rising_edge arc (measure.ArcJob), Q loaded low before each point."""
+    """{point number: {"rise": (delay, slew, energy), "fall": ...}} of a
+    rising_edge arc (measure.ArcJob) in seconds and joules, Q loaded low
+    before each point. Each energy is that of the clock edge which
+    launches the Q edge."""
     cell, arc, header = job.cell, job.arc, job.header
     pin = data_pin(cell, job.state)
     probes = [clock_probe(cell, arc, job.state, header, slew, load, estimate)
@@ -217,24 +246,35 @@ def run_clock(job):
     names = {k: f"clock slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
              for k, (slew, load, _) in enumerate(job.points)}
     expect = ("loaded", "delay_first", "slew_first", "rest_first",
-              "delay_second", "slew_second", "rest_second")
+              "delay_second", "slew_second", "rest_second",
+              *decks.energy_names(cell, header, CLOCK_ENERGY, [arc.output], quiet=False))
     result = run_probes(cell, job.netlist, job.corner_name, header, job.state, [arc.input, pin],
                         arc.output, probes, job.folder, job.label, names, expect,
                         f"clock arc {arc.input} to {arc.output}")
     vdd = header.voltage
+    returned = power.load_limits()[2]
     measured = {}
-    for k in range(len(job.points)):
+    for k, probe in enumerate(probes):
         record = result.records[str(k)]
+        where = f"{job.label} at {names[k]}"
         if abs(record["loaded"]) > CAPTURED * vdd:
-            raise SequentialError(f"{job.label} at {names[k]}: {arc.output} was not loaded low "
-                                  f"ahead of the rising capture ({record['loaded']:.4g} V)")
+            raise SequentialError(f"{where}: {arc.output} was not loaded low ahead of the rising "
+                                  f"capture ({record['loaded']:.4g} V)")
         point = {}
         for order, edge in (("first", "rise"), ("second", "fall")):
-            point[edge] = settled_edge(f"{job.label} at {names[k]}", edge, vdd,
-                                       record[f"rest_{order}"], record[f"delay_{order}"],
-                                       record[f"slew_{order}"])
-            if point[edge][0] <= 0.0:
-                raise SequentialError(f"{job.label} at {names[k]}: {edge} delay is not positive")
+            delay, slew = settled_edge(where, edge, vdd, record[f"rest_{order}"],
+                                       record[f"delay_{order}"], record[f"slew_{order}"])
+            if delay <= 0.0:
+                raise SequentialError(f"{where}: {edge} delay is not positive")
+            # The run holds neither end state quiet ahead of its window,
+            # so each leakage is the limit that its tail decays to.
+            times = probe.times
+            window = event_window(cell, header, record, order,
+                                  times[f"{order}_stop"] - times[f"{order}_start"],
+                                  times[f"{order}_stop"] - times[f"{order}_middle"],
+                                  {arc.output: edge})
+            energy = power.internal_energy(window, vdd, f"{where}, output {edge}", returned)
+            point[edge] = (delay, slew, energy)
         measured[k] = point
     return measured
 
