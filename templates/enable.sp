@@ -7,6 +7,9 @@
 * The enable delay depends on that history, because the charge that the
 * output stack's inner nodes keep from the earlier drive only bleeds away
 * slowly through the stack.
+* Each instance has its own supply sources, whose charge is the energy of
+* its own edge, and its load hangs behind a 0 V source, whose current is
+* the load's charge.
 * Gear integration as in arc.sp, but trtol stays at its default. At 0.5
 * the fastest control edge at the smallest load stops with a timestep too
 * small in ebufn_2, so the step limit of each point is tightened instead.
@@ -19,8 +22,10 @@
 vin {{CONTROL}} 0 pulse({{AFTER}} {{BEFORE}} 10p 10p 10p 1n 4n)
 xrise {{PORTS_RISE}} {{SUBCKT}}
 xfall {{PORTS_FALL}} {{SUBCKT}}
-cload_rise {{OUTPUT_RISE}} 0 1f
-cload_fall {{OUTPUT_FALL}} 0 1f
+vload_rise {{OUTPUT_RISE}} load_rise 0
+vload_fall {{OUTPUT_FALL}} load_fall 0
+cload_rise load_rise 0 1f
+cload_fall load_fall 0 1f
 
 * Hold at the other rail, released as the enable edge begins
 vgrip grip 0 pwl(0 1 1n 1 2n 0)
@@ -38,6 +43,8 @@ compose releases values {{RELEASES}}
 compose starts   values {{STARTS}}
 compose ramps    values {{RAMPS}}
 compose stops    values {{STOPS}}
+compose backs    values {{BACKS}}
+compose middles  values {{MIDDLES}}
 compose steps    values {{STEPS}}
 compose limits   values {{LIMITS}}
 let k = 0
@@ -50,6 +57,8 @@ while k < count
   let start   = starts[k]
   let ramp    = ramps[k]
   let stop    = stops[k]
+  let back    = backs[k]
+  let middle  = middles[k]
   let step    = steps[k]
   let limit   = limits[k]
   let width   = start - disable - ramp
@@ -82,6 +91,7 @@ while k < count
   echo "sorrel $&k slew_fall $&slew_fall"
   echo "sorrel $&k begin_fall $&begin_fall"
   echo "sorrel $&k rest_fall $&rest_fall"
+{{ENERGY}}
   destroy all
   let k = k + 1
 end

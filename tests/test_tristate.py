@@ -204,7 +204,7 @@ def test_disable_of_a_released_capacitor_against_the_hand_figure(tmp_path, heade
         # the pull alone and has moved 10% after -R C ln(0.9).
         hand = -tristate.PULL * load * math.log(1.0 - tristate.SHARE)
         for edge in ("rise", "fall"):
-            delay, slew = found[k][edge]
+            delay, slew, _ = found[k][edge]
             assert delay == pytest.approx(hand, rel=0.002), (edge, load)
             assert slew is None
 
@@ -219,7 +219,7 @@ def test_enable_of_a_switched_resistor_against_the_hand_figure(tmp_path, header)
         # From the other rail through 10 kOhm: 0.69 RC and 1.39 RC.
         tau = 10e3 * load
         for edge in ("rise", "fall"):
-            delay, slew = found[k][edge]
+            delay, slew, _ = found[k][edge]
             assert delay == pytest.approx(math.log(2) * tau, rel=0.002), (edge, load)
             assert slew == pytest.approx(math.log(4) * tau, rel=0.002), (edge, load)
 

@@ -340,6 +340,11 @@ class History(Timing):
     release: float = 0.0
 
 
+# Energy window of each output edge of a three-state run, named by the edge
+THREE_STATE_ENERGY = [EnergyWindow(edge, "start", "stop", ("back", "middle", "stop"))
+                      for edge in ("rise", "fall")]
+
+
 def three_state_deck(kind, cell, output, control, before, states, netlist, corner_name, header,
                      windows, pull=None, move=None):
     """Deck of the enable or disable of OUTPUT by CONTROL over the WINDOWS
@@ -350,7 +355,9 @@ def three_state_deck(kind, cell, output, control, before, states, netlist, corne
     edge's state and holds its output at the other rail through PULL ohms
     until the edge. A disable deck takes Timing windows, pulls each output
     toward the other rail through PULL ohms and times a movement of MOVE
-    volts."""
+    volts, and holds a second pair of instances with no pull whose
+    outputs float. Every instance has its own supply sources, so that the
+    energy of each edge is measured on its own."""
     if kind not in ("enable", "disable"):
         raise DeckError(f"{cell.full}: no three-state deck of kind '{kind}'")
     values = common(cell, netlist, corner_name, header)
@@ -358,9 +365,18 @@ def three_state_deck(kind, cell, output, control, before, states, netlist, corne
     vdd = header.voltage
     control_edge = "rise" if before == 0 else "fall"
     other = {"rise": "fall", "fall": "rise"}
+    instances = {"rise": "rise", "fall": "fall"}
+    if kind == "disable":
+        instances.update({"float_rise": "rise", "float_fall": "fall"})
+
+    # Supplies of each instance
+    sources, alters = [], []
+    for instance in instances:
+        for pin in cell.supplies:
+            sources.append(f"vsupply_{pin.lower()}_{instance} {pin}_{instance} 0 "
+                           f"{number(header.supply(pin))}")
 
     # Side states
-    sources, alters = [values["SOURCES"]], []
     for edge in ("rise", "fall"):
         for pin, level in states[edge].items():
             first = states[other[edge]][pin] if kind == "enable" else level
@@ -373,37 +389,55 @@ def three_state_deck(kind, cell, output, control, before, states, netlist, corne
             alters.append(f"  alter @{name}[pulse] = [ {number(first * vdd)} {number(level * vdd)} "
                           f"$&data $&ramp $&ramp $&stop $&period ]")
 
-    def ports(edge):
-        return " ".join(port if port in cell.supplies or port == control else f"{port}_{edge}"
-                        for port in cell.ports)
+    def ports(instance):
+        edge = instances[instance]
+        names = []
+        for port in cell.ports:
+            if port == control:
+                names.append(port)
+            elif port in cell.supplies or port == output:
+                names.append(f"{port}_{instance}")
+            else:
+                names.append(f"{port}_{edge}")
+        return " ".join(names)
 
     def slew_levels(edge):
         low = header.fraction(f"slew_lower_threshold_pct_{edge}") * vdd
         high = header.fraction(f"slew_upper_threshold_pct_{edge}") * vdd
         return (low, high) if edge == "rise" else (high, low)
 
+    # Energy of each edge, over its instance's own supplies
+    energy = []
+    for window in THREE_STATE_ENERGY:
+        edge = window.name
+        instance = edge if kind == "enable" else f"float_{edge}"
+        loads = {output: f"vload_{edge}"} if kind == "enable" else {}
+        energy.append(energy_lines(cell, header, [window], loads, instance=f"_{instance}"))
+
     values.update({
         "SOURCES":        "\n".join(sources),
         "CONTROL":        control,
         "OUTPUT":         output,
-        "OUTPUT_RISE":    f"{output}_rise",
-        "OUTPUT_FALL":    f"{output}_fall",
-        "PORTS_RISE":     ports("rise"),
-        "PORTS_FALL":     ports("fall"),
         "VDD":            number(vdd),
         "BEFORE":         number(before * vdd),
         "AFTER":          number((1 - before) * vdd),
         "CONTROL_EDGE":   control_edge,
         "CONTROL_MIDDLE": number(header.fraction(f"input_threshold_pct_{control_edge}") * vdd),
+        "ENERGY":         "\n".join(energy),
     })
+    for instance in instances:
+        values[f"OUTPUT_{instance.upper()}"] = f"{output}_{instance}"
+        values[f"PORTS_{instance.upper()}"] = ports(instance)
     ramps = [window.rise if control_edge == "rise" else window.fall for window in windows]
     columns = {
-        "LOADS":  [window.load for window in windows],
-        "STARTS": [window.start for window in windows],
-        "RAMPS":  ramps,
-        "STOPS":  [window.stop for window in windows],
-        "STEPS":  [window.step for window in windows],
-        "LIMITS": [window.limit for window in windows],
+        "LOADS":   [window.load for window in windows],
+        "STARTS":  [window.start for window in windows],
+        "RAMPS":   ramps,
+        "STOPS":   [window.stop for window in windows],
+        "BACKS":   [window.stop - 2 * TAIL * window.settle for window in windows],
+        "MIDDLES": [window.stop - TAIL * window.settle for window in windows],
+        "STEPS":   [window.step for window in windows],
+        "LIMITS":  [window.limit for window in windows],
     }
     if kind == "enable":
         if not (pull and pull > 0.0):

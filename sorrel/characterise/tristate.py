@@ -6,10 +6,11 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import runner
+from .. import power, runner
 from . import decks, grid
 from .cells import evaluate, variables, when
-from .measure import SETTLED, CapacitanceJob, MeasureError, pin_capacitance, settled_edge
+from .measure import (SETTLED, CapacitanceJob, MeasureError, event_window, pin_capacitance,
+                      settled_edge)
 
 # Disable convention. A disabled output is pulled toward the other rail
 # through PULL ohms, and its delay ends when it has moved SHARE of VDD
@@ -168,54 +169,78 @@ def _run(job, kind, expect):
                                       job.pull, SHARE * job.header.voltage)
     names = {k: f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
              for k, (slew, load, _) in enumerate(job.points)}
+    loaded = [job.output] if kind == "three_state_enable" else []
+    expect = [*expect, *decks.energy_names(job.cell, job.header, decks.THREE_STATE_ENERGY, loaded,
+                                           quiet=False)]
     folder = runner.folder(job.folder.parent, job.folder.name)
     result = runner.run(deck, folder, job.label, names, expect)
-    return result, names
+    return result, names, windows
 
 
 def _walk(job, kind, expect, figures):
-    """{point number: {edge: FIGURES(record, edge, where)}} of one run."""
-    result, names = _run(job, kind, expect)
-    return {k: {edge: figures(result.records[str(k)], edge, f"{job.label} at {names[k]}")
+    """{point number: {edge: FIGURES(record, edge, where, window)}} of one
+    run."""
+    result, names, windows = _run(job, kind, expect)
+    return {k: {edge: figures(result.records[str(k)], edge, f"{job.label} at {names[k]}", windows[k])
                 for edge in EDGES}
             for k in range(len(job.points))}
 
 
+def edge_energy(job, record, edge, where, window, moves):
+    """Internal energy in joules of the output EDGE of a three-state run,
+    over the supplies of its own instance from the control edge to the
+    end of the point. The load charge is taken off where the output
+    MOVES with the supply's drive. Neither end state is held quiet earlier
+    in the run, so the leakage is the limit that the tail decays to."""
+    event = event_window(job.cell, job.header, record, edge, window.stop - window.start,
+                         decks.TAIL * window.settle, {job.output: edge if moves else None})
+    return power.internal_energy(event, job.header.voltage, f"{where}, output {edge}",
+                                 power.load_limits()[2])
+
+
 def run_enable(job):
-    """{point number: {"rise": (delay, slew), "fall": (delay, slew)}} in
-    seconds, output edges. Each output must be at the other rail when
-    the enable edge begins, after its driver has held it there, been
-    disabled and been released by the hold."""
+    """{point number: {"rise": (delay, slew, energy), "fall": ...}} in
+    seconds and joules, output edges. Each output must be at the other
+    rail when the enable edge begins, after its driver has held it there,
+    been disabled and been released by the hold."""
     vdd = job.header.voltage
 
-    def figures(record, edge, where):
+    def figures(record, edge, where, window):
         other = 0.0 if edge == "rise" else vdd
         begin = record[f"begin_{edge}"]
         if abs(begin - other) > SETTLED * vdd:
             raise MeasureError(f"{where}: output {edge} did not start at the other rail "
                                f"({begin:.4g} V)")
-        return settled_edge(where, edge, vdd, record[f"rest_{edge}"], record[f"delay_{edge}"],
-                            record[f"slew_{edge}"])
+        delay, slew = settled_edge(where, edge, vdd, record[f"rest_{edge}"], record[f"delay_{edge}"],
+                                   record[f"slew_{edge}"])
+        return delay, slew, edge_energy(job, record, edge, where, window, True)
 
     expect = [f"{name}_{edge}" for edge in EDGES for name in ("delay", "slew", "begin", "rest")]
     return _walk(job, "three_state_enable", expect, figures)
 
 
 def run_disable(job):
-    """{point number: {"rise": (delay, None), "fall": (delay, None)}} in
-    seconds, output edges. A disable has no slew of its own."""
+    """{point number: {"rise": (delay, None, energy), "fall": ...}} in
+    seconds and joules, output edges. A disable has no slew of its own.
+    The delay comes from the pulled pair of instances, the energy from
+    the unpulled pair, whose outputs must be at their rails when the
+    control edge begins."""
     vdd = job.header.voltage
 
-    def figures(record, edge, where):
+    def figures(record, edge, where, window):
         rail = 0.0 if edge == "rise" else vdd
+        level = "low" if edge == "rise" else "high"
         held = record[f"held_{edge}"]
         if abs(held - rail) >= SHARE * vdd:
-            level = "low" if edge == "rise" else "high"
             raise MeasureError(f"{where}: output driven {level} holds {held:.4g} V against the "
                                f"{job.pull:g} ohm pull, not within {SHARE:.0%} of VDD of its rail")
-        return record[f"delay_{edge}"], None
+        floating = record[f"held_float_{edge}"]
+        if abs(floating - rail) > SETTLED * vdd:
+            raise MeasureError(f"{where}: unpulled output driven {level} holds {floating:.4g} V, "
+                               f"not its rail")
+        return record[f"delay_{edge}"], None, edge_energy(job, record, edge, where, window, False)
 
-    expect = [f"{name}_{edge}" for edge in EDGES for name in ("held", "delay")]
+    expect = [f"{name}_{edge}" for edge in EDGES for name in ("held", "delay", "held_float")]
     return _walk(job, "three_state_disable", expect, figures)
 
 
