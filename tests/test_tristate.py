@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 from scipy.integrate import solve_ivp
 
-from sorrel import kit, playback, runner
+from sorrel import kit, playback, power, runner
 from sorrel.characterise import cells, decks, grid, measure, scout, tristate, writer
 from sorrel.characterise.cells import Cell, Pin
 from sorrel.characterise.header import read_header
@@ -521,3 +521,122 @@ def test_unknown_timing_type_fails(header):
     model.timings[1].timing_type = "three_state_nokit"
     with pytest.raises(writer.WriterError, match="timing type 'three_state_nokit' is not written"):
         writer.library_text("sorrel_tt", header, [model])
+
+
+# ----------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------
+
+IDEAL = Path(__file__).resolve().parent / "cases" / "tristate" / "nokit__ebufn_1.spice"
+
+# Inner nodes of the ideal buffer that VPWR charges on each control edge
+OFF, KEPT, ON = 20e-15, 5e-15, 10e-15
+
+
+def ideal(netlist=IDEAL):
+    pins = {"A": Pin("A", "input"), "TE_B": Pin("TE_B", "input"),
+            "Z": Pin("Z", "output", "A", "TE_B")}
+    cell = Cell("ebufn_1", "nokit__ebufn_1", PORTS, pins, SUPPLIES)
+    cell.arcs = cells.arcs(cell)
+    return cell, netlist
+
+
+def pulled(monkeypatch, pull):
+    """Put PULL ohms on the unpulled pair of every disable deck, the way
+    the delay's pair is pulled."""
+    build = decks.three_state_deck
+
+    def deck(*args, **kwargs):
+        text = build(*args, **kwargs)
+        extra = (f"rpull_float_rise Z_float_rise pull_up {pull:g}\n"
+                 f"rpull_float_fall Z_float_fall 0 {pull:g}\n")
+        return text.replace("\n.control\n", f"\n{extra}\n.control\n", 1)
+
+    monkeypatch.setattr(decks, "three_state_deck", deck)
+
+
+def supply_energies(job):
+    """{edge: supply energy less leakage} of the second pair of instances
+    of one disable point, pulled or not, taken without run_disable's
+    checks on the outputs."""
+    result, names, windows = tristate._run(job, "three_state_disable", [])
+    record = result.records["0"]
+    return {edge: tristate.edge_energy(job, record, edge, names[0], windows[0], False)
+            for edge in ("rise", "fall")}
+
+
+def test_ideal_disable_energy_with_and_without_the_pull(tmp_path, header, monkeypatch):
+    cell, netlist = ideal()
+    vdd, slew, load, pull = header.voltage, 1.5e-9, 125e-15, 10e3
+    job = tristate.disable_jobs(cell, netlist, "tt", header, [(slew, load)],
+                                {"Z": measure.Drive(0.0, 1e3)}, tmp_path, "free", pull)[0]
+    found = tristate.run_disable(job)[0]
+
+    # Unpulled, the supply charges the inner nodes that the control
+    # edge turns on, and the output floats with its load.
+    hand = {"rise": OFF * vdd ** 2, "fall": (OFF + KEPT) * vdd ** 2}
+    for edge in ("rise", "fall"):
+        delay, transition, energy = found[edge]
+        assert transition is None and delay > 0.0
+        assert energy == pytest.approx(hand[edge], rel=0.005, abs=0), (edge, energy, hand[edge])
+
+    # Pulled, VPWR feeds the pull on the falling output until the driver
+    # turns off at the control's 50% point, half way through its ramp.
+    # The rising output is charged by the pull, not by VPWR, and taking
+    # its load's charge off as for a driven edge leaves it short.
+    pulled(monkeypatch, pull)
+    job.folder = tmp_path / "pulled"
+    supplied = supply_energies(job)
+    window = decks.three_state_window(slew, load, job.points[0][2], header, "rise")
+    crowbar = vdd * vdd / (pull + 2.0) * window.rise / 2.0
+    assert supplied["fall"] - found["fall"][2] == pytest.approx(crowbar, rel=0.03, abs=0)
+    assert supplied["rise"] == pytest.approx(found["rise"][2], rel=0.005, abs=0)
+    opened = window.stop - window.start - window.rise / 2.0
+    carried = load * vdd * (1.0 - math.exp(-opened / (pull * load)))
+    assert supplied["rise"] - vdd * carried < found["rise"][2] - 0.9 * load * vdd ** 2
+    assert supplied["fall"] > found["fall"][2] + 0.9 * load * vdd ** 2
+
+
+def test_ideal_enable_energy_against_the_hand_figure(tmp_path, header):
+    cell, netlist = ideal()
+    vdd, load = header.voltage, 50e-15
+    job = tristate.enable_jobs(cell, netlist, "tt", header, [(50e-12, load)],
+                               {"Z": measure.Drive(0.0, 1e3)}, tmp_path, "hand")[0]
+    found = tristate.run_enable(job)[0]
+    # ON charges on both edges. The rising output's load charge comes from
+    # VPWR too and is taken off, so a missed or misplaced load would move
+    # an edge by C_L VDD^2 (162 fJ).
+    for edge in ("rise", "fall"):
+        assert found[edge][2] == pytest.approx(ON * vdd ** 2, rel=0.005, abs=0), (edge, found[edge])
+
+
+def test_disable_whose_inner_node_has_not_settled_fails(tmp_path, header):
+    # OFF charges through 100 kOhm, a time constant of 2 ns against a
+    # window of 1.2 ns.
+    netlist = tmp_path / IDEAL.name
+    text = IDEAL.read_text()
+    slow = text.replace("- 0.9, 0) / 18e3\nB6", "- 0.9, 0) / 90e3\nB6")
+    assert slow != text
+    netlist.write_text(slow)
+    cell, _ = ideal(netlist)
+    job = tristate.disable_jobs(cell, netlist, "tt", header, [(5e-12, 2e-15)],
+                                {"Z": measure.Drive(0.0, 1e3)}, tmp_path, "slow")[0]
+    with pytest.raises(power.PowerError, match=r"nokit__ebufn_1 TE_B to Z three_state_disable at "
+                                               r"input slew 5 ps, load 2 fF, output rise: the current "
+                                               r"of VPWR had not returned to its leakage"):
+        tristate.run_disable(job)
+
+
+def test_garbled_supply_current_of_a_disable_fails(tmp_path, header, monkeypatch):
+    cell, netlist = ideal()
+    build = decks.three_state_deck
+
+    def deck(*args, **kwargs):
+        return build(*args, **kwargs).replace("$&i_fall1_vpwr\"", "x$&i_fall1_vpwr\"")
+
+    monkeypatch.setattr(decks, "three_state_deck", deck)
+    job = tristate.disable_jobs(cell, netlist, "tt", header, [(5e-12, 2e-15)],
+                                {"Z": measure.Drive(0.0, 1e3)}, tmp_path, "garbled")[0]
+    with pytest.raises(runner.RunError, match=r"nokit__ebufn_1 TE_B to Z three_state_disable at "
+                                              r"input slew 5 ps, load 2 fF: i_fall1_vpwr: garbled"):
+        tristate.run_disable(job)
