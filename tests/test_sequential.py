@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from sorrel import kit, runner
+from sorrel import kit, playback, power, runner
 from sorrel.characterise import cells, measure, sequential, writer
 from sorrel.characterise.header import cell_ff, read_header
 from sorrel.characterise.sequential import ConstraintJob, SequentialError
@@ -531,3 +531,167 @@ def test_dfxtp_leakage_of_every_stored_state(tmp_path, header, netlist):
         for data in (0, 1):
             low, high = watts[(clock, data, 0)], watts[(clock, data, 1)]
             assert abs(low - high) > 0.05 * min(low, high), (clock, data, low, high)
+
+
+# ----------------------------------------------------------------------
+# Clock energy
+# ----------------------------------------------------------------------
+
+KICK = 10e-15                   # F, between the inverted clock and VPWR
+
+
+def kicked(tmp_path, resistance):
+    """The ideal flip-flop with a capacitor from the inverted clock to
+    VPWR through RESISTANCE, which draws KICK * VDD from VPWR with a
+    known time constant on every rising clock edge and returns it on
+    every falling one."""
+    text = LATCH.read_text()
+    kick = (f"E3 pushed 0 0 CLK 1\nC3 pushed kick {KICK:g}\nR3 kick VPWR {resistance:g}\n")
+    netlist = tmp_path / LATCH.name
+    netlist.write_text(text.replace("\n.model", f"\n{kick}\n.model", 1))
+    return netlist
+
+
+def kick_charge(probe, header, resistance, start, stop):
+    """Charge that the kick draws from VPWR between START and STOP, each
+    clock edge taken as a step at the middle of its ramp, which is
+    exact to (ramp / RC)^2."""
+    tau = resistance * KICK
+    points = probe.waves["CLK"].points
+    charge = 0.0
+    for (before, low), (after, high) in zip(points, points[1:]):
+        if low == high:
+            continue
+        middle = (before + after) / 2.0
+        step = KICK * (high - low)
+        share = [math.exp(-max(time - middle, 0.0) / tau) for time in (start, stop)]
+        charge += step * (share[0] - share[1])
+    return charge
+
+
+def clock_job(cell, netlist, header, folder, points):
+    return measure.ArcJob(cell, cell.arcs[0], {}, netlist, "tt", header, points, folder,
+                          f"{cell.full} CLK to Q")
+
+
+# The point of the kicked runs, and the resistance at which the charge
+# still to flow after the rise window is 0.1 fJ
+KICK_POINT = (5 * PICO, 5e-15, 30 * PICO)
+
+
+def kick_limit(header):
+    probe = sequential.clock_probe(latch(), latch().arcs[0], {}, header, *KICK_POINT)
+    start, stop = probe.times["first_start"], probe.times["first_stop"]
+    ramp = sequential.ramps(header, KICK_POINT[0])[0]
+    left = 0.1e-15 / (header.voltage * KICK * header.voltage)
+    return (stop - start - ramp / 2.0) / math.log(1.0 / left) / KICK, probe
+
+
+def test_clock_energy_of_a_kicked_flip_flop_against_the_hand_figure(tmp_path, header):
+    limit, probe = kick_limit(header)
+    resistance = 0.98 * limit
+    netlist = kicked(tmp_path, resistance)
+    found = sequential.run_clock(clock_job(latch(), netlist, header, tmp_path / "kick",
+                                           [KICK_POINT]))[0]
+    vdd, load = header.voltage, KICK_POINT[1]
+    times = probe.times
+    for order, edge in (("first", "rise"), ("second", "fall")):
+        # Q comes from an ideal source, so VPWR feeds the kick alone, and
+        # the load's charge is taken off the rising edge.
+        hand = vdd * kick_charge(probe, header, resistance, times[f"{order}_start"],
+                                 times[f"{order}_stop"])
+        if edge == "rise":
+            hand -= vdd * load * vdd
+        assert found[edge][2] == pytest.approx(hand, rel=0.01, abs=0), (edge, found[edge], hand)
+    assert found["rise"][2] < 0.6 * found["fall"][2]
+
+
+def test_clock_window_whose_current_has_not_returned_fails(tmp_path, header):
+    limit, probe = kick_limit(header)
+    resistance = 1.02 * limit
+    netlist = kicked(tmp_path, resistance)
+    with pytest.raises(power.PowerError, match=r"nokit__latch_1 CLK to Q at clock slew 5 ps, load "
+                                               r"5 fF, output rise: the current of VPWR had not "
+                                               r"returned to its leakage") as error:
+        sequential.run_clock(clock_job(latch(), netlist, header, tmp_path / "kick", [KICK_POINT]))
+    found = float(re.search(r"([\d.e+-]+) fJ still to flow", str(error.value)).group(1))
+    stop = probe.times["first_stop"]
+    hand = header.voltage * kick_charge(probe, header, resistance, stop, math.inf)
+    assert found == pytest.approx(hand * 1e15, rel=0.03, abs=0)
+    assert found > 0.1
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda deck: "\n".join(line for line in deck.splitlines() if "i_first2_vpwr" not in line),
+     r"nokit__latch_1 CLK to Q at clock slew 5 ps, load 5 fF: no result for i_first2_vpwr"),
+    (lambda deck: deck.replace('$&i_second1_vpwr"', 'x$&i_second1_vpwr"'),
+     r"nokit__latch_1 CLK to Q at clock slew 5 ps, load 5 fF: i_second1_vpwr: garbled value")])
+def test_missing_or_garbled_supply_current_of_a_clock_run_fails(tmp_path, header, monkeypatch,
+                                                                edit, message):
+    run = runner.run
+    monkeypatch.setattr(runner, "run", lambda deck, *args, **kwargs: run(edit(deck), *args, **kwargs))
+    with pytest.raises(runner.RunError, match=message):
+        sequential.run_clock(clock_job(latch(), LATCH, header, tmp_path / "edited", [KICK_POINT]))
+
+
+def second_clock_run(tmp_path, header, slew, load):
+    """dfxtp_1 written by hand: Q loaded low, then clocked high and low
+    again, with the clock high for 8 ns after each of these edges and
+    the supply currents kept in a raw file. Returns {edge: energy in joules} of the Q edges,
+    each over 6 ns from the start of its clock edge, with the leakage
+    taken as the mean supply current over the last 0.5 ns of that span
+    and the load's charge from the Q levels at its ends."""
+    vdd = header.voltage
+    ramp = sequential.ramps(header, slew)[0]
+    edges = {"rise": 6e-9, "fall": 17e-9}
+    clock = [(0.0, 0.0)]
+    for start, high in ((0.1e-9, 3e-9), (edges["rise"], 8e-9), (edges["fall"], 8e-9)):
+        clock += [(start, 0.0), (start + ramp, vdd), (start + high, vdd), (start + high + ramp, 0.0)]
+    data = [(0.0, 0.0), (4e-9, 0.0), (4.01e-9, vdd), (15e-9, vdd), (15.01e-9, 0.0)]
+
+    def pwl(points):
+        return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+    lines = ["* dfxtp_1 clock energy by hand", ".option method=gear reltol=1e-4 chgtol=1e-17",
+             ".temp 25", *kit.model_includes("tt"), f".include {DFXTP}",
+             "vp VPWR 0 1.8", "vpb VPB 0 1.8", "vg VGND 0 0", "vnb VNB 0 0",
+             f"vclk CLK 0 pwl({pwl(clock)})", f"vd D 0 pwl({pwl(data)})",
+             "x1 CLK D VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfxtp_1", f"c1 Q 0 {load:g}",
+             ".control", "tran 0.1p 24n 0 1p", "write out.raw v(q) i(vp) i(vpb)", ".endc", ".end"]
+    vectors = playback.simulate("\n".join(lines) + "\n", tmp_path, "second_clock",
+                                "dfxtp_1 clock energy by hand", ["time", "v(q)", "i(vp)", "i(vpb)"])
+    time = vectors["time"]
+    # a source's current is positive into its + node
+    drawn = -(vectors["i(vp)"] + vectors["i(vpb)"])
+    found = {}
+    for edge, start in edges.items():
+        stop = start + 6e-9
+        inside = (time >= start) & (time <= stop)
+        charge = np.trapezoid(drawn[inside], time[inside])
+        quiet = (time >= stop - 0.5e-9) & (time <= stop)
+        leakage = np.trapezoid(drawn[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0])
+        swing = float(np.interp(stop, time, vectors["v(q)"]) - np.interp(start, time, vectors["v(q)"]))
+        found[edge] = vdd * (charge - leakage * (stop - start))
+        if edge == "rise":
+            found[edge] -= vdd * load * swing
+    return found
+
+
+def test_dfxtp_clock_energy_against_a_second_simulation(tmp_path, header):
+    """The second run keeps every point of a 1 ps step, integrates the
+    supply currents over a window of its own length, takes its leakage
+    from its own quiet stretch and its load charge as C_L times Q's
+    swing, so it shares no measure with run_clock. The two edges differ
+    by more than the 3% tolerance, so a swapped edge cannot pass, and a
+    load charge taken off the wrong edge would move both by C_L VDD^2
+    (32 fJ)."""
+    cell = cells.cell("dfxtp_1")
+    slew, load = 50 * PICO, 10e-15
+    job = measure.ArcJob(cell, sequential.clock_arc(cell), sequential.clock_arc(cell).states[0],
+                         DFXTP, "tt", header, [(slew, load, 100 * PICO)], tmp_path / "clock",
+                         "sky130_fd_sc_hd__dfxtp_1 CLK to Q")
+    found = sequential.run_clock(job)[0]
+    other = second_clock_run(tmp_path, header, slew, load)
+    assert abs(other["rise"] - other["fall"]) > 0.06 * other["fall"], other
+    for edge in ("rise", "fall"):
+        assert found[edge][2] == pytest.approx(other[edge], rel=0.03, abs=0), (edge, found[edge], other)
