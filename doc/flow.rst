@@ -417,7 +417,7 @@ three_state_disable arcs from TE_B on the same kind of index. An enable
 run follows a bus that changes hands. The cell drives Z to the other rail,
 TE_B disables it, and A then moves to the level of the arc while Z is held
 at the other rail through a tenth of the driver's slew slope (in ohms).
-Each step is timed in settling times of the point, 50 ps plus ten of the
+Each step is timed in settling times of the point, 1 ns plus ten of the
 output slews that the drive estimate gives. The disable is followed by
 one, and the move of A by two. The hold time matters, because the charge
 that the earlier drive left on the inner nodes of the output stack speeds
@@ -434,6 +434,18 @@ their own, and their transitions are written as zero. The convention is
 written in the cell's comment in the Liberty. Z's capacitance is measured
 with TE_B high.
 
+Each instance of a three-state run has its own supply sources, so that
+the energy of each output edge is measured on its own, from the TE_B edge
+to the end of the point. An enabled output's load hangs behind a 0 V
+source, and its charge is taken off the rising edge as for any arc. The
+disable energy is not taken from the pulled pair, because a pull that
+raises Z charges the load itself and a driver pulled down feeds the pull
+from VPWR until it turns off (design review, finding 15). The same run
+holds a second pair with no pull, whose outputs float with their loads
+once disabled, and the disable energy is their supply charge less
+leakage. This pair roughly doubles the run time of a disable job, from
+1.0 s to 2.0 s for 7 points of ebufn_2.
+
 dfxtp_1 and sdfxtp_1 carry an ff group (``IQ``, ``IQ_N``, clocked on CLK)
 in ``sorrel/cells.toml``, and a test compares clocked_on and next_state
 with the kit's. CLK to Q is a rising_edge arc on the same 7 by 7 index of
@@ -442,7 +454,15 @@ carries the data, so sdfxtp_1 has six (D with SCE low, SCD with SCE high,
 and SCE with D and SCD apart), screened like any other. A run clocks a 0
 in, then times Q rising at the next clock edge and falling at the one
 after. The data pin moves by a 5 ps ramp between the edges and settles
-1 ns ahead of each.
+1 ns ahead of each. The energy of each Q edge is measured from the start
+of its clock edge to the end of the clock's high time, one settling time
+after CLK to Q is allowed for, with Q's load behind a 0 V source. The
+clock falls 0.2 ns after the window closes, because a current sample taken
+where a ramp starts already sees it. The falling clock is no part of the
+event and is left to the clock pin's own power, as in the kit's Liberty.
+On dfxtp_1 at 50 ps
+and 10 fF the energies are 37.2 fJ (Q rising) and 40.9 fJ (Q falling),
+within 0.1% of a second simulation.
 
 Setup and hold are found by bisection of the offset between the data edge
 and the clock edge at 50%, 12 steps from -2 to +2 ns, on a 3 by 3 index of
