@@ -177,6 +177,18 @@ Table 1.1 lists the findings.
        differs from them.
      - ``tests/test_median.py`` (the three-cell case in both orders keeps
        buf_8 and dfxtp_1) and ``sorrel check median`` in CI.
+   * - 15
+     - ebufn_2 disabled with Z pulled up through 10 kOhm at 125 fF. The
+       pull supplies the load's 125 fC, which was still taken off, so the
+       energy came out 405 fJ low. Pulled down, VPWR feeds about 180 uA
+       through the pull until the driver turns off.
+     - medium
+     - The disable energy is taken in the same run from a second pair of
+       instances with no pull and their own supplies, as their supply
+       charge less leakage. The pull serves the delay alone.
+     - ``tests/test_tristate.py`` (an ideal three-state buffer against
+       hand figures with and without a 10 kOhm pull at 125 fF) and the
+       ebufn_2 characterisation in CI.
    * - R2.1
      - fa_1 with A rising, B = 1 and CI = 0. COUT rises and SUM falls in
        one event. The SUM group keeps the energy delivered to COUT's load
