@@ -610,20 +610,48 @@ def test_ideal_enable_energy_against_the_hand_figure(tmp_path, header):
         assert found[edge][2] == pytest.approx(ON * vdd ** 2, rel=0.005, abs=0), (edge, found[edge])
 
 
-def test_disable_whose_inner_node_has_not_settled_fails(tmp_path, header):
-    # OFF charges through 100 kOhm, a time constant of 2 ns against a
-    # window of 1.2 ns.
+@pytest.mark.parametrize("slow", [False, True])
+def test_disable_whose_inner_node_has_not_settled_fails(tmp_path, header, slow):
+    # OFF charges with a time constant of 0.4 ns, or 2 ns when slowed,
+    # from the control's 50% point, 4.45 ns before the end of the window
+    # at 1.5 ns and 20 fF.
     netlist = tmp_path / IDEAL.name
     text = IDEAL.read_text()
-    slow = text.replace("- 0.9, 0) / 18e3\nB6", "- 0.9, 0) / 90e3\nB6")
-    assert slow != text
-    netlist.write_text(slow)
+    if slow:
+        text = text.replace("- 0.9, 0) / 18e3\nB6", "- 0.9, 0) / 90e3\nB6")
+        assert "/ 90e3" in text
+    netlist.write_text(text)
     cell, _ = ideal(netlist)
-    job = tristate.disable_jobs(cell, netlist, "tt", header, [(5e-12, 2e-15)],
+    job = tristate.disable_jobs(cell, netlist, "tt", header, [(1.5e-9, 20e-15)],
                                 {"Z": measure.Drive(0.0, 1e3)}, tmp_path, "slow")[0]
+    if not slow:
+        found = tristate.run_disable(job)[0]
+        assert found["rise"][2] == pytest.approx(OFF * header.voltage ** 2, rel=0.005, abs=0)
+        return
     with pytest.raises(power.PowerError, match=r"nokit__ebufn_1 TE_B to Z three_state_disable at "
-                                               r"input slew 5 ps, load 2 fF, output rise: the current "
-                                               r"of VPWR had not returned to its leakage"):
+                                               r"input slew 1500 ps, load 20 fF, output rise: the "
+                                               r"current of VPWR had not returned to its leakage"):
+        tristate.run_disable(job)
+
+
+@pytest.mark.parametrize("leak, fails", [(19e3, True), (21e3, False)])
+def test_unpulled_output_just_off_its_rail_fails(tmp_path, header, leak, fails):
+    # A 20 ohm driver against LEAK ohms to VGND holds Z driven high
+    # 1.8 V * 20 / (LEAK + 20) below VDD, 1.89 mV or 1.71 mV against
+    # 0.1% of VDD (1.8 mV). Driven low, Z does not sag.
+    netlist = tmp_path / IDEAL.name
+    text = IDEAL.read_text().replace("ron=1 ", "ron=10 ")
+    netlist.write_text(text.replace("\n.model", f"\nRleak Z VGND {leak:g}\n.model", 1))
+    cell, _ = ideal(netlist)
+    job = tristate.disable_jobs(cell, netlist, "tt", header, [(1.5e-9, 20e-15)],
+                                {"Z": measure.Drive(0.0, 1e3)}, tmp_path, "leak")[0]
+    if not fails:
+        found = tristate.run_disable(job)[0]
+        assert all(found[edge][0] > 0.0 for edge in ("rise", "fall"))
+        return
+    with pytest.raises(MeasureError, match=r"nokit__ebufn_1 TE_B to Z three_state_disable at input "
+                                           r"slew 1500 ps, load 20 fF: unpulled output driven high holds "
+                                           r"1\.798\d* V, not its rail"):
         tristate.run_disable(job)
 
 

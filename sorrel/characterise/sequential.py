@@ -255,7 +255,7 @@ def run_clock(job):
     returned = power.load_limits()[2]
     measured = {}
     for k, probe in enumerate(probes):
-        record = result.records[str(k)]
+        record, times = result.records[str(k)], probe.times
         where = f"{job.label} at {names[k]}"
         if abs(record["loaded"]) > CAPTURED * vdd:
             raise SequentialError(f"{where}: {arc.output} was not loaded low ahead of the rising "
@@ -268,7 +268,6 @@ def run_clock(job):
                 raise SequentialError(f"{where}: {edge} delay is not positive")
             # The run holds neither end state quiet ahead of its window,
             # so each leakage is the limit that its tail decays to.
-            times = probe.times
             window = event_window(cell, header, record, order,
                                   times[f"{order}_stop"] - times[f"{order}_start"],
                                   times[f"{order}_stop"] - times[f"{order}_middle"],

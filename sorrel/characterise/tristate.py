@@ -181,7 +181,8 @@ def _walk(job, kind, expect, figures):
     """{point number: {edge: FIGURES(record, edge, where, window)}} of one
     run."""
     result, names, windows = _run(job, kind, expect)
-    return {k: {edge: figures(result.records[str(k)], edge, f"{job.label} at {names[k]}", windows[k])
+    return {k: {edge: figures(result.records[str(k)], edge, f"{job.label} at {names[k]}",
+                              windows[k])
                 for edge in EDGES}
             for k in range(len(job.points))}
 
