@@ -189,8 +189,48 @@ def test_one_state_needs_no_when_unless_the_input_has_both_senses():
     assert [item.when for item in flow.power_tables(split)] == [expected]
 
 
-def test_a_run_without_energy_gives_no_power_group():
+def test_a_point_without_energy_fails_named():
     work = energy_work("inv_1", "A->Y", [0])
     point = (SLEWS[1], LOADS[0])
     work.by_state[0][point] = {"rise": (1e-11, 2e-11), "fall": (1e-11, 2e-11, 1e-15)}
-    assert flow.power_tables(work) == []
+    with pytest.raises(CharacteriseError, match=r"inv_1 A->Y: no rise energy at 12\.94 ps, 0\.5 fF"):
+        flow.power_tables(work)
+
+
+def three_state_pair(disable_slews=None):
+    cell = cells.cell("ebufn_2")
+    works = {}
+    for arc, kind in flow.three_state_arcs(cell):
+        slews = disable_slews if kind == "three_state_disable" and disable_slews else SLEWS[:2]
+        work = ArcWork(cell, arc, None, None, list(slews), LOADS[:2], [{}], kind=kind)
+        # enable 1 fJ, disable 2 fJ, rise and fall told apart by the sign
+        size = 1e-15 if kind == "three_state_enable" else 2e-15
+        work.by_state[0] = {(slew, load): {"rise": (1e-11, 2e-11, size), "fall": (1e-11, None, -size)}
+                            for slew in work.slews for load in work.loads}
+        works[kind] = work
+    return works["three_state_enable"], works["three_state_disable"]
+
+
+def test_three_state_groups_take_the_kit_form():
+    """The group of A (Z driven high) holds the enable that drives Z high
+    and the disable of a high Z; the group of !A the other two."""
+    powers = flow.three_state_powers(*three_state_pair())
+    assert [item.when for item in powers] == ["A", "!A"]
+    assert powers[0].tables["rise_power"][0][0] == 1e-15 and powers[0].tables["fall_power"][0][0] == -2e-15
+    assert powers[1].tables["rise_power"][1][1] == 2e-15 and powers[1].tables["fall_power"][1][1] == -1e-15
+
+
+def test_three_state_groups_need_one_index():
+    with pytest.raises(CharacteriseError, match="different indices"):
+        flow.three_state_powers(*three_state_pair(SLEWS[:3]))
+
+
+def test_enable_and_disable_are_run_on_the_union_of_their_indices(monkeypatch):
+    enable, disable = three_state_pair(SLEWS[:3])
+    asked = []
+    monkeypatch.setattr(flow, "run_points", lambda live, wanted, *rest: asked.append(
+        [(work.kind, len(points)) for work, points in zip(live, wanted)]) or {})
+    assert flow.align_three_state([enable, disable], "tt", None, None, 1, {}) == {}
+    assert enable.slews == disable.slews == SLEWS[:3] and enable.loads == disable.loads == LOADS[:2]
+    assert asked == [[("three_state_enable", 6)]]
+    assert ("aligned", "slew", SLEWS[2]) in enable.added

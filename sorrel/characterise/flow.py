@@ -255,21 +255,79 @@ def power_when(work, state):
     other sense to the same output, and then it gets the arc's states."""
     if len(work.states) > 1:
         return cells_module.when(state)
-    if not work.arc.suffix:
+    if work.arc.suffix not in (cells_module.SUFFIX["positive_unate"], cells_module.SUFFIX["negative_unate"]):
         return ""
     return " | ".join(f"({cells_module.when(other)})" for other in work.arc.states)
 
 
+def three_state_powers(enable, disable):
+    """writer.Power of a three-state output from its enable and disable
+    work items, on their shared index, in the kit's form: for each level
+    that the data inputs drive, a group with their `when` whose
+    rise_power is the enable that drives the output high and whose
+    fall_power is the disable of a high output, and the other way round."""
+    if (enable.slews, enable.loads) != (disable.slews, disable.loads):
+        raise CharacteriseError(f"{enable.cell.full} {enable.arc.output}: enable and disable "
+                                f"tables have different indices")
+    control, _ = tristate.control_of(enable.cell, enable.arc.output)
+    driven = tristate.driven_states(enable.cell, enable.arc.output, control)
+    tables = {}
+    for work in (enable, disable):
+        measured = work.by_state.get(0, {})
+        for edge in ("rise", "fall"):
+            values = [[measured[(slew, load)][edge] for load in work.loads] for slew in work.slews]
+            if any(len(value) < 3 or value[2] is None for line in values for value in line):
+                raise CharacteriseError(f"{work.cell.full} {work.arc.name}: a {edge} energy "
+                                        f"is missing")
+            tables[(work.kind, edge)] = [[value[2] for value in line] for line in values]
+    return [writer.Power(cells_module.when(driven[1]),
+                         {"rise_power": tables[("three_state_enable", "rise")],
+                          "fall_power": tables[("three_state_disable", "fall")]}),
+            writer.Power(cells_module.when(driven[0]),
+                         {"rise_power": tables[("three_state_disable", "rise")],
+                          "fall_power": tables[("three_state_enable", "fall")]})]
+
+
+def align_three_state(works, corner_name, header, run_root, jobs, tally):
+    """Give the enable and disable tables of each three-state output one
+    index, the union of theirs, so that one power group can hold an
+    enable and a disable edge. Runs the points that each lacks."""
+    pairs = {}
+    for work in works:
+        if work.kind in ("three_state_enable", "three_state_disable"):
+            pairs.setdefault((work.cell.full, work.arc.output), {})[work.kind] = work
+    live, wanted = [], []
+    for pair in pairs.values():
+        if len(pair) != 2:
+            continue
+        slews = sorted(set(pair["three_state_enable"].slews) | set(pair["three_state_disable"].slews))
+        loads = sorted(set(pair["three_state_enable"].loads) | set(pair["three_state_disable"].loads))
+        for work in pair.values():
+            if (work.slews, work.loads) == (slews, loads):
+                continue
+            work.added += [("aligned", "slew", value) for value in slews if value not in work.slews]
+            work.added += [("aligned", "load", value) for value in loads if value not in work.loads]
+            work.slews, work.loads = slews, loads
+            live.append(work)
+            wanted.append(grid_wanted(work))
+    if not live:
+        return {}
+    return run_points(live, wanted, corner_name, header, run_root, jobs, "aligned", tally)
+
+
 def power_tables(work):
-    """writer.Power of each characterised side state of a work item, or an
-    empty list where its runs measure no energy."""
+    """writer.Power of each characterised side state of a work item. A
+    point without an energy fails, named."""
     points = [(slew, load) for slew in work.slews for load in work.loads]
     found = []
     for number, state in enumerate(states_of(work)):
         measured = work.by_state.get(number, {})
-        if any(len(measured[point][edge]) < 3 or measured[point][edge][2] is None
-               for point in points for edge in ("rise", "fall")):
-            return []
+        for point in points:
+            for edge in ("rise", "fall"):
+                if len(measured[point][edge]) < 3 or measured[point][edge][2] is None:
+                    raise CharacteriseError(
+                        f"{work.cell.full} {work.arc.name}: no {edge} energy at "
+                        f"{point[0] * 1e12:.4g} ps, {point[1] * 1e15:.4g} fF")
         tables = {f"{edge}_power": [[measured[(slew, load)][edge][2] for load in work.loads]
                                     for slew in work.slews]
                   for edge in ("rise", "fall")}
@@ -549,6 +607,15 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             break
         rounds += 1
 
+    # One index for the enable and disable of each three-state output
+    stage_started = time.time()
+    stages["aligned"] = {}
+    for name, error in align_three_state([work for work in works if work.cell.full not in failed],
+                                         corner_name, header, run_root, jobs,
+                                         stages["aligned"]).items():
+        failed.setdefault(name, str(error))
+    stages["aligned"]["seconds"] = round(time.time() - stage_started, 1)
+
     # Constraints
     streams = [job for cell in described if cell.ff and cell.full not in failed
                for job in sequential.constraint_jobs(
@@ -592,10 +659,20 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             continue
         model = models[cell.full]
         for work in works:
-            if work.cell.full == cell.full:
-                model.timings.append(writer.Timing(work.arc.input, work.arc.output, work.arc.sense,
-                                                   work.slews, work.loads, tables(work), work.kind,
-                                                   power_tables(work)))
+            if work.cell.full != cell.full:
+                continue
+            if work.kind == "three_state_enable":
+                disable = next(other for other in works if other.cell.full == cell.full
+                               and other.kind == "three_state_disable"
+                               and other.arc.output == work.arc.output)
+                powers = three_state_powers(work, disable)
+            elif work.kind == "three_state_disable":
+                powers = []
+            else:
+                powers = power_tables(work)
+            model.timings.append(writer.Timing(work.arc.input, work.arc.output, work.arc.sense,
+                                               work.slews, work.loads, tables(work), work.kind,
+                                               powers))
         if tristate.three_state_outputs(cell):
             model.note = tristate.note()
         measured.append(model)
