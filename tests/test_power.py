@@ -66,11 +66,11 @@ def test_switch_into_a_lone_capacitor(tmp_path, header):
     supply_rise = -VDD * (record["q_first_vpwr"] + record["q_first_vpb"])
     supply_fall = -VDD * (record["q_second_vpwr"] + record["q_second_vpb"])
     kept = load * record["rest_first"] ** 2 / 2
-    assert supply_rise == pytest.approx(hand, rel=0.01)
-    assert supply_rise == pytest.approx(2 * kept, rel=0.01)
+    assert supply_rise == pytest.approx(hand, rel=0.01, abs=0)
+    assert supply_rise == pytest.approx(2 * kept, rel=0.01, abs=0)
     assert abs(supply_fall) < 0.01 * hand
-    assert VDD * record["q_first_load_y"] == pytest.approx(hand, rel=0.01)
-    assert VDD * record["q_second_load_y"] == pytest.approx(-hand, rel=0.01)
+    assert VDD * record["q_first_load_y"] == pytest.approx(hand, rel=0.01, abs=0)
+    assert VDD * record["q_second_load_y"] == pytest.approx(-hand, rel=0.01, abs=0)
     for edge in ("rise", "fall"):
         assert abs(found[edge][2]) < 0.01 * hand, edge
 
@@ -85,7 +85,7 @@ def test_switch_with_a_capacitor_inside(tmp_path, header):
 
     # The trapezoidal integral of ngspice's Gear currents reads a charge
     # that flows in a few steps about 0.6% low (16.11 fJ here).
-    assert found["rise"][2] == pytest.approx(hand, rel=0.01)
+    assert found["rise"][2] == pytest.approx(hand, rel=0.01, abs=0)
     assert abs(found["fall"][2]) < 0.01 * hand
 
 
@@ -149,7 +149,7 @@ def test_inverter_against_a_replay_of_its_output(tmp_path, header, monkeypatch):
     for order, edge in (("first", "fall"), ("second", "rise")):
         supply = -(charges[f"q_{order}_vpwr"] + charges[f"q_{order}_vpb"])
         load = charges[f"q_{order}_vreplay"]
-        assert record[f"q_{order}_load_y"] == pytest.approx(load, rel=0.01)
+        assert record[f"q_{order}_load_y"] == pytest.approx(load, rel=0.01, abs=0)
         replayed[edge] = VDD * (supply - (load if edge == "rise" else 0.0))
 
     # About 7 fJ against -0.5 fJ, so a swapped edge or a load charge left
@@ -208,7 +208,7 @@ def test_load_charge_is_taken_from_a_rising_output_only(edge, hand):
     of a rising output (7.2 fJ). A falling or holding output's load
     costs the supply nothing (37.8 fJ)."""
     found = power.internal_energy(window(edges={"Y": edge}), VDD, "inv_1 A to Y", 0.1 * FEMTO)
-    assert found == pytest.approx(hand, rel=1e-12)
+    assert found == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -255,7 +255,7 @@ def test_tail_turned_about_its_level_passes():
     tail = (1.01e-6, 0.98e-6, 1.0e-6)
     event = window(tail={"VPWR": tail, "VPB": (0.0, 0.0, 0.0)}, leakage={}, edges={"Y": "fall"})
     found = power.internal_energy(event, VDD, "inv_1 A to Y", 0.1 * FEMTO)
-    assert found == pytest.approx(1.8 * (20e-15 - 1e-6 * 1e-9 + 1e-15), rel=1e-12)
+    assert found == pytest.approx(1.8 * (20e-15 - 1e-6 * 1e-9 + 1e-15), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("tail", [(1e-6, 1.1e-6, 1.3e-6), (1e-6, 1.2e-6, 1.4e-6),
@@ -295,7 +295,7 @@ def test_slow_decay_that_looks_flat_fails():
 
 def test_returned_floor_is_read_from_the_limits():
     percent, floor, returned = power.load_limits()
-    assert (percent, floor, returned) == (3.0, 1e-15, pytest.approx(0.1e-15, rel=1e-12))
+    assert (percent, floor, returned) == (3.0, 1e-15, pytest.approx(0.1e-15, rel=1e-12, abs=0))
 
 
 def test_limits_without_the_returned_floor_fail(tmp_path):
@@ -321,7 +321,7 @@ def test_reduced_energy_against_the_bound(full, reduced, passed):
     """The larger of 3% and 1 fJ, on either side of the full energy."""
     percent, floor, _ = power.load_limits()
     error, allowed, verdict = power.compare(full, reduced, percent, floor)
-    assert error == pytest.approx(reduced - full, rel=1e-12)
+    assert error == pytest.approx(reduced - full, rel=1e-12, abs=0)
     assert allowed == pytest.approx(max(0.03 * abs(full), 1 * FEMTO), rel=1e-12)
     assert verdict is passed
 
