@@ -322,7 +322,7 @@ def test_reduced_energy_against_the_bound(full, reduced, passed):
     percent, floor, _ = power.load_limits()
     error, allowed, verdict = power.compare(full, reduced, percent, floor)
     assert error == pytest.approx(reduced - full, rel=1e-12, abs=0)
-    assert allowed == pytest.approx(max(0.03 * abs(full), 1 * FEMTO), rel=1e-12)
+    assert allowed == pytest.approx(max(0.03 * abs(full), 1 * FEMTO), rel=1e-12, abs=0)
     assert verdict is passed
 
 
