@@ -149,7 +149,11 @@ Table 1.1 lists the findings.
      - medium
      - The measured load charge is subtracted, the window runs until the
        output settles to 0.1% of VDD, and power runs use chgtol=1e-17.
-     - Not built yet (internal power); listed.
+     - ``tests/test_power.py`` (a switch charging a lone 10 fF capacitor
+       draws 32.23 fJ against C VDD^2 = 32.4 fJ, and inv_1 against a
+       second run whose load is a source replaying its output, 6.976
+       against 6.979 fJ), and the energy check of ``sorrel check power``
+       in CI.
    * - 13
      - The refinement simulated 169 points an arc in its first round, and
        buf_8 and inv_1 took 82 s an arc on 2 cores. 32 arcs, about 2,500
@@ -220,8 +224,24 @@ Table 1.1 lists the findings.
      - Every hidden-power event joins the full-against-reduced energy
        check. Its window ends after the input ramp, once the VPWR current
        is back at its leakage value.
-     - Not built yet (hidden power); the rule is in the plan of the power
-       part and the case is listed.
+     - ``tests/test_hidden.py`` (mux4_2's events from its function and
+       A0's energy against a second deck), ``tests/test_unseen.py`` (the
+       slew points of a hidden group) and ``sorrel check power`` in CI,
+       which compares mux4_2's six groups and ebufn_2's A at both ends
+       of the slew index and at four points off it.
+   * - 17
+     - The kit's Liberty sets switching_power_split_model. At 155.6 fF
+       the rise_power of fa_1's SUM is 259.0 and its fall_power -208.7,
+       against internal energies of tens of fJ, so a median over each
+       table measures the convention.
+     - medium
+     - The comparison with the kit takes rise_power plus fall_power at
+       each point of the kit's index, where the plus and minus half of
+       C_L VDD^2 cancel.
+     - ``tests/test_energykit.py`` (the split cancels at a point worked
+       by hand, where table by table the errors would be -63.4% and
+       +105.2% against 4.5% on the sum) and ``sorrel check energy-kit``
+       in the flow.
    * - 22
      - inv_1's delay error against the kit was +18.5% on the raw RC
        netlist, +14.0% with its supply and well resistors at 1 mOhm,
