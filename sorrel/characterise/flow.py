@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import files, kit, runner
 from .. import limits as limits_file
-from . import cells as cells_module, grid, lef, measure, scout, sequential, tristate, writer
+from . import cells as cells_module, grid, lef, measure, scout, sequential, shared, tristate, writer
 from .header import check_corner, read_header
 
 LIMITS    = limits_file.LIMITS
@@ -273,7 +273,8 @@ def power_tables(work):
         tables = {f"{edge}_power": [[measured[(slew, load)][edge][2] for load in work.loads]
                                     for slew in work.slews]
                   for edge in ("rise", "fall")}
-        found.append(writer.Power(power_when(work, state), tables))
+        covered = [state] if len(work.states) > 1 else list(work.arc.states)
+        found.append(writer.Power(power_when(work, state), tables, covered))
     return found
 
 
@@ -549,6 +550,18 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             break
         rounds += 1
 
+    # Events of two outputs
+    live = [cell for cell in described if cell.full not in failed and shared.events(cell)]
+    if live:
+        print(f"characterise {corner.name}: events of two outputs of {len(live)} cells")
+    stages["shared events"] = {}
+    stage_started = time.time()
+    events, errors = shared.run_cells(live, works, netlists, models, drives, corner_name, header,
+                                      run_root, jobs, grids, stages["shared events"])
+    for name, error in errors.items():
+        failed.setdefault(name, error)
+    stages["shared events"]["seconds"] = round(time.time() - stage_started, 1)
+
     # Constraints
     streams = [job for cell in described if cell.ff and cell.full not in failed
                for job in sequential.constraint_jobs(
@@ -581,6 +594,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
                 model.timings.append(writer.Timing(work.arc.input, work.arc.output, work.arc.sense,
                                                    work.slews, work.loads, tables(work), work.kind,
                                                    power_tables(work)))
+        model.shared = events.get(cell.full, [])
+        shared.trim(model)
         if tristate.three_state_outputs(cell):
             model.note = tristate.note()
         measured.append(model)
@@ -595,6 +610,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         "failed": failed,
         "cells": {model.cell.full: _summary(model, works) for model in measured},
     }
+    for model in measured:
+        report["cells"][model.cell.full]["shared"] = shared.summary(model.shared)
     if grids is not None:
         report["grids"] = str(grids)
     if written:

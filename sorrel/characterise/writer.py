@@ -6,6 +6,7 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import shared
 from .cells import when
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -46,6 +47,7 @@ class Power:
     state."""
     when: str
     tables: dict        # rise_power and fall_power -> rows over slews, columns over loads
+    states: list = field(default_factory=list)     # side states the group covers
 
 
 @dataclass
@@ -72,6 +74,7 @@ class CellModel:
     timings: list = field(default_factory=list)
     note: str = ""                                  # comment lines at the top of the cell
     constraints: list = field(default_factory=list)
+    shared: list = field(default_factory=list)      # [shared.SharedPower], events of two outputs
 
 
 # ----------------------------------------------------------------------
@@ -158,6 +161,7 @@ def library_text(name, header, models, comment=""):
         put(f'    index_1 ("{", ".join(str(k + 1) for k in range(slews))}");')
         put(f'    index_2 ("{", ".join(str(k + 1) for k in range(loads))}");')
         put("  }")
+    lines += shared.template_lines(models)
     for slews, loads in shapes:
         put(f"  lu_table_template ({template(slews, loads)}) {{")
         put("    variable_1 : input_net_transition;")
@@ -295,6 +299,7 @@ def cell_lines(model, header):
             if timing.output == pin.name:
                 for item in timing.powers:
                     lines += power_lines(timing, item, header, power)
+        lines += shared.group_lines(model, pin.name, header, power)
         for timing in model.timings:
             if timing.output == pin.name:
                 lines += timing_lines(timing, header)
