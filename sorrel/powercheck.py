@@ -92,7 +92,8 @@ def check(entries, percent, floor):
 
 def missed_arcs(report_path):
     """{cell: {(output, related pin)}} of the arcs whose energy misses,
-    from the report of this check."""
+    from the report of this check. An event of two outputs (A->COUT+SUM)
+    stands for its group on the first output."""
     path = Path(report_path)
     if not path.is_file():
         raise PowerCheckError(f"energy report missing: {path}")
@@ -106,7 +107,7 @@ def missed_arcs(report_path):
             arc = key.split("/")[1]
             pins = arc.split(" ")[0]
             related, output = pins.split("->")
-            found.setdefault(cell, set()).add((output.split(".")[0], related))
+            found.setdefault(cell, set()).add((output.split(".")[0].split("+")[0], related))
     return found
 
 
@@ -121,9 +122,10 @@ def _group_end(masked, opening):
 
 def without_power(text, missed, path):
     """TEXT less the output-pin internal_power groups of the MISSED arcs
-    {cell: {(output, related pin)}}. Both senses of a non-unate input, and
-    the enable and disable of a three-state output, share a related pin
-    and leave together."""
+    {cell: {(output, related pin)}}. Both senses of a non-unate input, the
+    enable and disable of a three-state output, and an event of two
+    outputs with the output's own arc share a related pin and leave
+    together."""
     from .median import _masked, cell_groups
     cuts = []
     groups = cell_groups(text, path)

@@ -228,6 +228,17 @@ def check_cell(cell, corner_name, limits, jobs, run_root, grid_report):
                         entry["missed"].append(item)
         entry["arcs"][arc] = rows
         entry["energy"][arc] = energies
+
+    # Events of two outputs
+    from .characterise import cells as descriptions, shared
+    started = time.time()
+    paths = {"full": extracted_netlist(cell), "reduced": reduced_netlist(cell)}
+    rows, missed = shared.check_cell(descriptions.cell(kit.short_name(cell)), paths, corner_name,
+                                     grid_report, run_root, jobs)
+    entry["energy"].update(rows)
+    entry["energy_missed"] += list(missed)
+    energy_misses.update(missed)
+    entry["seconds"]["shared events"] = round(time.time() - started, 2)
     entry["energy_misses"] = energy_misses
     return entry, misses
 
