@@ -311,6 +311,30 @@ def test_opensta_reads_the_event_groups(adder, header, tmp_path):
     assert read_by_opensta(path) == []
 
 
+@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1 reads the table but its report_power stops "
+                                      "with 'Critical 226: InternalPower.cc line 166, unsupported "
+                                      "table axes' on equal_or_opposite_output_net_capacitance")
+def test_opensta_reports_the_event_power(adder, header, tmp_path):
+    writer.write(tmp_path / "sorrel_tt.lib", "sorrel_tt", header, [adder_model(adder)])
+    (tmp_path / "top.v").write_text(
+        "module top (a, b, cin, cout, sum);\n"
+        "  input a, b, cin;\n"
+        "  output cout, sum;\n"
+        "  sky130_fd_sc_hd__fa_1 u0 (.A(a), .B(b), .CIN(cin), .COUT(cout), .SUM(sum));\n"
+        "endmodule\n")
+    script = tmp_path / "power.tcl"
+    script.write_text("read_liberty sorrel_tt.lib\nread_verilog top.v\nlink_design top\n"
+                      "create_clock -name clk -period 10\n"
+                      "set_load 0.03 [get_ports cout]\nset_load 0.003 [get_ports sum]\n"
+                      "set_input_transition 0.4 [all_inputs]\n"
+                      "set_power_activity -input -activity 0.1 -duty 0.5\n"
+                      "report_power -instances [get_cells u0]\nputs \"power done\"\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    output = done.stdout + done.stderr
+    assert "power done" in output and not re.search(r"warning|error|critical", output, re.I), output
+
+
 # ----------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------
