@@ -493,6 +493,40 @@ point, which ended tens of nA from the true one. A leakage point whose
 supply currents do not sum to zero within 1% is refused. Pin capacitance
 is the charge drawn by the pin over its swing.
 
+An input whose toggle moves two outputs at once gives one event of both.
+The events are found from the output functions. In fa_1 they are the
+toggles of A, B and CIN while the other two inputs differ, in which COUT
+follows the input and SUM takes the opposite edge. Each event is written
+once, as an internal_power group on the first output in the cell's pin
+order, with ``equal_or_opposite_output`` naming the other output and a
+``when`` of the event's states. Its rise_power is the event in which that
+output rises. The ordinary groups of the same input on both outputs keep
+only their states outside the event, and a group with none left is
+dropped, so the groups that one state selects add up to the event's
+energy once.
+
+The tables of an event are indexed by input slew, own load and the other
+output's load (``input_transition_time``,
+``total_output_net_capacitance`` and
+``equal_or_opposite_output_net_capacitance``), 3 points each, geometric
+from 5 ps to 1.5 ns and from 0.5 fF to each output's max_capacitance.
+One ngspice run serves an event over its 27 points, both input edges at
+each, with each output's load behind its own 0 V source. The energy of an
+edge subtracts the load charge of whichever output rises, and both
+outputs must have settled at their new rails by the end of the window.
+The run takes the first kept side state of the arc from the input to the
+own output, so that the energy and the delay describe the same
+transition. With ``--grids`` an event takes the index of the same event
+in the report. ``sorrel check playback`` compares every event on the full
+and reduced netlists at the eight corners of its table and at one point
+inside, the geometric middle of the first slew interval, of the last
+own-load interval and of the first other-load interval. The rows are
+named like those of the arcs (``fa_1/A->COUT+SUM/rise/inside``), and a
+miss drops the event's group together with the other groups of that
+output and related pin. OpenSTA 3.1 reads these tables with no warning,
+but its ``report_power`` stops on the third axis ("unsupported table
+axes").
+
 ``sorrel characterise`` writes a trial Liberty of every characterised
 cell, and ``sorrel check playback`` compares it at unseen points. ``sorrel
 check median`` runs ``signoff run --only liberty,reference`` on the trial
@@ -1485,13 +1519,6 @@ fewer cells.
 The parts below are on the list of unmet figures. Their rules are fixed
 here because a review of the plan showed cases that the first plan got
 wrong.
-
-Internal energy of an event is shared between the outputs that switch in
-it. The charge delivered to every output load is subtracted, not only that
-of the output whose group is written, and the groups of all outputs of one
-event add up to the measured energy. In fa_1, A rising with B = 1 and
-CI = 0 makes COUT rise and SUM fall in one event, and the plan of one
-group per output would have written its energy twice.
 
 Every hidden-power event (mux4_2 data pins with the other select, ebufn_2
 A while disabled, the opposite toggles of fa_1) joins the energy check of
