@@ -15,8 +15,6 @@ from .measure import SETTLED, energy_window
 # Points of each axis of an event's table
 POINTS = 3
 
-TABLES = ("rise_power", "fall_power")
-
 
 class SharedError(RuntimeError):
     pass
@@ -413,63 +411,6 @@ def trim(model):
                     group.when = " | ".join(f"({when(state)})" for state in left)
                 kept.append(group)
             timing.powers = kept
-
-
-def template(slews, loads, others):
-    return f"shared_energy_{slews}_{loads}_{others}"
-
-
-def template_lines(models):
-    """power_lut_template groups of every event table shape."""
-    lines = []
-    shapes = sorted({(len(item.slews), len(item.loads), len(item.others))
-                     for model in models for item in model.shared})
-    for shape in shapes:
-        lines.append(f"  power_lut_template ({template(*shape)}) {{")
-        lines.append("    variable_1 : input_transition_time;")
-        lines.append("    variable_2 : total_output_net_capacitance;")
-        lines.append("    variable_3 : equal_or_opposite_output_net_capacitance;")
-        for number, size in enumerate(shape, 1):
-            lines.append(f'    index_{number} ("{", ".join(str(k + 1) for k in range(size))}");')
-        lines.append("  }")
-    return lines
-
-
-def group_lines(model, pin, header, power_pin):
-    """internal_power groups of the events held on output PIN. Each
-    string of values runs over the other output's loads, and the strings
-    run over own loads within each slew."""
-    from .writer import WriterError, row
-    lines = []
-    put = lines.append
-    for item in model.shared:
-        event = item.event
-        if event.output != pin:
-            continue
-        put("      internal_power () {")
-        put(f'        related_pin : "{event.input}";')
-        put(f'        related_pg_pin : "{power_pin}";')
-        put(f'        when : "{event.when}";')
-        put(f'        equal_or_opposite_output : "{event.other}";')
-        name = template(len(item.slews), len(item.loads), len(item.others))
-        for table in TABLES:
-            values = item.tables.get(table)
-            if values is None:
-                raise WriterError(f"{model.cell.full} {event.name}: no {table} table")
-            if (len(values) != len(item.slews)
-                    or any(len(plane) != len(item.loads) for plane in values)
-                    or any(len(line) != len(item.others) for plane in values for line in plane)):
-                raise WriterError(f"{model.cell.full} {event.name}: {table} does not fit its index")
-            put(f"        {table} ({name}) {{")
-            put(f'          index_1 ("{row(item.slews, header, header.time)}");')
-            put(f'          index_2 ("{row(item.loads, header, header.capacitance)}");')
-            put(f'          index_3 ("{row(item.others, header, header.capacitance)}");')
-            strings = [f'"{row(line, header, header.energy, 9)}"' for plane in values for line in plane]
-            body = ", \\\n                  ".join(strings)
-            put(f"          values ({body});")
-            put("        }")
-        put("      }")
-    return lines
 
 
 # ----------------------------------------------------------------------

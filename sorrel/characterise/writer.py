@@ -6,7 +6,6 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import shared
 from .cells import when
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -161,7 +160,7 @@ def library_text(name, header, models, comment=""):
         put(f'    index_1 ("{", ".join(str(k + 1) for k in range(slews))}");')
         put(f'    index_2 ("{", ".join(str(k + 1) for k in range(loads))}");')
         put("  }")
-    lines += shared.template_lines(models)
+    lines += shared_templates(models)
     for slews, loads in shapes:
         put(f"  lu_table_template ({template(slews, loads)}) {{")
         put("    variable_1 : input_net_transition;")
@@ -299,7 +298,7 @@ def cell_lines(model, header):
             if timing.output == pin.name:
                 for item in timing.powers:
                     lines += power_lines(timing, item, header, power)
-        lines += shared.group_lines(model, pin.name, header, power)
+        lines += shared_power_lines(model, pin.name, header, power)
         for timing in model.timings:
             if timing.output == pin.name:
                 lines += timing_lines(timing, header)
@@ -377,6 +376,67 @@ def _role(cell, pg_type):
         if role == pg_type:
             return pin
     raise WriterError(f"{cell.full}: no {pg_type} pin")
+
+
+# ----------------------------------------------------------------------
+# Events of two outputs
+# ----------------------------------------------------------------------
+
+def shared_template(slews, loads, others):
+    return f"shared_energy_{slews}_{loads}_{others}"
+
+
+def shared_templates(models):
+    """power_lut_template groups of every shape of event table."""
+    lines = []
+    put = lines.append
+    shapes = sorted({(len(item.slews), len(item.loads), len(item.others))
+                     for model in models for item in model.shared})
+    for shape in shapes:
+        put(f"  power_lut_template ({shared_template(*shape)}) {{")
+        put("    variable_1 : input_transition_time;")
+        put("    variable_2 : total_output_net_capacitance;")
+        put("    variable_3 : equal_or_opposite_output_net_capacitance;")
+        for number, size in enumerate(shape, 1):
+            put(f'    index_{number} ("{", ".join(str(k + 1) for k in range(size))}");')
+        put("  }")
+    return lines
+
+
+def shared_power_lines(model, pin, header, power_pin):
+    """internal_power groups of the events held on output PIN. Each
+    string of values runs over the other output's loads, and the strings
+    run over own loads within each slew."""
+    lines = []
+    put = lines.append
+    for item in model.shared:
+        event = item.event
+        if event.output != pin:
+            continue
+        put("      internal_power () {")
+        put(f'        related_pin : "{event.input}";')
+        put(f'        related_pg_pin : "{power_pin}";')
+        put(f'        when : "{event.when}";')
+        put(f'        equal_or_opposite_output : "{event.other}";')
+        name = shared_template(len(item.slews), len(item.loads), len(item.others))
+        for table in ("rise_power", "fall_power"):
+            values = item.tables.get(table)
+            if values is None:
+                raise WriterError(f"{model.cell.full} {event.name}: no {table} table")
+            if (len(values) != len(item.slews)
+                    or any(len(plane) != len(item.loads) for plane in values)
+                    or any(len(line) != len(item.others) for plane in values for line in plane)):
+                raise WriterError(f"{model.cell.full} {event.name}: {table} does not fit its index")
+            put(f"        {table} ({name}) {{")
+            put(f'          index_1 ("{row(item.slews, header, header.time)}");')
+            put(f'          index_2 ("{row(item.loads, header, header.capacitance)}");')
+            put(f'          index_3 ("{row(item.others, header, header.capacitance)}");')
+            strings = [f'"{row(line, header, header.energy, 9)}"' for plane in values for line in plane]
+            body = ", \\\n                  ".join(strings)
+            put(f"          values ({body});")
+            put("        }")
+        put("      }")
+    return lines
 
 
 # ----------------------------------------------------------------------
