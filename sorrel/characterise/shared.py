@@ -4,6 +4,7 @@
 
 import itertools
 import math
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,7 +65,7 @@ def events(cell):
     """Every event of CELL in which a toggle of one input toggles two
     outputs, from the outputs' functions. A three-state output counts
     only where it is driven at both input levels, and an output that
-    reads a stored state counts never. The first output of each pair, in
+    reads a stored state never counts. The first output of each pair, in
     the cell's pin order, holds the event. A state that toggles three
     outputs fails, because Liberty's equal_or_opposite_output names one
     other output only."""
@@ -90,13 +91,9 @@ def events(cell):
             if len(senses) == 2:
                 (first, sense), (second, other_sense) = senses.items()
                 groups.setdefault((first, second, sense, other_sense), []).append(side)
-        pairs = {}
-        for first, second, sense, other_sense in groups:
-            pairs[(first, second)] = pairs.get((first, second), 0) + 1
+        pairs = Counter((first, second) for first, second, _, _ in groups)
         for (first, second, sense, other_sense), states in groups.items():
-            suffix = ""
-            if pairs[(first, second)] > 1:
-                suffix = SUFFIX[sense] + SUFFIX[other_sense]
+            suffix = SUFFIX[sense] + SUFFIX[other_sense] if pairs[(first, second)] > 1 else ""
             found.append(Event(pin.name, first, second, sense, other_sense, states, suffix))
     return found
 
