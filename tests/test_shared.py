@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from sorrel import kit, powercheck, runner
+from sorrel import kit, powercheck, runner, unseen
 from sorrel.characterise import cells, decks, grid, scout, shared, writer
 from sorrel.characterise.cells import Cell, Pin
 from sorrel.characterise.header import read_header
@@ -419,6 +419,7 @@ def test_report_grid_missing_or_garbled(adder, tmp_path):
 # ----------------------------------------------------------------------
 
 POINT = {"inside": (20e-12, 30e-15, 3e-15)}
+UNSEEN_LIMITS = {"delay_pct": 5.0, "delay_ps": 2.0, "slew_pct": 5.0, "slew_ps": 2.0}
 
 
 @pytest.mark.parametrize("full_fj, reduced_fj, passes", [
@@ -457,6 +458,33 @@ def test_missed_event_drops_its_group(adder, header, tmp_path):
     assert not re.search(r"equal_or_opposite_output\s*:", left)
     groups = pin_groups(left)
     assert [text_of(group, "related_pin") for group in groups["SUM"]] == ["A"]
+
+
+def test_event_rows_join_the_unseen_report(tmp_path, monkeypatch):
+    report = tmp_path / "sorrel_tt.json"
+    arc = {"slews_ps": [5, 13, 33, 87, 220, 580, 1500], "loads_ff": [0.5, 1.2, 3.2, 8, 20, 50, 121],
+           "states": ["!B & CIN"]}
+    report.write_text(json.dumps({"cells": {"sky130_fd_sc_hd__fa_1": {"arcs": {"A->COUT": arc}}}}))
+
+    def measure_points(path, cell, points, corner_name, run_root, jobs, states=None):
+        return {"A->COUT": {edge: [(50e-12, 30e-12, 20e-15)] * len(points) for edge in ("rise", "fall")}}
+
+    def check_cell(cell, netlists, corner_name, grid_report, run_root, jobs):
+        assert set(netlists) == {"full", "reduced"} and cell.name == "fa_1"
+        rows, missed = shared.compare_rows("fa_1/A->COUT+SUM", POINT,
+                                           {"inside": {"rise": 20e-15, "fall": 40e-15}},
+                                           {"inside": {"rise": 20e-15, "fall": 42e-15}}, 3.0, 1e-15)
+        return {"A->COUT+SUM": rows}, missed
+
+    monkeypatch.setattr("sorrel.characterise.flow.measure_points", measure_points)
+    monkeypatch.setattr(shared, "check_cell", check_cell)
+    entry, misses = unseen.check_cell("fa_1", "tt", UNSEEN_LIMITS, 1, tmp_path / "runs", report)
+    assert misses == {}
+    assert [row["edge"] for row in entry["energy"]["A->COUT+SUM"]] == ["rise", "fall"]
+    assert entry["energy_missed"] == ["fa_1/A->COUT+SUM/fall/inside:energy"]
+    assert list(entry["energy_misses"]) == ["fa_1/A->COUT+SUM/fall/inside:energy"]
+    cells_report, power_misses = powercheck.check({"sky130_fd_sc_hd__fa_1": entry["energy"]}, 3.0, 1e-15)
+    assert list(power_misses) == ["fa_1/A->COUT+SUM/fall/inside:energy"]
 
 
 # ----------------------------------------------------------------------
