@@ -96,7 +96,8 @@ def missed_arcs(report_path):
     """{cell: {(pin, related pin, when)}} of the groups whose energy
     misses, from the report of this check: an output's group of a related
     pin (when None), or an input's hidden-power group of a `when` (related
-    pin None), without blanks."""
+    pin None), without blanks. An event of two outputs (A->COUT+SUM)
+    stands for its group on the first output."""
     path = Path(report_path)
     if not path.is_file():
         raise PowerCheckError(f"energy report missing: {path}")
@@ -115,7 +116,7 @@ def missed_arcs(report_path):
                 found.setdefault(cell, set()).add((pins, None, "".join(condition.split())))
                 continue
             related, _, output = arc.split(" ")[0].partition("->")
-            found.setdefault(cell, set()).add((output.split(".")[0], related, None))
+            found.setdefault(cell, set()).add((output.split(".")[0].split("+")[0], related, None))
     return found
 
 
@@ -131,9 +132,10 @@ def _group_end(masked, opening):
 def without_power(text, missed, path):
     """TEXT less the internal_power groups of MISSED {cell: {(pin, related
     pin, when)}}. On an output, every group of the related pin leaves:
-    both senses of a non-unate input, and the enable and disable of a
-    three-state output, share it and leave together. On an input, the
-    hidden-power group of the `when` leaves."""
+    both senses of a non-unate input, the enable and disable of a
+    three-state output, and an event of two outputs with the output's own
+    arc share it and leave together. On an input, the hidden-power group
+    of the `when` leaves."""
     from .median import _masked, cell_groups
     cuts = []
     groups = cell_groups(text, path)

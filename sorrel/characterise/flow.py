@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import files, kit, runner
 from .. import limits as limits_file
-from . import cells as cells_module, grid, hidden, lef, measure, scout, sequential, tristate, writer
+from . import cells as cells_module, grid, hidden, lef, measure, scout, sequential, shared, tristate, writer
 from .header import check_corner, read_header
 
 LIMITS    = limits_file.LIMITS
@@ -331,7 +331,8 @@ def power_tables(work):
         tables = {f"{edge}_power": [[measured[(slew, load)][edge][2] for load in work.loads]
                                     for slew in work.slews]
                   for edge in ("rise", "fall")}
-        found.append(writer.Power(power_when(work, state), tables))
+        covered = [state] if len(work.states) > 1 else list(work.arc.states)
+        found.append(writer.Power(power_when(work, state), tables, covered))
     return found
 
 
@@ -616,6 +617,18 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
         failed.setdefault(name, str(error))
     stages["aligned"]["seconds"] = round(time.time() - stage_started, 1)
 
+    # Events of two outputs
+    live = [cell for cell in described if cell.full not in failed and shared.events(cell)]
+    if live:
+        print(f"characterise {corner.name}: events of two outputs of {len(live)} cells")
+    stages["shared events"] = {}
+    stage_started = time.time()
+    events, errors = shared.run_cells(live, works, netlists, models, drives, corner_name, header,
+                                      run_root, jobs, grids, stages["shared events"])
+    for name, error in errors.items():
+        failed.setdefault(name, error)
+    stages["shared events"]["seconds"] = round(time.time() - stage_started, 1)
+
     # Constraints
     streams = [job for cell in described if cell.ff and cell.full not in failed
                for job in sequential.constraint_jobs(
@@ -673,6 +686,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
             model.timings.append(writer.Timing(work.arc.input, work.arc.output, work.arc.sense,
                                                work.slews, work.loads, tables(work), work.kind,
                                                powers))
+        model.shared = events.get(cell.full, [])
+        shared.trim(model)
         if tristate.three_state_outputs(cell):
             model.note = tristate.note()
         measured.append(model)
@@ -689,6 +704,8 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
                                     "hidden": hidden_reports.get(model.cell.full)}
                   for model in measured},
     }
+    for model in measured:
+        report["cells"][model.cell.full]["shared"] = shared.summary(model.shared)
     if grids is not None:
         report["grids"] = str(grids)
     if written:
