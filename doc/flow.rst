@@ -425,7 +425,7 @@ three_state_disable arcs from TE_B on the same kind of index. An enable
 run follows a bus that changes hands. The cell drives Z to the other rail,
 TE_B disables it, and A then moves to the level of the arc while Z is held
 at the other rail through a tenth of the driver's slew slope (in ohms).
-Each step is timed in settling times of the point, 1 ns plus ten of the
+Each step is timed in settling times of the point, 5 ns plus ten of the
 output slews that the drive estimate gives. The disable is followed by
 one, and the move of A by two. The hold time matters, because the charge
 that the earlier drive left on the inner nodes of the output stack speeds
@@ -534,10 +534,13 @@ counted because the n-well is tied to VPWR in every placed row. On inv_1
 at 100 fF it gives 0.47 fC on the falling output and takes it back on the
 rising one, about 0.8 fJ an edge.
 
-Each window ends one settling time after its input edge, 1 ns plus ten of
-the output slews that the drive estimate gives. The 1 ns holds internal
-nodes that settle after the output, because mux4_2's supply current from
-S1 still decays with 0.2 ns after X has settled (86.6 ps, 8 fF). Every
+Each window ends one settling time after its input edge, 5 ns plus ten of
+the output slews that the drive estimate gives. The 5 ns hold supply
+currents that settle long after the output, because mux4_2's VPB current
+from S0 still decays with about 5 ns from 8 nA once X has settled
+(153.5 ps, 96.7 fF). Against windows of 50 ps plus ten output slews, the
+delays and slews of inv_1 and buf_8 moved by at most 0.08% at five points
+and their energies by at most 0.004 fJ, and a run of mux4_2 took 8% longer. Every
 supply current is sampled three times at the end of the window, 0.2
 settling times apart, and the window fails unless the current has
 returned to its leakage. A tail that decays geometrically is extrapolated,

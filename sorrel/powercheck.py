@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import json
-import re
 from pathlib import Path
 
 from . import files, kit, pending, power
@@ -118,61 +117,6 @@ def missed_arcs(report_path):
             related, _, output = arc.split(" ")[0].partition("->")
             found.setdefault(cell, set()).add((output.split(".")[0].split("+")[0], related, None))
     return found
-
-
-def _group_end(masked, opening):
-    level, position = 0, opening
-    while True:
-        level += {"{": 1, "}": -1}.get(masked[position], 0)
-        if level == 0:
-            return position + 1
-        position += 1
-
-
-def without_power(text, missed, path):
-    """TEXT less the internal_power groups of MISSED {cell: {(pin, related
-    pin, when)}}. On an output, every group of the related pin leaves:
-    both senses of a non-unate input, the enable and disable of a
-    three-state output, and an event of two outputs with the output's own
-    arc share it and leave together. On an input, the hidden-power group
-    of the `when` leaves."""
-    from .median import _masked, cell_groups
-    cuts = []
-    groups = cell_groups(text, path)
-    masked = _masked(text, path)
-    for cell, items in missed.items():
-        if cell not in groups:
-            raise PowerCheckError(f"{path}: no cell group of {cell}")
-        start, end = groups[cell]
-        for pin, related, condition in sorted(items, key=str):
-            found = re.compile(r'\bpin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{')
-            match = found.search(masked, start, end)
-            if match is None:
-                raise PowerCheckError(f"{path}: {cell} has no pin {pin}")
-            pin_end = _group_end(masked, match.end() - 1)
-            taken = 0
-            for group in re.finditer(r"\binternal_power\s*\(\s*\)\s*\{", masked[:pin_end]):
-                if group.start() < match.end():
-                    continue
-                close = _group_end(masked, group.end() - 1)
-                body = text[group.start():close]
-                if related is not None:
-                    chosen = re.search(r'related_pin\s*:\s*"' + re.escape(related) + '"', body)
-                else:
-                    written = re.search(r'when\s*:\s*"([^"]*)"', body)
-                    chosen = (re.search(r"related_pin\s*:", body) is None and written is not None
-                              and "".join(written.group(1).split()) == condition)
-                if chosen:
-                    line_start = text.rfind("\n", 0, group.start()) + 1
-                    line_end = text.find("\n", close)
-                    cuts.append((line_start, line_end + 1 if line_end >= 0 else close))
-                    taken += 1
-            if not taken:
-                what = f"internal_power of {related}" if related else f"hidden power when {condition}"
-                raise PowerCheckError(f"{path}: {cell} pin {pin} has no {what}")
-    for start, end in sorted(cuts, reverse=True):
-        text = text[:start] + text[end:]
-    return text
 
 
 # ----------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from sorrel.characterise import cells, flow, grid, measure, scout, sequential, tristate
+from sorrel.characterise import cells, flow, grid, hidden, measure, scout, sequential, tristate
 from sorrel.characterise.flow import CharacteriseError
 
 INV    = "sky130_fd_sc_hd__inv_1"
@@ -33,12 +33,14 @@ def arc_names(cell):
 
 def made_up_report():
     """Arc k of a cell gets three slews and four loads, shifted by k so
-    that no two arcs share an index."""
+    that no two arcs share an index, except that the enable and disable
+    of a three-state output share one, as characterisation leaves them."""
     report = {"cells": {}}
     for name in NAMES:
         cell = cells.cell(name)
         arcs = {}
         for k, arc in enumerate(arc_names(cell)):
+            k = k - 1 if arc.endswith("three_state_disable") else k
             arcs[arc] = {"slews_ps": [7.0 + k, 40.0 + k, 300.0 + k],
                          "loads_ff": [1.0 + k, 3.5 + k, 12.0 + k, 80.0 + k]}
         entry = {"arcs": arcs, "constraints": []}
@@ -85,7 +87,8 @@ def stand_in(monkeypatch):
         for k, (slew, load, _) in enumerate(job.points):
             held.add((slew, load))
             value = 20e-12 + 0.2 * slew + 3e3 * load
-            measured[k] = {"rise": (value, 2 * value), "fall": (1.1 * value, 1.5 * value)}
+            measured[k] = {"rise": (value, 2 * value, 1e-3 * value),
+                           "fall": (1.1 * value, 1.5 * value, 2e-3 * value)}
         return measured
 
     def constraint(job):
@@ -103,6 +106,8 @@ def stand_in(monkeypatch):
                          (tristate, "run_enable"), (tristate, "run_disable")):
         monkeypatch.setattr(module, name, timing)
     monkeypatch.setattr(sequential, "run_constraint", constraint)
+    monkeypatch.setattr(hidden, "characterise", lambda cell, *rest: (
+        [], {"runs": 0, "seconds": 0.0, "groups": {}}))
     return ran
 
 

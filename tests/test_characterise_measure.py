@@ -125,10 +125,11 @@ def test_garbled_netlist_names_the_cell(tmp_path):
 
 
 def test_output_that_has_not_settled_fails(tmp_path, header):
-    cell, netlist = made_up(tmp_path, "rc_1", "R1 A Y 100k")
-    arc = cell.arcs[0]
     # A window for a 0.25 ns output slew ends 2.6 time constants after
     # the edge: past 80%, short of settled.
+    window = decks.QUIET + decks.SETTLE * 0.25e-9
+    cell, netlist = made_up(tmp_path, "rc_1", f"R1 A Y {window / 2.6 / 10e-15:.6g}")
+    arc = cell.arcs[0]
     job = measure.ArcJob(cell, arc, {}, netlist, "tt", header, [(5e-12, 10e-15, 0.25e-9)],
                          tmp_path / "settle", "sky130_fd_sc_hd__rc_1 A to Y")
     with pytest.raises(measure.MeasureError,

@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from sorrel import power, powercheck, unseen
+from sorrel import median, power, powercheck, unseen
 
 PERCENT = 3.0
 FLOOR   = 1e-15
@@ -187,7 +187,7 @@ library (made_up) {
 
 
 def test_missed_arc_leaves_its_groups_and_nothing_else():
-    text = powercheck.without_power(LIBERTY, {CELL: {("X", "S0", None)}}, "made_up.lib")
+    text = median.without_power(LIBERTY, {CELL: {("X", "S0", None)}}, "made_up.lib")
     assert text.count("internal_power") == 3
     assert 'related_pin : "A0";' in text and "values (\"1, 2\", \"3, 4\")" in text
     assert 'timing () {\n        related_pin : "S0";' in text
@@ -195,7 +195,7 @@ def test_missed_arc_leaves_its_groups_and_nothing_else():
 
 
 def test_missed_hidden_group_leaves_alone():
-    text = powercheck.without_power(LIBERTY, {CELL: {("S0", None, "A0|!A1")}}, "made_up.lib")
+    text = median.without_power(LIBERTY, {CELL: {("S0", None, "A0|!A1")}}, "made_up.lib")
     assert '"15, 16"' not in text and '"13, 14"' in text
     assert text.count("internal_power") == 4 and text.count("{") == text.count("}")
 
@@ -217,5 +217,5 @@ def test_missed_arcs_are_read_from_the_report(tmp_path):
     ({CELL: {("S0", None, "A0")}}, "no hidden power when A0"),
 ])
 def test_a_group_that_is_not_there_fails(missed, message):
-    with pytest.raises(powercheck.PowerCheckError, match=message):
-        powercheck.without_power(LIBERTY, missed, "made_up.lib")
+    with pytest.raises(median.MedianError, match=message):
+        median.without_power(LIBERTY, missed, "made_up.lib")

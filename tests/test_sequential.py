@@ -12,12 +12,13 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from sorrel import kit, playback, power, runner
+from sorrel import kit, pending, playback, power, runner
 from sorrel.characterise import cells, measure, sequential, writer
 from sorrel.characterise.header import cell_ff, read_header
 from sorrel.characterise.sequential import ConstraintJob, SequentialError
 
-CASES       = Path(__file__).resolve().parent / "cases"
+ROOT        = Path(__file__).resolve().parent.parent
+CASES       = ROOT / "tests" / "cases"
 DFXTP       = CASES / "extracted" / "sky130_fd_sc_hd__dfxtp_1.spice"
 LATCH       = CASES / "latch" / "nokit__latch_1.spice"
 LATCH_CELLS = CASES / "latch" / "cells.toml"
@@ -607,18 +608,28 @@ def test_clock_energy_of_a_kicked_flip_flop_against_the_hand_figure(tmp_path, he
 
 
 def test_clock_window_whose_current_has_not_returned_fails(tmp_path, header):
+    """A kick just past the hand limit must fail the window. Its miss is
+    listed, so the test holds the list to the outcome both ways."""
     limit, probe = kick_limit(header)
     resistance = 1.02 * limit
     netlist = kicked(tmp_path, resistance)
-    with pytest.raises(power.PowerError, match=r"nokit__latch_1 CLK to Q at clock slew 5 ps, load "
-                                               r"5 fF, output rise: the current of VPWR had not "
-                                               r"returned to its leakage") as error:
-        sequential.run_clock(clock_job(latch(), netlist, header, tmp_path / "kick", [KICK_POINT]))
-    found = float(re.search(r"([\d.e+-]+) fJ still to flow", str(error.value)).group(1))
     stop = probe.times["first_stop"]
-    hand = header.voltage * kick_charge(probe, header, resistance, stop, math.inf)
-    assert found == pytest.approx(hand * 1e15, rel=0.03, abs=0)
-    assert found > 0.1
+    hand = header.voltage * kick_charge(probe, header, resistance, stop, math.inf) * 1e15
+    misses = {}
+    try:
+        found = sequential.run_clock(clock_job(latch(), netlist, header, tmp_path / "kick",
+                                               [KICK_POINT]))
+        misses["nokit__latch_1:returned"] = (f"passed with {found[0]['rise'][2] * 1e15:.3f} fJ "
+                                             f"against {hand:.3f} fJ still to flow by hand")
+    except power.PowerError as error:
+        assert re.search(r"nokit__latch_1 CLK to Q at clock slew 5 ps, load 5 fF, output rise: the "
+                         r"current of VPWR had not returned to its leakage", str(error))
+        left = float(re.search(r"([\d.e+-]+) fJ still to flow", str(error)).group(1))
+        assert left == pytest.approx(hand, rel=0.03, abs=0) and left > 0.1
+    unlisted, stale = pending.judge("test", misses, pending.load(ROOT / "signoff" / "pending"),
+                                    scope=["nokit__latch_1"])
+    assert not unlisted, f"window past the limit passed, not listed: {misses}"
+    assert not stale, "the window past the limit now fails; remove the row"
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from sorrel import kit, powercheck, runner, unseen
+from sorrel import kit, median, pending, powercheck, runner, unseen
 from sorrel.characterise import cells, decks, grid, scout, shared, writer
 from sorrel.characterise.cells import Cell, Pin
 from sorrel.characterise.header import read_header
@@ -311,10 +311,9 @@ def test_opensta_reads_the_event_groups(adder, header, tmp_path):
     assert read_by_opensta(path) == []
 
 
-@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1 reads the table but its report_power stops "
-                                      "with 'Critical 226: InternalPower.cc line 166, unsupported "
-                                      "table axes' on equal_or_opposite_output_net_capacitance")
 def test_opensta_reports_the_event_power(adder, header, tmp_path):
+    """OpenSTA's power report on a design of one fa_1. Its miss is listed,
+    so the test holds the list to the outcome both ways."""
     writer.write(tmp_path / "sorrel_tt.lib", "sorrel_tt", header, [adder_model(adder)])
     (tmp_path / "top.v").write_text(
         "module top (a, b, cin, cout, sum);\n"
@@ -332,7 +331,13 @@ def test_opensta_reports_the_event_power(adder, header, tmp_path):
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                           capture_output=True, text=True, timeout=60, cwd=tmp_path)
     output = done.stdout + done.stderr
-    assert "power done" in output and not re.search(r"warning|error|critical", output, re.I), output
+    failed = "power done" not in output or re.search(r"warning|error|critical", output, re.I)
+    stop = [line for line in output.splitlines() if re.search(r"warning|error|critical", line, re.I)]
+    misses = {"fa_1:report_power": stop[0] if stop else "no report"} if failed else {}
+    unlisted, stale = pending.judge("test", misses, pending.load(ROOT / "signoff" / "pending"),
+                                    scope=["fa_1"])
+    assert not unlisted, f"OpenSTA's power report fails, not listed: {output}"
+    assert not stale, "OpenSTA now reports the event's power; remove the row"
 
 
 # ----------------------------------------------------------------------
@@ -449,12 +454,11 @@ def test_row_measured_on_one_netlist_fails():
 
 def test_missed_event_drops_its_group(adder, header, tmp_path):
     report = tmp_path / "power.json"
-    report.write_text(json.dumps({"cells": {adder.full: {
-        "missed": ["fa_1/A->COUT+SUM/rise/inside:energy"]}}}))
+    report.write_text(json.dumps({"cells": {adder.full: {"missed_arcs": ["A->COUT+SUM"]}}}))
     missed = powercheck.missed_arcs(report)
-    assert missed == {adder.full: {("COUT", "A")}}
+    assert missed == {adder.full: {("COUT", "A", None)}}
     text = writer.library_text("sorrel_tt", header, [adder_model(adder)])
-    left = powercheck.without_power(text, missed, tmp_path / "sorrel_tt.lib")
+    left = median.without_power(text, missed, tmp_path / "sorrel_tt.lib")
     assert not re.search(r"equal_or_opposite_output\s*:", left)
     groups = pin_groups(left)
     assert [text_of(group, "related_pin") for group in groups["SUM"]] == ["A"]

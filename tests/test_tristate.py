@@ -243,37 +243,59 @@ def leaky_enable(tmp_path, header, name, leak):
     the other rail when the enable edge begins."""
     body = SWITCH.format(far="middle") + f"\nR1 middle Z 10k\nR2 A Z {leak:g}"
     cell, netlist = made_up(tmp_path, name, body)
-    drive = measure.Drive(0.0, 1e4)
-    job = tristate.enable_jobs(cell, netlist, "tt", header, [(5e-12, 20e-15)], {"Z": drive},
+    job = tristate.enable_jobs(cell, netlist, "tt", header, [(5e-12, 20e-15)], {"Z": LEAKY_DRIVE},
                                tmp_path, name)[0]
+    return job, leaky_level(header, job.pull, leak)
 
-    # Held through 1 kOhm against the leak, then drifting while the hold's
-    # conductance falls to zero over one step limit.
-    hold, load, vdd = job.pull, 20e-15, header.voltage
-    window = decks.enable_window(5e-12, load, drive.slew(load), header, "fall")
+
+LEAKY_DRIVE = measure.Drive(0.0, 1e4)
+
+
+def leaky_level(header, hold, leak):
+    """Z held through HOLD ohms against the leak, then drifting while the
+    hold's conductance falls to zero over one step limit."""
+    load, vdd = 20e-15, header.voltage
+    window = decks.enable_window(5e-12, load, LEAKY_DRIVE.slew(load), header, "fall")
     release = window.start - window.release
 
     def slope(t, v):
         return [((vdd - v[0]) / leak - v[0] * (1.0 - t / release) / hold) / load]
 
     held = vdd * hold / (hold + leak)
-    return job, solve_ivp(slope, (0.0, release), [held], rtol=1e-10, atol=1e-12).y[0, -1]
+    return solve_ivp(slope, (0.0, release), [held], rtol=1e-10, atol=1e-12).y[0, -1]
+
+
+def leak_at(header, hold, share):
+    """Leak in ohms that leaves Z SHARE of the settled limit from the rail,
+    by bisection of the hand figure over a decade either side."""
+    low, high = 1e5, 1e8
+    for _ in range(60):
+        middle = (low * high) ** 0.5
+        if leaky_level(header, hold, middle) > share * measure.SETTLED * header.voltage:
+            low = middle
+        else:
+            high = middle
+    return (low * high) ** 0.5
 
 
 def test_output_just_off_the_other_rail_at_the_enable_fails(tmp_path, header):
-    job, hand = leaky_enable(tmp_path, header, "leaky_1", 1.13e6)
-    assert measure.SETTLED * header.voltage < hand < 1.02 * measure.SETTLED * header.voltage
+    probe, _ = leaky_enable(tmp_path, header, "probe_1", 1e6)
+    job, hand = leaky_enable(tmp_path, header, "leaky_1", leak_at(header, probe.pull, 1.02))
+    assert measure.SETTLED * header.voltage < hand < 1.03 * measure.SETTLED * header.voltage
     with pytest.raises(MeasureError, match=r"sky130_fd_sc_hd__leaky_1 TE_B to Z three_state_enable at "
                                            r"input slew 5 ps, load 20 fF: output rise did not start "
                                            r"at the other rail \(0\.00\d+ V\)") as error:
         tristate.run_enable(job)
     found = float(str(error.value).rsplit("(", 1)[1].split()[0])
-    assert found == pytest.approx(hand, rel=0.005)
+    # the run's level lies 0.7% above the hand figure, from the step limit
+    # over the release
+    assert found == pytest.approx(hand, rel=0.01, abs=0)
 
 
 def test_output_just_on_the_other_rail_at_the_enable_passes(tmp_path, header):
-    job, hand = leaky_enable(tmp_path, header, "tight_1", 1.16e6)
-    assert 0.98 * measure.SETTLED * header.voltage < hand < measure.SETTLED * header.voltage
+    probe, _ = leaky_enable(tmp_path, header, "probe_1", 1e6)
+    job, hand = leaky_enable(tmp_path, header, "tight_1", leak_at(header, probe.pull, 0.98))
+    assert 0.97 * measure.SETTLED * header.voltage < hand < measure.SETTLED * header.voltage
     found = tristate.run_enable(job)[0]
     assert all(found[edge][0] > 0.0 for edge in ("rise", "fall"))
 

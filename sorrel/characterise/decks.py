@@ -12,11 +12,11 @@ TEMPLATES = Path(__file__).resolve().parent.parent.parent / "templates"
 FIELD     = re.compile(r"\{\{([A-Z_]+)\}\}")
 
 # Time before the first input edge, and the least settling time after one.
-# Some internal nodes settle long after the output (mux4_2's supply current
-# decays with 0.2 ns from S1 once X has settled at 86.6 ps and 8 fF), and
+# Some supply currents settle long after the output (mux4_2's VPB current
+# from S0 still decays with about 5 ns from 8 nA once X has settled), and
 # the energy window must hold them.
 LEAD   = 20e-12
-QUIET  = 1e-9
+QUIET  = 5e-9
 
 # Settling time after an edge, in output slews. The output of a single
 # pole has settled to 0.1% of the swing after 5 of its 20-80% slews.
