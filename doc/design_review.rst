@@ -200,11 +200,15 @@ Table 1.1 lists the findings.
        twice the real internal energy.
      - high
      - The charge of every output load is subtracted. Each event's energy
-       is shared between the outputs that switch in it, so that the sum
-       of their groups equals the measured energy, and the groups are
-       written per side state with ``when``.
-     - Not built yet (internal power); the rule is in the plan of the
-       power part and the case is listed.
+       is written once, as a group on the first output with
+       ``equal_or_opposite_output`` and a table over input slew, own load
+       and the other output's load. The ordinary groups of that input keep
+       only the states outside the event.
+     - ``tests/test_shared.py`` (fa_1's events from its functions, the
+       groups of one state adding up to the event once, and the written
+       energy at 30 and 3 fF against a direct run, in both orders, within
+       0.4 fJ), and the events' full-against-reduced rows of ``sorrel
+       check power`` in ``make``.
    * - R2.2
      - Level one with two poles of dominance 1e-1 and 1e-5 relative to the
        admittance. With the sort reversed, m grows to 2, both poles are
@@ -229,6 +233,18 @@ Table 1.1 lists the findings.
        slew points of a hidden group) and ``sorrel check power`` in CI,
        which compares mux4_2's six groups and ebufn_2's A at both ends
        of the slew index and at four points off it.
+   * - 16
+     - fa_1's A rising with COUT and SUM switching together. Each output's
+       table is indexed by its own load with the other fixed, so the two
+       groups add up to the event's energy at the simulated load pair
+       only. Half shares come out about 24 fJ short at two heavy loads.
+     - medium
+     - The event is measured on a 3 by 3 by 3 grid of input slew and both
+       loads and written once with ``equal_or_opposite_output`` (row
+       R2.1).
+     - ``tests/test_shared.py``, as for row R2.1. OpenSTA 3.1 reads the
+       table with no warning, but its report_power stops on the third
+       axis, and that miss is listed.
    * - 17
      - The kit's Liberty sets switching_power_split_model. At 155.6 fF
        the rise_power of fa_1's SUM is 259.0 and its fall_power -208.7,

@@ -1741,12 +1741,7 @@ fewer cells.
 12. Parts not built yet
 =======================
 
-The parts below are on the list of unmet figures. Their rules are fixed
-here because a review of the plan showed cases that the first plan got
-wrong.
-
-Every hidden-power event (mux4_2 data pins with the other select, ebufn_2
-A while disabled, the opposite toggles of fa_1) joins the energy check of
-full against reduced netlists. Its window ends after the input ramp, once
-the VPWR current is back at its leakage value, because the output never
-moves and a window that waits for the output to settle would be empty.
+SPEF output of the full and reduced nets, SDF and the timed paths against
+transistor-level ngspice are not built yet. They stand in
+``signoff/pending`` as ``part:spef``, ``part:sdf`` and
+``part:timed_paths``.
