@@ -72,10 +72,14 @@ Table 1.1 lists the stages.
      - trial Liberty, signoff's reference table of a trial run, unseen points
      - ``build/lib/tt/sorrel_tt.lib`` (sample) or
        ``build/library/tt/sorrel_tt.lib``, ``median.txt``
+   * - energy
+     - ``sorrel check power``
+     - unseen-point report
+     - ``build/reports/SET/power.json`` and ``power.txt``
    * - energy against the kit
      - ``sorrel check energy-kit``
-     - Liberty, kit Liberty of the corner
-     - ``build/reports/energy_kit.json``, ``.txt`` and ``.png``
+     - trial Liberty, kit Liberty of the corner
+     - ``build/reports/SET/energy_kit.json``, ``.txt`` and ``.png``
    * - mapping
      - ``sorrel check map``
      - Liberty, ``tests/cases/paths/small.v``

@@ -46,7 +46,8 @@ Table 3.1 gives the stages and their outputs.
 | characterise | `sorrel characterise` | trial Liberty of every characterised cell, `build/trial/NAME/tt/sorrel_tt.lib` and `.json` |
 | unseen points | `sorrel check playback` | `build/reports/SET/playback.json` |
 | kit median | `sorrel check median` | the Liberty without the cells that miss at unseen points or leave for the kit median, `build/lib/tt/sorrel_tt.lib` (sample) or `build/library/tt/sorrel_tt.lib` |
-| energy against the kit | `sorrel check energy-kit` | `build/reports/energy_kit.json`, `.txt` and `.png`, rise plus fall of every internal_power group against the kit's tables, reported with no bound |
+| energy | `sorrel check power` | energy of every arc, hidden-power group and two-output event, full against reduced within 3% or 1 fJ, `build/reports/SET/power.json` and `.txt` |
+| energy against the kit | `sorrel check energy-kit` | `build/reports/SET/energy_kit.json`, `.txt` and `.png`, rise plus fall of every internal_power group of the trial Liberty against the kit's tables, reported with no bound |
 | mapping | `sorrel check map` | `tests/cases/paths/small.v` mapped by Yosys with the Liberty, `build/reports/SET/map.json` |
 | netlist variants (`make variants`) | `sorrel variants` | kit median of each cell from three netlists, `build/reports/variants.txt` and `.json` |
 
