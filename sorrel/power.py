@@ -20,6 +20,11 @@ class PowerError(RuntimeError):
     pass
 
 
+class Unreturned(PowerError):
+    """A supply current that had not returned to its leakage at the end of
+    its window."""
+
+
 def load_limits(path=LIMITS):
     """(percent, joules) of the full against reduced energy bound, and
     the energy in joules that a window's unreturned current may cost."""
@@ -126,7 +131,7 @@ def internal_energy(window, vdd, where, returned_floor):
         if abs(volts) * left > returned_floor:
             remaining = (f"{abs(volts) * left * 1e15:.3g} fJ still to flow against "
                          f"{returned_floor * 1e15:.3g} fJ")
-            raise PowerError(f"{where}: the current of {pin} had not returned to its leakage at the "
+            raise Unreturned(f"{where}: the current of {pin} had not returned to its leakage at the "
                              f"end of the window ({tail[-1]:.3g} A against {leakage:.3g} A, "
                              f"{remaining})")
         energy += volts * (charge - leakage * length)

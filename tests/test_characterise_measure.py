@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from sorrel import kit, runner
+from sorrel import kit, power, runner
 from sorrel.characterise import cells, decks, grid, measure, scout
 from sorrel.characterise.cells import Cell, CellError, Pin
 from sorrel.characterise.flow import CharacteriseError, measure_points
@@ -244,3 +244,41 @@ def test_scout_offset_and_slope_by_hand(tmp_path, monkeypatch):
 def test_scout_of_a_slew_that_falls_with_load_fails(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasureError, match="inv_1 Y: output slew does not grow with load"):
         scout_of(tmp_path, monkeypatch, [280e-12, 100e-12])
+
+
+# ----------------------------------------------------------------------
+# Energy windows stretched for slow supply currents
+# ----------------------------------------------------------------------
+
+def test_slow_supply_current_is_run_again_with_a_longer_window(tmp_path, header):
+    """Each edge of A pushes 10 fF through 200 kOhm from VPWR, a 2 ns decay.
+    The first window (5.3 ns) leaves 0.23 fJ still to flow, past the
+    0.1 fJ floor, and the point is run again with 20 ns of quiet time.
+    The rising input returns 18 fC to VPWR and the falling one draws it,
+    less what is left after the longer window; Y follows A through 10 kOhm
+    and its 1 fF load is charged from A, yet counted off the rise."""
+    kick, resistance, load = 10e-15, 200e3, 1e-15
+    body = f"R1 A Y 10k\nE1 pushed VGND A VGND 1\nC1 pushed kick {kick:g}\nR2 kick VPWR {resistance:g}"
+    cell, netlist = made_up(tmp_path, "kick_1", body)
+    job = measure.ArcJob(cell, cell.arcs[0], {}, netlist, "tt", header, [(5e-12, load, 30e-12)],
+                         tmp_path / "kick", "sky130_fd_sc_hd__kick_1 A to Y")
+    found = measure.run_arc(job)[0]
+    assert (tmp_path / "kick_stretch1").is_dir() and not (tmp_path / "kick_stretch2").exists()
+    vdd = header.voltage
+    window = decks.timing(5e-12, load, 30e-12, header, decks.QUIET * measure.STRETCH)
+    kept = 1.0 - math.exp(-window.width / (resistance * kick))
+    assert found["rise"][2] == pytest.approx(-vdd * kick * vdd * kept - vdd * load * vdd,
+                                             rel=0.01, abs=0)
+    assert found["fall"][2] == pytest.approx(vdd * kick * vdd * kept, rel=0.01, abs=0)
+
+
+def test_current_that_never_returns_fails_after_the_last_stretch(tmp_path, header):
+    """A 40 ns decay outlasts even the longest window."""
+    body = "R1 A Y 10k\nE1 pushed VGND A VGND 1\nC1 pushed kick 10f\nR2 kick VPWR 4meg"
+    cell, netlist = made_up(tmp_path, "slow_1", body)
+    job = measure.ArcJob(cell, cell.arcs[0], {}, netlist, "tt", header, [(5e-12, 1e-15, 30e-12)],
+                         tmp_path / "slow", "sky130_fd_sc_hd__slow_1 A to Y")
+    with pytest.raises(power.Unreturned, match="slow_1 A to Y at input slew 5 ps, load 1 fF, "
+                                               "output rise: the current of VPWR had not returned"):
+        measure.run_arc(job)
+    assert (tmp_path / "slow_stretch2").is_dir()

@@ -182,14 +182,14 @@ class Timing:
     limit: float
 
 
-def timing(slew, load, output_slew, header):
+def timing(slew, load, output_slew, header, quiet=QUIET):
     """Window of one point: the input rises at START, falls at TURN, and
     the run stops at STOP. OUTPUT_SLEW is an upper estimate of the
-    output's slew at this point."""
+    output's slew at this point, and QUIET the least settling time."""
     span_rise = header.fraction("slew_upper_threshold_pct_rise") - header.fraction("slew_lower_threshold_pct_rise")
     span_fall = header.fraction("slew_upper_threshold_pct_fall") - header.fraction("slew_lower_threshold_pct_fall")
     rise, fall = slew / span_rise, slew / span_fall
-    settle = QUIET + SETTLE * output_slew
+    settle = quiet + SETTLE * output_slew
     width = settle
     turn = LEAD + rise + width
     stop = turn + fall + settle

@@ -63,21 +63,46 @@ def sense_of(cell, arc, state):
     return "positive_unate" if high else "negative_unate"
 
 
+# A point whose supply current has not returned by the end of its window
+# is run again with the least settling time STRETCH times longer, at most
+# STRETCHES times. Some supply currents of mux4_2 decay from a few nA for
+# longer than any window that its other points need.
+STRETCH   = 4
+STRETCHES = 2
+
+
 def run_arc(job):
     """{point number: {"rise": (delay, slew, energy), "fall": ...}} in
     seconds and joules, output edges."""
+    measured, left = {}, list(range(len(job.points)))
+    for attempt in range(STRETCHES + 1):
+        quiet = decks.QUIET * STRETCH ** attempt
+        found = _arc_points(job, left, quiet, attempt, final=attempt == STRETCHES)
+        measured.update({k: point for k, point in found.items() if point is not None})
+        left = [k for k, point in found.items() if point is None]
+        if not left:
+            break
+    return measured
+
+
+def _arc_points(job, numbers, quiet, attempt, final):
+    """{point number: measured point, or None where a supply current had
+    not returned and FINAL is false} of the points NUMBERS of JOB, run
+    with the least settling time QUIET."""
     sense = sense_of(job.cell, job.arc, job.state)
-    windows = [decks.timing(slew, load, estimate, job.header) for slew, load, estimate in job.points]
+    points = [job.points[k] for k in numbers]
+    windows = [decks.timing(slew, load, estimate, job.header, quiet) for slew, load, estimate in points]
     deck, first, second = decks.arc_deck(job.cell, job.arc, job.state, sense, job.netlist,
                                          job.corner_name, job.header, windows, job.klu)
     names = {k: f"input slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
-             for k, (slew, load, _) in enumerate(job.points)}
+             for k, (slew, load, _) in enumerate(points)}
     others = [pin.name for pin in job.cell.outputs if pin.name != job.arc.output]
     expect = ("delay_first", "slew_first", "rest_first",
               "delay_second", "slew_second", "rest_second",
               *decks.energy_names(job.cell, job.header, decks.ARC_ENERGY, [job.arc.output]),
               *[f"rest_{window.name}_{pin.lower()}" for pin in others for window in decks.ARC_ENERGY])
-    folder = runner.folder(job.folder.parent, job.folder.name)
+    name = job.folder.name if attempt == 0 else f"{job.folder.name}_stretch{attempt}"
+    folder = runner.folder(job.folder.parent, name)
     result = runner.run(deck, folder, job.label, names, expect)
 
     vdd = job.header.voltage
@@ -94,9 +119,15 @@ def run_arc(job):
                 settled_rail(where, pin, vdd, record[f"rest_{order}_{pin.lower()}"])
             event = energy_window(job.cell, job.header, record, order, window,
                                   {job.arc.output: edge})
-            energy = power.internal_energy(event, vdd, f"{where}, output {edge}", returned)
+            try:
+                energy = power.internal_energy(event, vdd, f"{where}, output {edge}", returned)
+            except power.Unreturned:
+                if final:
+                    raise
+                point = None
+                break
             point[edge] = (delay, slew, energy)
-        measured[k] = point
+        measured[numbers[k]] = point
     return measured
 
 
