@@ -552,7 +552,11 @@ and the charge still to flow after the window must cost less than 0.1 fJ
 (``energy_returned_fj``). A step within the solver's tolerance on the
 current (1e-4 of it plus 1 pA) is noise. Any other tail is held for one
 more window at its last pace, because the stacked nodes of a cell can
-drift by a few nA for far longer than any window. The second window's
+drift by a few nA for far longer than any window. A timing point whose
+window fails is run again with 20 ns and then 80 ns of quiet time before
+the arc fails, because a few of mux4_2's VPB currents decay from a few nA
+for longer than the other points need (S0 to X at 5 ps and 254.8 fF left
+0.205 fJ after 5 ns). The second window's
 leakage is the current before the first edge. The first window ends in
 the state between the edges, and its leakage is the level that its tail
 decays to. The run's integral of Gear's branch currents reads a charge
