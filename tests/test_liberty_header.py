@@ -138,3 +138,24 @@ def test_slew_thresholds_out_of_order_fail(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(HeaderError, match="not found"):
         read_header(tmp_path / "nokit.lib")
+
+
+# ----------------------------------------------------------------------
+# Header ending in a group
+# ----------------------------------------------------------------------
+
+def test_header_whose_last_group_closes_before_the_first_cell(tmp_path):
+    """The template's closing brace stays, with a cell after it and with
+    none."""
+    from sorrel.characterise.header import header_text
+    head = ('library (made_up) {\n  time_unit : "1ns";\n'
+            '  power_lut_template (hidden_2) {\n    variable_1 : input_transition_time;\n'
+            '    index_1 ("1, 2");\n  }\n')
+    with_cell = tmp_path / "with_cell.lib"
+    with_cell.write_text(head + '\n  cell ("a") {\n    area : 1.0;\n  }\n}\n')
+    without = tmp_path / "without.lib"
+    without.write_text(head + "}\n")
+    for path in (with_cell, without):
+        text = header_text(path)
+        assert text.count("{") == text.count("}") == 2
+        assert text.endswith("  }\n}\n")

@@ -96,7 +96,11 @@ def header_text(path):
     text = "".join(lines)
     if not re.search(r"\blibrary\s*\(", text):
         raise HeaderError(f"{path}: no library group")
-    return text.rstrip().rstrip("}") + "\n}\n"
+    # A file of no cell closes the library here, and the close goes once
+    text = text.rstrip()
+    if text.count("{") == text.count("}") and text.endswith("}"):
+        text = text[:-1]
+    return text + "\n}\n"
 
 
 def read_header(path):
