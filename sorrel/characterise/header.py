@@ -99,7 +99,7 @@ def header_text(path):
     # A file of no cell closes the library here, and the close goes once
     text = text.rstrip()
     if text.count("{") == text.count("}") and text.endswith("}"):
-        text = text[:-1]
+        text = text[:-1].rstrip()
     return text + "\n}\n"
 
 
