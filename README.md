@@ -62,4 +62,4 @@ The transient check integrates the full and reduced model of every reducible net
 
 ## 4. Status
 
-Nine cells are characterised at tt_025C_1v80 from their reduced netlists by `make`: buf_8, inv_1, nand2_1, mux4_2, fa_1, a222oi_1, ebufn_2, dfxtp_1 and sdfxtp_1, with side states screened at the grid corners, ebufn_2's three-state arcs, and the flip-flops' CLK to Q arcs, setup, hold and min_pulse_width. CI characterises the sample of five. In `make` started at commit fde4f9a, on the corrected netlists, `sorrel check playback` found the delay and slew of every timing arc of the reduced netlists within 5% or 2 ps of the full extracted ones, at four unseen points of each arc and edge (worst 0.49 ps of delay on sdfxtp_1's CLK to Q, 0.41 ps of slew on ebufn_2's A to Z). Setup, hold and pulse width are not compared there. Each cell is extracted twice, RC and C-only, and the RC netlist carries the C-only capacitance net by net, because Magic's `extresist` counts every coupling twice. Against the kit's tables the library's median misses the 10% bound, so cells are left out in order of their excess of entries beyond the bound, and each stands in `signoff/pending` with its median. In `make` started at commit fde4f9a (*SORREL flow*, section 6) the whole library keeps buf_8 and inv_1 (9.04%, 14.17% with every cell), and the CI sample keeps the same two (9.04%, 13.45% with every cell). Every cell runs slow against the kit on the corrected netlists, while the C-only netlists of the same layouts lie within 10% for all nine cells (table 6.6, `make variants` at commit 51e58f1), so the cells leave for the resistance that Magic extracts. Neither Liberty holds a flip-flop for Yosys to map the test design, and those misses are listed too. `signoff run` therefore ends in SIGNOFF OPEN, not PASS. The six generated RC nets are reduced and checked with the cells, every network passes the transient check against ngspice, and the three faults of the specification are signoff's fault entries. A ramp-behind-resistance driver is fitted to each arc, the clock arcs of the flip-flops too, and its error on a generated net is reported. Internal power, SPEF output, SDF and timed paths are not built yet. `signoff/pending` lists each of them with its reason. The design, the rules of the reduction and the measured figures are in *SORREL flow* (`doc/`), and the findings against the plan in *SORREL design review*.
+Nine cells are characterised at tt_025C_1v80 from their reduced netlists by `make`: buf_8, inv_1, nand2_1, mux4_2, fa_1, a222oi_1, ebufn_2, dfxtp_1 and sdfxtp_1, with side states screened at the grid corners, ebufn_2's three-state arcs, and the flip-flops' CLK to Q arcs, setup, hold and min_pulse_width. CI characterises the sample of five. In `make` started at commit fde4f9a, on the corrected netlists, `sorrel check playback` found the delay and slew of every timing arc of the reduced netlists within 5% or 2 ps of the full extracted ones, at four unseen points of each arc and edge (worst 0.49 ps of delay on sdfxtp_1's CLK to Q, 0.41 ps of slew on ebufn_2's A to Z). Setup, hold and pulse width are not compared there. Each cell is extracted twice, RC and C-only, and the RC netlist carries the C-only capacitance net by net, because Magic's `extresist` counts every coupling twice. Against the kit's tables the library's median misses the 10% bound, so cells are left out in order of their excess of entries beyond the bound, and each stands in `signoff/pending` with its median. In `make` started at commit fde4f9a (*SORREL flow*, section 6) the whole library keeps buf_8 and inv_1 (9.04%, 14.17% with every cell), and the CI sample keeps the same two (9.04%, 13.45% with every cell). Every cell runs slow against the kit on the corrected netlists, while the C-only netlists of the same layouts lie within 10% for all nine cells (table 6.6, `make variants` at commit 51e58f1), so the cells leave for the resistance that Magic extracts. Neither Liberty holds a flip-flop for Yosys to map the test design, and those misses are listed too. `signoff run` therefore ends in SIGNOFF OPEN, not PASS. The six generated RC nets are reduced and checked with the cells, every network passes the transient check against ngspice, and the three faults of the specification are signoff's fault entries. A ramp-behind-resistance driver is fitted to each arc, the clock arcs of the flip-flops too, and its error on a generated net is reported. Internal energy is taken from the timing runs and written as internal_power groups of every arc, with the enable and disable of a three-state output in the kit's two groups, hidden power on the inputs of mux4_2 and ebufn_2, and fa_1's two-output events with `equal_or_opposite_output`. `sorrel check power` holds every energy of the reduced netlists within 3% or 1 fJ of the full ones at the unseen points and grid corners, and `sorrel check energy-kit` reports the energy against the kit's tables as rise plus fall. SPEF output, SDF and timed paths are not built yet. `signoff/pending` lists each of them with its reason. The design, the rules of the reduction and the measured figures are in *SORREL flow* (`doc/`), and the findings against the plan in *SORREL design review*.
