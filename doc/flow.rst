@@ -1204,6 +1204,134 @@ extraction of the same layout, and the cells that the kit median leaves
 out of the library leave for that resistance. The plain netlists miss by
 more than the C-only ones for eight of the nine cells.
 
+Table 6.7 gives the worst energy error of each cell of the CI sample,
+reduced against full netlists, over every arc and hidden-power group at
+its unseen points and grid corners, from ``make SET=sample flow`` started
+at commit 99bbc40 (``build/reports/sample/power.txt``). No energy missed
+its bound.
+
+.. list-table:: Table 6.7  Worst energy error, reduced against full netlists
+   :header-rows: 1
+
+   * - Cell
+     - Arc, edge and point
+     - Full (fJ)
+     - Error (fJ)
+     - Bound (fJ)
+   * - buf_8
+     - A to X, fall, 5 ps and 933.5 fF
+     - 73.573
+     - +0.010
+     - 2.207
+   * - inv_1
+     - A to Y, rise, 457.1 ps and 10.2 fF
+     - 6.690
+     - -0.000
+     - 1.000
+   * - mux4_2
+     - S0 to X (positive), rise, 5 ps and 254.8 fF
+     - 28.750
+     - +0.016
+     - 1.000
+   * - ebufn_2
+     - TE_B to Z enable, fall, 5 ps and 112.6 fF
+     - 28.105
+     - -0.004
+     - 1.000
+   * - dfxtp_1
+     - CLK to Q, rise, 5 ps and 128.7 fF
+     - 37.489
+     - -0.003
+     - 1.125
+
+Table 6.8 gives the hidden energy of each group at an 86.6 ps input slew,
+from the same run. The state named is the one that stood for the group.
+The largest excursion of a driven output is 46.5 mV (mux4_2's X from
+A0), and ebufn_2's floating Z moves by up to 0.63 V.
+
+.. list-table:: Table 6.8  Hidden energy at 86.6 ps
+   :header-rows: 1
+
+   * - Cell and group
+     - State run
+     - Rise (fJ)
+     - Fall (fJ)
+   * - mux4_2 A0 when S0 | S1
+     - !A1 & A2 & !A3 & !S0 & S1
+     - 3.135
+     - 9.504
+   * - mux4_2 A1 when !S0 | S1
+     - A0 & !A2 & A3 & S0 & S1
+     - 1.385
+     - 11.573
+   * - mux4_2 A2 when S0 | !S1
+     - A0 & !A1 & !A3 & !S0 & !S1
+     - 4.843
+     - 8.958
+   * - mux4_2 A3 when !S0 | !S1
+     - !A0 & A1 & A2 & S0 & !S1
+     - 2.912
+     - 11.132
+   * - mux4_2 S0 (four product terms)
+     - !A0 & !A1 & A2 & !A3 & !S1
+     - 8.907
+     - 26.243
+   * - mux4_2 S1 (four product terms)
+     - !A0 & !A1 & !A2 & A3 & !S0
+     - -0.904
+     - 9.492
+   * - ebufn_2 A when TE_B
+     - TE_B
+     - 5.818
+     - 10.988
+
+Table 6.9 gives the energy against the kit's tables, rise plus fall at
+each index point of the kit's table, from the trial Liberty of the same
+run (``sorrel check energy-kit`` at commit 8c82226,
+``build/reports/sample/energy_kit.txt``). The error is taken over the
+kit's sum or 1 fJ, whichever is larger. It is a reported figure with no
+bound.
+
+.. list-table:: Table 6.9  Energy against the kit's tables at tt
+   :header-rows: 1
+
+   * - Cell
+     - Entries
+     - Median of abs(error)
+     - Signed median
+   * - buf_8
+     - 25
+     - 5.87%
+     - +5.87%
+   * - inv_1
+     - 42
+     - 11.21%
+     - +8.80%
+   * - mux4_2
+     - 378
+     - 46.64%
+     - +46.64%
+   * - ebufn_2
+     - 133
+     - 78.79%
+     - +37.57%
+   * - dfxtp_1
+     - 42
+     - 102.41%
+     - +102.41%
+   * - sample
+     - 620
+     - 46.38%
+     - +41.95%
+
+dfxtp_1's CLK to Q groups hold every charge drawn after the clock edge,
+while the kit writes the clock's own power on CLK and no group of ours
+stands for it, so its Q groups are about twice the kit's. mux4_2's and
+ebufn_2's hidden groups lie near the kit's at their middle slews (A0
+3.1 and 9.5 fJ against 2.6 and 9.5 fJ at 86.6 ps), and the largest errors
+are at the 1.5 ns slew, where the kit's sums fall close to zero and take
+the 1 fJ floor.
+
 7. Budget
 =========
 
