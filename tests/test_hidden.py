@@ -3,11 +3,9 @@
 # ----------------------------------------------------------------------
 
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
+import opensta
 import pytest
 from liberty.parser import parse_liberty
 
@@ -393,17 +391,9 @@ def test_hidden_group_read_back(tmp_path, header):
     assert fall.get_array("values")[0].tolist() == pytest.approx([value * 1e12 for value in FALL])
 
     # OpenSTA reads it with no warning
-    assert shutil.which("sta"), "OpenSTA (sta) not found on PATH"
     path = tmp_path / "sorrel_tt.lib"
     path.write_text(text)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"read done\"\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0 and "read done" in output, output
-    warnings = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
-    assert not warnings, warnings
+    assert opensta.warnings_of(path) == []
 
 
 def test_hidden_group_on_an_output_fails(header):

@@ -2,11 +2,9 @@
 # test_liberty_writer.py  Liberty writer, read back by liberty-parser
 # ----------------------------------------------------------------------
 
-import re
-import shutil
-import subprocess
 
 import numpy
+import opensta
 import pytest
 from liberty.parser import parse_liberty
 
@@ -266,14 +264,6 @@ def test_power_that_is_not_a_number_fails():
 
 
 def test_opensta_reads_internal_power_without_a_warning(tmp_path):
-    assert shutil.which("sta"), "OpenSTA (sta) not found on PATH"
     header = read_header(kit.liberty_file("tt"))
     path = writer.write(tmp_path / "sorrel_tt.lib", "sorrel_tt", header, [nand_model(), model()])
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"read done\"\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, cwd=tmp_path)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0 and "read done" in output, output
-    complaints = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
-    assert not complaints, complaints
+    assert opensta.warnings_of(path) == []

@@ -4,10 +4,10 @@
 
 import json
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
+import opensta
 import pytest
 from liberty.parser import parse_liberty
 
@@ -295,14 +295,7 @@ def test_misfit_event_table_fails(adder, header):
 
 
 def read_by_opensta(path):
-    assert shutil.which("sta"), "OpenSTA (sta) not found on PATH"
-    script = path.with_suffix(".tcl")
-    script.write_text(f"read_liberty {path}\nputs \"read done\"\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=60, cwd=path.parent)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0 and "read done" in output, output
-    return [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
+    return opensta.warnings_of(path)
 
 
 def test_opensta_reads_the_event_groups(adder, header, tmp_path):

@@ -327,12 +327,7 @@ def timing_lines(timing, header):
             raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
         if len(values) != len(timing.slews) or any(len(line) != len(timing.loads) for line in values):
             raise WriterError(f"{timing.input} to {timing.output}: {table} does not fit its index")
-        put(f"        {table} ({name}) {{")
-        put(f'          index_1 ("{row(timing.slews, header, header.time)}");')
-        put(f'          index_2 ("{row(timing.loads, header, header.capacitance)}");')
-        body = ", \\\n                  ".join(f'"{row(line, header, header.time)}"' for line in values)
-        put(f"          values ({body});")
-        put("        }")
+        lines += table_lines(table, name, timing, values, header, header.time, 7)
     for table in UNDRIVEN.get(timing.timing_type, ()):
         put(f"        {table} (scalar) {{")
         put('          values ("0.0");')
@@ -356,15 +351,19 @@ def power_lines(timing, item, header, power_pin):
             raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
         if len(values) != len(timing.slews) or any(len(line) != len(timing.loads) for line in values):
             raise WriterError(f"{timing.input} to {timing.output}: {table} does not fit its index")
-        put(f"        {table} ({name}) {{")
-        put(f'          index_1 ("{row(timing.slews, header, header.time)}");')
-        put(f'          index_2 ("{row(timing.loads, header, header.capacitance)}");')
-        body = ", \\\n                  ".join(f'"{row(line, header, header.energy, 9)}"'
-                                           for line in values)
-        put(f"          values ({body});")
-        put("        }")
+        lines += table_lines(table, name, timing, values, header, header.energy, 9)
     put("      }")
     return lines
+
+
+def table_lines(table, name, timing, values, header, convert, places):
+    """One table of TIMING's index, its values through CONVERT."""
+    body = ", \\\n                  ".join(f'"{row(line, header, convert, places)}"' for line in values)
+    return [f"        {table} ({name}) {{",
+            f'          index_1 ("{row(timing.slews, header, header.time)}");',
+            f'          index_2 ("{row(timing.loads, header, header.capacitance)}");',
+            f"          values ({body});",
+            "        }"]
 
 
 def capacitance_lines(pair, header):
