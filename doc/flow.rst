@@ -1336,38 +1336,44 @@ the 1 fJ floor.
 =========
 
 Table 7.1 gives the time of each step of ``make check`` on 2 cores, from
-``.ci/run`` on a fresh clone at commit 0c21bc4 held to 2 cores with
-``taskset``, on the corrected netlists. The steps were read from the
-stamps of the stages, and the sign-off is the rest of the whole run.
+``.ci/run`` on a fresh clone at commit cd44072 held to 2 cores with
+``taskset``, with energy in every timing run. The whole library was
+characterised on the other 6 cores of the machine at the same time. The
+steps were read from the stamps of the stages, and the sign-off is the
+rest of the whole run. Against the run at commit 0c21bc4 (2110 s), the
+longer energy windows, the three-state alignment and hidden power
+(116 s) took the characterisation from 1176 to 1528 s, and the energy at
+the grid corners and the hidden groups took the unseen points from 145
+to 237 s.
 
 .. list-table:: Table 7.1  CI budget on 2 cores
    :header-rows: 1
 
    * - Step
      - Seconds
-   * - virtual environment, packages, unit tests (645) and extraction of
+   * - virtual environment, packages, unit tests (880) and extraction of
        9 cells, RC and C-only
-     - 293
+     - 381
    * - reduce and check 60 networks, report, playback
-     - 38
-   * - characterise the sample of 5 cells
-     - 1176
-   * - unseen points of 5 cells, full and reduced netlists
-     - 145
-   * - kit median, trial sign-off, mapping
-     - 3
+     - 32
+   * - characterise the sample of 5 cells, hidden power included
+     - 1528
+   * - unseen points and energy of 5 cells, full and reduced netlists
+     - 237
+   * - kit median, trial sign-off, energy against the kit, mapping
+     - 6
    * - driver of 22 arcs and edges
-     - 55
+     - 91
    * - transient check of 60 networks
-     - 295
+     - 333
    * - admittance reference of 15 networks
-     - 10
+     - 9
    * - shorted resistors against C-only, inv_1 and mux4_2
-     - 47
+     - 33
    * - signoff run with 3 faults
      - 48
    * - whole CI run
-     - 2110
+     - 2698
 
 Table 7.2 gives the characterisation by stage on the raw RC netlists,
 from the CI run at commit cb5aa9d (CI sample, 2 cores) and from the run
@@ -1414,13 +1420,12 @@ ngspice processes of up to 9 probes.
      - 
      - 888
 
-The whole CI run takes 35 min of the 60 allowed, against 23 min on the
-raw RC netlists, because the reduced models of the merged networks are
-dense (section 4). The steps that each corner repeats (characterisation,
-kit median, unseen points and the arcs of signoff) take about 22 min, so
-a second corner at the same cost would bring CI to about 57 min. More
-corners, the hidden-power runs of the power part and any cell added to the
-sample therefore need the characterisation to run faster first.
+The whole CI run takes 45 min of the 60 allowed, against 35 min before
+energy was measured and 23 min on the raw RC netlists. The steps that
+each corner repeats (characterisation, unseen points, kit median and the
+arcs of signoff) take about 30 min, so no second corner fits in CI at
+this cost. More corners, and any cell added to the sample, need the
+characterisation to run faster first.
 
 8. Generated RC nets
 ====================
