@@ -1332,6 +1332,45 @@ ebufn_2's hidden groups lie near the kit's at their middle slews (A0
 are at the 1.5 ns slew, where the kit's sums fall close to zero and take
 the 1 fJ floor.
 
+The whole library was run by ``make`` started at commit cd44072
+(``build/reports/library/power.txt``). Its other cells missed no energy
+either. The worst errors were -0.020 fJ on fa_1 (B to COUT, rise, 5 ps
+and 121.2 fF), +0.022 fJ on fa_1's event of B (fall, both loads at their
+largest), -0.012 fJ on sdfxtp_1's CLK to Q (rise, 5 ps and 129.4 fF), and
+below 0.001 fJ on nand2_1 and a222oi_1, each against a bound of 1 fJ or
+more.
+
+Table 6.10 gives fa_1's events of two outputs at an 86.6 ps input slew,
+7.78 fF on COUT and 7.79 fF on SUM, as written in the trial Liberty of
+that run. The rise is the event in which COUT rises.
+
+.. list-table:: Table 6.10  Energy of fa_1's events of two outputs
+   :header-rows: 1
+
+   * - Input
+     - State run
+     - Rise (fJ)
+     - Fall (fJ)
+   * - A
+     - !B & CIN
+     - 17.582
+     - 38.555
+   * - B
+     - !A & CIN
+     - 17.798
+     - 37.930
+   * - CIN
+     - !A & B
+     - 20.613
+     - 35.488
+
+Against the kit's tables (``build/reports/library/energy_kit.txt``), the
+whole library's median of abs(error) is 11.69% (signed -1.35%) over 2314
+entries. nand2_1 gives 15.48% over 98 entries, a222oi_1 9.40% over 1302,
+fa_1 58.58% over 252 and sdfxtp_1 100.47% over 42, and the cells of the
+sample give the figures of table 6.9. fa_1's events have no counterpart in
+the kit and are counted apart.
+
 7. Budget
 =========
 
