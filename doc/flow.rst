@@ -1854,7 +1854,7 @@ and fails only when a step cannot run, so it is kept out of ``make
 check``.
 
 Table 10.2 gives the internal energy of each output edge from the run at
-commit 4913ceb (``reports/fault_energy.txt``). The bound is that of the
+commit 587c7c9 (``reports/fault_energy.txt``). The bound is that of the
 unseen points, 3% or 1 fJ, whichever is larger.
 
 .. list-table:: Table 10.2  Internal energy of buf_8 A to X with the zeroth-moment fault
@@ -1867,15 +1867,15 @@ unseen points, 3% or 1 fJ, whichever is larger.
      - Faulted shift (fJ)
      - Bound (fJ)
    * - rise
-     - 46.2802
-     - 46.2803
-     - 46.2805
-     - +0.0002
-     - 1.388
+     - 46.2821
+     - 46.2783
+     - 46.2804
+     - -0.0017
+     - 1.389
    * - fall
      - 70.3462
-     - 70.3464
-     - 70.3461
+     - 70.3465
+     - 70.3462
      - -0.0001
      - 2.110
 
