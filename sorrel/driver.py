@@ -12,7 +12,7 @@ from scipy.optimize import least_squares
 
 from . import files, kit, mna, netlist, playback, runner, transient
 from .characterise import cells as cells_module, decks, grid, measure, scout, sequential
-from .characterise.header import check_corner, read_header
+from .characterise.header import corner_header
 from .claims import text_table
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -418,8 +418,7 @@ def run(cells, case="tree_300", corner="tt", jobs=1, run_root=RUN_ROOT, out=REPO
     table and returns the Records, false when any edge failed."""
     started = clock.time()
     corner_data = kit.corner(corner)
-    header = read_header(kit.liberty_file(corner))
-    check_corner(header, corner_data)
+    header = corner_header(corner)
     net = read_net(case, nets)
     run_root = Path(run_root)
     described = [cells_module.cell(name) for name in cells]

@@ -10,7 +10,7 @@ from . import files, kit, netlist, pending, runner
 from . import limits as limits_file
 from .characterise import cells as cells_module, grid, measure, scout
 from .characterise.cells import when
-from .characterise.header import check_corner, read_header
+from .characterise.header import corner_header
 from .flow import EXTRACTED
 
 LIMITS   = limits_file.LIMITS
@@ -153,8 +153,7 @@ def check_cell(cell, corner_name, percent, jobs, run_root, folder=EXTRACTED):
     for path in (c_path, corrected):
         if not path.is_file():
             raise ShortedError(f"netlist not found: {path}")
-    header = read_header(kit.liberty_file(corner_name))
-    check_corner(header, kit.corner(corner_name))
+    header = corner_header(corner_name)
     root = Path(run_root) / f"shorted_{short}"
     root.mkdir(parents=True, exist_ok=True)
     shorted_path = root / f"{described.full}.spice"

@@ -159,3 +159,10 @@ def test_header_whose_last_group_closes_before_the_first_cell(tmp_path):
         text = header_text(path)
         assert text.count("{") == text.count("}") == 2
         assert text.endswith("  }\n}\n")
+
+
+def test_corner_header_is_the_kit_header_checked_against_its_corner():
+    from sorrel.characterise.header import corner_header
+    assert corner_header("tt").voltage == pytest.approx(1.8, rel=1e-12, abs=0)
+    with pytest.raises(kit.KitError, match="nokit"):
+        corner_header("nokit")

@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import files, kit, runner
 from .. import limits as limits_file
 from . import cells as cells_module, grid, hidden, lef, measure, scout, sequential, shared, tristate, writer
-from .header import check_corner, read_header
+from .header import corner_header
 
 LIMITS    = limits_file.LIMITS
 RUN_ROOT  = Path("build/runs")
@@ -473,8 +473,7 @@ def characterise(cells, netlist_for, corner_name, out_path, jobs, run_root=RUN_R
     loads of the same table there and no between point is run."""
     started = time.time()
     corner = kit.corner(corner_name)
-    header = read_header(kit.liberty_file(corner_name))
-    check_corner(header, corner)
+    header = corner_header(corner_name)
     share, floor, margin, side_share, predict = limits()
     run_root = Path(run_root) / f"characterise_{corner.name}"
     cells = list(cells)
@@ -792,9 +791,7 @@ def measure_points(netlist_path, cell, points, corner_name, run_root, jobs, port
     side states of each arc by their `when` text (all of them when not
     given), and each point takes the slower of them."""
     cell = _describe(cell, ports)
-    corner = kit.corner(corner_name)
-    header = read_header(kit.liberty_file(corner_name))
-    check_corner(header, corner)
+    header = corner_header(corner_name)
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise CharacteriseError(f"{cell.full}: netlist not found: {netlist_path}")

@@ -8,6 +8,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .. import kit
+
 
 class HeaderError(RuntimeError):
     pass
@@ -164,6 +166,14 @@ def read_header(path):
     name = _text(library.args[0]) if library.args else ""
     return Header(path, name, units, scale, load_unit, load_scale, thresholds,
                   nominal, default, conditions, voltage_map)
+
+
+def corner_header(corner_name):
+    """Header of the kit's Liberty of a corner, checked against the
+    corner that is simulated."""
+    header = read_header(kit.liberty_file(corner_name))
+    check_corner(header, kit.corner(corner_name))
+    return header
 
 
 def check_corner(header, corner):

@@ -7,10 +7,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit, power, runner
+from .. import power, runner
 from . import cells, decks, grid, writer
 from .cells import CellError, evaluate, when
-from .header import check_corner, read_header
+from .header import corner_header
 from .measure import SETTLED, MeasureError, energy_window
 
 # Output slew given to decks.timing, so that each edge has 2 ns to settle
@@ -502,9 +502,7 @@ def measure_hidden(netlist, cell_name, slews, corner_name, run_root, jobs, state
     events. A group not in it is screened on this netlist, as in
     characterise."""
     cell = cells.cell(cell_name) if isinstance(cell_name, str) else cell_name
-    corner = kit.corner(corner_name)
-    header = read_header(kit.liberty_file(corner_name))
-    check_corner(header, corner)
+    header = corner_header(corner_name)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise HiddenError(f"{cell.full}: netlist not found: {netlist}")

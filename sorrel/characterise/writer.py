@@ -322,12 +322,7 @@ def timing_lines(timing, header):
     put(f"        timing_type : {timing.timing_type};")
     name = template(len(timing.slews), len(timing.loads))
     for table in TYPE_TABLES[timing.timing_type]:
-        values = timing.tables.get(table)
-        if values is None:
-            raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
-        if len(values) != len(timing.slews) or any(len(line) != len(timing.loads) for line in values):
-            raise WriterError(f"{timing.input} to {timing.output}: {table} does not fit its index")
-        lines += table_lines(table, name, timing, values, header, header.time, 7)
+        lines += table_lines(table, name, timing, timing.tables.get(table), header, header.time, 7)
     for table in UNDRIVEN.get(timing.timing_type, ()):
         put(f"        {table} (scalar) {{")
         put('          values ("0.0");')
@@ -346,18 +341,18 @@ def power_lines(timing, item, header, power_pin):
         put(f'        when : "{item.when}";')
     name = energy_template(len(timing.slews), len(timing.loads))
     for table in ("rise_power", "fall_power"):
-        values = item.tables.get(table)
-        if values is None:
-            raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
-        if len(values) != len(timing.slews) or any(len(line) != len(timing.loads) for line in values):
-            raise WriterError(f"{timing.input} to {timing.output}: {table} does not fit its index")
-        lines += table_lines(table, name, timing, values, header, header.energy, 9)
+        lines += table_lines(table, name, timing, item.tables.get(table), header, header.energy, 9)
     put("      }")
     return lines
 
 
 def table_lines(table, name, timing, values, header, convert, places):
-    """One table of TIMING's index, its values through CONVERT."""
+    """One table of TIMING's index, its values through CONVERT. A table
+    that is missing or does not fit the index fails."""
+    if values is None:
+        raise WriterError(f"{timing.input} to {timing.output}: no {table} table")
+    if len(values) != len(timing.slews) or any(len(line) != len(timing.loads) for line in values):
+        raise WriterError(f"{timing.input} to {timing.output}: {table} does not fit its index")
     body = ", \\\n                  ".join(f'"{row(line, header, convert, places)}"' for line in values)
     return [f"        {table} ({name}) {{",
             f'          index_1 ("{row(timing.slews, header, header.time)}");',
